@@ -1,0 +1,146 @@
+hakpuf ramp driver on the array, two power-ups
+* ---------------------------------------------------------------------------
+* ramp.sp    header ramp, HON, WAKE and turn-off on the array
+* ---------------------------------------------------------------------------
+
+* Supplies, with the ramp block on its own source for its charge
+VDD      vdd     0       {vdd}
+VDDR     vddr    0       {vdd}
+
+* PWR through a source resistance, first edge at 100 ns; the control block
+* adds the later edges once WAKE is seen
+VPWR     pwrs    0       pwl(0 0 100n 0 100.3n {vdd})
+RPWR     pwrs    pwr     500
+CPWR     pwr     0       0.3p     $ edge of about 300 ps
+
+* ---------------------------------------------------------------------------
+* Ramp driver and array
+* ---------------------------------------------------------------------------
+
+xramp    vddr 0 pwr hg vpuf dis wake hakpuf_ramp
+
+* Word lines low, bitlines held high as by an idle precharge PMOS
+xcore    vdd 0 vpuf hg dis
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
++ hakpuf_core
+RP0      rbl0    vdd     2k
+RP1      rbl1    vdd     2k
+RP2      rbl2    vdd     2k
+RP3      rbl3    vdd     2k
+RP4      rbl4    vdd     2k
+RP5      rbl5    vdd     2k
+RP6      rbl6    vdd     2k
+RP7      rbl7    vdd     2k
+RP8      rbl8    vdd     2k
+RP9      rbl9    vdd     2k
+RP10     rbl10   vdd     2k
+RP11     rbl11   vdd     2k
+RP12     rbl12   vdd     2k
+RP13     rbl13   vdd     2k
+RP14     rbl14   vdd     2k
+RP15     rbl15   vdd     2k
+
+* Sequencer input load on WAKE
+CWAKE    wake    0       5f
+
+.control
+save v(pwr) v(hg) v(vpuf) v(dis) v(wake) i(vddr)
+let supply = @vdd[dc]
+let half   = supply / 2
+
+* A first run finds WAKE. The second runs the whole schedule: PWR falls 400 ns
+* after WAKE rises and rises again 1 us later. A source altered in a paused run
+* sets no breakpoints, so the second run starts over instead of resuming.
+stop when v(wake) > $&half
+tran 10n 8u
+let t_seen = time[length(time) - 1]
+let t_fall = t_seen + 400n
+let t_fell = t_fall + 0.3n
+let t_rise = t_fall + 1u
+let t_rose = t_rise + 0.3n
+let t_stop = t_rise + t_seen + 200n
+alter @vpwr[pwl] = [ 0 0 100n 0 100.3n $&supply $&t_fall $&supply $&t_fell 0 $&t_rise 0 $&t_rose $&supply ]
+delete all
+tran 10n $&t_stop
+
+* ---------------------------------------------------------------------------
+* Events
+* ---------------------------------------------------------------------------
+
+let low    = 0.1 * supply
+let high   = 0.9 * supply
+meas tran t_on    when v(pwr)=half rise=1
+meas tran t_off   when v(pwr)=half fall=1
+meas tran t_on2   when v(pwr)=half rise=2
+meas tran t_low   when v(vpuf)=low  rise=1
+meas tran t_high  when v(vpuf)=high rise=1
+meas tran t_wake  when v(wake)=half rise=1
+meas tran t_sleep when v(wake)=half fall=1
+meas tran t_wake2 when v(wake)=half rise=2
+meas tran t_hg    when v(hg)=high   rise=1 from=t_off
+meas tran v_wake  find v(vpuf) at=t_wake
+meas tran v_wake2 find v(vpuf) at=t_wake2
+meas tran v_min   min  v(vpuf) from=t_on to=t_wake
+let t_end = t_off + 500n
+meas tran v_peak  max  v(vpuf) from=t_off to=t_end
+meas tran q_on    integ i(vddr) from=t_on to=t_off
+meas tran q_off   integ i(vddr) from=t_off to=t_end
+
+* Largest fall below the running peak, 10 % of the ramp to WAKE
+let rail = v(vpuf)
+let clock = time
+let peak = 0
+let dip = 0
+let i = 0
+let n = length(clock)
+while i < n
+  if clock[i] > t_wake
+    break
+  end
+  if clock[i] >= t_low
+    if rail[i] > peak
+      let peak = rail[i]
+    end
+    if peak - rail[i] > dip
+      let dip = peak - rail[i]
+    end
+  end
+  let i = i + 1
+end
+
+* ---------------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------------
+
+let ramp_us         = (t_high - t_low) * 1e6
+let ramp_dip_mv     = dip * 1e3
+let wake_us         = (t_wake - t_on) * 1e6
+let wake_vpuf_pct   = v_wake / supply * 100
+let turnon_kick_mv  = -v_min * 1e3
+let peak_off_mv     = (v_peak - supply) * 1e3
+let hg_rise_ns      = (t_hg - t_off) * 1e9
+let wake_low_ns     = (t_sleep - t_off) * 1e9
+let wake2_vpuf_pct  = v_wake2 / supply * 100
+let bias_pj         = -q_on * supply * 1e12
+let turnoff_pj      = -q_off * supply * 1e12
+if turnon_kick_mv < 0
+  let turnon_kick_mv = 0
+end
+if peak_off_mv < 0
+  let peak_off_mv = 0
+end
+echo ramp_us = $&ramp_us
+echo ramp_dip_mv = $&ramp_dip_mv
+echo wake_us = $&wake_us
+echo wake_vpuf_pct = $&wake_vpuf_pct
+echo turnon_kick_mv = $&turnon_kick_mv
+echo peak_off_mv = $&peak_off_mv
+echo hg_rise_ns = $&hg_rise_ns
+echo wake_low_ns = $&wake_low_ns
+echo wake2_vpuf_pct = $&wake2_vpuf_pct
+echo bias_pj = $&bias_pj
+echo turnoff_pj = $&turnoff_pj
+.endc
+
+.end

@@ -1,0 +1,139 @@
+hakpuf power-up and readout of the whole macro
+* ---------------------------------------------------------------------------
+* readout.sp    power-up, 16 word reads and turn-off
+* ---------------------------------------------------------------------------
+
+.include cells/hakpuf.spice
+
+* Schedule
+* CLK rises at 10 ns + k * 20 ns. PWR rises at 110 ns. Reads start at the
+* edge of 2210 ns, about 280 ns after the slowest WAKE of the corners, and
+* PWR falls at the edge after the last word. CLK starts 12 cycles before the
+* first read, because a clock running through the ramp cuts the time step at
+* every edge: such a run took over 17 minutes of CPU at tt.
+.param tclk   = 20n
+.param tpwr   = 110.5n
+.param tfirst = 2210n
+.param tstart = {tfirst - 12 * tclk}
+.param tlast  = {tfirst + 16 * tclk}
+.param tend   = {tlast + 510n}
+.csparam tpwr = {tpwr}
+.csparam tclk = {tclk}
+.csparam tfirst = {tfirst}
+.csparam tlast = {tlast}
+.csparam tend = {tend}
+
+* Supply
+VDD vdd 0 {vdd}
+
+* Clock and sequencer outputs
+VCLK  clks  0 pulse(0 {vdd} {tstart} 0.2n 0.2n 9.8n 20n)
+RCLK  clks  clk  500
+VPWR  pwrs  0 pwl(0 0 {tpwr} 0 {tpwr + 0.2n} {vdd} {tlast + 0.5n} {vdd} {tlast + 0.7n} 0)
+RPWR  pwrs  pwr  500
+VREN  rens  0 pwl(0 0 {tfirst + 0.5n} 0 {tfirst + 0.7n} {vdd} {tlast + 0.5n} {vdd} {tlast + 0.7n} 0)
+RREN  rens  ren  500
+
+* Word address counter
+VA0 a0s 0 pulse(0 {vdd} {tfirst + 0.5n + 1 * tclk} 0.2n 0.2n {1 * tclk - 0.2n} {2 * tclk})
+VA1 a1s 0 pulse(0 {vdd} {tfirst + 0.5n + 2 * tclk} 0.2n 0.2n {2 * tclk - 0.2n} {4 * tclk})
+VA2 a2s 0 pulse(0 {vdd} {tfirst + 0.5n + 4 * tclk} 0.2n 0.2n {4 * tclk - 0.2n} {8 * tclk})
+VA3 a3s 0 pulse(0 {vdd} {tfirst + 0.5n + 8 * tclk} 0.2n 0.2n {8 * tclk - 0.2n} {16 * tclk})
+RA0 a0s a0 500
+RA1 a1s a1 500
+RA2 a2s a2 500
+RA3 a3s a3 500
+
+* Macro
+xmacro vdd 0 clk pwr ren a0 a1 a2 a3 wake
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ hakpuf
+
+* Sequencer input loads, flip-flop and wire
+CWAKE  wake   0 5f
+CDOUT0  dout0  0 10f
+CDOUT1  dout1  0 10f
+CDOUT2  dout2  0 10f
+CDOUT3  dout3  0 10f
+CDOUT4  dout4  0 10f
+CDOUT5  dout5  0 10f
+CDOUT6  dout6  0 10f
+CDOUT7  dout7  0 10f
+CDOUT8  dout8  0 10f
+CDOUT9  dout9  0 10f
+CDOUT10 dout10 0 10f
+CDOUT11 dout11 0 10f
+CDOUT12 dout12 0 10f
+CDOUT13 dout13 0 10f
+CDOUT14 dout14 0 10f
+CDOUT15 dout15 0 10f
+
+.control
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save v(xmacro.xcore.xr{$row}c{$column}.q) v(xmacro.xcore.xr{$row}c{$column}.qb)
+  end
+  save v(dout{$row})
+end
+save vdd pwr wake xmacro.vpuf xmacro.wl0 vdd#branch
+tran 1n $&tend
+
+let rail = v(vdd)[0]
+
+* Energy from PWR rising to 500 ns after PWR falls
+meas tran charge integ vdd#branch from=$&tpwr to=$&tend > /dev/null
+let energy_pj = -charge * rail * 1e12
+echo energy_pj = $&energy_pj
+
+* Ramp
+let low = 0.1 * rail
+let high = 0.9 * rail
+let half = 0.5 * rail
+meas tran ramp trig v(xmacro.vpuf) val=$&low rise=1 targ v(xmacro.vpuf) val=$&high rise=1 > /dev/null
+let ramp_us = ramp * 1e6
+echo ramp_us = $&ramp_us
+meas tran twake when v(wake)=$&half rise=1 > /dev/null
+let wake_us = (twake - tpwr) * 1e6
+let wake_lead_ns = (tfirst - twake) * 1e9
+echo wake_us = $&wake_us
+echo wake_lead_ns = $&wake_lead_ns
+
+* Rail at the first word line
+meas tran tword when v(xmacro.wl0)=$&half rise=1 > /dev/null
+meas tran vword find v(xmacro.vpuf) at=$&tword > /dev/null
+let vpuf_first_wl_pct = 100 * vword / rail
+echo vpuf_first_wl_pct = $&vpuf_first_wl_pct
+
+* Turn-off overshoot
+let toff = tlast + 0.5e-9
+meas tran vpeak max v(xmacro.vpuf) from=$&toff to=$&tend > /dev/null
+let overshoot = vpeak - rail
+let peak_off_mv = 1e3 * overshoot * (overshoot gt 0)
+echo peak_off_mv = $&peak_off_mv
+
+* Settled cells before turn-off
+let tcells = tlast - 1e-9
+echo vdd $&rail > cells.txt
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran q find v(xmacro.xcore.xr{$row}c{$column}.q) at=$&tcells > /dev/null
+    meas tran qb find v(xmacro.xcore.xr{$row}c{$column}.qb) at=$&tcells > /dev/null
+    echo $row $column $&q $&qb >> cells.txt
+  end
+end
+
+* Outputs, 5 ns after the edge that closes each word's latch
+echo vdd $&rail > dout.txt
+foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let tsample = tfirst + ($word + 1) * tclk + 5e-9
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran out find v(dout{$bit}) at=$&tsample > /dev/null
+    echo $word $bit $&out >> dout.txt
+  end
+end
+
+wrdata rail.txt v(pwr) v(xmacro.vpuf) v(wake)
+.endc
+
+.end

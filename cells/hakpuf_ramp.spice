@@ -1,0 +1,102 @@
+* ---------------------------------------------------------------------------
+* hakpuf_ramp.spice    header gate ramp driver, HON and WAKE
+* ---------------------------------------------------------------------------
+
+.subckt hakpuf_ramp VDD VSS PWR HG VPUF DIS WAKE
+
+* ---------------------------------------------------------------------------
+* PWR buffers
+* ---------------------------------------------------------------------------
+
+XMPB1    PWRB    PWR     VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ one gate load on PWR
+XMNB1    PWRB    PWR     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB2    PWRT    PWRB    VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNB2    PWRT    PWRB    VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------------------
+* Ramp sink
+* ---------------------------------------------------------------------------
+
+* Reference branch, enabled by PWR
+XMPE     REFT    PWRB    VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ switch, 10 mV drop
+XRREF    REFT    BIAS    VSS          sky130_fd_pr__res_high_po w=0.35 l=540                                             $ 500 kohm, 2.2 uA at tt
+XMNR1    BIAS    BIAS    VSS     VSS  sky130_fd_pr__nfet_01v8 W=1    L=2    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ diode, three units
+XMNR2    BIAS    BIAS    VSS     VSS  sky130_fd_pr__nfet_01v8 W=1    L=2    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMNR3    BIAS    BIAS    VSS     VSS  sky130_fd_pr__nfet_01v8 W=1    L=2    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMNC     BIAS    PWRB    VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the sink off when idle
+
+* Sink, one unit for IR = 0.75 uA into CM = 0.5 pF
+XMNS     HG      BIAS    VSS     VSS  sky130_fd_pr__nfet_01v8 W=1    L=2    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ one unit, a third of the reference
+
+* Miller capacitor
+XCM      HG      VPUF                 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65                                        $ 0.5 pF, least coupling at turn-off
+
+* ---------------------------------------------------------------------------
+* HG pull-down and pull-up
+* ---------------------------------------------------------------------------
+
+* Pull-down enable, PWR and not HON
+XMPN1    NORM    PWRB    VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPN2    PDN     HON     NORM    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNN1    PDN     PWRB    VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNN2    PDN     HON     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XMPD     HG      PDN     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 20 ns to the threshold
+
+* Pull-up gate, low while PWR is low and DIS is high. DIS must lead HG at
+* turn-off: the header's on-resistance cannot hold VPUF against CM within a
+* nanosecond, so MND has to be on before HG moves. The weak NMOS stack puts
+* the trip near 0.7 VDD.
+XMGP1    PUG     PWRB    VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMGP2    PUG     DIS     VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMGN1    PUG     PWRB    GATM    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ skewed high
+XMGN2    GATM    DIS     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XMPU     HG      PUG     VDD     VDD  sky130_fd_pr__pfet_01v8 W=8    L=0.15 nf=2 ad=2.32   as=2.32   pd=16.58 ps=16.58 $ CM both plates within 5 ns
+
+* ---------------------------------------------------------------------------
+* HON detector and latch
+* ---------------------------------------------------------------------------
+
+* Detector trips below the Miller plateau, so the header already conducts when
+* MND lets go; a trip above it lets HG fall on and kick VPUF below ground.
+XMDP     DET     HG      VDD     VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.5  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ header length, an eighth of its width
+XMDN     DET     BIAS    VSS     VSS  sky130_fd_pr__nfet_01v8 W=1    L=2    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ two units, trip near 12 uA of header current
+XMDM     DET     BIAS    VSS     VSS  sky130_fd_pr__nfet_01v8 W=1    L=2    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMDH     DET     PWRB    VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ outweighs the detector while PWR is low
+
+* HONB = not (DET or (PWR and HON))
+XMLP1    LATP    DET     VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMLP2    HONB    PWRT    LATP    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMLP3    HONB    HON     LATP    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMLN1    HONB    DET     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLN2    HONB    PWRT    LATN    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLN3    LATN    HON     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XMHP     HON     HONB    VDD     VDD  sky130_fd_pr__pfet_01v8 W=2    L=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ drives the DIS inverter
+XMHN     HON     HONB    VSS     VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* DIS driver
+XMSP     DIS     HON     VDD     VDD  sky130_fd_pr__pfet_01v8 W=8    L=0.15 nf=2 ad=2.32   as=2.32   pd=16.58 ps=16.58 $ 1.1 pF of clamp gates in about 1 ns
+XMSN     DIS     HON     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow fall, MND lets go as the header takes over
+
+* ---------------------------------------------------------------------------
+* WAKE replica
+* ---------------------------------------------------------------------------
+
+XMWR     REP     HG      VPUF    VDD  sky130_fd_pr__pfet_01v8 W=1    L=0.5  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ header copy, an eighth of its width
+XMWE     REP     HON     WLOAD   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ load enable
+XMWL     WLOAD   BIAS    VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long load, 0.3 uA
+XMWC     REP     DIS     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clears REP between power-ups
+
+XMWP1    WAKEB   REP     VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWN1    WAKEB   REP     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMWP2    WAKE    WAKEB   VDD     VDD  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ output to the sequencer
+XMWN2    WAKE    WAKEB   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Estimated wire loads
+CWHG     HG      VSS  20f   $ wire load, HG across the header
+CWDIS    DIS     VSS  10f   $ wire load, DIS to the core edge
+CWWAKE   WAKE    VSS  10f   $ wire load, WAKE to the macro edge
+
+.ends hakpuf_ramp

@@ -1,0 +1,159 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    review findings, fixes and covering runs
+.. ---------------------------------------------------------------------------
+
+Design review
+=============
+
+The architecture was reviewed against the specification before design work,
+and a second reading of the plan added five cases (R1 to R5). The table
+gives each failing case in short, its severity, the fix or the reason for
+none, and the test or run that covers it. "Open" marks a part that is not
+built yet, and the case stands in ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Rows with samples and no corners ran at tt only, so six rows meant
+       for every corner were judged at tt.
+     - high
+     - The locked rows list all five corners.
+     - ``signoff run signoff/hakpuf.toml`` lists items at ss, ff, sf and fs
+       for ones_fraction, supply_distance, discharge, function and
+       ramp_stability.
+   * - 2
+     - WAKE from an inverter on VPUF trips a PMOS threshold below VDD, so
+       early words read 0 at ss.
+     - high
+     - WAKE comes from a header replica on VPUF with its gate on HG. HG is
+       never forced low.
+     - Project row first_read_rail (readout.vpuf_first_wl_pct, at least
+       95 %) at every corner; ramp bench row wake_second_ramp.
+   * - 3
+     - Kind models runs no DRC, LVS or extraction, so a broken drawn core
+       would pass.
+     - high
+     - The drawn core gets its own analog configuration. Open: the layout
+       is not drawn yet.
+     - ``signoff/pending`` rows layout and hakpuf_core configuration.
+   * - 4
+     - Model agreement against a separate mismatch run misses 4 points by
+       chance about 17 % of the time.
+     - high
+     - The agreement bench feeds the model the seed's own cells. Open: the
+       model is not built yet.
+     - ``signoff/pending`` rows model and agreement.
+   * - 5
+     - With corners listed, a sign-off needs about 86 core power-ups and
+       nears the 30-minute CI aim before extraction and faults.
+     - high
+     - CPU budgets per bench. Faults are aimed at short benches; the
+       planted clamp fault reruns only the discharge bench.
+     - CPU times and the CI time in ``README.md``. One core power-up takes
+       about 120 s at ss against the 90 s budget; the miss is listed.
+   * - 6
+     - Small mV figures under 3 % of their limit are taken as misprinted
+       units.
+     - medium
+     - residual_mv, ramp_dip_mv and the other small mV figures are listed
+       under ``as_printed``.
+     - discharge and readout rows read their figures at every corner.
+   * - 7
+     - A clock stopped low with REN high lets 15 leaking read stacks pull a
+       0 column to the trip point in about 2 us at ff and 85 C.
+     - medium
+     - A weak PMOS half-keeper on each RBL, gated by the sense output.
+     - Project rows keeper_droop and keeper_hold (ff and fs at 85 C) and
+       keeper_pull (every corner), keeper bench.
+   * - 8
+     - At turn-off VPUF floated while HG swung through CM and overshot to
+       about 2.2 V at ff.
+     - medium
+     - DIS rises straight after PWR falls, and the HG pull-up waits for
+       DIS, so MND holds VPUF for the whole HG swing. Raising DIS only as HG
+       passed the header threshold still gave 70 to 470 mV of overshoot,
+       because the header cannot hold the rail against CM within a
+       nanosecond.
+     - Project row turn_off_overshoot (readout.peak_off_mv, at most 50 mV)
+       at every corner; discharge bench prints the same figure.
+   * - 9
+     - A registered REN would return word n-1 in place of word n.
+     - medium
+     - The macro has no input register. A and REN act in the cycle in
+       which they are launched.
+     - Rows function_typical and function, readpath bench.
+   * - 10
+     - A 4 mV systematic skew at 20 mV offset sigma moves the ones
+       fraction to 58 %.
+     - medium
+     - A 1 mV skew budget at every corner, measured without mismatch with
+       the array loads. The cell's offset sigma is 56 mV at tt, which
+       widens the margin.
+     - Project row cell_skew (skew bench) at every corner.
+   * - 11
+     - A plain long-channel ramp sink spreads about 4 to 1 over corners.
+     - medium
+     - IR is mirrored from a PWR-enabled res_high_po branch. The ramp bench
+       measured 0.66 to 1.51 us over the corners, about 2.3 to 1.
+     - Project row ramp_time (readout.ramp_us, 0.5 to 2.0 us) at every
+       corner.
+   * - 12
+     - A cell still regenerating counted as 0 and could hide an unsettled
+       array.
+     - low
+     - A cell that is neither 1 nor 0 by 0.5 VDD fails the run.
+     - ``tests/test_bits.py`` unsettled-cell tests; every array bench reads
+       its bits through ``hakpuf.bits``.
+   * - 13
+     - The between-class figure compares two dies of one draw, not two
+       seeds.
+     - low
+     - The uniqueness bench prints each die's ones fraction beside the
+       distance. The datasheet will state it.
+     - uniqueness bench output.
+   * - R1
+     - After a read WAKE floated high, so a request 1 us later would read
+       during the new ramp.
+     - high
+     - An NMOS gated by DIS clears the replica drain whenever the array is
+       off.
+     - Ramp bench, two power-ups 1 us apart: rows wake_release and
+       wake_second_ramp at every corner.
+   * - R2
+     - The read-stack node kept the last read's charge through discharge
+       and kicked Q by several mV at the next power-up.
+     - high
+     - DIS-gated clamps on the read node and on a matching dummy node. The
+       kick measured 5.0 mV at tt and 7.8 mV at ff without them, under
+       1e-6 mV with them.
+     - Project row remanence_kick (remanence bench) at every corner.
+   * - R3
+     - The sequencer could raise PWR again 20 to 40 ns after a fall,
+       before discharge is complete.
+     - high
+     - The sequencer must hold PWR low for at least 25 cycles (500 ns)
+       after every fall and after reset. Open: the sequencer is not built.
+     - ``signoff/pending`` row sequencer; its bench is to issue
+       back-to-back requests and a reset during a read.
+   * - R4
+     - The agreement bench's sign count bypasses the model's offset and
+       drift, so a model with zero drift would pass.
+     - high
+     - The agreement bench is to take the seed's 256 offsets in volts
+       through the model's own extraction and predict the distance with
+       noise set to zero. Open: the model is not built.
+     - ``signoff/pending`` row agreement.
+   * - R5
+     - No run reads out the extracted array, so bitline coupling in the
+       layout would go unseen.
+     - medium
+     - A project row is to run the readout bench on the extracted core at
+       tt with zero bit errors. Open: the layout is not drawn.
+     - ``signoff/pending`` row extracted_readout.

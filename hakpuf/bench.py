@@ -1,0 +1,283 @@
+# ---------------------------------------------------------------------------
+# bench.py    figures of the array benches from their dumps
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+
+from . import bits
+from .bits import ReadError
+
+
+# ---------------------------------------------------------------------------
+# Waveforms
+# ---------------------------------------------------------------------------
+
+def parse_wrdata(text, names):
+    """Columns of an ngspice wrdata file as {name: (times, values)}.
+
+    wrdata writes a time and a value column for each vector, in the order
+    the vectors were named.
+    """
+    width = 2 * len(names)
+    times, columns = [], [[] for _ in names]
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != width:
+            raise ReadError(f"wrdata line {number}: {len(words)} columns, expected {width}")
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError:
+            raise ReadError(f"wrdata line {number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise ReadError(f"wrdata line {number}: value is not finite")
+        if times and numbers[0] < times[-1]:
+            raise ReadError(f"wrdata line {number}: time runs backwards")
+        times.append(numbers[0])
+        for index, column in enumerate(columns):
+            column.append(numbers[2 * index + 1])
+    if len(times) < 2:
+        raise ReadError("wrdata file holds fewer than two points")
+    return {name: (times, column) for name, column in zip(names, columns)}
+
+
+def first_crossing(times, values, level, rising=True, after=-math.inf):
+    """Time at which the waveform first crosses a level, linearly interpolated."""
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        before, now = values[index - 1], values[index]
+        crossed = before < level <= now if rising else before > level >= now
+        if crossed:
+            share = (level - before) / (now - before)
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    edge = "rise" if rising else "fall"
+    raise ReadError(f"waveform does not {edge} through {level:.3f}")
+
+
+def running_dip(times, values, start, stop):
+    """Largest fall below the running peak between two times, in volts."""
+    peak = -math.inf
+    dip = 0.0
+    seen = 0
+    for time, value in zip(times, values):
+        if time < start or time > stop:
+            continue
+        seen += 1
+        peak = max(peak, value)
+        dip = max(dip, peak - value)
+    if seen < 2:
+        raise ReadError("ramp window holds fewer than two points")
+    return dip
+
+
+def ramp_dip(rail, vdd):
+    """Dip of VPUF from PWR rising to WAKE rising."""
+    start = first_crossing(*rail["pwr"], 0.5 * vdd)
+    stop = first_crossing(*rail["wake"], 0.5 * vdd, after=start)
+    return running_dip(*rail["vpuf"], start, stop)
+
+
+# ---------------------------------------------------------------------------
+# Readout
+# ---------------------------------------------------------------------------
+
+def parse_outputs(text, words=bits.ROWS, width=bits.COLUMNS):
+    """Supply and sampled DOUT voltages from 'vdd VOLTS' and 'WORD BIT VOLTS' lines."""
+    vdd = None
+    samples = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        try:
+            if fields[0] == "vdd" and len(fields) == 2:
+                if vdd is not None:
+                    raise ReadError("second vdd line")
+                vdd = float(fields[1])
+                continue
+            if len(fields) != 3:
+                raise ReadError(f"expected 'word bit volts', got {line.strip()!r}")
+            word, bit, volts = int(fields[0]), int(fields[1]), float(fields[2])
+        except ValueError as error:
+            raise ReadError(f"line {number}: {error}") from None
+        if not (0 <= word < words and 0 <= bit < width):
+            raise ReadError(f"line {number}: output {word},{bit} is outside the array")
+        if (word, bit) in samples:
+            raise ReadError(f"line {number}: output {word},{bit} appears twice")
+        samples[word, bit] = volts
+    if vdd is None:
+        raise ReadError("output dump has no vdd line")
+    missing = words * width - len(samples)
+    if missing:
+        raise ReadError(f"output dump lacks {missing} of {words * width} samples")
+    return vdd, samples
+
+
+def bit_errors(cell_bits, vdd, samples, words=bits.ROWS, width=bits.COLUMNS):
+    """Output bits that differ from their cells, and the smallest margin in volts.
+
+    An output between 0.2 and 0.8 of the supply counts as an error. The
+    margin is the closest approach of a sample to half the supply, signed
+    negative where the sample lies on the wrong side.
+    """
+    bits.check_bits(cell_bits)
+    if len(cell_bits) != words * width:
+        raise ReadError(f"{len(cell_bits)} cell bits for {words * width} outputs")
+    errors = 0
+    margin = math.inf
+    for word in range(words):
+        for bit in range(width):
+            expected = int(cell_bits[word * width + bit])
+            volts = samples[word, bit]
+            if bits.logic_level(volts, vdd) != expected:
+                errors += 1
+            signed = volts - 0.5 * vdd if expected else 0.5 * vdd - volts
+            margin = min(margin, signed)
+    return errors, margin
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+SUPPLIES = ("1.62", "1.80", "1.98")
+TEMPERATURES = ("-40", "25", "85")
+
+
+def figure(name, value, digits=6):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def powerup(folder):
+    reads = {name: bits.read_cells_file(os.path.join(folder, f"cells_{name}.txt"))
+             for name in SUPPLIES}
+    strings = {name: bits.bit_string(*reads[name]) for name in SUPPLIES}
+    for name in SUPPLIES:
+        figure("ones_pct", 100 * bits.ones_fraction(strings[name]))
+    for name in ("1.62", "1.98"):
+        figure("supply_distance_pct", 100 * bits.fractional_distance(strings[name], strings["1.80"]))
+    figure("split_mv", 1e3 * bits.mean_split(reads["1.80"][1]))
+
+
+def temperature(folder):
+    reads = {name: bits.read_cells_file(os.path.join(folder, f"cells_{name}.txt"))
+             for name in TEMPERATURES}
+    strings = {name: bits.bit_string(*reads[name]) for name in TEMPERATURES}
+    for name in ("-40", "85"):
+        figure("distance_pct", 100 * bits.fractional_distance(strings[name], strings["25"]))
+    figure("split_mv", 1e3 * bits.mean_split(reads["25"][1]))
+
+
+def uniqueness(folder):
+    reads = [bits.read_cells_file(os.path.join(folder, f"cells_die{die}.txt"))
+             for die in (1, 2)]
+    strings = [bits.bit_string(*read) for read in reads]
+    figure("between_pct", 100 * bits.fractional_distance(*strings))
+    for string in strings:
+        figure("ones_pct", 100 * bits.ones_fraction(string))
+    figure("split_mv", 1e3 * bits.mean_split(reads[0][1]))
+
+
+def discharge(folder):
+    vdd, cells = bits.read_cells_file(os.path.join(folder, "cells_off.txt"))
+    rail = read_text(os.path.join(folder, "rail_off.txt")).split()
+    if len(rail) != 2 or rail[0] != "vpuf":
+        raise ReadError("rail_off.txt must hold one line 'vpuf VOLTS'")
+    try:
+        vpuf = float(rail[1])
+    except ValueError:
+        raise ReadError(f"rail_off.txt: not a number: {rail[1]!r}") from None
+    nodes = [vpuf] + [value for pair in cells.values() for value in pair]
+    if not all(math.isfinite(value) for value in nodes):
+        raise ReadError("residual is not a number")
+    figure("residual_mv", 1e3 * max(abs(value) for value in nodes))
+
+
+def readout(folder):
+    vdd, cells = bits.read_cells_file(os.path.join(folder, "cells.txt"))
+    cell_bits = bits.bit_string(vdd, cells)
+    out_vdd, samples = parse_outputs(read_text(os.path.join(folder, "dout.txt")))
+    if not math.isclose(vdd, out_vdd, rel_tol=0.01):
+        raise ReadError(f"supplies of the two dumps differ: {vdd} and {out_vdd}")
+    errors, margin = bit_errors(cell_bits, vdd, samples)
+    figure("bit_errors", errors)
+    figure("dout_margin_mv", 1e3 * margin)
+    rail = parse_wrdata(read_text(os.path.join(folder, "rail.txt")), ("pwr", "vpuf", "wake"))
+    figure("ramp_dip_mv", 1e3 * ramp_dip(rail, vdd))
+    figure("ones_pct", 100 * bits.ones_fraction(cell_bits))
+
+
+def identity(folder):
+    """The identity read at DOUT and the energy of the run, as the main job shows them."""
+    vdd, samples = parse_outputs(read_text(os.path.join(folder, "dout.txt")))
+    read = []
+    for word in range(bits.ROWS):
+        for bit in range(bits.COLUMNS):
+            level = bits.logic_level(samples[word, bit], vdd)
+            if level is None:
+                raise ReadError(f"DOUT{bit} of word {word} is at {samples[word, bit]:.3f} V")
+            read.append(str(level))
+    string = "".join(read)
+    energy = logged_figure(read_text(os.path.join(folder, "run.log")), "energy_pj")
+    print(f"identity       {int(string, 2):064x}")
+    print(f"ones fraction  {100 * bits.ones_fraction(string):.1f} %")
+    print(f"energy         {energy:.1f} pJ")
+
+
+def logged_figure(text, name):
+    """The one value printed as 'name = number' in a run log."""
+    values = []
+    for line in text.splitlines():
+        left, equals, right = line.partition("=")
+        if equals and left.strip() == name:
+            try:
+                values.append(float(right))
+            except ValueError:
+                raise ReadError(f"{name} is not a number: {right.strip()!r}") from None
+    if len(values) != 1:
+        raise ReadError(f"run log holds {len(values)} values of {name}, expected one")
+    return values[0]
+
+
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise ReadError(f"can't read {path}: {error.strerror}") from None
+
+
+BENCHES = {
+    "powerup": powerup,
+    "temperature": temperature,
+    "uniqueness": uniqueness,
+    "discharge": discharge,
+    "readout": readout,
+    "identity": identity,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hakpuf.bench",
+                                     description="Figures of a hakpuf bench from its dumps.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default: $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    if not arguments.folder:
+        parser.error("no run folder given and SIGNOFF_DIR is not set")
+    try:
+        BENCHES[arguments.bench](arguments.folder)
+    except ReadError as error:
+        print(f"hakpuf.bench {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,217 @@
+# ---------------------------------------------------------------------------
+# test_bench.py    bench figures from dumps
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from hakpuf import bench, bits
+from hakpuf.bits import ReadError
+from test_bits import dump
+
+CASES = Path(__file__).parent / "cases"
+RAIL = ("pwr", "vpuf", "wake")
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        name, _, number = line.partition(" = ")
+        values.setdefault(name, []).append(float(number))
+    return values
+
+
+def outputs(states, vdd=1.8, low=0.0, high=None):
+    high = vdd if high is None else high
+    lines = [f"vdd {vdd}"]
+    for index, state in enumerate(states):
+        word, bit = divmod(index, bits.COLUMNS)
+        lines.append(f"{word} {bit} {high if state == '1' else low}")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Waveforms
+# ---------------------------------------------------------------------------
+
+def test_crossing_is_interpolated():
+    times, values = [0.0, 1.0, 2.0], [0.0, 1.0, 0.0]
+    assert bench.first_crossing(times, values, 0.25) == pytest.approx(0.25)
+    assert bench.first_crossing(times, values, 0.25, rising=False) == pytest.approx(1.75)
+    with pytest.raises(ReadError, match="does not rise"):
+        bench.first_crossing(times, values, 1.5)
+
+
+def test_running_dip_known_answer():
+    times = [0, 1, 2, 3, 4, 5]
+    values = [0.0, 0.5, 0.47, 0.9, 0.89, 0.2]
+    assert bench.running_dip(times, values, 0, 4) == pytest.approx(0.03)
+    assert bench.running_dip(times, values, 0, 5) == pytest.approx(0.7)
+
+
+def test_rising_rail_has_no_dip():
+    times = [0, 1, 2, 3]
+    assert bench.running_dip(times, [0.0, 0.6, 1.2, 1.8], 0, 3) == 0.0
+
+
+def test_ramp_dip_of_case_file():
+    rail = bench.parse_wrdata((CASES / "rail_dip.txt").read_text(), RAIL)
+    assert bench.ramp_dip(rail, 1.8) == pytest.approx(0.012, abs=1e-6)
+
+
+def test_garbled_wrdata_fails():
+    with pytest.raises(ReadError, match="line 2"):
+        bench.parse_wrdata((CASES / "rail_garbled.txt").read_text(), RAIL)
+    with pytest.raises(ReadError, match="fewer than two"):
+        bench.parse_wrdata("", RAIL)
+
+
+def test_ramp_without_wake_fails():
+    text = (CASES / "rail_dip.txt").read_text()
+    rows = [line.split() for line in text.splitlines()]
+    for row in rows:
+        row[5] = "0"
+    rail = bench.parse_wrdata("\n".join(" ".join(row) for row in rows), RAIL)
+    with pytest.raises(ReadError, match="does not rise"):
+        bench.ramp_dip(rail, 1.8)
+
+
+# ---------------------------------------------------------------------------
+# Readout comparison
+# ---------------------------------------------------------------------------
+
+def test_matching_outputs_have_no_errors():
+    states = "0110" * 64
+    vdd, samples = bench.parse_outputs(outputs(states))
+    errors, margin = bench.bit_errors(states, vdd, samples)
+    assert errors == 0
+    assert margin == pytest.approx(0.9)
+
+
+def test_each_flipped_output_counts_once():
+    states = "0110" * 64
+    read = "1" + states[1:17] + ("0" if states[17] == "1" else "1") + states[18:]
+    vdd, samples = bench.parse_outputs(outputs(read))
+    errors, margin = bench.bit_errors(states, vdd, samples)
+    assert errors == 2
+    assert margin == pytest.approx(-0.9)
+
+
+def test_half_level_output_is_an_error():
+    states = "1" * 256
+    vdd, samples = bench.parse_outputs(outputs(states, high=1.0))
+    errors, margin = bench.bit_errors(states, vdd, samples)
+    assert errors == 256
+    assert margin == pytest.approx(0.1)
+
+
+def test_output_dump_faults_fail():
+    text = outputs("1" * 256)
+    with pytest.raises(ReadError, match="lacks 1"):
+        bench.parse_outputs(text.replace("15 15 1.8\n", ""))
+    with pytest.raises(ReadError, match="twice"):
+        bench.parse_outputs(text + "0 0 1.8\n")
+    with pytest.raises(ReadError, match="line 2"):
+        bench.parse_outputs(text.replace("0 0 1.8", "0 0 high"))
+    with pytest.raises(ReadError, match="cell bits"):
+        bench.bit_errors("1" * 255, 1.8, bench.parse_outputs(text)[1])
+
+
+# ---------------------------------------------------------------------------
+# Bench figures
+# ---------------------------------------------------------------------------
+
+def test_powerup_figures(tmp_path, capsys):
+    reference = "1100" * 64
+    low = "0" * 16 + reference[16:]
+    high = reference[:-8] + "1" * 8
+    for name, states in (("1.62", low), ("1.80", reference), ("1.98", high)):
+        (tmp_path / f"cells_{name}.txt").write_text(dump(states))
+    assert bench.main(["powerup", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["ones_pct"] == pytest.approx([100 * 120 / 256, 50.0, 100 * 132 / 256])
+    assert values["supply_distance_pct"] == pytest.approx([100 * 8 / 256, 100 * 4 / 256])
+    assert values["split_mv"] == pytest.approx([1800.0])
+
+
+def test_temperature_figures(tmp_path, capsys):
+    reference = "10" * 128
+    (tmp_path / "cells_25.txt").write_text(dump(reference))
+    (tmp_path / "cells_-40.txt").write_text(dump("01" + reference[2:]))
+    (tmp_path / "cells_85.txt").write_text(dump(reference[:-1] + "1"))
+    assert bench.main(["temperature", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["distance_pct"] == pytest.approx([100 * 2 / 256, 100 * 1 / 256])
+
+
+def test_uniqueness_figures(tmp_path, capsys):
+    (tmp_path / "cells_die1.txt").write_text(dump("1" * 64 + "0" * 192))
+    (tmp_path / "cells_die2.txt").write_text(dump("1" * 128 + "0" * 128))
+    assert bench.main(["uniqueness", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["between_pct"] == pytest.approx([25.0])
+    assert values["ones_pct"] == pytest.approx([25.0, 50.0])
+
+
+def test_discharge_residual_takes_largest_magnitude(tmp_path, capsys):
+    text = dump("0" * 256).replace("7 7 0.0 1.8", "7 7 -0.004 0.003").replace(" 1.8\n", " 0.001\n")
+    text = text.replace("vdd 0.001", "vdd 1.8")
+    (tmp_path / "cells_off.txt").write_text(text)
+    (tmp_path / "rail_off.txt").write_text("vpuf 0.002\n")
+    assert bench.main(["discharge", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["residual_mv"] == pytest.approx([4.0])
+
+
+def test_readout_figures(tmp_path, capsys):
+    states = "1000" * 64
+    (tmp_path / "cells.txt").write_text(dump(states))
+    (tmp_path / "dout.txt").write_text(outputs("0" + states[1:]))
+    (tmp_path / "rail.txt").write_text((CASES / "rail_dip.txt").read_text())
+    assert bench.main(["readout", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["bit_errors"] == [1.0]
+    assert values["ramp_dip_mv"] == pytest.approx([12.0])
+    assert values["ones_pct"] == pytest.approx([25.0])
+
+
+def test_missing_dump_fails(tmp_path, capsys):
+    (tmp_path / "cells_1.80.txt").write_text(dump("1" * 256))
+    assert bench.main(["powerup", str(tmp_path)]) == 1
+    assert "can't read" in capsys.readouterr().err
+
+
+def test_unsettled_array_fails_the_bench(tmp_path, capsys):
+    for name in ("-40", "25", "85"):
+        (tmp_path / f"cells_{name}.txt").write_text(dump("1" * 256))
+    text = dump("1" * 256).replace("9 9 1.8 0.0", "9 9 0.9 0.8")
+    (tmp_path / "cells_85.txt").write_text(text)
+    assert bench.main(["temperature", str(tmp_path)]) == 1
+    assert "cell 9,9" in capsys.readouterr().err
+
+
+def test_identity_is_printed_from_outputs(tmp_path, capsys):
+    (tmp_path / "dout.txt").write_text(outputs("0" * 255 + "1"))
+    (tmp_path / "run.log").write_text("ramp_us = 1.05\nenergy_pj = 151.25\n")
+    assert bench.main(["identity", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "0" * 63 + "1" in out
+    assert "0.4 %" in out
+    assert "151.2 pJ" in out
+
+
+def test_identity_fails_on_half_level_output(tmp_path, capsys):
+    (tmp_path / "dout.txt").write_text(outputs("1" * 256).replace("3 4 1.8", "3 4 0.9"))
+    (tmp_path / "run.log").write_text("energy_pj = 150\n")
+    assert bench.main(["identity", str(tmp_path)]) == 1
+    assert "DOUT4 of word 3" in capsys.readouterr().err
+
+
+def test_logged_figure_needs_exactly_one_number():
+    assert bench.logged_figure("a = 1\nenergy_pj = 2.5e2\n", "energy_pj") == 250.0
+    with pytest.raises(ReadError, match="0 values"):
+        bench.logged_figure("energy = 1\n", "energy_pj")
+    with pytest.raises(ReadError, match="2 values"):
+        bench.logged_figure("energy_pj = 1\nenergy_pj = 2\n", "energy_pj")
+    with pytest.raises(ReadError, match="not a number"):
+        bench.logged_figure("energy_pj = \n", "energy_pj")
