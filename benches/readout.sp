@@ -76,7 +76,7 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
   save v(dout{$row})
 end
-save vdd pwr wake xmacro.vpuf xmacro.wl0 vdd#branch
+save vdd pwr wake xmacro.vpuf xmacro.dis xmacro.wl0 vdd#branch
 tran 1n $&tend
 
 let rail = v(vdd)[0]
@@ -133,7 +133,7 @@ foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
-wrdata rail.txt v(pwr) v(xmacro.vpuf) v(wake)
+wrdata rail.txt v(pwr) v(xmacro.dis) v(xmacro.vpuf) v(wake)
 .endc
 
 .end

@@ -60,3 +60,43 @@ Wire loads counted twice
    The decoder carried 12 fF per word line and the readout 10 fF per
    bitline, while the core already carries both. The block copies were
    removed.
+
+Ramp driver
+-----------
+
+Rail overshoot at turn-off
+   VPUF reached 2.27 to 2.39 V after PWR fell. HG rose fast while DIS came
+   three gates late through a weak detector pull-down, and the header's
+   on-resistance against CM and the rail (3 to 6 ns) cannot hold VPUF on a
+   nanosecond scale. A release NMOS on the detector node now raises DIS
+   straight after PWR falls, and the HG pull-up gate waits for DIS through
+   a NAND skewed to trip near 0.7 VDD. DIS therefore leads HG instead of
+   following it through the header threshold.
+
+Slow DIS rise
+   With DIS driven through a series PMOS stack, the overshoot came back.
+   DIS carries about 1.1 pF of clamp gates and wire. A separate DIS inverter
+   with an 8 um PMOS now drives it.
+
+HG pull-up against the rail discharge
+   MND pulling VPUF down dragged HG down through CM, so HG took over 5 ns
+   to rise or VPUF overshot by up to 144 mV. CM was cut from 0.75 to 0.5 pF
+   (IR from 1.1 to 0.75 uA, mirror 3 to 1) and the pull-up set to 8 um,
+   giving 4.6 to 4.8 ns at ss and 6 to 14 mV of overshoot on the core.
+
+Rail kicked below ground at turn-on
+   VPUF fell to -64 mV at tt, -59 mV at ff and -103 mV at fs when the ramp
+   started. The HON detector tripped above the Miller plateau, so MND let
+   go while HG was still falling through CM. The detector now trips near
+   12 uA of header current, below the plateau, and DIS falls over about
+   50 ns so that MND hands over gradually. The kick is now 9 to 28 mV.
+
+Macro
+-----
+
+Readout run over its CPU budget
+   With CLK running from the start, one readout run at tt used over
+   17 minutes of CPU against the 250 s budget. Each clock edge cuts the
+   time step of the whole 4,000-device circuit. The readout bench now starts
+   CLK 12 cycles before the first read, and the ramp's idle clock energy is
+   no longer in its energy figure.

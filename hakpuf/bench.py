@@ -75,9 +75,18 @@ def running_dip(times, values, start, stop):
     return dip
 
 
+RAIL = ("pwr", "dis", "vpuf", "wake")
+
+
 def ramp_dip(rail, vdd):
-    """Dip of VPUF from PWR rising to WAKE rising."""
-    start = first_crossing(*rail["pwr"], 0.5 * vdd)
+    """Dip of VPUF during the Miller-controlled ramp.
+
+    The ramp is under Miller control from DIS falling through half the
+    supply after PWR rises, when HON has released the rail discharge, to
+    WAKE rising. The turn-on step before it is judged on its own.
+    """
+    power = first_crossing(*rail["pwr"], 0.5 * vdd)
+    start = first_crossing(*rail["dis"], 0.5 * vdd, rising=False, after=power)
     stop = first_crossing(*rail["wake"], 0.5 * vdd, after=start)
     return running_dip(*rail["vpuf"], start, stop)
 
@@ -207,7 +216,7 @@ def readout(folder):
     errors, margin = bit_errors(cell_bits, vdd, samples)
     figure("bit_errors", errors)
     figure("dout_margin_mv", 1e3 * margin)
-    rail = parse_wrdata(read_text(os.path.join(folder, "rail.txt")), ("pwr", "vpuf", "wake"))
+    rail = parse_wrdata(read_text(os.path.join(folder, "rail.txt")), RAIL)
     figure("ramp_dip_mv", 1e3 * ramp_dip(rail, vdd))
     figure("ones_pct", 100 * bits.ones_fraction(cell_bits))
 

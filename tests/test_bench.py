@@ -11,7 +11,7 @@ from hakpuf.bits import ReadError
 from test_bits import dump
 
 CASES = Path(__file__).parent / "cases"
-RAIL = ("pwr", "vpuf", "wake")
+RAIL = bench.RAIL
 
 
 def figures(output):
@@ -67,11 +67,21 @@ def test_garbled_wrdata_fails():
         bench.parse_wrdata("", RAIL)
 
 
+def test_dip_window_opens_when_dis_falls():
+    text = (CASES / "rail_dip.txt").read_text()
+    early = text.replace(" 2.0e-07 0.0 2.0e-07 -0.009", " 2.0e-07 1.8 2.0e-07 -0.009")
+    early = early.replace(" 5.0e-07 0.0 5.0e-07  0.600", " 5.0e-07 1.8 5.0e-07  0.600")
+    rail = bench.parse_wrdata(early, RAIL)
+    assert bench.ramp_dip(rail, 1.8) == pytest.approx(0.005, abs=1e-6)
+    rail = bench.parse_wrdata(text, RAIL)
+    assert bench.running_dip(*rail["vpuf"], 0.0, 1.05e-6) == pytest.approx(0.022, abs=1e-6)
+
+
 def test_ramp_without_wake_fails():
     text = (CASES / "rail_dip.txt").read_text()
     rows = [line.split() for line in text.splitlines()]
     for row in rows:
-        row[5] = "0"
+        row[7] = "0"
     rail = bench.parse_wrdata("\n".join(" ".join(row) for row in rows), RAIL)
     with pytest.raises(ReadError, match="does not rise"):
         bench.ramp_dip(rail, 1.8)
