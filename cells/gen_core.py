@@ -83,13 +83,17 @@ def netlist():
     return "\n".join(out)
 
 
-def main():
-    temporary = OUTPUT + ".tmp"
+def main(argv):
+    if len(argv) > 2:
+        sys.stderr.write("usage: gen_core.py [OUTPUT]\n")
+        return 2
+    target = argv[1] if len(argv) > 1 else OUTPUT
+    temporary = target + ".tmp"
     with open(temporary, "w") as handle:
         handle.write(netlist())
-    os.replace(temporary, OUTPUT)
+    os.replace(temporary, target)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

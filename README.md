@@ -29,8 +29,8 @@ The macro is built from four blocks around the keeper cell, as shown below.
 | hakpuf_cell | `cells/hakpuf_cell.spice` | keeper pair, DIS clamps on Q and QB, read port MR1/MR2 with read-node clamp, matched dummy stack on QB |
 | hakpuf_core | `cells/hakpuf_core.spice` | 256 cells, header MPH, rail discharge MND, estimated wire loads (written by `cells/gen_core.py`) |
 | hakpuf_ramp | `cells/hakpuf_ramp.spice` | 0.5 pF MIM Miller capacitor, res_high_po-referenced ramp sink, HG pull-down and pull-up, HON latch, DIS driver, WAKE replica |
-| hakpuf_decoder | `cells/hakpuf_decoder.spice` | address hold delay, two 2-to-4 predecoders, 16 NAND3 with WLEN, word-line drivers |
-| hakpuf_readout | `cells/hakpuf_readout.spice` | phase generator (PCHB, WLEN, LE), per column precharge, half-keeper, skewed sense inverter, latch and output buffer |
+| hakpuf_decoder | `cells/hakpuf_decoder.spice` | address hold delay, two 2-to-4 predecoders, 16 NAND3 with WLEN, word-line drivers (written by `cells/gen_decoder.py`) |
+| hakpuf_readout | `cells/hakpuf_readout.spice` | phase generator (PCHB, WLEN, LE), per column precharge, half-keeper, skewed sense inverter, latch and output buffer (written by `cells/gen_readout.py`) |
 | hakpuf | `cells/hakpuf.spice` | top level, connects the blocks |
 
 ## 2 Results
