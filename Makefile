@@ -6,7 +6,9 @@ SHELL   := /bin/bash
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS    ?= $(shell nproc)
+# One core power-up holds about 2.2 GB and the two-die bench about 5 GB, so
+# eight runs at once ran a 24 GB machine out of memory.
+JOBS    ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 MAIN    := build/main
 
 # Bench post scripts call python3, so the project's environment goes first.
@@ -37,7 +39,7 @@ test: pytest
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    signoff run -j $(JOBS) $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

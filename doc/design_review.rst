@@ -56,8 +56,9 @@ built yet, and the case stands in ``signoff/pending`` until it is.
      - high
      - CPU budgets per bench. Faults are aimed at short benches; the
        planted clamp fault reruns only the discharge bench.
-     - CPU times and the CI time in ``README.md``. One core power-up takes
-       about 120 s at ss against the 90 s budget; the miss is listed.
+     - CPU times and the CI time in ``README.md``. One core power-up took
+       about 136 s at ss against 90 s, and one readout run 855 s at ss
+       against 250 s; both misses are listed in ``signoff/pending``.
    * - 6
      - Small mV figures under 3 % of their limit are taken as misprinted
        units.

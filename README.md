@@ -35,7 +35,56 @@ The macro is built from four blocks around the keeper cell, as shown below.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from
+one `signoff run signoff/hakpuf.toml` in a clean clone of commit af3ffe8 on
+8 cores, with two mismatch seeds at each corner a row names. The worst value
+over those runs is given, with the typical corner's value where the row spans
+corners. Rows of the specification that are meant for the extracted array
+are judged on the schematic until the layout exists.
+
+| row | limit | tt | worst (where) | status |
+|---|---|---|---|---|
+| ones_fraction | 40 to 60 % | 47.7 to 49.6 % | 46.5 % (sf) | met, schematic |
+| between_class | 40 to 60 % | 49.6 to 50.4 % | | met at tt in a separate `signoff sim`; in the CI run one seed ran out of memory (see 3) |
+| temperature_distance | at most 8 % | 0.4 to 2.0 % | 2.0 % (tt) | met, schematic; stretch 5 % met |
+| supply_distance | at most 5 % | 0 to 0.4 % | 0.4 % (tt) | met, schematic |
+| within_class_model | at most 10 % | | | pending, model not built |
+| model_agreement | at most 4 pp | | | pending, model not built |
+| discharge | at most 100 mV | 0.14 mV | 0.17 mV (fs) | met, schematic |
+| energy | at most 240 pJ | 79.9 to 82.4 pJ | | met, schematic (CLK starts 12 cycles before the reads) |
+| function_typical | 0 bit errors | 0 | | met, schematic |
+| function | 0 bit errors | 0 | 0 | met, schematic |
+| ramp_stability | at most 20 mV | 0 mV | 1.2 mV (ss) | met, schematic |
+| sequencer and flow rows | | | | pending, sequencer not built |
+| first_read_rail (project) | at least 95 % of VDD | 99.98 % | 99.89 % (sf) | met, schematic |
+| turn_off_overshoot (project) | at most 50 mV | 9.9 mV | 14.4 mV (fs) | met, schematic |
+| ramp_time (project) | 0.5 to 2.0 us | 0.94 to 1.00 us | 0.70 to 1.44 us | met, schematic |
+| wake_lead (project) | at least 200 ns | 957 ns | 392 ns (ss) | met, schematic |
+| cell_skew (project) | at most 1 mV | | 0.0024 mV (sf) | met, schematic |
+| remanence_kick (project) | at most 1 mV | | 3.4e-7 mV (ss) | met, schematic |
+| keeper_droop (project) | at most 100 mV | | 32 mV (fs, 85 C) | met, schematic |
+| keeper_pull (project) | at most 5 ns | | 0.82 ns (ss) | met, schematic |
+| read_phase_gap (project) | at least 0.3 ns | | 0.40 ns (fs) | met, schematic |
+| hg_pullup (project) | at most 5 ns | | 4.83 ns (ss) | met, schematic |
+| turnon_kick (project) | at most 50 mV | | 28 mV (ff) | met, schematic |
+
+The keeper length is 0.15 um, where the cell bench measured the largest
+ratio of offset spread to regeneration noise: 25 at tt, with an offset sigma
+of 56 mV and a noise estimate from .noise of about 2 mV. The planted fault
+`tests/faults/one_clamp.patch` (QB clamp left out) raises the discharge
+residual to about 450 mV at tt and is caught by the discharge row.
+
+CPU time, one thread per run, in the same CI run with eight runs at once:
+
+| run | budget | measured |
+|---|---|---|
+| one core power-up, tt | | about 133 s (powerup bench, three power-ups in 399 s) |
+| one core power-up, ss | 90 s | about 136 s (three power-ups in 407 s, at 25 C) |
+| one readout run, tt | | 780 s |
+| one readout run, ss | 250 s | 855 s |
+| whole CI, 8 cores | 30 minutes | 44 minutes 27 s |
+
+The CPU budgets are not met and stand in `signoff/pending`.
 
 ## 3 Use
 
@@ -52,6 +101,10 @@ reason.
 
 Both commands create a Python environment in `build/venv` on first use.
 `.ci/run` installs the Debian packages that they need and runs `make test`.
+`make test` runs at most six simulations at once, because one core
+power-up holds about 2.2 GB and the two-die uniqueness bench about 5 GB;
+eight at once ran a 24 GB machine out of memory. On a machine with fewer
+cores the sign-off takes correspondingly longer.
 
 ## 4 Files
 
