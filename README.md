@@ -45,7 +45,7 @@ are judged on the schematic until the layout exists.
 | row | limit | tt | worst (where) | status |
 |---|---|---|---|---|
 | ones_fraction | 40 to 60 % | 47.7 to 49.6 % | 46.5 % (sf) | met, schematic |
-| between_class | 40 to 60 % | 49.6 to 50.4 % | | met at tt in a separate `signoff sim`; in the CI run one seed ran out of memory (see 3) |
+| between_class | 40 to 60 % | 49.6 to 50.4 % | | met, schematic (run of 9044fb9; in the run of af3ffe8 one seed ran out of memory, see 3) |
 | temperature_distance | at most 8 % | 0.4 to 2.0 % | 2.0 % (tt) | met, schematic; stretch 5 % met |
 | supply_distance | at most 5 % | 0 to 0.4 % | 0.4 % (tt) | met, schematic |
 | within_class_model | at most 10 % | | | pending, model not built |
@@ -82,7 +82,7 @@ CPU time, one thread per run, in the same CI run with eight runs at once:
 | one core power-up, ss | 90 s | about 136 s (three power-ups in 407 s, at 25 C) |
 | one readout run, tt | | 780 s |
 | one readout run, ss | 250 s | 855 s |
-| whole CI, 8 cores | 30 minutes | 44 minutes 27 s |
+| whole CI, 8 cores | 30 minutes | 44 minutes 27 s (eight runs at once), 41 minutes 11 s (six at once, commit 9044fb9) |
 
 The CPU budgets are not met and stand in `signoff/pending`.
 
