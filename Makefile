@@ -6,9 +6,15 @@ SHELL   := /bin/bash
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# One core power-up holds about 2.2 GB and the two-die bench about 5 GB, so
-# eight runs at once ran a 24 GB machine out of memory.
-JOBS    ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+# Runs at once, from the free memory and the peaks of the benches. The two
+# runs of the two-macro uniqueness bench may meet, and every other run holds
+# at most one macro. Peaks in MB, measured (README.md) with a 10 % margin.
+PEAK_MACRO_MB     := 3400
+PEAK_TWO_MACRO_MB := 6800
+JOBS ?= $(shell free_mb=$$(awk '/^MemAvailable/ {print int($$2 / 1024)}' /proc/meminfo); \
+            n=$$(( 2 + (free_mb - 2 * $(PEAK_TWO_MACRO_MB)) / $(PEAK_MACRO_MB) )); \
+            cores=$$(nproc); \
+            [ $$n -gt $$cores ] && n=$$cores; [ $$n -lt 1 ] && n=1; echo $$n)
 MAIN    := build/main
 
 # Bench post scripts call python3, so the project's environment goes first.
@@ -26,16 +32,77 @@ $(PYTHON):
 # Main job: one power-up and readout at typical, seed 1
 # ---------------------------------------------------------------------------
 
-# The tool draws mismatch two seeds at a time; seed 1 is shown.
-run: $(PYTHON)
+# signoff sim draws mismatch two seeds at a time, so seed 2 runs beside the
+# seed 1 that is shown.
+run: $(PYTHON) layout
 	signoff sim signoff/hakpuf.toml readout --corner tt --samples 2 -j 2 --out $(MAIN)
 	$(PYTHON) -m hakpuf.bench identity $(MAIN)/spec/readout/tt_sample_1
+
+# ---------------------------------------------------------------------------
+# Runs outside CI
+# ---------------------------------------------------------------------------
+
+CROSSINGS        := ss,ff_hot_low,ff_cold_high,ss_hot_low,sf_cold,sf,fs,fs_hot,ss_rc_low,ff_rc_high
+CROSSING_BENCHES := skew remanence keeper readpath ramp discharge cell_ramp
+
+.PHONY: readout-schematic crossings keeper-sweep klu-check
+
+# Every deck at tt, seeds 1 and 2, with and without KLU, for the figures
+# before and after. The copies without KLU live under build/klu.
+KLU_BENCHES := powerup temperature uniqueness discharge readout ramp ramp_loop skew remanence readpath keeper
+
+klu-check: $(PYTHON) layout
+	mkdir -p build/klu/benches
+	for deck in benches/*.sp; do sed '/^\.option klu$$/d' $$deck >build/klu/$$deck; done
+	sed 's|"benches/\([a-z_]*\.sp\)"|"build/klu/benches/\1"|' signoff/hakpuf.toml >build/klu/hakpuf.toml
+	signoff sim build/klu/hakpuf.toml $(KLU_BENCHES) --corner tt --samples 2 -j $(JOBS) --out build/klu/without
+	signoff sim signoff/hakpuf.toml $(KLU_BENCHES) --corner tt --samples 2 -j $(JOBS) --out build/klu/with
+
+# Keeper width and length on the tied-ramp spread over the noise, tt, seeds 1 and 2
+keeper-sweep: $(PYTHON)
+	$(PYTHON) benches/sweep_keeper.py --jobs 3
+
+# The schematic readout at every corner, kept beside the extracted one in CI.
+# The deck probes cell nets by their extracted names, so a renamed copy runs.
+SCHEMATIC := build/readout_schematic
+
+readout-schematic: $(PYTHON)
+	mkdir -p $(SCHEMATIC)
+	sed 's/}_q)/}.q)/g; s/}_qb)/}.qb)/g' benches/readout.sp >$(SCHEMATIC)/readout.sp
+	sed 's|benches/readout.sp|$(SCHEMATIC)/readout.sp|' signoff/hakpuf.toml >$(SCHEMATIC)/hakpuf.toml
+	signoff sim $(SCHEMATIC)/hakpuf.toml readout --schematic --corner tt,ss,ff,sf,fs --samples 2 -j $(JOBS) --out $(SCHEMATIC)/run
+
+# ramp, discharge and cell_ramp draw mismatch, so they run with two samples.
+# With --samples the tool also draws samples for a bench whose rows have none,
+# so the others run without it. Each bench has its own folder. A discharge
+# run holds about 3.1 GB, so JOBS may need to be lower than the cores allow.
+crossings: $(PYTHON) layout
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	    case $$bench in ramp|discharge|cell_ramp) samples="--samples 2" ;; *) samples="" ;; esac; \
+	    signoff sim signoff/crossings/crossings.toml $$bench --corner $(CROSSINGS) $$samples \
+	        -j $(JOBS) --out build/crossings/$$bench || status=1; \
+	done; \
+	exit $$status
+
+# Clamp reset noise on the extracted core, an estimate from seeded charges,
+# at every corner and with the early clamp release at typical. Each run holds
+# two power-up decks at once.
+RESET_NOISE_CORNERS := tt ss ff sf fs
+
+.PHONY: reset-noise
+
+reset-noise: $(PYTHON) layout
+	for corner in $(RESET_NOISE_CORNERS); do \
+	    $(PYTHON) benches/reset_noise.py --corner $$corner || exit 1; \
+	done
+	$(PYTHON) benches/reset_noise.py --corner tt --lever --out build/cell/reset_noise_lever
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-test: pytest
+test: pytest layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
@@ -53,3 +120,21 @@ pending:
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Layout of the core
+# ---------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+# Magic exits 0 after a Tcl error, so the GDS itself is the test.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/hakpuf_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hakpuf_core.tcl </dev/null >build/layout.log 2>&1 || true
+	@test -s build/layout/hakpuf_core.gds || { tail -20 build/layout.log; exit 1; }
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/plot_core.py build/layout/hakpuf_core.gds doc/hakpuf_core.png

@@ -113,6 +113,7 @@ def array():
 def analysis():
     out = section("Analysis")
     out += [
+        ".option klu",
         ".tran 5n 10.02u",
         "",
         ".control",

@@ -368,7 +368,7 @@ def output_checks():
 
 def analysis():
     out = section("Analysis")
-    out += [".tran 0.5n 340n", "", ".control"]
+    out += [".option klu", ".tran 0.5n 340n", "", ".control"]
     out += saves()
     out += [
         "run",

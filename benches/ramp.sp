@@ -44,6 +44,8 @@ RP15     rbl15   vdd     2k
 * Sequencer input load on WAKE
 CWAKE    wake    0       5f
 
+.option klu
+
 .control
 save v(pwr) v(hg) v(vpuf) v(dis) v(wake) i(vddr)
 let supply = @vdd[dc]
@@ -51,18 +53,29 @@ let half   = supply / 2
 
 * A first run finds WAKE. The second runs the whole schedule: PWR falls 400 ns
 * after WAKE rises and rises again 1 us later. A source altered in a paused run
-* sets no breakpoints, so the second run starts over instead of resuming.
+* sets no breakpoints, so the second run starts over instead of resuming. It
+* stops 20 ns after the second WAKE. Delete drops the save list as well as the
+* stops, so the list is given again.
 stop when v(wake) > $&half
-tran 10n 8u
+tran 1n 8u
 let t_seen = time[length(time) - 1]
 let t_fall = t_seen + 400n
 let t_fell = t_fall + 0.3n
 let t_rise = t_fall + 1u
 let t_rose = t_rise + 0.3n
-let t_stop = t_rise + t_seen + 200n
+let t_limit = t_rise + 8u
 alter @vpwr[pwl] = [ 0 0 100n 0 100.3n $&supply $&t_fall $&supply $&t_fell 0 $&t_rise 0 $&t_rose $&supply ]
 delete all
-tran 10n $&t_stop
+save v(pwr) v(hg) v(vpuf) v(dis) v(wake) i(vddr)
+stop when time > $&t_rise
+tran 1n $&t_limit
+delete all
+stop when v(wake) > $&half
+resume
+let t_stop = time[length(time) - 1] + 20n
+delete all
+stop when time > $&t_stop
+resume
 
 * ---------------------------------------------------------------------------
 * Events

@@ -10,21 +10,24 @@ hakpuf power-up and readout of the whole macro
 * edge of 2210 ns, about 280 ns after the slowest WAKE of the corners, and
 * PWR falls at the edge after the last word. CLK starts 12 cycles before the
 * first read, because a clock running through the ramp cuts the time step at
-* every edge: such a run took over 17 minutes of CPU at tt.
+* every edge: such a run took over 17 minutes of CPU at tt. The energy of the
+* missing cycles is measured in a short run and added.
 .param tclk   = 20n
 .param tpwr   = 110.5n
 .param tfirst = 2210n
 .param tstart = {tfirst - 12 * tclk}
 .param tlast  = {tfirst + 16 * tclk}
-.param tend   = {tlast + 510n}
-.csparam tpwr = {tpwr}
-.csparam tclk = {tclk}
+.csparam tpwr   = {tpwr}
+.csparam tclk   = {tclk}
+.csparam tstart = {tstart}
 .csparam tfirst = {tfirst}
-.csparam tlast = {tlast}
-.csparam tend = {tend}
+.csparam tlast  = {tlast}
 
 * Supply
 VDD vdd 0 {vdd}
+
+* Simulator temperature as a voltage, read by the control block only
+BTEMP celsius 0 V = temper
 
 * Clock and sequencer outputs
 VCLK  clks  0 pulse(0 {vdd} {tstart} 0.2n 0.2n 9.8n 20n)
@@ -69,22 +72,67 @@ CDOUT13 dout13 0 10f
 CDOUT14 dout14 0 10f
 CDOUT15 dout15 0 10f
 
+.option klu
+
 .control
+* Cell nets as the extracted core names them. The schematic names them
+* xr0c0.q, and the readout-schematic target runs a copy so renamed.
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(xmacro.xcore.xr{$row}c{$column}.q) v(xmacro.xcore.xr{$row}c{$column}.qb)
+    save v(xmacro.xcore.xr{$row}c{$column}_q) v(xmacro.xcore.xr{$row}c{$column}_qb)
   end
   save v(dout{$row})
 end
-save vdd pwr wake xmacro.vpuf xmacro.dis xmacro.wl0 vdd#branch
-tran 1n $&tend
+save vdd pwr wake xmacro.vpuf xmacro.dis xmacro.wl0 vdd#branch celsius
+let rail = @vdd[dc]
 
+* Idle clock energy per cycle
+* The clock reaches only the phase generator, which REN holds idle and which
+* sees neither PWR nor VPUF, so the cycle is measured with PWR low. Two short
+* runs, with CLK held low and with CLK from 10 ns, share the same start from
+* the operating point, so their difference over cycles 2 to 5 is the clock's
+* own charge.
+alter @vclk[pulse] = [ 0 0 10n 0.2n 0.2n 9.8n 20n ]
+tran 1n 110n
+meas tran qidle integ vdd#branch from=30n to=110n > /dev/null
+set qidle = "$&qidle"
+alter @vclk[pulse] = [ 0 $&rail 10n 0.2n 0.2n 9.8n 20n ]
+tran 1n 110n
+meas tran qclock integ vdd#branch from=30n to=110n > /dev/null
+let cycle_pj = -(qclock - $qidle) * @vdd[dc] * 1e12 / 4
+echo clock_cycle_pj = $&cycle_pj
+let celsius = v(celsius)[0]
+set cycle_pj = "$&cycle_pj"
+
+* The energy window, PWR rising to 500 ns after PWR falls, is simulated at
+* the typical corner only (1.8 V, 25 C), where the energy row is judged.
+* Elsewhere the run ends 50 ns after PWR falls and prints no energy.
+let typical = (abs(rail - 1.8) lt 1m) and (abs(celsius - 25) lt 0.01)
+if typical
+  let tend = tlast + 510n
+else
+  let tend = tlast + 50.5n
+end
+set typical = "$&typical"
+set tend = "$&tend"
+
+* Main run
+alter @vclk[pulse] = [ 0 $&rail $&tstart 0.2n 0.2n 9.8n 20n ]
+tran 1n $tend
 let rail = v(vdd)[0]
 
-* Energy from PWR rising to 500 ns after PWR falls
-meas tran charge integ vdd#branch from=$&tpwr to=$&tend > /dev/null
-let energy_pj = -charge * rail * 1e12
-echo energy_pj = $&energy_pj
+* Energy from PWR rising to 500 ns after PWR falls. The clock runs in the
+* simulation from tstart only, so the idle cycles from PWR rising to tstart
+* are added at the energy per cycle of the short run.
+if $typical
+  meas tran charge integ vdd#branch from=$&tpwr to=$tend > /dev/null
+  let energy_run_pj = -charge * rail * 1e12
+  let energy_clock_pj = $cycle_pj * (tstart - tpwr) / tclk
+  let energy_pj = energy_run_pj + energy_clock_pj
+  echo energy_pj = $&energy_pj
+  echo energy_run_pj = $&energy_run_pj
+  echo energy_clock_pj = $&energy_clock_pj
+end
 
 * Ramp
 let low = 0.1 * rail
@@ -107,7 +155,7 @@ echo vpuf_first_wl_pct = $&vpuf_first_wl_pct
 
 * Turn-off overshoot
 let toff = tlast + 0.5e-9
-meas tran vpeak max v(xmacro.vpuf) from=$&toff to=$&tend > /dev/null
+meas tran vpeak max v(xmacro.vpuf) from=$&toff to=$tend > /dev/null
 let overshoot = vpeak - rail
 let peak_off_mv = 1e3 * overshoot * (overshoot gt 0)
 echo peak_off_mv = $&peak_off_mv
@@ -117,8 +165,8 @@ let tcells = tlast - 1e-9
 echo vdd $&rail > cells.txt
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran q find v(xmacro.xcore.xr{$row}c{$column}.q) at=$&tcells > /dev/null
-    meas tran qb find v(xmacro.xcore.xr{$row}c{$column}.qb) at=$&tcells > /dev/null
+    meas tran q find v(xmacro.xcore.xr{$row}c{$column}_q) at=$&tcells > /dev/null
+    meas tran qb find v(xmacro.xcore.xr{$row}c{$column}_qb) at=$&tcells > /dev/null
     echo $row $column $&q $&qb >> cells.txt
   end
 end

@@ -28,6 +28,8 @@ VX    vx    0 PWL(0 0 1.8u 0 1.81u 1m 2.85u 1m 2.9u {-vdd} 3.1u {-vdd} 3.15u 0)
 EP    ep    xcell.qb vx 0 1
 VP    xcell.q ep 0
 
+.option klu
+
 .control
 save vdd vpuf i(vp) xcell.rn
 tran 1n 4.8u 0 0.5n

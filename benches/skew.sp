@@ -41,6 +41,8 @@ x13 rbl wl dis vpuf vdd 0 hakpuf_cell
 x14 rbl wl dis vpuf vdd 0 hakpuf_cell
 x15 rbl wl dis vpuf vdd 0 hakpuf_cell
 
+.option klu
+
 .control
 save vdd vpuf i(vp)
 tran 1n 3u 0 0.5n

@@ -3,34 +3,88 @@ hakpuf power-up at three temperatures
 * temperature.sp    distance at -40 C and 85 C against 25 C
 * ---------------------------------------------------------------------------
 
-.include benches/die.spice
+.include cells/hakpuf.spice
 
+* Supply
 VDD  vdd  0 {vdd}
+
+* Sequencer outputs, idle except PWR
 VPWR pwrs 0 pwl 0 0 100n 0 100.2n {vdd}
 RPWR pwrs pwr 500
-xdie vdd 0 pwr bench_die
+RCLK clk  0   500
+RREN ren  0   500
+RA0  a0   0   500
+RA1  a1   0   500
+RA2  a2   0   500
+RA3  a3   0   500
+
+* Macro
+xmacro vdd 0 clk pwr ren a0 a1 a2 a3 wake
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
++ dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ hakpuf
+
+* Sequencer input loads
+CWAKE   wake   0 5f
+CDOUT0  dout0  0 10f
+CDOUT1  dout1  0 10f
+CDOUT2  dout2  0 10f
+CDOUT3  dout3  0 10f
+CDOUT4  dout4  0 10f
+CDOUT5  dout5  0 10f
+CDOUT6  dout6  0 10f
+CDOUT7  dout7  0 10f
+CDOUT8  dout8  0 10f
+CDOUT9  dout9  0 10f
+CDOUT10 dout10 0 10f
+CDOUT11 dout11 0 10f
+CDOUT12 dout12 0 10f
+CDOUT13 dout13 0 10f
+CDOUT14 dout14 0 10f
+CDOUT15 dout15 0 10f
+
+.option klu
 
 .control
-foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(xdie.xcore.xr{$row}c{$column}.q) v(xdie.xcore.xr{$row}c{$column}.qb)
-  end
-end
-save vdd
 
 * Temperature sweep
 foreach celsius 25 -40 85
   option temp = $celsius
-  tran 1n 2.6u 2.5u
-  let last = length(time) - 1
-  let rail = v(vdd)[last]
-  echo vdd $&rail > cells_{$celsius}.txt
+
+* Delete drops the save list, so it is given again for every run.
+  delete all
+  * Cell nets as the extracted core names them. The schematic names them
+  * xr0c0.q, and the readout-schematic target runs a copy so renamed.
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      let q = v(xdie.xcore.xr{$row}c{$column}.q)[last]
-      let qb = v(xdie.xcore.xr{$row}c{$column}.qb)[last]
-      echo $row $column $&q $&qb >> cells_{$celsius}.txt
+      save v(xmacro.xcore.xr{$row}c{$column}_q) v(xmacro.xcore.xr{$row}c{$column}_qb)
     end
+  end
+  save vdd wake
+
+* Run to WAKE, then 10 cycles on to where the sequencer reads. Without WAKE
+* by 5 us no dump is written, so the post script fails the run.
+  let half = @vdd[dc] / 2
+  stop when v(wake) > $&half
+  tran 1n 5u
+  let last = length(time) - 1
+  if v(wake)[last] gt half
+    let tread = time[last] + 200n
+    delete all
+    stop when time > $&tread
+    resume
+    let last = length(time) - 1
+    let rail = v(vdd)[last]
+    echo vdd $&rail > cells_{$celsius}.txt
+    foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        let q = v(xmacro.xcore.xr{$row}c{$column}_q)[last]
+        let qb = v(xmacro.xcore.xr{$row}c{$column}_qb)[last]
+        echo $row $column $&q $&qb >> cells_{$celsius}.txt
+      end
+    end
+  else
+    echo no WAKE by 5 us at $celsius C
   end
 end
 .endc

@@ -9,18 +9,35 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Cell pitch and wire estimate
-PITCH_X_UM = 6.0          # along the word line
-PITCH_Y_UM = 4.0          # along the bitline
-WIRE_FF_PER_UM = 0.12     # metal 1 or 2 at minimum width, with fringe
-RING_UM = 8.0             # feed from the block edge through the dummy ring
+HERE = os.path.dirname(os.path.abspath(__file__))
+OUTPUT = os.path.join(HERE, "hakpuf_core.spice")
+CELL = os.path.join(HERE, "hakpuf_cell.spice")
 
-WL_FF = WIRE_FF_PER_UM * (COLUMNS * PITCH_X_UM + RING_UM)
-RBL_FF = WIRE_FF_PER_UM * (ROWS * PITCH_Y_UM + RING_UM)
-DIS_FF = WIRE_FF_PER_UM * (ROWS * COLUMNS * PITCH_X_UM / 2 + ROWS * PITCH_Y_UM)
-VPUF_FF = WIRE_FF_PER_UM * (ROWS * COLUMNS * PITCH_X_UM / 2 + 2 * ROWS * PITCH_Y_UM)
+# Diffusion beyond the gate on each side of a single-finger device
+DIFFUSION_UM = 0.29
 
-OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "hakpuf_core.spice")
+
+def keeper_size(path=CELL):
+    """W and L of the keeper pair, from MN1 of the cell netlist."""
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0].upper() == "XMN1":
+                size = dict(w.split("=", 1) for w in words if "=" in w)
+                try:
+                    return float(size["W"]), float(size["L"])
+                except (KeyError, ValueError):
+                    break
+    raise ValueError(f"{path}: no keeper device XMN1 with W and L")
+
+
+def dummy_sites():
+    """Ring positions around the array, named as in layout/hakpuf_core.tcl."""
+    sites = [f"b{col}" for col in range(COLUMNS)]
+    sites += [f"t{col}" for col in range(COLUMNS)]
+    sites += [f"l{row}" for row in range(ROWS)]
+    sites += [f"r{row}" for row in range(ROWS)]
+    return sites
 
 
 def rule():
@@ -63,22 +80,31 @@ def netlist():
         "XMND VPUF DIS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 "
         "ad=0.29 as=0.58 pd=2.58 ps=5.16  $ holds VPUF while HG finishes its swing",
         "",
-        "* Estimated wire loads",
-        f"* Cell pitch {PITCH_X_UM} um along WL by {PITCH_Y_UM} um along RBL, "
-        f"{WIRE_FF_PER_UM} fF/um.",
-        f"CWVPUF VPUF VSS {VPUF_FF:.1f}f",
-        f"CWDIS  DIS  VSS {DIS_FF:.1f}f",
+        "* Cell array",
     ]
-    for row in range(ROWS):
-        out.append(f"CWWL{row:<3d} WL{row:<3d} VSS {WL_FF:.1f}f")
-    for col in range(COLUMNS):
-        out.append(f"CWRBL{col:<3d} RBL{col:<3d} VSS {RBL_FF:.1f}f")
-    out += ["", "* Cell array"]
     for row in range(ROWS):
         for col in range(COLUMNS):
             out.append(
                 f"Xr{row}c{col} RBL{col} WL{row} DIS VPUF VDD VSS hakpuf_cell"
             )
+    out += [
+        "",
+        "* Dummy ring",
+        "* Keeper pairs around the array for the edge cells' diffusion and poly,",
+        "* with every terminal on a rail.",
+    ]
+    width, length = keeper_size()
+    junction = (f"ad={width * DIFFUSION_UM:.4g} as={width * DIFFUSION_UM:.4g} "
+                f"pd={2 * (width + DIFFUSION_UM):.4g} ps={2 * (width + DIFFUSION_UM):.4g}")
+    size = f"W={width:g} L={length:g} nf=1 {junction}"
+    for site in dummy_sites():
+        name = f"XD{site.upper()}"
+        out += [
+            f"{name}N1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 {size}",
+            f"{name}N2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 {size}",
+            f"{name}P1 VDD VSS VDD VDD sky130_fd_pr__pfet_01v8 {size}",
+            f"{name}P2 VDD VSS VDD VDD sky130_fd_pr__pfet_01v8 {size}",
+        ]
     out += ["", ".ends hakpuf_core", ""]
     return "\n".join(out)
 

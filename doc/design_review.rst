@@ -6,7 +6,9 @@ Design review
 =============
 
 The architecture was reviewed against the specification before design work,
-and a second reading of the plan added five cases (R1 to R5). The table
+and a second reading of the plan added five cases (R1 to R5). Findings 14 to 21
+come from a review of the first cut, by reading its netlists and running its
+short benches, and findings 22 to 27 from a reading of the changed plan. The table
 gives each failing case in short, its severity, the fix or the reason for
 none, and the test or run that covers it. "Open" marks a part that is not
 built yet, and the case stands in ``signoff/pending`` until it is.
@@ -119,6 +121,124 @@ built yet, and the case stands in ``signoff/pending`` until it is.
      - The uniqueness bench prints each die's ones fraction beside the
        distance. The datasheet will state it.
      - uniqueness bench output.
+   * - 14
+     - The offset that chose the keeper size was a zero-volt probe's
+       current at a fixed rail. Its sign matched the powered-up bit in only
+       48 to 62 % of cells.
+     - high
+     - Offsets come from the tied ramp: Q and QB of each cell tied while
+       the ramp driver ramps the rail, the tie current at the deciding rail
+       over the tie conductance, plus the residue that the DIS release
+       leaves on Q - QB in a free ramp. The keeper was swept again on that
+       figure (``make keeper-sweep``) and W = 0.42 um, L = 0.15 um kept.
+     - Project row cell_sign_match (cell_ratio bench, at least 95 %) at
+       every corner. The agreement bench is open (``signoff/pending``).
+   * - 15
+     - The noise cell had nothing holding Q = QB, so .noise ran at a
+       resolved point with a pole that no ramp sees.
+     - medium
+     - A 1 MH inductor across Q and QB holds them equal at DC only. The
+       spectrum of Q - QB is integrated with the weight of the decision
+       window that the ramp sets, and the figure is labelled an estimate.
+     - Project row cell_held_imbalance (at most 1 mV) at every corner.
+   * - 16
+     - A whole sign-off took about 200 CPU-minutes before extraction, the
+       model and the sequencer.
+     - high
+     - KLU on every bench without .noise, identity benches ending at WAKE
+       plus 10 cycles, the readout ending 50 ns after PWR falls except at
+       tt, and CPU budgets per run and for the whole sign-off.
+     - CPU and memory table of ``README.md``.
+   * - 17
+     - With the core's layout key every readout runs on the extracted core,
+       not on the schematic at every corner as the specification words it.
+     - medium
+     - Accepted as the stronger check. The schematic readout at every
+       corner is the make target ``readout-schematic``.
+     - The target's recorded results in ``README.md``.
+   * - 18
+     - The ramp bench's 10 ns step made the supply current ring and
+       lengthened the ramp and WAKE times by up to 8 %.
+     - low
+     - A 1 ns maximum step, and the bench stops 20 ns after the second
+       WAKE.
+     - Ramp bench rows hg_pullup, turnon_kick, wake_release,
+       wake_second_ramp and ramp_bias_energy.
+   * - 19
+     - The crossings were never run, and the identity benches powered the
+       core with stand-ins for the decoder and the precharge devices.
+     - medium
+     - ``make crossings`` runs each block's shortest bench at the
+       crossings once. The identity benches instantiate the whole macro
+       with CLK and REN low.
+     - ``doc/crossings.rst``; rows ones_fraction, supply_distance,
+       temperature_distance, between_class and discharge.
+   * - 20
+     - The energy row left out the clock during the ramp.
+     - medium
+     - The readout bench measures the idle clock's energy per cycle in a
+       short run of the same circuit and adds it for every cycle from PWR
+       rising to its own clock's start. It prints the part it added as
+       energy_clock_pj.
+     - Row energy. The system bench's own energy is open with the
+       sequencer (``signoff/pending``).
+   * - 21
+     - A 5 ns step flipped the six or seven cells that resolve last, and a
+       design-failure note said that cells were left unsettled.
+     - low
+     - The array and ramp benches keep a 1 ns maximum step, and the note
+       is corrected.
+     - ``doc/failures.rst``.
+   * - 22
+     - The per-run CPU budgets could not hold with the clock through the
+       ramp and a ring of full dummy cells.
+     - high
+     - Budgets set from measured costs (45 s and 70 s per extracted core
+       power-up, 450 s and 550 s per readout, 240 CPU-minutes in all).
+       Dummies carry only the keeper pair.
+     - CPU table of ``README.md``; misses stand in ``signoff/pending``.
+   * - 23
+     - Six runs at once of the whole-macro benches could need 29 GB on a
+       24 GB machine.
+     - high
+     - Every bench's peak memory is recorded, and ``make test`` sets its
+       job count from the largest peak and the free memory.
+     - Memory column of the CPU table; ``JOBS`` in the Makefile.
+   * - 24
+     - With the core extracted, a fault in the cell's schematic no longer
+       changes what the benches simulate.
+     - high
+     - The circuit fault moved to the DIS driver of hakpuf_ramp
+       (``tests/faults/dis_pullup_source.patch``), still aimed at the
+       discharge row.
+     - The faults check of ``signoff/hakpuf.toml``.
+   * - 25
+     - The tied ramp matched the free bit in only 95.3 to 96.5 % of cells
+       and missed the release residue.
+     - medium
+     - The residue from a free ramp is added to each tied offset, and the
+       match is graded at every corner. The flipped-cell comparison comes
+       with the agreement bench.
+     - Row cell_sign_match at every corner. The flipped-cell row is open
+       (``signoff/pending``).
+   * - 26
+     - d_cosim's default delays would launch A and REN 2.5 ns after the
+       edge and hide both hold hazards of the read path.
+     - medium
+     - The readout bench keeps A and REN at 0.5 ns after the edge. The
+       system bench with 1 ps bridges is open with the sequencer.
+     - Rows function and function_typical; system bench open
+       (``signoff/pending``).
+   * - 27
+     - The clamps' reset noise, about 2 mV rms on Q - QB, was missing from
+       the noise input, and alone flipped about 2 % of cells.
+     - high
+     - The cell_ratio bench measures the node capacitance with a known
+       charge and adds sqrt(kT/C) of both nodes to the regeneration noise
+       in the offset-to-noise ratio. A seeded transient estimates the cells
+       that it flips (``make reset-noise``).
+     - Row cell_offset_to_noise; ``doc/reset_noise.rst``. The model's
+       noise input is open (``signoff/pending``).
    * - R1
      - After a read WAKE floated high, so a request 1 us later would read
        during the new ramp.

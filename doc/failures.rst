@@ -29,10 +29,13 @@ Skew from bitline leakage
    counterpart on the dummy node. MD2 now copies MR2 with its drain on RBL
    and its gate on VSS, and the skew fell to 7e-6 mV at sf.
 
-Unsettled cells at a coarse time step
-   With a 5 ns maximum step the bit pattern changed and three or four cells
-   were still unsettled at the sample time. The array benches keep a 1 ns
-   maximum step.
+Late cells flipped by a coarse time step
+   With a 5 ns maximum step the bit pattern changed. No cell was left
+   unsettled, but the six or seven cells that resolve last (each among the
+   24 latest of 256) took the other state. The DIS release leaves a few mV
+   on Q - QB, which the offset then drags for 50 to 90 ns before the cell
+   regenerates, and a coarse step integrates that phase wrongly. The array
+   and ramp benches keep a 1 ns maximum step.
 
 Read path
 ---------
@@ -98,5 +101,84 @@ Readout run over its CPU budget
    With CLK running from the start, one readout run at tt used over
    17 minutes of CPU against the 250 s budget. Each clock edge cuts the
    time step of the whole 4,000-device circuit. The readout bench now starts
-   CLK 12 cycles before the first read, and the ramp's idle clock energy is
-   no longer in its energy figure.
+   CLK 12 cycles before the first read. The idle clock's energy per cycle
+   is measured in a short run of the same circuit and added for the cycles
+   that the main run leaves out, so the energy figure still counts the clock
+   from PWR rising.
+
+Idle clock energy of either sign
+   The first measurement of the idle clock's energy per cycle took the
+   leakage over 2 to 10 ns of a short run and scaled it to the clock
+   window. The run was still settling from its operating point, and the
+   added clock energy came out at -101 and +18 pJ for seeds 1 and 2 at tt.
+   Two short runs with CLK held low and with CLK running now share the same
+   start, and their difference gives 0.19 pJ per cycle for both seeds.
+
+Cell probes lost on the extracted core
+   The first powerup run on the extracted core failed with every cell
+   vector missing. Extraction names the storage nets xr0c0_q, and signoff
+   renames a probe such as v(xcore.xr0c0.q) only where the core is
+   instantiated at the top of the deck, not inside the macro as
+   xmacro.xcore. The identity and readout decks now probe the extracted
+   names, and ``make readout-schematic`` runs a copy renamed for the
+   schematic.
+
+Core layout
+-----------
+
+Extracted array biased towards ones
+   The extracted array powered up 54 to 62 % ones at tt with seeds 1 and 2
+   (powerup bench, three supplies), against 46 to 50 % on the schematic.
+   The Q crossing of the keeper pair runs beside the PMOS and the QB
+   crossing beside the NMOS, so Q coupled 42 aF more to VPUF and QB 16 aF
+   more to DIS. A tied ramp of the extracted core without mismatch gave
+   6.3 mV of offset at a 0.6 V rail and 3.2 mV of release residue in every
+   cell, both towards 1. Moving the upper DIS line off the QB crossing
+   changed the coupling by under 2 aF. A QB pad under the VPUF line, long
+   enough to balance VPUF, also reached the clamp column and added as much
+   coupling to DIS, which raised the residue to 5.8 mV. The layout now has a
+   short QB pad under a locally widened VPUF line and a Q pad on its clamp
+   strap under the upper DIS line. The core_skew bench of
+   ``signoff/hakpuf_core.toml`` (tied ramp of the extracted core without
+   mismatch, offset plus residue over rails of 0.25 to 0.4 VDD) gives
+   1.06 mV at tt, 0.30 mV at ss and 1.99 mV at ff. Three other sizings of
+   the pads gave 1.20, 1.49 and 2.46 mV, 1.19, 0.32 and 1.96 mV (with the
+   DIS line raised, which the turn-off overshoot below ruled out), and
+   0.34, 1.65 and 4.21 mV. The 1 mV skew budget is not met on the drawn
+   cell at tt and ff and stands in ``signoff/pending``. Q still carries
+   about 60 aF less static load than QB, which the corners weigh
+   differently, so a further step would add that load to Q.
+
+Ramp driver on the drawn core
+-----------------------------
+
+Slow HG pull-up at ss
+   The extracted DIS net carries 690 fF of wiring, against the 100 fF that
+   the schematic estimated, so DIS rises later after PWR falls and the HG
+   pull-up, which waits for DIS, follows it. PWR falling to HG at 90 % took
+   5.7 to 6.0 ns at ss, 5.4 to 5.6 ns at sf_cold and 5.1 to 5.4 ns at
+   ss_rc_low against 5 ns (``doc/crossings.rst``). Doubling the widths of
+   the PUG pull-down pair XMGN1 and XMGN2 lowered the trip on DIS and gave
+   5.3 to 5.6 ns at ss (ramp bench, seeds 1 and 2), still over the limit,
+   so the change was not kept. A stronger DIS pull-up is barred by the
+   turn-off overshoot below. The row stands in ``signoff/pending``.
+
+Turn-off overshoot from DIS coupling
+   The extracted core couples VPUF to DIS by 70 to 90 fF, mostly between
+   the VPUF and upper DIS lines of each cell. DIS rises in about a
+   nanosecond after PWR falls and lifts VPUF above VDD before MND and the
+   header can take the charge back: 50 to 53 mV at tt, 55 to 65 mV at fs
+   (discharge bench, seeds 1 and 2), against the 50 mV row. Doubling the DIS
+   pull-up XMSP made it worse (53 mV at tt, 69 to 72 mV at fs). Raising the
+   upper DIS line towards VPUF for the skew balance had added 16 fF, so the
+   line went back to the clamps' gate contacts. The row stands in
+   ``signoff/pending`` where it is missed.
+
+Tied-ramp offsets at the slow corners
+   The cell_ratio bench matched the sign of offset plus residue to the free
+   bit in 92 to 98 % of cells at ss and 77 to 97 % at sf, against 95 %. The
+   tied offsets alone matched 91 to 98 % and 91 to 95 %, but their spread
+   came out at 3 to 71 mV between seeds of one corner, so the conductance
+   taken from a 1 mV step across the tie is not a stable divisor there.
+   Tightening the current tolerance to 1e-15 A changed none of this and was
+   not kept. The row stands in ``signoff/pending``.

@@ -1,0 +1,209 @@
+.. ---------------------------------------------------------------------------
+.. reset_noise.rst    clamp reset noise estimate and early clamp release
+.. ---------------------------------------------------------------------------
+
+Clamp reset noise
+=================
+
+1 Clamp release
+---------------
+
+Between reads the clamps MC1 and MC2 hold Q and QB of every cell at VSS,
+and MC3 and MC4 hold the two read-stack nodes. They let go as DIS falls,
+while VPUF steps up from ground, and each storage node keeps the thermal
+noise of its clamp's channel, a charge of sqrt(kTC) on a node of
+capacitance C. The offset then drags Q - QB for 50 to 90 ns before the cell
+regenerates, so a cell with a small offset can power up in either state.
+Transient devices are silent in ngspice, so the power-up benches of the
+sign-off never show this noise. The figures below are an estimate made by
+placing seeded charges of that size on the extracted core in a transient.
+
+The runs were made while the balance pads of the drawn core were being
+sized (``doc/failures.rst``, Core layout), so each corner used an earlier
+revision of its wiring capacitance. They were not repeated on the present
+layout.
+
+2 Method
+--------
+
+The bench ``benches/reset_noise.py`` writes its decks and a copy of
+``signoff/hakpuf.toml`` under its output folder and runs them with
+``signoff sim`` at one corner. Every run is one mismatch draw of the core,
+seed 1. ``signoff sim`` draws two mismatch samples at least, so each deck
+stops at once for sample 2 and writes ``skipped.txt`` there.
+
+A first deck holds the extracted core alone, with VPUF at ground, the header
+off and DIS low. It places 50 aC into every Q at 2 ns and into every QB at
+12 ns and takes each node's capacitance from its voltage step, as the
+cell_noise bench does for one schematic cell. The core netlist that this run
+extracts is kept and simulated by every power-up deck of the run, so a
+layout rebuilt in the meantime cannot split the comparison.
+
+Two power-up decks then run at once. Each holds hakpuf_ramp and the
+extracted core, with the word lines at VSS and every bitline held at VDD
+through 2 kohm in place of the decoder and readout, and a voltage-controlled current source on each of the 512
+storage nodes. A short first run finds the release, where DIS falls through
+5 % of VDD. The charge source then pulses for 1.1 ns from that time, and
+each power-up runs to WAKE and 200 ns on, as the powerup bench does. Each
+deck starts with a noise-free power-up, and both of them must give the same
+bits, or the run fails. Each noisy power-up gives every node a charge of
+n sqrt(k T C), with C the node's own measured capacitance, T the corner's
+temperature and n a standard normal number. The numbers come from Python's
+``random.Random(1)``, so every corner and both clamp schemes see the same
+draws.
+
+The figures are the share of the 256 cells whose bit differs from the
+noise-free power-up (mean, least and most over the 12 draws), and the
+fractional distance between two noisy power-ups, averaged over the 66
+pairs.
+
+3 Use
+-----
+
+The commands below run the estimate. Each run holds two ngspice processes
+at once, and a run of 12 draws took 7 to 16 minutes on a shared 8-core
+machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Command
+     - Result
+   * - ``make reset-noise``
+     - every corner, then the early clamp release at tt
+   * - ``build/venv/bin/python benches/reset_noise.py --corner ss``
+     - one corner, in ``build/cell/reset_noise/ss``
+   * - ``build/venv/bin/python benches/reset_noise.py --corner tt --lever --out build/cell/reset_noise_lever``
+     - the early clamp release at tt (section 6)
+
+The options are listed in the next table.
+
+========== ======================== ==============================================
+Option     Default                  Meaning
+========== ======================== ==============================================
+--corner   tt                       corner of ``signoff/hakpuf.limits.toml``
+--draws    12                       noisy power-ups
+--jobs     2                        power-up decks run at once
+--seed     1                        seed of the charge draws
+--scale    1                        charge in units of sqrt(kTC)
+--lever    off                      storage and read-node clamps on their own gate
+--out      build/cell/reset_noise   output folder, one subfolder per corner
+========== ======================== ==============================================
+
+Each corner's folder holds ``results.txt`` with the figures, the decks, the
+kept core netlist and the signoff run folders under ``runs/``.
+
+4 Node capacitance
+------------------
+
+The capacitance of every storage node was measured on the extracted core at
+each corner. The table gives the mean and range over the 512 nodes, and the
+resulting reset noise of one node, sqrt(kT/C).
+
+======= ============= =============== ============== ============== ===============
+Corner  Temperature   C mean (fF)     C least (fF)   C most (fF)    sqrt(kT/C) (mV)
+======= ============= =============== ============== ============== ===============
+tt      25 C          3.490           3.423          3.557          1.086
+ss      -40 C         3.594           3.485          3.701          0.947
+ff      85 C          3.360           3.180          3.427          1.213
+sf      85 C          3.316           3.029          3.402          1.221
+fs      -40 C         3.631           3.573          3.685          0.942
+======= ============= =============== ============== ============== ===============
+
+The extracted nodes carry about 1.6 fF of wiring beyond the 1.91 fF that
+the cell_ratio bench measured on one schematic cell at tt (run
+``build/cell/sweep/w0.42_l0.15``). The estimate uses the extracted values,
+since the extracted core is what the power-ups simulate.
+
+5 Results
+---------
+
+The table below gives the estimate at each corner that was run, from the
+extracted core with mismatch seed 1 and charge seed 1. In every run the
+noise-free power-ups of the two decks gave the same bits.
+
+======= ============ ============ ========================= ============= ===================================
+Corner  Release (ns) Ones (%)     Cells that differ (%)     Between noisy Run folder
+                                  mean, least to most       power-ups (%)
+======= ============ ============ ========================= ============= ===================================
+tt      234.9        54.7         2.25, 1.56 to 3.12        3.30          ``build/cell/reset_noise/tt``
+ss      248.6        63.7         0.42, 0.00 to 1.17        0.73          ``build/cell/reset_noise/ss``
+ff      229.0        45.3         0.36, 0.00 to 0.78        0.35          ``build/cell/reset_noise/ff``
+sf      289.4        50.8         0.98, 0.39 to 2.73        1.60          ``build/cell/reset_noise/sf``
+fs      191.3        47.7         0.75, 0.00 to 1.17        1.08          ``build/cell/reset_noise/fs``
+======= ============ ============ ========================= ============= ===================================
+
+The share of differing cells is largest at tt, where reset noise alone
+changes 4 to 8 cells of 256 in each power-up. The other corners lie between
+0.36 % (ff) and 0.98 % (sf). Every run ended with every cell settled.
+
+A check at tt with every charge scaled to 0.001 of its size changed no
+cell in 2 draws (``--draws 2 --scale 0.001``, run folder
+``build/cell/reset_noise_numerics/tt``), so the time steps that the charge
+sources add do not flip cells by themselves. That run extracted a later
+revision of the layout (section 7).
+
+6 Early clamp release
+---------------------
+
+A clamp could instead let go while the rail is still at ground, before MND
+releases VPUF. The bench weighs this on copies only. With ``--lever`` the
+kept core netlist is rewritten so that the gates of MC1 to MC4 in all 256
+cells, with the coupling capacitors of the strap that joins them, sit on a
+new port DISC. MND keeps DIS. The deck drives DISC from VDD to VSS between
+90 and 95 ns through 1 kohm, before PWR rises at 100 ns, and the charges
+are placed as DISC falls through 5 % of VDD. Nothing else changes, and the
+draws are those of the plain run.
+
+The table compares the two schemes at tt over the same 12 draws. Both runs
+extracted the same core netlist, and the early run rewrote its own copy.
+
+=========================== ====================== ======================
+Figure at tt                DIS releases clamps    DISC releases clamps
+                            (plain)                (early)
+=========================== ====================== ======================
+Release (ns)                234.9                  96.6
+Ones, noise-free (%)        54.7                   59.4
+Cells that differ, mean (%) 2.25                   2.28
+Least to most (%)           1.56 to 3.12           1.17 to 3.12
+Between noisy power-ups (%) 3.30                   3.04
+Run folder                  ``reset_noise/tt``     ``reset_noise_lever/tt``
+=========================== ====================== ======================
+
+The run folders are under ``build/cell``. Per draw, the early release
+changed the count of differing cells by +0.08 cells on average (+0.03
+percentage points), with a standard error of 0.18 points for that paired
+difference. The early release also changed 12 of the noise-free bits of
+this draw (4.7 %) and raised their ones fraction from 54.7 to 59.4 %, so it
+moves the identity itself.
+
+Neither scheme is better by a margin that this estimate can resolve. The
+early release gives 0.03 points more differing cells and 0.26 points less
+distance between noisy power-ups, both well inside the sampling error. The
+charge each clamp leaves is sqrt(kTC) whenever it lets go, and the early
+release keeps the same nodes at the same capacitance, so it cannot remove
+that charge. On this estimate the plain release by DIS is the better
+choice. The early release gains nothing measurable, moves the noise-free
+bits, and would need a second gate line across the array and a change to
+the DIS driver.
+
+7 Limits of the estimate
+------------------------
+
+The charges are placed as one lump at the release, each node
+independently. The estimate does not model the clamp's channel letting go
+while the cell already has some gain, nor any correlation between Q and QB.
+Every figure comes from one mismatch draw, and 12 draws give the share of
+differing cells to about 0.2 percentage points (standard error of the mean
+at tt).
+
+The core layout was being revised while the corners were run, so each
+corner's run extracted the layout of its own time. The devices were the
+same in every extraction and only the wiring capacitors differed, which
+shows in the spread of node capacitance over corners. Within a run, and
+between the two runs at tt in section 6, the netlist was the same file.
+
+The early release was run at tt only, which is also the worst corner of
+the plain release. No second mismatch draw and no schematic run were
+made.

@@ -1,0 +1,335 @@
+# ---------------------------------------------------------------------------
+# cell.py    tied-ramp offsets, cell noise and their ratio
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+
+from . import bits
+from .bench import first_crossing, figure, read_text
+from .bits import ReadError
+
+DECIDE_LEVEL = 0.05
+TIE_STEP = 1e-3
+RELEASE_SHARE = 0.05
+
+
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+
+def parse_table(text, names):
+    """Columns of an ngspice wrdata table written with wr_singlescale and wr_vecnames.
+
+    The header must name the scale and then exactly the given vectors.
+    """
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise ReadError("table is empty")
+    header = lines[0].split()
+    expected = ["time"] + list(names)
+    if header != expected:
+        raise ReadError(f"table header {header[:4]}... does not match {expected[:4]}...")
+    width = len(expected)
+    columns = [[] for _ in expected]
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != width:
+            raise ReadError(f"table line {number}: {len(words)} columns, expected {width}")
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError:
+            raise ReadError(f"table line {number}: not a number in {line.strip()[:40]!r}") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise ReadError(f"table line {number}: value is not finite")
+        if columns[0] and numbers[0] <= columns[0][-1]:
+            raise ReadError(f"table line {number}: time does not increase")
+        for column, value in zip(columns, numbers):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise ReadError("table holds fewer than two points")
+    return dict(zip(expected, columns))
+
+
+def value_at(times, values, when):
+    """Linear interpolation of a waveform at one time inside it."""
+    if not times[0] <= when <= times[-1]:
+        raise ReadError(f"time {when:.3e} s is outside the waveform")
+    for index in range(1, len(times)):
+        if times[index] >= when:
+            share = (when - times[index - 1]) / (times[index] - times[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def first_above(times, values, level):
+    """Time at which |value| first reaches a level, linearly interpolated."""
+    for index in range(1, len(times)):
+        before, now = abs(values[index - 1]), abs(values[index])
+        if before < level <= now:
+            share = (level - before) / (now - before)
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    raise ReadError(f"|Q - QB| never reaches {level * 1e3:.0f} mV")
+
+
+# ---------------------------------------------------------------------------
+# Tied ramp
+# ---------------------------------------------------------------------------
+
+def deciding_rail(times, vpuf, imbalances, level=DECIDE_LEVEL):
+    """Mean VPUF at which the free cells' |Q - QB| reaches the level."""
+    rails = [value_at(times, vpuf, first_above(times, split, level)) for split in imbalances]
+    if not rails:
+        raise ReadError("no cells")
+    return sum(rails) / len(rails)
+
+
+def tie_currents_at(times, vpuf, currents, rail):
+    """Tie currents where VPUF first rises through the rail."""
+    when = first_crossing(times, vpuf, rail)
+    return [value_at(times, current, when) for current in currents]
+
+
+def tied_offsets(first, second, step=TIE_STEP):
+    """Input-referred offsets in volts from tie currents with 0 and step across the tie.
+
+    Positive means the cell prefers Q high (bit 1). A tie conductance that is
+    not positive means the cell was not regenerating at that rail.
+    """
+    if len(first) != len(second):
+        raise ReadError(f"{len(first)} and {len(second)} tie currents")
+    if not first:
+        raise ReadError("no tie currents")
+    offsets = []
+    for index, (current, stepped) in enumerate(zip(first, second)):
+        conductance = (stepped - current) / step
+        if not conductance > 0:
+            raise ReadError(f"cell {index}: tie conductance {conductance:.3e} S is not positive")
+        offsets.append(current / conductance)
+    return offsets
+
+
+def release_residues(times, dis, imbalances, vdd, share=RELEASE_SHARE):
+    """Q - QB of each free cell as DIS falls through a share of the supply."""
+    when = first_crossing(times, dis, share * vdd, rising=False)
+    return [value_at(times, split, when) for split in imbalances]
+
+
+def decision_window(times, dis, vpuf, rail, vdd, share=RELEASE_SHARE):
+    """Time from the clamp release to VPUF rising through the deciding rail."""
+    release = first_crossing(times, dis, share * vdd, rising=False)
+    window = first_crossing(times, vpuf, rail, after=release) - release
+    if not window > 0:
+        raise ReadError("VPUF reaches the deciding rail before the clamps release")
+    return window
+
+
+def settled_bits(imbalances, vdd):
+    """Bit of each free cell from its final Q - QB; an unsettled cell fails."""
+    return [bits.cell_bit(split[-1], 0.0, vdd) for split in imbalances]
+
+
+def sign_match(offsets, residues, cell_bits):
+    """Share of cells whose offset plus residue has the sign of the free bit."""
+    if not (len(offsets) == len(residues) == len(cell_bits)) or not offsets:
+        raise ReadError("offsets, residues and bits differ in number or are empty")
+    matches = sum(1 for offset, residue, bit in zip(offsets, residues, cell_bits)
+                  if (offset + residue > 0) == (bit == 1) and offset + residue != 0)
+    return matches / len(offsets)
+
+
+def settle_lead(times, wake, imbalances, vdd):
+    """WAKE rising through half the supply, less the time the last cell settles."""
+    settled = max(first_above(times, split, 0.5 * vdd) for split in imbalances)
+    return first_crossing(times, wake, 0.5 * vdd) - settled
+
+
+def mean_sigma(values):
+    if len(values) < 2:
+        raise ReadError("a spread needs at least two values")
+    mean = sum(values) / len(values)
+    variance = sum((value - mean) ** 2 for value in values) / (len(values) - 1)
+    return mean, math.sqrt(variance)
+
+
+def read_supply(path):
+    words = read_text(path).split()
+    if len(words) != 3 or words[:2] != ["vdd", "="]:
+        raise ReadError(f"{path} must hold one line 'vdd = VOLTS'")
+    try:
+        vdd = float(words[2])
+    except ValueError:
+        raise ReadError(f"{path}: not a number: {words[2]!r}") from None
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ReadError(f"{path}: supply {vdd} is not positive")
+    return vdd
+
+
+def ramp_figures(folder, cells=64):
+    """Figures of the tied-ramp bench from its three tables."""
+    imbalance_names = [f"d{index}" for index in range(cells)]
+    tie_names = [f"i(vt{index})" for index in range(cells)]
+    vdd = read_supply(os.path.join(folder, "supply.txt"))
+    free = parse_table(read_text(os.path.join(folder, "free.txt")),
+                       ["v(vpuf)", "v(dis)", "v(wake)"] + imbalance_names)
+    tied = [parse_table(read_text(os.path.join(folder, name)), ["v(vpuf)"] + tie_names)
+            for name in ("tied.txt", "tied_1mv.txt")]
+
+    times = free["time"]
+    imbalances = [free[name] for name in imbalance_names]
+    rail = deciding_rail(times, free["v(vpuf)"], imbalances)
+    currents = [tie_currents_at(run["time"], run["v(vpuf)"], [run[name] for name in tie_names], rail)
+                for run in tied]
+    offsets = tied_offsets(*currents)
+    residues = release_residues(times, free["v(dis)"], imbalances, vdd)
+    window = decision_window(times, free["v(dis)"], free["v(vpuf)"], rail, vdd)
+    cell_bits = settled_bits(imbalances, vdd)
+    conductances = [(stepped - current) / TIE_STEP for current, stepped in zip(*currents)]
+
+    mean, sigma = mean_sigma(offsets)
+    _, residue_sigma = mean_sigma(residues)
+    return {
+        "sign_match_pct": 100 * sign_match(offsets, residues, cell_bits),
+        "tied_sign_match_pct": 100 * sign_match(offsets, [0.0] * len(offsets), cell_bits),
+        "offset_sigma_mv": 1e3 * sigma,
+        "offset_mean_mv": 1e3 * mean,
+        "residue_sigma_mv": 1e3 * residue_sigma,
+        "ones_pct": 100 * sum(cell_bits) / len(cell_bits),
+        "deciding_rail_v": rail,
+        "decision_window_ns": 1e9 * window,
+        "tie_conductance_us": 1e6 * sum(conductances) / len(conductances),
+        "settle_lead_ns": 1e9 * settle_lead(times, free["v(wake)"], imbalances, vdd),
+    }
+
+
+def ramp(folder):
+    for name, value in ramp_figures(folder).items():
+        figure(name, value)
+
+
+# ---------------------------------------------------------------------------
+# Noise
+# ---------------------------------------------------------------------------
+
+def offset_to_noise(sigma, regeneration, reset):
+    """Offset spread over the regeneration and reset noise in quadrature."""
+    for name, value in (("offset sigma", sigma), ("regeneration noise", regeneration),
+                        ("reset noise", reset)):
+        if not (math.isfinite(value) and value >= 0):
+            raise ReadError(f"{name} {value} is not a non-negative number")
+    total = math.hypot(regeneration, reset)
+    if total == 0:
+        raise ReadError("total noise is zero")
+    return sigma / total
+
+
+# ---------------------------------------------------------------------------
+# Command bench: tied ramp, then noise at its deciding rail
+# ---------------------------------------------------------------------------
+
+def logged_figures(text):
+    """Every 'name = number' line of a run log, as {name: [values]}."""
+    values = {}
+    for line in text.splitlines():
+        left, equals, right = line.partition("=")
+        name = left.strip()
+        if not equals or not name.isidentifier():
+            continue
+        try:
+            values.setdefault(name, []).append(float(right))
+        except ValueError:
+            continue
+    return values
+
+
+def one_figure(values, name):
+    found = values.get(name, [])
+    if len(found) != 1:
+        raise ReadError(f"run log holds {len(found)} values of {name}, expected one")
+    return found[0]
+
+
+def deck_text(path, replace=None):
+    """Title line and body of a deck, with '.param NAME = ...' lines replaced."""
+    lines = read_text(path).splitlines()
+    if len(lines) < 2:
+        raise ReadError(f"{path} is not a deck")
+    replace = dict(replace or {})
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 3 and words[0] == ".param" and words[1] in replace and words[2] == "=":
+            lines[index] = f".param {words[1]} = {replace.pop(words[1])}"
+    if replace:
+        raise ReadError(f"{path} has no .param line for {', '.join(sorted(replace))}")
+    return lines[0], "\n".join(lines[1:]) + "\n"
+
+
+def simulate(folder, name, deck, replace=None):
+    """Runs a deck on the signoff header and netlist; returns its log."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ReadError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    title, body = deck_text(deck, replace)
+    path = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(path, "w") as handle:
+        handle.write(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = read_text(log)
+    failed = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or failed:
+        raise ReadError(f"{name} simulation failed ({failed[0] if failed else result.returncode}), see {log}")
+    return text
+
+
+NOISE_FIGURES = ("held_imbalance_mv", "regen_noise_mv", "reset_noise_mv", "node_cap_ff")
+
+
+def ratio(folder, root="."):
+    """Tied ramp, then the held cell at its deciding rail and decision window."""
+    simulate(folder, "ramp", os.path.join(root, "benches", "cell_ramp.sp"))
+    values = ramp_figures(folder)
+    replace = {"decide": f"{values['deciding_rail_v']:.6f}",
+               "window": f"{values['decision_window_ns']:.3f}n"}
+    noise = logged_figures(simulate(folder, "noise", os.path.join(root, "benches", "cell_noise.sp"),
+                                    replace))
+    for name in NOISE_FIGURES:
+        values[name] = one_figure(noise, name)
+    values["offset_to_noise"] = offset_to_noise(values["offset_sigma_mv"],
+                                                values["regen_noise_mv"], values["reset_noise_mv"])
+    for name, value in values.items():
+        figure(name, value)
+
+
+# ---------------------------------------------------------------------------
+# Entry
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hakpuf.cell",
+                                     description="Figures of the hakpuf cell benches.")
+    parser.add_argument("bench", choices=["ramp", "ratio"])
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default: $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    if not arguments.folder:
+        parser.error("no run folder given and SIGNOFF_DIR is not set")
+    try:
+        if arguments.bench == "ramp":
+            ramp(arguments.folder)
+        else:
+            ratio(arguments.folder)
+    except ReadError as error:
+        print(f"hakpuf.cell {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,212 @@
+# ---------------------------------------------------------------------------
+# test_cell.py    tied-ramp offsets, noise and their ratio
+# ---------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from hakpuf import cell
+from hakpuf.bits import ReadError, UnsettledCell
+
+
+def table(names, rows):
+    lines = [" ".join(["time", *names])]
+    lines += [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+
+def test_table_columns_by_name():
+    columns = cell.parse_table(table(["v(a)", "v(b)"], [(0, 1, 2), (1e-9, 3, 4)]), ["v(a)", "v(b)"])
+    assert columns["time"] == [0, 1e-9]
+    assert columns["v(b)"] == [2, 4]
+
+
+def test_table_with_other_vectors_fails():
+    with pytest.raises(ReadError, match="header"):
+        cell.parse_table(table(["v(b)", "v(a)"], [(0, 1, 2), (1, 3, 4)]), ["v(a)", "v(b)"])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("time v(a)\n0 1\n1 x\n", "not a number"),
+    ("time v(a)\n0 1\n1\n", "columns"),
+    ("time v(a)\n0 1\n0 2\n", "does not increase"),
+    ("time v(a)\n0 1\n1 nan\n", "not finite"),
+    ("time v(a)\n0 1\n", "fewer than two"),
+])
+def test_garbled_table_fails(text, message):
+    with pytest.raises(ReadError, match=message):
+        cell.parse_table(text, ["v(a)"])
+
+
+def test_interpolation_and_range():
+    assert cell.value_at([0, 1, 2], [0, 10, 30], 1.5) == pytest.approx(20)
+    with pytest.raises(ReadError):
+        cell.value_at([0, 1], [0, 1], 2)
+
+
+# ---------------------------------------------------------------------------
+# Tied ramp
+# ---------------------------------------------------------------------------
+
+def test_deciding_rail_is_mean_rail_at_50_mv_either_sign():
+    times = [0.0, 1.0, 2.0]
+    vpuf = [0.0, 1.0, 2.0]
+    rising = [0.0, 0.1, 0.2]       # 50 mV at t = 0.5
+    falling = [0.0, -0.025, -0.2]  # -50 mV at t = 1 + 0.025 / 0.175
+    later = 1 + 0.025 / 0.175
+    assert cell.deciding_rail(times, vpuf, [rising, falling]) == pytest.approx((0.5 + later) / 2)
+
+
+def test_cell_that_never_decides_fails():
+    with pytest.raises(ReadError, match="never reaches"):
+        cell.deciding_rail([0, 1], [0, 1], [[0, 0.01]])
+
+
+def test_offset_is_current_over_conductance_with_sign():
+    conductance = 1e-8
+    first = [2e-9, -1e-9]
+    second = [current + conductance * 1e-3 for current in first]
+    assert cell.tied_offsets(first, second) == pytest.approx([0.2, -0.1])
+
+
+def test_swapped_tie_runs_fail():
+    first = [2e-9, -1e-9]
+    second = [current + 1e-11 for current in first]
+    with pytest.raises(ReadError, match="not positive"):
+        cell.tied_offsets(second, first)
+
+
+def test_flat_conductance_and_unequal_runs_fail():
+    with pytest.raises(ReadError, match="not positive"):
+        cell.tied_offsets([1e-9], [1e-9])
+    with pytest.raises(ReadError, match="tie currents"):
+        cell.tied_offsets([1e-9, 2e-9], [1e-9])
+
+
+def test_sign_match_counts_residue():
+    offsets, bits_ = [0.01, -0.02], [1, 1]
+    assert cell.sign_match(offsets, [0.0, 0.03], bits_) == 1.0
+    assert cell.sign_match(offsets, [0.0, 0.0], bits_) == 0.5
+    assert cell.sign_match(offsets, [0.0, 0.03], [0, 0]) == 0.0
+
+
+def test_sign_match_needs_equal_lists():
+    with pytest.raises(ReadError):
+        cell.sign_match([0.01], [0.0, 0.0], [1])
+
+
+def test_settled_bits_and_unsettled_cell():
+    assert cell.settled_bits([[0, 1.7], [0, -1.7]], 1.8) == [1, 0]
+    with pytest.raises(UnsettledCell):
+        cell.settled_bits([[0, 0.5]], 1.8)
+
+
+def test_spread_is_sample_sigma():
+    mean, sigma = cell.mean_sigma([1.0, 3.0])
+    assert mean == 2.0
+    assert sigma == pytest.approx(math.sqrt(2))
+
+
+def ramp_folder(path, vdd=1.8):
+    times = [index * 1e-8 for index in range(201)]
+    vpuf = [min(vdd, max(0.0, (time - 1e-7) * 1.8e6)) for time in times]
+    dis = [vdd if time < 1e-7 else max(0.0, vdd - (time - 1e-7) * 1e8) for time in times]
+    wake = [vdd if time >= 1.6e-6 else 0.0 for time in times]
+
+    def regenerate(sign, start):
+        return [sign * min(vdd, 1e-3 * math.exp(max(0.0, time - start) / 5e-8)) for time in times]
+
+    free = [regenerate(1, 3e-7), regenerate(-1, 4e-7)]
+    rows = [(t, v, d, w, a, b) for t, v, d, w, a, b in zip(times, vpuf, dis, wake, *free)]
+    (path / "free.txt").write_text(table(["v(vpuf)", "v(dis)", "v(wake)", "d0", "d1"], rows))
+    for name, step in (("tied.txt", 0.0), ("tied_1mv.txt", 1e-3)):
+        rows = [(t, v, 3e-9 + 1e-8 * step, -1e-9 + 1e-8 * step) for t, v in zip(times, vpuf)]
+        (path / name).write_text(table(["v(vpuf)", "i(vt0)", "i(vt1)"], rows))
+    (path / "supply.txt").write_text(f"vdd = {vdd}\n")
+
+
+def test_ramp_figures_from_dumps(tmp_path):
+    ramp_folder(tmp_path)
+    values = cell.ramp_figures(tmp_path, cells=2)
+    assert values["sign_match_pct"] == 100
+    assert values["ones_pct"] == 50
+    assert values["offset_mean_mv"] == pytest.approx(100)
+    assert values["offset_sigma_mv"] == pytest.approx(400 / math.sqrt(2))
+    assert values["tie_conductance_us"] == pytest.approx(0.01)
+    # 1 mV growing with a 50 ns time constant from 300 and 400 ns reaches 50 mV
+    # at 496 and 596 ns, on a rail of 1.8 V/us from 100 ns
+    assert values["deciding_rail_v"] == pytest.approx(0.802, abs=0.01)
+    assert values["settle_lead_ns"] > 0
+
+
+def test_ramp_figures_with_missing_dump_fail(tmp_path):
+    ramp_folder(tmp_path)
+    (tmp_path / "tied_1mv.txt").unlink()
+    with pytest.raises(ReadError, match="can't read"):
+        cell.ramp_figures(tmp_path, cells=2)
+
+
+def test_garbled_supply_fails(tmp_path):
+    ramp_folder(tmp_path)
+    (tmp_path / "supply.txt").write_text("vdd = high\n")
+    with pytest.raises(ReadError, match="not a number"):
+        cell.ramp_figures(tmp_path, cells=2)
+
+
+# ---------------------------------------------------------------------------
+# Noise and ratio
+# ---------------------------------------------------------------------------
+
+def test_ratio_adds_noise_in_quadrature_in_both_orders():
+    assert cell.offset_to_noise(30, 3, 4) == pytest.approx(6)
+    assert cell.offset_to_noise(30, 4, 3) == pytest.approx(6)
+    assert cell.offset_to_noise(60, 4, 3) == pytest.approx(12)
+
+
+@pytest.mark.parametrize("arguments", [(30, 0, 0), (30, -3, 4), (-30, 3, 4), (30, math.nan, 4)])
+def test_ratio_rejects_bad_input(arguments):
+    with pytest.raises(ReadError):
+        cell.offset_to_noise(*arguments)
+
+
+# ---------------------------------------------------------------------------
+# Command bench
+# ---------------------------------------------------------------------------
+
+def test_deck_params_are_replaced(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param decide = 0.6\n.param window = 1n\nR1 a 0 1\n")
+    title, body = cell.deck_text(deck, {"decide": "0.55"})
+    assert title == "title"
+    assert ".param decide = 0.55\n" in body
+    assert ".param window = 1n\n" in body
+
+
+def test_missing_deck_param_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nR1 a 0 1\n")
+    with pytest.raises(ReadError, match="no .param line for decide"):
+        cell.deck_text(deck, {"decide": "0.55"})
+
+
+def test_logged_figure_must_appear_once():
+    values = cell.logged_figures("a = 1\nnote: b = x\nb = 2\nb = 3\n")
+    assert cell.one_figure(values, "a") == 1
+    with pytest.raises(ReadError, match="2 values"):
+        cell.one_figure(values, "b")
+    with pytest.raises(ReadError, match="0 values"):
+        cell.one_figure(values, "c")
+
+
+def test_simulation_without_signoff_environment_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nR1 a 0 1\n")
+    with pytest.raises(ReadError, match="SIGNOFF_HEADER"):
+        cell.simulate(str(tmp_path), "run", str(deck))

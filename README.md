@@ -7,7 +7,8 @@ PMOS header ramps for each identity read and an NMOS discharge returns to
 ground afterwards. Each cell settles to a state set by its own mismatch, and
 the macro reads the 16 words out over precharged single-ended bitlines.
 Between reads the rail and every storage node are clamped to ground, so no
-charge survives from one power-up to the next.
+charge survives from one power-up to the next. The array with its header and
+discharge is drawn in Magic and simulated as extracted.
 
 ## 1 Block diagram
 
@@ -16,7 +17,7 @@ The macro is built from four blocks around the keeper cell, as shown below.
 ```
  PWR --> hakpuf_ramp --HG--> +---------------- hakpuf_core ----------------+
          (Miller ramp,  DIS->| header MPH, rail discharge MND              |
-          HON, WAKE) <-VPUF--| 16 x 16 hakpuf_cell                         |
+          HON, WAKE) <-VPUF--| 16 x 16 hakpuf_cell, ring of keeper dummies |
                              +---------------------------------------------+
  A[3:0] --> hakpuf_decoder --WL[15:0]-->       | RBL[15:0]
               ^ WLEN                           v
@@ -24,95 +25,106 @@ The macro is built from four blocks around the keeper cell, as shown below.
  WAKE <-- hakpuf_ramp
 ```
 
+The blocks and their files are listed in the next table.
+
 | block | file | contents |
 |---|---|---|
 | hakpuf_cell | `cells/hakpuf_cell.spice` | keeper pair, DIS clamps on Q and QB, read port MR1/MR2 with read-node clamp, matched dummy stack on QB |
-| hakpuf_core | `cells/hakpuf_core.spice` | 256 cells, header MPH, rail discharge MND, estimated wire loads (written by `cells/gen_core.py`) |
+| hakpuf_core | `cells/hakpuf_core.spice`, `layout/hakpuf_core.tcl` | 256 cells, header MPH, rail discharge MND, 64 dummy keeper pairs (netlist written by `cells/gen_core.py`, layout drawn by the Magic script) |
 | hakpuf_ramp | `cells/hakpuf_ramp.spice` | 0.5 pF MIM Miller capacitor, res_high_po-referenced ramp sink, HG pull-down and pull-up, HON latch, DIS driver, WAKE replica |
 | hakpuf_decoder | `cells/hakpuf_decoder.spice` | address hold delay, two 2-to-4 predecoders, 16 NAND3 with WLEN, word-line drivers (written by `cells/gen_decoder.py`) |
 | hakpuf_readout | `cells/hakpuf_readout.spice` | phase generator (PCHB, WLEN, LE), per column precharge, half-keeper, skewed sense inverter, latch and output buffer (written by `cells/gen_readout.py`) |
 | hakpuf | `cells/hakpuf.spice` | top level, connects the blocks |
 
+The drawn core is 76.4 um by 104.6 um (7,993 um2 against a 15,000 um2
+goal), with alternate columns mirrored and a ring of dummy keeper pairs.
+
+![hakpuf_core layout](doc/hakpuf_core.png)
+
 ## 2 Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from
-one `signoff run signoff/hakpuf.toml` in a clean clone of commit af3ffe8 on
-8 cores, with two mismatch seeds at each corner a row names. The worst value
-over those runs is given, with the typical corner's value where the row spans
-corners. Rows of the specification that are meant for the extracted array
-are judged on the schematic until the layout exists.
-
-| row | limit | tt | worst (where) | status |
-|---|---|---|---|---|
-| ones_fraction | 40 to 60 % | 47.7 to 49.6 % | 46.5 % (sf) | met, schematic |
-| between_class | 40 to 60 % | 49.6 to 50.4 % | | met, schematic (run of 9044fb9; in the run of af3ffe8 one seed ran out of memory, see 3) |
-| temperature_distance | at most 8 % | 0.4 to 2.0 % | 2.0 % (tt) | met, schematic; stretch 5 % met |
-| supply_distance | at most 5 % | 0 to 0.4 % | 0.4 % (tt) | met, schematic |
-| within_class_model | at most 10 % | | | pending, model not built |
-| model_agreement | at most 4 pp | | | pending, model not built |
-| discharge | at most 100 mV | 0.14 mV | 0.17 mV (fs) | met, schematic |
-| energy | at most 240 pJ | 79.9 to 82.4 pJ | | met, schematic (CLK starts 12 cycles before the reads) |
-| function_typical | 0 bit errors | 0 | | met, schematic |
-| function | 0 bit errors | 0 | 0 | met, schematic |
-| ramp_stability | at most 20 mV | 0 mV | 1.2 mV (ss) | met, schematic |
-| sequencer and flow rows | | | | pending, sequencer not built |
-| first_read_rail (project) | at least 95 % of VDD | 99.98 % | 99.89 % (sf) | met, schematic |
-| turn_off_overshoot (project) | at most 50 mV | 9.9 mV | 14.4 mV (fs) | met, schematic |
-| ramp_time (project) | 0.5 to 2.0 us | 0.94 to 1.00 us | 0.70 to 1.44 us | met, schematic |
-| wake_lead (project) | at least 200 ns | 957 ns | 392 ns (ss) | met, schematic |
-| cell_skew (project) | at most 1 mV | | 0.0024 mV (sf) | met, schematic |
-| remanence_kick (project) | at most 1 mV | | 3.4e-7 mV (ss) | met, schematic |
-| keeper_droop (project) | at most 100 mV | | 32 mV (fs, 85 C) | met, schematic |
-| keeper_pull (project) | at most 5 ns | | 0.82 ns (ss) | met, schematic |
-| read_phase_gap (project) | at least 0.3 ns | | 0.40 ns (fs) | met, schematic |
-| hg_pullup (project) | at most 5 ns | | 4.83 ns (ss) | met, schematic |
-| turnon_kick (project) | at most 50 mV | | 28 mV (ff) | met, schematic |
-
-The keeper length is 0.15 um, where the cell bench measured the largest
-ratio of offset spread to regeneration noise: 25 at tt, with an offset sigma
-of 56 mV and a noise estimate from .noise of about 2 mV. The planted fault
-`tests/faults/one_clamp.patch` (QB clamp left out) raises the discharge
-residual to about 450 mV at tt and is caught by the discharge row.
-
-CPU time, one thread per run, in the same CI run with eight runs at once:
-
-| run | budget | measured |
-|---|---|---|
-| one core power-up, tt | | about 133 s (powerup bench, three power-ups in 399 s) |
-| one core power-up, ss | 90 s | about 136 s (three power-ups in 407 s, at 25 C) |
-| one readout run, tt | | 780 s |
-| one readout run, ss | 250 s | 855 s |
-| whole CI, 8 cores | 30 minutes | 44 minutes 27 s (eight runs at once), 41 minutes 11 s (six at once, commit 9044fb9) |
-
-The CPU budgets are not met and stand in `signoff/pending`.
+The results of the sign-off run are given in section 7.
 
 ## 3 Use
 
 The project needs the machine's `signoff` command (the project's sign-off
-tool), ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a run that ends
-in `SIGNOFF PASS` is signed off. While rows or parts are open, `signoff run`
-ends in `SIGNOFF OPEN`, and `signoff/pending` lists each open item with its
-reason.
+tool), ngspice 45, Magic with the SKY130 kit under `$PDK_ROOT`, netgen and
+KLayout. Only a run whose last line is `SIGNOFF PASS` is signed off. While
+rows or parts are open, `signoff run` ends in `SIGNOFF OPEN`, and
+`signoff/pending` lists each open item with its reason.
+
+The two commands below do all the set-up on a fresh machine.
 
 | command | what it does |
 |---|---|
-| `make` | one power-up and readout of the macro at typical, seed 1, printing the 256-bit identity, its ones fraction and the energy |
+| `make` | draws the core, then one power-up and readout of the macro at typical, printing the 256-bit identity of seed 1, its ones fraction and the energy |
 | `make test` | the Python tests, then `signoff run` on each configuration in `signoff/`, then the pending list; fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` |
 
-Both commands create a Python environment in `build/venv` on first use.
-`.ci/run` installs the Debian packages that they need and runs `make test`.
-`make test` runs at most six simulations at once, because one core
-power-up holds about 2.2 GB and the two-die uniqueness bench about 5 GB;
-eight at once ran a 24 GB machine out of memory. On a machine with fewer
-cores the sign-off takes correspondingly longer.
+Both create a Python environment in `build/venv` on first use. `.ci/run`
+installs the Debian packages that they need and runs `make test`. The runs
+outside CI are make targets, listed in the next table with the document that
+records their results.
 
-## 4 Files
+| target | what it runs | record |
+|---|---|---|
+| `make crossings` | each block's shortest bench at ten process, supply and temperature crossings | `doc/crossings.rst` |
+| `make readout-schematic` | the readout bench on the schematic core at every corner, seeds 1 and 2 | section 2 |
+| `make keeper-sweep` | the keeper width and length on the cell_ratio bench at tt | section 4 |
+| `make reset-noise` | seeded clamp reset noise on the extracted array | `doc/reset_noise.rst` |
+| `make klu-check` | every deck at tt with and without KLU | section 5 |
+| `make layout-png` | the layout plot of the core | `doc/hakpuf_core.png` |
+
+## 4 Keeper size
+
+The keeper pair was chosen on the ratio of its tied-ramp offset spread to
+its noise, where the noise is the regeneration noise from .noise at the held
+metastable point and the clamps' reset noise, sqrt(kT/C) of both nodes, in
+quadrature (an estimate). `make keeper-sweep` runs the cell_ratio bench at
+tt, seeds 1 and 2, for each size. The ratios measured are given in the next
+table. Points marked as not run were stopped to free memory for other runs.
+
+| W (um) \ L (um) | 0.15 | 0.25 | 0.35 | 0.5 |
+|---|---|---|---|---|
+| 0.42 | 23.0, 18.5 | 10.4, 4.1 | 9.2, 3.5 | 6.3, not run |
+| 0.6 | not run, 18.4 | 6.1, 12.6 | 6.3, 4.1 | 4.8, 7.8 |
+| 0.8 | not run, 16.3 | not run, 5.7 | not run | not run, 5.3 |
+| 1.0 | not run | not run | not run | not run |
+
+Minimum size, W = 0.42 um and L = 0.15 um, gives the largest ratio with both
+seeds. Its offset spread is 53 to 66 mV against 2.0 mV of regeneration noise
+and 2.1 mV of reset noise (schematic cell, 1.9 fF nodes), so the cell was
+kept as it was. The extracted storage nodes hold 3.3 to 3.6 fF, so the reset
+noise of the drawn cell is about a quarter lower than the ratio assumes.
+
+## 5 Simulation cost
+
+The CPU and memory figures below were measured with `/usr/bin/time -v`
+around `signoff sim signoff/hakpuf.toml BENCH --corner tt --samples 2 -j 2`,
+so two runs went at once, on a machine that was running other simulations
+beside them. They are therefore upper figures for the budgets of an
+otherwise idle machine.
+
+| run | budget | CPU per run | peak memory |
+|---|---|---|---|
+| one power-up of the extracted core, to WAKE plus 10 cycles, tt | 45 s | about 89 s (six power-ups in 533 s) | 3.07 GB |
+| one readout run, extracted core, tt | 450 s | about 610 s (two runs in 1217 s) | 3.12 GB |
+| ramp bench, two power-ups, tt | | about 400 s | 2.70 GB |
+| uniqueness, two macros, tt | | about 375 s | 6.19 GB |
+| cell_ratio, tt | | about 150 s | 2.5 GB |
+
+`make test` runs as many simulations at once as the free memory allows for
+the two uniqueness runs and one macro for every other run (`JOBS` in the
+Makefile), which gives four on a 24 GB machine. The missed budgets stand in
+`signoff/pending`.
+
+## 6 Files
 
 | folder | contents |
 |---|---|
 | `cells/` | one subcircuit a file |
-| `benches/` | ngspice decks, and the bench fixture `die.spice` |
-| `hakpuf/` | Python package: bit strings, distances, ones count and bench figures |
-| `signoff/` | configuration, locked limits copy, pending list |
-| `doc/` | design review table and design failure notes |
+| `layout/` | Magic script of the core and its plot script |
+| `benches/` | ngspice decks, command benches and the sweeps run outside CI |
+| `hakpuf/` | Python package: bit strings, distances, ones count, bench and cell figures |
+| `signoff/` | configurations, locked limits copy, pending list, crossing corners |
+| `doc/` | design review, design failures, crossings, reset noise, layout plot |
 | `tests/` | pytest tests, own inputs in `cases/`, planted faults in `faults/` |
