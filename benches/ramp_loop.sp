@@ -165,9 +165,16 @@ foreach quarter 1 2 3
     end
     let i = i + 1
   end
+* A loop whose gain stays under 1 over the whole band cannot ring, so that
+* point needs no margin. This happens at fs early in the ramp and at sf and
+* fs near its top, where the header leaves saturation.
   if crossings eq 0
-    echo no fall through unity gain from 1 kHz to 10 GHz at VPUF = $point V
-    set failed = 1
+    if gain[0] lt 1
+      echo VPUF $point V, HG $gate V: loop gain under 1 from 1 kHz to 10 GHz
+    else
+      echo no fall through unity gain from 1 kHz to 10 GHz at VPUF = $point V
+      set failed = 1
+    end
   end
   if gain[n - 1] ge 1
     echo loop gain still above 1 at 10 GHz at VPUF = $point V
@@ -175,7 +182,12 @@ foreach quarter 1 2 3
   end
 end
 
-* A point that could not be judged prints no margin, which fails the row.
+* A point that could not be judged prints no margin, which fails the row,
+* and so does a ramp on which the loop gain never reached 1.
+if $worst = 360
+  echo no point of the ramp reached unity loop gain
+  set failed = 1
+end
 if $failed eq 0
   let phase_margin_deg = $worst
   let unity_gain_mhz = $worst_hz / 1e6

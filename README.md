@@ -43,7 +43,71 @@ goal), with alternate columns mirrored and a ring of dummy keeper pairs.
 
 ## 2 Results
 
-The results of the sign-off run are given in section 7.
+The figures below come from one `.ci/run` (which runs `make test`) in a
+clean clone of commit 08cf47c on an 8-core machine, with two mismatch seeds
+at each corner that a row names. Every bench that holds the core simulated
+its Magic extraction (capacitance only), and the other blocks their
+schematics. signoff labels the rows of the models configuration as met on
+the schematic, because the ramp driver, decoder and readout stay schematic.
+The source column says whether a figure's bench holds the extracted core.
+
+| row | limit | tt | range | worst (where) | source | status |
+|---|---|---|---|---|---|---|
+| ones_fraction | at least 40, at most 60 % | 48.05 to 54.69 | 47.656 to 55.469 | 55.469 (sf temp=25 sample 2) | extracted core | met |
+| between_class | at least 40, at most 60 % | 48.44 to 51.56 | 48.438 to 51.562 | 48.438 (tt sample 1) | extracted core | met |
+| temperature_distance | at most 8 % | 0.3906 to 1.953 | 0.39062 to 1.9531 | 1.9531 (tt vdd=1.8 sample 1) | extracted core | met |
+| supply_distance | at most 5 % | 0 to 0.3906 | 0 to 0.78125 | 0.78125 (ff temp=25 sample 1) | extracted core | met |
+| within_class_model | at most 10 % |  |  |  | not built | not measured |
+| model_agreement | at most 4 pp |  |  |  | not built | not measured |
+| discharge | at most 100 mV | 0.0336 to 0.03708 | 0.02214 to 0.050746 | 0.050746 (fs sample 1) | extracted core | met |
+| energy | at most 240 pJ | 110.7 to 113.1 | 110.75 to 113.15 | 113.15 (tt sample 2) | extracted core | met |
+| function_typical | at most 0  | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
+| function | at most 0  | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
+| ramp_stability | at most 20 mV | 0 | 0 to 0.46296 | 0.46296 (ss sample 1) | extracted core | met |
+| sequencer_bench | at most 0  |  |  |  | not built | not measured |
+| sequencer_reset | at most 0  |  |  |  | not built | not measured |
+| flow_setup_slack | at least 0 ns |  |  |  | not built | not measured |
+| flow_hold_slack | at least 0 ns |  |  |  | not built | not measured |
+| flow_violations | at most 0  |  |  |  | not built | not measured |
+| temperature_distance_stretch | at most 5 % | 0.3906 to 1.953 | 0.39062 to 1.9531 | 1.9531 (tt vdd=1.8 sample 1) | extracted core | met (stretch) |
+| noise_distance_stretch | at most 2 % |  |  |  | not built | not measured (stretch) |
+| first_read_rail | at least 95 % | 100 to 100 | 99.888 to 100.02 | 99.888 (sf sample 2) | extracted core | met |
+| turn_off_overshoot | at most 50 mV | 45.39 to 45.97 | 33.154 to 62.712 | 62.712 (fs sample 2) | extracted core | missed |
+| ramp_time | at least 0.5, at most 2 us | 0.9651 to 0.9896 | 0.68485 to 1.4441 | 0.68485 (ff sample 1) | extracted core | met |
+| wake_lead | at least 200 ns | 901.9 to 923.2 | 381.29 to 1248 | 381.29 (ss sample 2) | extracted core | met |
+| cell_offset_to_noise | at least 10  | 18.47 to 22.98 | 18.468 to 22.978 | 18.468 (tt sample 2) | schematic | met |
+| cell_sign_match | at least 95 % | 100 | 76.6 to 100 | 76.6 (sf sample 1) | schematic | missed at ss and sf, one run failed at ff |
+| cell_held_imbalance | at most 1 mV | 0 | 0 to 0 | | schematic | not measured, one cell_ratio run failed at ff |
+| cell_skew | at most 1 mV | 0.0001213 | 6.0462e-06 to 0.0024289 | 0.0024289 (sf) | schematic | met |
+| remanence_kick | at most 1 mV | 4.134e-08 | 2.5192e-08 to 2.9947e-07 | 2.9947e-07 (ss) | schematic | met |
+| read_phase_gap | at least 0.3 ns | 0.5678 | 0.395 to 0.808 | 0.395 (fs) | schematic | met |
+| bitline_swing | at most 5 ns | 0.4215 | 0.34536 to 0.6352 | 0.6352 (ss) | schematic | met |
+| read_path_function | at most 0  | 0 | 0 to 0 | 0 (tt) | schematic | met |
+| keeper_droop | at most 100 mV |  | 26.051 to 33.714 | 33.714 (fs temp=85) | schematic | met |
+| keeper_hold | at most 0  |  | 0 to 0 | 0 (ff temp=85) | schematic | met |
+| keeper_pull | at most 5 ns | 0.4851 | 0.36044 to 0.82442 | 0.82442 (ss) | schematic | met |
+| hg_pullup | at most 5 ns | 2.993 to 3.167 | 2.23 to 5.997 | 5.997 (ss sample 1) | extracted core | missed |
+| turnon_kick | at most 50 mV | 10.16 to 10.51 | 8.5424 to 12.574 | 12.574 (fs sample 2) | extracted core | met |
+| wake_release | at most 20 ns | 1.56 to 1.64 | 1.091 to 2.854 | 2.854 (ss sample 2) | extracted core | met |
+| wake_second_ramp | at least 95 % | 97.97 to 98.13 | 97.496 to 98.314 | 97.496 (ff sample 2) | extracted core | met |
+| ramp_bias_energy | at most 20 pJ | 8.692 to 8.802 | 8.6915 to 8.802 | 8.802 (tt sample 1) | extracted core | met |
+| ramp_phase_margin | at least 45 deg | 91.18 to 91.19 | 90.51 to 92.87 | 90.51 (ss sample 1) | extracted core | failed in the run at sf and fs, met after the bench fix below |
+| core_discharge (hakpuf_core) | at most 100 mV | 0.02688 | 0.01502 to 0.02879 | 0.02879 (ss) | extracted core | met |
+| core_skew (hakpuf_core) | at most 1 mV | 1.06 | 0.2979 to 1.988 | 1.988 (ff) | extracted core | missed |
+
+That run ended in `SIGNOFF FAIL` for `signoff/hakpuf.toml`, only because
+the ramp_loop bench printed no phase margin in four runs (sf and fs): at one
+of its three points the loop gain stayed under 1 over the whole band, which
+the bench took as a failure. The bench now reports such a point as stable
+and still fails when no point reaches unity gain. `signoff sim` of the fixed
+bench at sf, fs and tt (seeds 1 and 2) gave margins of 91.2 to 92.9 degrees.
+The whole CI was not run again after that change. Every other failure of the
+run stands in `signoff/pending`, and `signoff/hakpuf_core.toml` ended in
+`SIGNOFF OPEN`. The planted DIS-driver fault was caught by the discharge row,
+and the planted layout fault by LVS.
+
+The schematic readout at every corner (`make readout-schematic`) was not run
+for this release.
 
 ## 3 Use
 
@@ -114,8 +178,41 @@ otherwise idle machine.
 
 `make test` runs as many simulations at once as the free memory allows for
 the two uniqueness runs and one macro for every other run (`JOBS` in the
-Makefile), which gives four on a 24 GB machine. The missed budgets stand in
-`signoff/pending`.
+Makefile), which gives four on a 24 GB machine. Six at once ran out of
+memory in runs beside each other while the benches were being brought up.
+
+The whole CI run of section 2 (`HOME=$(mktemp -d) /usr/bin/time -v bash
+.ci/run` in a clean clone, 8 cores, four simulations at once) took 1 h 13 min
+46 s and 282 CPU-minutes (16,931 s user and 251 s system), against the
+240 CPU-minute budget and the 30-minute aim. At two simulations at once a
+2-core machine would need about 140 minutes, over the 120-minute CI limit.
+The largest run held 6.19 GB. The missed budgets stand in `signoff/pending`.
+The budgets on an otherwise idle machine were not measured.
+
+### 5.1 KLU
+
+Every deck without .noise runs with `option klu`. The figures of the decks
+run both ways at tt are compared below, from `signoff sim` of the copies
+without KLU that `make klu-check` writes (seed 1 where a row draws
+mismatch). The readout, powerup, temperature, uniqueness and ramp decks were
+not run without KLU, because their runs would not fit beside the sign-off
+run on this machine, so their comparison is still open.
+
+| deck | figure | without KLU | with KLU |
+|---|---|---|---|
+| skew | skew_mv | 1.2135e-4 | 1.2135e-4 |
+| remanence | kick_mv | 5.4e-8 | 4.1e-8 |
+| readpath | phase_gap_ns, rbl_swing_ns, bit_errors | 0.5678, 0.42153, 0 | 0.5678, 0.42153, 0 |
+| readpath | energy_decoder_pj | 4.279 | 4.257 |
+| keeper | droop_10ns_mv (85 C), pull_ns | 27.203, 0.48512 | 27.203, 0.48512 |
+| discharge | peak_off_mv, seed 1 and 2 | 44.845, 44.059 | 44.856, 44.056 |
+| ramp_loop | phase_margin_deg, seed 1 | 91.1843 | 91.1843 |
+
+Every judged figure agrees to four digits. The remanence kick differs below
+1e-7 mV, where both are numerical noise, and the decoder energy by 0.5 %.
+Without KLU the ramp_loop run of seed 2 stopped with a time step too small
+at the PWR edge, and the run of seed 1 took 12 minutes of CPU against about
+80 s with KLU.
 
 ## 6 Files
 
