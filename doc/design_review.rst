@@ -155,8 +155,8 @@ built yet, and the case stands in ``signoff/pending`` until it is.
      - medium
      - Accepted as the stronger check. The schematic readout at every
        corner is the make target ``readout-schematic``.
-     - The make target ``readout-schematic``. It was not run for this
-       release (``README.md``, section 2), so the case stays open.
+     - The make target ``readout-schematic``, whose results are recorded
+       in ``README.md``, section 2.
    * - 18
      - The ramp bench's 10 ns step made the supply current ring and
        lengthened the ramp and WAKE times by up to 8 %.

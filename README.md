@@ -106,8 +106,25 @@ run stands in `signoff/pending`, and `signoff/hakpuf_core.toml` ended in
 `SIGNOFF OPEN`. The planted DIS-driver fault was caught by the discharge row,
 and the planted layout fault by LVS.
 
-The schematic readout at every corner (`make readout-schematic`) was not run
-for this release.
+The readout on the schematic core at every corner (`make readout-schematic
+JOBS=6`, seeds 1 and 2, 13 minutes on 8 cores) read every bit correctly at
+all five corners. Its figures are given in the next table beside those of
+the extracted core above. signoff reports the energy row as unmeasured at
+the four corners where the bench prints no energy, so the target exits 1.
+
+| figure | schematic core, every corner | extracted core, every corner |
+|---|---|---|
+| bit_errors | 0 | 0 |
+| energy_pj (tt) | 92.7 to 94.0 | 110.7 to 113.1 |
+| ramp_dip_mv | 0 to 1.39 | 0 to 0.46 |
+| vpuf_first_wl_pct | 99.90 to 100.00 | 99.89 to 100.02 |
+| peak_off_mv | 4.8 to 16.6 | 33.2 to 62.7 |
+| ramp_us | 0.69 to 1.44 | 0.68 to 1.44 |
+| wake_lead_ns | 394 to 1258 | 381 to 1248 |
+
+The drawn core adds about 18 pJ a power-up and readout at tt, most of it in
+the 690 fF of DIS wiring and the VPUF wiring, and its DIS-to-VPUF coupling
+raises the turn-off overshoot (`doc/failures.rst`).
 
 ## 3 Use
 
