@@ -210,10 +210,10 @@ The budgets on an otherwise idle machine were not measured.
 
 Every deck without .noise runs with `option klu`. The figures of the decks
 run both ways at tt are compared below, from `signoff sim` of the copies
-without KLU that `make klu-check` writes (seed 1 where a row draws
-mismatch). The readout, powerup, temperature, uniqueness and ramp decks were
-not run without KLU, because their runs would not fit beside the sign-off
-run on this machine, so their comparison is still open.
+without KLU that `make klu-check` writes, against the same decks with KLU
+(for powerup, temperature and ramp, the sign-off run of section 2). The
+readout and uniqueness decks were not run without KLU, so their comparison
+is still open.
 
 | deck | figure | without KLU | with KLU |
 |---|---|---|---|
@@ -224,6 +224,12 @@ run on this machine, so their comparison is still open.
 | keeper | droop_10ns_mv (85 C), pull_ns | 27.203, 0.48512 | 27.203, 0.48512 |
 | discharge | peak_off_mv, seed 1 and 2 | 44.845, 44.059 | 44.856, 44.056 |
 | ramp_loop | phase_margin_deg, seed 1 | 91.1843 | 91.1843 |
+| powerup | ones_pct at 1.62, 1.80 and 1.98 V, seeds 1 and 2 | 48.05 to 54.69 | 48.05 to 54.69 |
+| powerup | supply_distance_pct | 0 to 0.39 | 0 to 0.39 |
+| temperature | distance_pct at -40 and 85 C, seeds 1 and 2 | 0.39 to 1.95 | 0.39 to 1.95 |
+| ramp | hg_rise_ns, seeds 1 and 2 | 3.167, 2.993 | 3.167, 2.993 |
+| ramp | turnon_kick_mv | 10.158, 10.508 | 10.158, 10.508 |
+| ramp | bias_pj | 8.799, 8.687 | 8.802, 8.692 |
 
 Every judged figure agrees to four digits. The remanence kick differs below
 1e-7 mV, where both are numerical noise, and the decoder energy by 0.5 %.
