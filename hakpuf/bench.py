@@ -15,6 +15,20 @@ from .bits import ReadError
 # Waveforms
 # ---------------------------------------------------------------------------
 
+def parse_row(line, number, width, kind):
+    """The numbers of one line of a table, which must all be finite."""
+    words = line.split()
+    if len(words) != width:
+        raise ReadError(f"{kind} line {number}: {len(words)} columns, expected {width}")
+    try:
+        numbers = [float(word) for word in words]
+    except ValueError:
+        raise ReadError(f"{kind} line {number}: not a number in {line.strip()[:40]!r}") from None
+    if not all(math.isfinite(value) for value in numbers):
+        raise ReadError(f"{kind} line {number}: value is not finite")
+    return numbers
+
+
 def parse_wrdata(text, names):
     """Columns of an ngspice wrdata file as {name: (times, values)}.
 
@@ -24,17 +38,9 @@ def parse_wrdata(text, names):
     width = 2 * len(names)
     times, columns = [], [[] for _ in names]
     for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words:
+        if not line.split():
             continue
-        if len(words) != width:
-            raise ReadError(f"wrdata line {number}: {len(words)} columns, expected {width}")
-        try:
-            numbers = [float(word) for word in words]
-        except ValueError:
-            raise ReadError(f"wrdata line {number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in numbers):
-            raise ReadError(f"wrdata line {number}: value is not finite")
+        numbers = parse_row(line, number, width, "wrdata")
         if times and numbers[0] < times[-1]:
             raise ReadError(f"wrdata line {number}: time runs backwards")
         times.append(numbers[0])

@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 from . import bits
-from .bench import first_crossing, figure, read_text
+from .bench import first_crossing, figure, parse_row, read_text
 from .bits import ReadError
 
 DECIDE_LEVEL = 0.05
@@ -36,15 +36,7 @@ def parse_table(text, names):
     width = len(expected)
     columns = [[] for _ in expected]
     for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != width:
-            raise ReadError(f"table line {number}: {len(words)} columns, expected {width}")
-        try:
-            numbers = [float(word) for word in words]
-        except ValueError:
-            raise ReadError(f"table line {number}: not a number in {line.strip()[:40]!r}") from None
-        if not all(math.isfinite(value) for value in numbers):
-            raise ReadError(f"table line {number}: value is not finite")
+        numbers = parse_row(line, number, width, "table")
         if columns[0] and numbers[0] <= columns[0][-1]:
             raise ReadError(f"table line {number}: time does not increase")
         for column, value in zip(columns, numbers):
