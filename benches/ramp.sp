@@ -7,11 +7,32 @@ hakpuf ramp driver on the array, two power-ups
 VDD      vdd     0       {vdd}
 VDDR     vddr    0       {vdd}
 
-* PWR through a source resistance, first edge at 100 ns; the control block
-* adds the later edges once WAKE is seen
-VPWR     pwrs    0       pwl(0 0 100n 0 100.3n {vdd})
+* PWR through a source resistance, first edge at 100 ns. The sequencer's
+* schedule after it is digital: WAKE, seen once, drops PWR 400 ns later and
+* raises it again 1 us after that, each edge 0.3 ns long through a bridge
+* whose edges are breakpoints of the analog run. AGAIN rises with the second
+* WAKE, 20 ns before the run ends. The bridges only sense WAKE and drive
+* their own nodes.
+VPWR     pwr1    0       pwl(0 0 100n 0 100.3n {vdd})
+EPWR     pwrs    pwr1    off     0       {-vdd}
 RPWR     pwrs    pwr     500
 CPWR     pwr     0       0.3p     $ edge of about 300 ps
+
+AWAKE    [wake]  [woke]  sense
+AHIGH    one     high
+ASEEN    one     woke    nul     nul     seen    nseen   first
+ADOWN    seen    down    after_400n
+AUP      seen    up      after_1400n
+AOFF     [down ~up]      offd    gate
+AAGAIN   [up woke]       againd  gate
+AOUT     [offd againd]   [off again]  bridge
+.model   sense       adc_bridge(in_low = {vdd / 2} in_high = {vdd / 2} rise_delay = 1p fall_delay = 1p)
+.model   high        d_pullup
+.model   first       d_dff(clk_delay = 1p set_delay = 1p reset_delay = 1p)
+.model   after_400n  d_buffer(rise_delay = 400n fall_delay = 1p)
+.model   after_1400n d_buffer(rise_delay = 1400n fall_delay = 1p)
+.model   gate        d_and(rise_delay = 1p fall_delay = 1p)
+.model   bridge      dac_bridge(out_low = 0 out_high = 1 t_rise = 0.3n t_fall = 0.3n)
 
 * ---------------------------------------------------------------------------
 * Ramp driver and array
@@ -47,33 +68,18 @@ CWAKE    wake    0       5f
 .option klu
 
 .control
-save v(pwr) v(hg) v(vpuf) v(dis) v(wake) i(vddr)
+save v(pwr) v(hg) v(vpuf) v(dis) v(wake) i(vddr) v(again)
 let supply = @vdd[dc]
 let half   = supply / 2
 
-* A first run finds WAKE. The second runs the whole schedule: PWR falls 400 ns
-* after WAKE rises and rises again 1 us later. A source altered in a paused run
-* sets no breakpoints, so the second run starts over instead of resuming. It
-* stops 20 ns after the second WAKE. Delete drops the save list as well as the
-* stops, so the list is given again.
-stop when v(wake) > $&half
-tran 1n 8u
-let t_seen = time[length(time) - 1]
-let t_fall = t_seen + 400n
-let t_fell = t_fall + 0.3n
-let t_rise = t_fall + 1u
-let t_rose = t_rise + 0.3n
-let t_limit = t_rise + 8u
-alter @vpwr[pwl] = [ 0 0 100n 0 100.3n $&supply $&t_fall $&supply $&t_fell 0 $&t_rise 0 $&t_rose $&supply ]
-delete all
-save v(pwr) v(hg) v(vpuf) v(dis) v(wake) i(vddr)
-stop when time > $&t_rise
-tran 1n $&t_limit
-delete all
-stop when v(wake) > $&half
-resume
+* One run of the whole schedule, which ends 20 ns after the second WAKE, or
+* at 12 us if that WAKE never comes (the WAKE measures then fail the run).
+* Delete drops the save list as well as the stop, so the list is given again.
+stop when v(again) > 0.5
+tran 1n 12u
 let t_stop = time[length(time) - 1] + 20n
 delete all
+save v(pwr) v(hg) v(vpuf) v(dis) v(wake) i(vddr) v(again)
 stop when time > $&t_stop
 resume
 

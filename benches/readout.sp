@@ -86,27 +86,11 @@ end
 save vdd pwr wake xmacro.vpuf xmacro.dis xmacro.wl0 vdd#branch celsius
 let rail = @vdd[dc]
 
-* Idle clock energy per cycle
-* The clock reaches only the phase generator, which REN holds idle and which
-* sees neither PWR nor VPUF, so the cycle is measured with PWR low. Two short
-* runs, with CLK held low and with CLK from 10 ns, share the same start from
-* the operating point, so their difference over cycles 2 to 5 is the clock's
-* own charge.
-alter @vclk[pulse] = [ 0 0 10n 0.2n 0.2n 9.8n 20n ]
-tran 1n 110n
-meas tran qidle integ vdd#branch from=30n to=110n > /dev/null
-set qidle = "$&qidle"
-alter @vclk[pulse] = [ 0 $&rail 10n 0.2n 0.2n 9.8n 20n ]
-tran 1n 110n
-meas tran qclock integ vdd#branch from=30n to=110n > /dev/null
-let cycle_pj = -(qclock - $qidle) * @vdd[dc] * 1e12 / 4
-echo clock_cycle_pj = $&cycle_pj
-let celsius = v(celsius)[0]
-set cycle_pj = "$&cycle_pj"
-
 * The energy window, PWR rising to 500 ns after PWR falls, is simulated at
 * the typical corner only (1.8 V, 25 C), where the energy row is judged.
 * Elsewhere the run ends 50 ns after PWR falls and prints no energy.
+op
+let celsius = v(celsius)
 let typical = (abs(rail - 1.8) lt 1m) and (abs(celsius - 25) lt 0.01)
 if typical
   let tend = tlast + 510n
@@ -115,6 +99,25 @@ else
 end
 set typical = "$&typical"
 set tend = "$&tend"
+
+* Idle clock energy per cycle, at the typical corner with the energy row
+* The clock reaches only the phase generator, which REN holds idle and which
+* sees neither PWR nor VPUF, so the cycle is measured with PWR low. Two short
+* runs, with CLK held low and with CLK from 10 ns, share the same start from
+* the operating point, so their difference over cycles 2 to 5 is the clock's
+* own charge.
+if $typical
+  alter @vclk[pulse] = [ 0 0 10n 0.2n 0.2n 9.8n 20n ]
+  tran 1n 110n
+  meas tran qidle integ vdd#branch from=30n to=110n > /dev/null
+  set qidle = "$&qidle"
+  alter @vclk[pulse] = [ 0 $&rail 10n 0.2n 0.2n 9.8n 20n ]
+  tran 1n 110n
+  meas tran qclock integ vdd#branch from=30n to=110n > /dev/null
+  let cycle_pj = -(qclock - $qidle) * @vdd[dc] * 1e12 / 4
+  echo clock_cycle_pj = $&cycle_pj
+  set cycle_pj = "$&cycle_pj"
+end
 
 * Main run
 alter @vclk[pulse] = [ 0 $&rail $&tstart 0.2n 0.2n 9.8n 20n ]

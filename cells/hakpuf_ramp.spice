@@ -46,13 +46,20 @@ XMPD     HG      PDN     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2    nf=1
 * Pull-up gate, low while PWR is low and DIS is high. DIS must lead HG at
 * turn-off: the header's on-resistance cannot hold VPUF against CM within a
 * nanosecond, so MND has to be on before HG moves. The weak NMOS stack puts
-* the trip near 0.7 VDD.
-XMGP1    PUG     PWRB    VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMGP2    PUG     DIS     VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMGN1    PUG     PWRB    GATM    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ skewed high
+* the NAND's trip near 0.7 VDD; two inverters after it give the pull-up's
+* wide gate a full, sharp edge.
+XMGP1    PUGN    PWRB    VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMGP2    PUGN    DIS     VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMGN1    PUGN    PWRB    GATM    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ skewed high
 XMGN2    GATM    DIS     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGP3    PUGB    PUGN    VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ light load on the NAND
+XMGN3    PUGB    PUGN    VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGP4    PUG     PUGB    VDD     VDD  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMGN4    PUG     PUGB    VSS     VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=2 ad=0.29   as=0.58   pd=2.58 ps=5.16   $ about 40 fF of XMPU gate in 0.1 ns
 
-XMPU     HG      PUG     VDD     VDD  sky130_fd_pr__pfet_01v8 W=8    L=0.15 nf=2 ad=2.32   as=2.32   pd=16.58 ps=16.58 $ CM both plates within 5 ns
+* At turn-off VPUF falls under MND while HG rises, and CM draws the
+* pull-up's current: W = 8 left HG at 90 % 5.8 to 6.0 ns after PWR at ss.
+XMPU     HG      PUG     VDD     VDD  sky130_fd_pr__pfet_01v8 W=16   L=0.15 nf=4 ad=3.48   as=5.8    pd=24.87 ps=41.45 $ HG at 90 % within 3.8 ns at ss against CM
 
 * ---------------------------------------------------------------------------
 * HON detector and latch
@@ -93,6 +100,14 @@ XMWP1    WAKEB   REP     VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 XMWN1    WAKEB   REP     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMWP2    WAKE    WAKEB   VDD     VDD  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ output to the sequencer
 XMWN2    WAKE    WAKEB   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Neutralisation of the DIS coupling. The drawn core couples 72 fF from DIS
+* into VPUF, which lifted VPUF up to 60 mV above VDD at turn-off (fs). NEUT
+* falls with HON, just before DIS rises, and draws the same charge back
+* through an equal capacitor; at turn-on it rises while MND still holds VPUF.
+XMTP     NEUT    HONB    VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 72 fF in about 0.3 ns
+XMTN     NEUT    HONB    VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCN      NEUT    VPUF                 sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                               $ 72 fF, the extracted DIS to VPUF coupling
 
 * Estimated wire loads
 CWHG     HG      VSS  20f   $ wire load, HG across the header

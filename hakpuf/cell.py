@@ -89,19 +89,27 @@ def tied_offsets(first, second, step=TIE_STEP):
     """Input-referred offsets in volts from tie currents with 0 and step across the tie.
 
     Positive means the cell prefers Q high (bit 1). A tie conductance that is
-    not positive means the cell was not regenerating at that rail.
+    not positive means the cell was not regenerating at that rail, or that the
+    step drowned in the simulator's error: that cell's offset is None, which
+    counts as a miss in the sign match and is left out of the spread.
     """
     if len(first) != len(second):
         raise ReadError(f"{len(first)} and {len(second)} tie currents")
     if not first:
         raise ReadError("no tie currents")
     offsets = []
-    for index, (current, stepped) in enumerate(zip(first, second)):
+    for current, stepped in zip(first, second):
         conductance = (stepped - current) / step
-        if not conductance > 0:
-            raise ReadError(f"cell {index}: tie conductance {conductance:.3e} S is not positive")
-        offsets.append(current / conductance)
+        offsets.append(current / conductance if conductance > 0 else None)
     return offsets
+
+
+def resolved(offsets):
+    """The offsets that a positive tie conductance defines; none at all fails."""
+    found = [offset for offset in offsets if offset is not None]
+    if not found:
+        raise ReadError("no cell has a positive tie conductance")
+    return found
 
 
 def release_residues(times, dis, imbalances, vdd, share=RELEASE_SHARE):
@@ -129,7 +137,8 @@ def sign_match(offsets, residues, cell_bits):
     if not (len(offsets) == len(residues) == len(cell_bits)) or not offsets:
         raise ReadError("offsets, residues and bits differ in number or are empty")
     matches = sum(1 for offset, residue, bit in zip(offsets, residues, cell_bits)
-                  if (offset + residue > 0) == (bit == 1) and offset + residue != 0)
+                  if offset is not None and (offset + residue > 0) == (bit == 1)
+                  and offset + residue != 0)
     return matches / len(offsets)
 
 
@@ -181,7 +190,7 @@ def ramp_figures(folder, cells=64):
     cell_bits = settled_bits(imbalances, vdd)
     conductances = [(stepped - current) / TIE_STEP for current, stepped in zip(*currents)]
 
-    mean, sigma = mean_sigma(offsets)
+    mean, sigma = mean_sigma(resolved(offsets))
     _, residue_sigma = mean_sigma(residues)
     return {
         "sign_match_pct": 100 * sign_match(offsets, residues, cell_bits),
@@ -193,6 +202,7 @@ def ramp_figures(folder, cells=64):
         "deciding_rail_v": rail,
         "decision_window_ns": 1e9 * window,
         "tie_conductance_us": 1e6 * sum(conductances) / len(conductances),
+        "unresolved_cells": sum(1 for offset in offsets if offset is None),
         "settle_lead_ns": 1e9 * settle_lead(times, free["v(wake)"], imbalances, vdd),
     }
 

@@ -75,18 +75,25 @@ def test_offset_is_current_over_conductance_with_sign():
     assert cell.tied_offsets(first, second) == pytest.approx([0.2, -0.1])
 
 
-def test_swapped_tie_runs_fail():
+def test_swapped_tie_runs_leave_no_offset():
     first = [2e-9, -1e-9]
     second = [current + 1e-11 for current in first]
-    with pytest.raises(ReadError, match="not positive"):
-        cell.tied_offsets(second, first)
+    assert cell.tied_offsets(second, first) == [None, None]
+    with pytest.raises(ReadError, match="positive tie conductance"):
+        cell.resolved(cell.tied_offsets(second, first))
 
 
-def test_flat_conductance_and_unequal_runs_fail():
-    with pytest.raises(ReadError, match="not positive"):
-        cell.tied_offsets([1e-9], [1e-9])
+def test_flat_conductance_leaves_one_cell_out_and_unequal_runs_fail():
+    offsets = cell.tied_offsets([1e-9, 2e-9], [1e-9, 2e-9 + 1e-11])
+    assert offsets[0] is None
+    assert offsets[1] == pytest.approx(0.2)
+    assert cell.resolved(offsets) == pytest.approx([0.2])
     with pytest.raises(ReadError, match="tie currents"):
         cell.tied_offsets([1e-9, 2e-9], [1e-9])
+
+
+def test_unresolved_offset_is_a_miss():
+    assert cell.sign_match([None, 0.01], [0.0, 0.0], [1, 1]) == 0.5
 
 
 def test_sign_match_counts_residue():
