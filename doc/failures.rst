@@ -182,3 +182,35 @@ Tied-ramp offsets at the slow corners
    taken from a 1 mV step across the tie is not a stable divisor there.
    Tightening the current tolerance to 1e-15 A changed none of this and was
    not kept. The row stands in ``signoff/pending``.
+
+HG pull-up and turn-off overshoot on the extracted core
+-------------------------------------------------------
+
+Symptom: PWR falling to HG at 90 % took 5.8 to 6.0 ns at ss (limit 5), and
+VPUF rose 50 to 60 mV above VDD at turn-off at fs (limit 50).
+
+Cause: a short turn-off deck (power-on state, PWR falls at 15 ns) showed the
+overshoot peak before DIS reaches half the supply, so it is the 72 fF of
+extracted DIS wiring coupling into VPUF, which the header (W 8, L 0.5) cannot
+absorb within the DIS edge. HG was slow because VPUF falls under MND while HG
+rises and CM draws the pull-up's current; the PUG gate edge was not the cause.
+
+Fix (third attempt, after wider PUG pull-downs and a stronger DIS pull-up):
+NEUT, an inverter of HONB, drives a 72 fF MIM capacitor onto VPUF and draws
+back the charge that DIS couples in; the pull-up XMPU is W 16 behind two
+inverters. Short deck (signoff sim, two seeds): HG 3.5 to 3.8 ns at ss, peak
+under 13 mV at fs. Ramp bench on the extracted core, every corner: hg_pullup
+1.6 to 3.8 ns. Readout at fs and ss: turn_off_overshoot at most 15.6 mV. The
+other corners of the readout and the whole CI were not run on this change.
+
+Ramp bench cost
+---------------
+
+The ramp bench simulated its first power-up twice, once to find WAKE and once
+in the whole schedule. The schedule after WAKE is now digital (XSPICE bridges
+and delays, whose edges are breakpoints), in one run: 279 s of CPU a run at
+tt against 411 s, loaded machine. A behavioural timer without breakpoints
+was tried first and moved hg_rise_ns by up to 0.7 ns between seeds, so it was
+dropped. At tt the figures of seed 2 agree within 0.1 %; seed 1's ramp and
+WAKE times are 1.8 % shorter (0.947 against 0.964 us), a time-step effect at
+the 1 ns maximum step.
