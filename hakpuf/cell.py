@@ -85,6 +85,15 @@ def tie_currents_at(times, vpuf, currents, rail):
     return [value_at(times, current, when) for current in currents]
 
 
+def tie_conductances(first, second, step=TIE_STEP):
+    """Tie conductance of each cell from tie currents with 0 and step across the tie."""
+    if len(first) != len(second):
+        raise ReadError(f"{len(first)} and {len(second)} tie currents")
+    if not first:
+        raise ReadError("no tie currents")
+    return [(stepped - current) / step for current, stepped in zip(first, second)]
+
+
 def tied_offsets(first, second, step=TIE_STEP):
     """Input-referred offsets in volts from tie currents with 0 and step across the tie.
 
@@ -93,15 +102,8 @@ def tied_offsets(first, second, step=TIE_STEP):
     step drowned in the simulator's error: that cell's offset is None, which
     counts as a miss in the sign match and is left out of the spread.
     """
-    if len(first) != len(second):
-        raise ReadError(f"{len(first)} and {len(second)} tie currents")
-    if not first:
-        raise ReadError("no tie currents")
-    offsets = []
-    for current, stepped in zip(first, second):
-        conductance = (stepped - current) / step
-        offsets.append(current / conductance if conductance > 0 else None)
-    return offsets
+    return [current / conductance if conductance > 0 else None
+            for current, conductance in zip(first, tie_conductances(first, second, step))]
 
 
 def resolved(offsets):
@@ -188,7 +190,7 @@ def ramp_figures(folder, cells=64):
     residues = release_residues(times, free["v(dis)"], imbalances, vdd)
     window = decision_window(times, free["v(dis)"], free["v(vpuf)"], rail, vdd)
     cell_bits = settled_bits(imbalances, vdd)
-    conductances = [(stepped - current) / TIE_STEP for current, stepped in zip(*currents)]
+    conductances = tie_conductances(*currents)
 
     mean, sigma = mean_sigma(resolved(offsets))
     _, residue_sigma = mean_sigma(residues)
