@@ -15,6 +15,7 @@ XMPH  vpuf hg  vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=4 ad=1.16 as=1.74 pd
 XMND  vpuf dis 0   0   sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 CWVPUF vpuf 0 107.5f
 CWDIS  dis  0 99.8f
+CWDV   dis  vpuf 72f   $ DIS to VPUF coupling of the drawn core, which NEUT in hakpuf_ramp cancels
 CWAKE  wake 0 5f
 
 * Word lines held low by idle drivers, bitlines by idle precharge devices
@@ -334,7 +335,10 @@ xrow14 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13
 xrow15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 + wl15 dis vpuf vdd 0 cell_row
 
-.option klu
+* Gear integration: the conductance is a 9 to 24 pA change of the tie
+* current for 1 mV, and trapezoidal ringing of the node currents swung it by
+* several hundred nS between neighbouring time points (doc/failures.rst).
+.option klu method=gear
 
 .control
 set wr_singlescale

@@ -161,7 +161,7 @@ Slow HG pull-up at ss
    the PUG pull-down pair XMGN1 and XMGN2 lowered the trip on DIS and gave
    5.3 to 5.6 ns at ss (ramp bench, seeds 1 and 2), still over the limit,
    so the change was not kept. A stronger DIS pull-up is barred by the
-   turn-off overshoot below. The row stands in ``signoff/pending``.
+   turn-off overshoot below. Mended later, see the HG pull-up entry below.
 
 Turn-off overshoot from DIS coupling
    The extracted core couples VPUF to DIS by 70 to 90 fF, mostly between
@@ -171,8 +171,8 @@ Turn-off overshoot from DIS coupling
    (discharge bench, seeds 1 and 2), against the 50 mV row. Doubling the DIS
    pull-up XMSP made it worse (53 mV at tt, 69 to 72 mV at fs). Raising the
    upper DIS line towards VPUF for the skew balance had added 16 fF, so the
-   line went back to the clamps' gate contacts. The row stands in
-   ``signoff/pending`` where it is missed.
+   line went back to the clamps' gate contacts. Mended later, see the HG
+   pull-up entry below.
 
 Tied-ramp offsets at the slow corners
    The cell_ratio bench matched the sign of offset plus residue to the free
@@ -181,7 +181,34 @@ Tied-ramp offsets at the slow corners
    came out at 3 to 71 mV between seeds of one corner, so the conductance
    taken from a 1 mV step across the tie is not a stable divisor there.
    Tightening the current tolerance to 1e-15 A changed none of this and was
-   not kept. The row stands in ``signoff/pending``.
+   not kept. Later the ff run of seed 1 found no positive conductance in any
+   of its 64 cells and exited, which left cell_held_imbalance unmeasured.
+
+   Cause: the 1 mV step changes the tie current by only 9 to 24 pA (mean
+   tie conductance 8.6 to 24 nS over the corners). With trapezoidal integration
+   the difference of the two tied runs swung between about -750 and +550 nS
+   at rails 5 mV apart, in the same way for all 64 cells (ff, seed 1, the
+   deck of the failed run re-run by hand), so the divisor was ringing of the
+   node currents, not the cells.
+
+   Fix: ``.option method=gear`` in ``benches/cell_ramp.sp``. The same deck
+   then gave 17 to 27 nS in every cell at every rail from 20 mV below to
+   10 mV above the deciding rail, and 98.4 % sign match. The deck also gained
+   the drawn core's 72 fF between DIS and VPUF, which NEUT in hakpuf_ramp
+   cancels and which the bench had lacked. ``signoff sim`` of cell_ratio,
+   seeds 1 and 2: sign match 96.9 to 100 % at tt, 100 % at ss, 98.4 % at ff,
+   98.4 to 100 % at fs, and 100 and 93.75 % at sf; offset_to_noise 13.8 to
+   15.9 at tt (18.5 to 23.0 before, on the ringing divisor). A run costs
+   about 10 % more CPU.
+
+   Still missed: sf seed 2, where four cells decide against their offset
+   plus residue, two of them late (VPUF at 0.76 and 0.87 V as their
+   |Q - QB| reaches 50 mV, against the mean 0.57 V). Taken from the saved
+   tables of the ten runs above, offsets at each cell's own deciding rail
+   (|Q - QB| at 20, 50, 100 or 200 mV) gave 95.3 to 100 % at sf seed 2 but
+   85.9 % at sf seed 1 at the 50 mV level; offsets averaged over rails up to
+   0.1 V below or above the deciding rail gave 92.2 to 95.3 % there. Neither
+   was kept. The row stands in ``signoff/pending``.
 
 HG pull-up and turn-off overshoot on the extracted core
 -------------------------------------------------------

@@ -177,6 +177,14 @@ and 2.1 mV of reset noise (schematic cell, 1.9 fF nodes), so the cell was
 kept as it was. The extracted storage nodes hold 3.3 to 3.6 fF, so the reset
 noise of the drawn cell is about a quarter lower than the ratio assumes.
 
+The sweep ran before the cell_ratio bench integrated with gear
+(`doc/failures.rst`, tied-ramp offsets), so its offset spreads carry the
+trapezoidal ringing of the tie conductance and the table above is not a
+clean comparison. With gear the minimum size gives offset spreads of 39.9
+to 45.2 mV and ratios of 13.8 and 15.9 at tt (`signoff sim` of cell_ratio,
+seeds 1 and 2). The sweep was not repeated with gear; it stands in
+`signoff/pending`.
+
 ## 5 Simulation cost
 
 The CPU and memory figures below were measured with `/usr/bin/time -v`
@@ -191,7 +199,7 @@ otherwise idle machine.
 | one readout run, extracted core, tt | 450 s | about 610 s (two runs in 1217 s) | 3.12 GB |
 | ramp bench, two power-ups, tt | | about 400 s | 2.70 GB |
 | uniqueness, two macros, tt | | about 375 s | 6.19 GB |
-| cell_ratio, tt | | about 150 s | 2.5 GB |
+| cell_ratio ramp deck (three 64-cell ramps), ff, gear | | 644 s (589 s with trapezoidal integration), two runs at once on an idle machine | 2.48 GB |
 
 `make test` runs as many simulations at once as the free memory allows for
 the two uniqueness runs and one macro for every other run (`JOBS` in the
