@@ -43,7 +43,9 @@ RP15  rbl15 vdd 2k
 VT    xcore.xr5c5.q t 0
 RT    t xcore.xr5c5.qb 1
 
-.option klu
+* Gear integration, since trapezoidal ringing of the node currents swamps
+* the few pA that the 1 mV step moves the tie current by (doc/failures.rst)
+.option klu method=gear
 
 .control
 save vpuf dis i(vt) v(xcore.xr3c5.q) v(xcore.xr3c5.qb)

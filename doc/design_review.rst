@@ -42,9 +42,12 @@ built yet, and the case stands in ``signoff/pending`` until it is.
      - Kind models runs no DRC, LVS or extraction, so a broken drawn core
        would pass.
      - high
-     - The drawn core gets its own analog configuration. Open: the layout
-       is not drawn yet.
-     - ``signoff/pending`` rows layout and hakpuf_core configuration.
+     - The drawn core gets its own analog configuration,
+       ``signoff/hakpuf_core.toml``, with DRC, LVS and capacitance
+       extraction.
+     - ``signoff run signoff/hakpuf_core.toml``: Magic and KLayout DRC,
+       netgen LVS and the core_discharge row. The planted missing via
+       (``tests/faults/dis_via.patch``) is caught by LVS.
    * - 4
      - Model agreement against a separate mismatch run misses 4 points by
        chance about 17 % of the time.
@@ -131,8 +134,11 @@ built yet, and the case stands in ``signoff/pending`` until it is.
        over the tie conductance, plus the residue that the DIS release
        leaves on Q - QB in a free ramp. The keeper was swept again on that
        figure (``make keeper-sweep``) and W = 0.42 um, L = 0.15 um kept.
+       That sweep ran before the bench integrated with gear, so it is to
+       be repeated (``signoff/pending``, keeper_sweep).
      - Project row cell_sign_match (cell_ratio bench, at least 95 %) at
-       every corner. The agreement bench is open (``signoff/pending``).
+       every corner, missed at sf with seed 2 (93.75 %) and listed in
+       ``signoff/pending``. The agreement bench is open.
    * - 15
      - The noise cell had nothing holding Q = QB, so .noise ran at a
        resolved point with a pole that no ramp sees.
@@ -276,6 +282,8 @@ built yet, and the case stands in ``signoff/pending`` until it is.
      - No run reads out the extracted array, so bitline coupling in the
        layout would go unseen.
      - medium
-     - A project row is to run the readout bench on the extracted core at
-       tt with zero bit errors. Open: the layout is not drawn.
-     - ``signoff/pending`` row extracted_readout.
+     - The core carries its layout key in ``signoff/hakpuf.toml``, so
+       every readout run simulates the capacitance extraction of the drawn
+       core.
+     - Rows function and function_typical (readout bench, zero bit errors)
+       at every corner on the extracted core.

@@ -210,6 +210,21 @@ Tied-ramp offsets at the slow corners
    0.1 V below or above the deciding rail gave 92.2 to 95.3 % there. Neither
    was kept. The row stands in ``signoff/pending``.
 
+Systematic skew of the drawn cell
+   The core_skew bench uses the same 1 mV tie step as the cell bench. In the
+   CI run of commit 9c41d2e, still with trapezoidal integration, it gave
+   0.67 mV at tt, 70.6 mV at ss and 5.0 mV at ff, against 1.06, 0.30 and
+   1.99 mV in earlier runs of nearly the same layout, so the figure was the
+   ringing and not the cell. With ``method=gear`` (``signoff sim`` of
+   core_skew at tt, ss and ff) the offset is smooth in the rail: -1.4 to
+   -1.5 mV at tt and -1.2 to -1.7 mV at ff over the deciding rails, with
+   release residues of -0.44 and +0.53 mV. The bench's figure, the largest
+   value over 0.25 to 0.4 of VDD, came out at 2.9, 84 and 24 mV. At ss the
+   window reaches down to rails where the tie conductance is under 0.1 nS
+   and the ratio means nothing, and cells with mismatch decide near 0.48 of
+   VDD there, above the window. The window and its screen are to be set
+   from each corner's deciding rail. The row stands in ``signoff/pending``.
+
 HG pull-up and turn-off overshoot on the extracted core
 -------------------------------------------------------
 

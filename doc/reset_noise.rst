@@ -18,10 +18,9 @@ Transient devices are silent in ngspice, so the power-up benches of the
 sign-off never show this noise. The figures below are an estimate made by
 placing seeded charges of that size on the extracted core in a transient.
 
-The runs were made while the balance pads of the drawn core were being
-sized (``doc/failures.rst``, Core layout), so each corner used an earlier
-revision of its wiring capacitance. They were not repeated on the present
-layout.
+Every corner was run on the present layout and ramp driver (with the
+buffered HG pull-up and NEUT). Earlier runs, made while the balance pads
+were being sized, are compared in section 7.
 
 2 Method
 --------
@@ -104,11 +103,11 @@ resulting reset noise of one node, sqrt(kT/C).
 ======= ============= =============== ============== ============== ===============
 Corner  Temperature   C mean (fF)     C least (fF)   C most (fF)    sqrt(kT/C) (mV)
 ======= ============= =============== ============== ============== ===============
-tt      25 C          3.490           3.423          3.557          1.086
-ss      -40 C         3.594           3.485          3.701          0.947
-ff      85 C          3.360           3.180          3.427          1.213
-sf      85 C          3.316           3.029          3.402          1.221
-fs      -40 C         3.631           3.573          3.685          0.942
+tt      25 C          3.487           3.443          3.530          1.087
+ss      -40 C         3.569           3.518          3.615          0.950
+ff      85 C          3.362           3.188          3.423          1.213
+sf      85 C          3.310           3.043          3.382          1.222
+fs      -40 C         3.611           3.557          3.661          0.944
 ======= ============= =============== ============== ============== ===============
 
 The extracted nodes carry about 1.6 fF of wiring beyond the 1.91 fF that
@@ -127,16 +126,18 @@ noise-free power-ups of the two decks gave the same bits.
 Corner  Release (ns) Ones (%)     Cells that differ (%)     Between noisy Run folder
                                   mean, least to most       power-ups (%)
 ======= ============ ============ ========================= ============= ===================================
-tt      234.9        54.7         2.25, 1.56 to 3.12        3.30          ``build/cell/reset_noise/tt``
-ss      248.6        63.7         0.42, 0.00 to 1.17        0.73          ``build/cell/reset_noise/ss``
-ff      229.0        45.3         0.36, 0.00 to 0.78        0.35          ``build/cell/reset_noise/ff``
-sf      289.4        50.8         0.98, 0.39 to 2.73        1.60          ``build/cell/reset_noise/sf``
-fs      191.3        47.7         0.75, 0.00 to 1.17        1.08          ``build/cell/reset_noise/fs``
+tt      233.8        47.7         0.78, 0.00 to 1.56        1.15          ``build/cell/reset_noise/tt``
+ss      246.4        47.3         1.27, 0.39 to 1.95        1.54          ``build/cell/reset_noise/ss``
+ff      227.3        48.4         1.07, 0.39 to 1.95        1.54          ``build/cell/reset_noise/ff``
+sf      286.4        48.8         1.60, 0.00 to 3.12        2.18          ``build/cell/reset_noise/sf``
+fs      190.0        47.7         1.11, 0.39 to 2.34        1.60          ``build/cell/reset_noise/fs``
 ======= ============ ============ ========================= ============= ===================================
 
-The share of differing cells is largest at tt, where reset noise alone
-changes 4 to 8 cells of 256 in each power-up. The other corners lie between
-0.36 % (ff) and 0.98 % (sf). Every run ended with every cell settled.
+The share of differing cells is largest at sf, where reset noise alone
+changes up to 8 cells of 256 in a power-up (1.60 % on average). The other
+corners lie between 0.78 % (tt) and 1.27 % (ss). Every run ended with every
+cell settled. The runs were made with ``make reset-noise`` (tt) and the
+same script called corner by corner for the others, on one layout.
 
 A check at tt with every charge scaled to 0.001 of its size changed no
 cell in 2 draws (``--draws 2 --scale 0.001``, run folder
@@ -163,30 +164,31 @@ extracted the same core netlist, and the early run rewrote its own copy.
 Figure at tt                DIS releases clamps    DISC releases clamps
                             (plain)                (early)
 =========================== ====================== ======================
-Release (ns)                234.9                  96.6
-Ones, noise-free (%)        54.7                   59.4
-Cells that differ, mean (%) 2.25                   2.28
-Least to most (%)           1.56 to 3.12           1.17 to 3.12
-Between noisy power-ups (%) 3.30                   3.04
+Release (ns)                233.8                  96.6
+Ones, noise-free (%)        47.7                   49.2
+Cells that differ, mean (%) 0.78                   1.01
+Least to most (%)           0.00 to 1.56           0.00 to 1.56
+Between noisy power-ups (%) 1.15                   1.51
 Run folder                  ``reset_noise/tt``     ``reset_noise_lever/tt``
 =========================== ====================== ======================
 
 The run folders are under ``build/cell``. Per draw, the early release
-changed the count of differing cells by +0.08 cells on average (+0.03
-percentage points), with a standard error of 0.18 points for that paired
-difference. The early release also changed 12 of the noise-free bits of
-this draw (4.7 %) and raised their ones fraction from 54.7 to 59.4 %, so it
-moves the identity itself.
+changed the count of differing cells by +0.58 cells on average (+0.23
+percentage points), with a standard error of 0.24 points for that paired
+difference. The early release also changed noise-free bits of this draw
+and raised their ones fraction from 47.7 to 49.2 %, so it moves the
+identity itself.
 
 Neither scheme is better by a margin that this estimate can resolve. The
-early release gives 0.03 points more differing cells and 0.26 points less
-distance between noisy power-ups, both well inside the sampling error. The
-charge each clamp leaves is sqrt(kTC) whenever it lets go, and the early
-release keeps the same nodes at the same capacitance, so it cannot remove
-that charge. On this estimate the plain release by DIS is the better
-choice. The early release gains nothing measurable, moves the noise-free
-bits, and would need a second gate line across the array and a change to
-the DIS driver.
+early release gives 0.23 points more differing cells and 0.36 points more
+distance between noisy power-ups, both within about one standard error.
+The same comparison on an earlier revision of the layout gave +0.03 and
+-0.26 points. The charge each clamp leaves is sqrt(kTC) whenever it lets
+go, and the early release keeps the same nodes at the same capacitance, so
+it cannot remove that charge. On this estimate the plain release by DIS is
+the better choice. The early release gains nothing measurable, moves the
+noise-free bits, and would need a second gate line across the array and a
+change to the DIS driver.
 
 7 Limits of the estimate
 ------------------------
@@ -198,12 +200,12 @@ Every figure comes from one mismatch draw, and 12 draws give the share of
 differing cells to about 0.2 percentage points (standard error of the mean
 at tt).
 
-The core layout was being revised while the corners were run, so each
-corner's run extracted the layout of its own time. The devices were the
-same in every extraction and only the wiring capacitors differed, which
-shows in the spread of node capacitance over corners. Within a run, and
-between the two runs at tt in section 6, the netlist was the same file.
+Earlier runs, on revisions of the layout made while the balance pads were
+being sized and before the ramp driver's HG pull-up and NEUT were changed,
+gave 2.25 % at tt, 0.42 % at ss, 0.36 % at ff, 0.98 % at sf and 0.75 % at
+fs. The spread between those runs and the present ones, for one mismatch
+draw each, is of the size that the wiring and the ramp's shape can move a
+handful of marginal cells.
 
-The early release was run at tt only, which is also the worst corner of
-the plain release. No second mismatch draw and no schematic run were
-made.
+The early release was run at tt only, not at sf, where the plain release
+is worst. No second mismatch draw and no schematic run were made.

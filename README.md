@@ -44,7 +44,7 @@ goal), with alternate columns mirrored and a ring of dummy keeper pairs.
 ## 2 Results
 
 The figures below come from one `.ci/run` (which runs `make test`) in a
-clean clone of commit 08cf47c on an 8-core machine, with two mismatch seeds
+clean clone of commit 9c41d2e on an 8-core machine, with two mismatch seeds
 at each corner that a row names. Every bench that holds the core simulated
 its Magic extraction (capacitance only), and the other blocks their
 schematics. signoff labels the rows of the models configuration as met on
@@ -53,78 +53,79 @@ The source column says whether a figure's bench holds the extracted core.
 
 | row | limit | tt | range | worst (where) | source | status |
 |---|---|---|---|---|---|---|
-| ones_fraction | at least 40, at most 60 % | 48.05 to 54.69 | 47.656 to 55.469 | 55.469 (sf temp=25 sample 2) | extracted core | met |
-| between_class | at least 40, at most 60 % | 48.44 to 51.56 | 48.438 to 51.562 | 48.438 (tt sample 1) | extracted core | met |
-| temperature_distance | at most 8 % | 0.3906 to 1.953 | 0.39062 to 1.9531 | 1.9531 (tt vdd=1.8 sample 1) | extracted core | met |
-| supply_distance | at most 5 % | 0 to 0.3906 | 0 to 0.78125 | 0.78125 (ff temp=25 sample 1) | extracted core | met |
+| ones_fraction | at least 40, at most 60 % | 47.66 to 55.86 | 47.27 to 56.25 | 56.25 (sf temp=25 sample 2) | extracted core | met |
+| between_class | at least 40, at most 60 % | 46.88 to 51.17 | 46.88 to 51.17 | 46.88 (tt sample 2) | extracted core | met |
+| temperature_distance | at most 8 % | 0 to 1.172 | 0 to 1.172 | 1.172 (tt vdd=1.8 sample 1) | extracted core | met |
+| supply_distance | at most 5 % | 0 to 0.3906 | 0 to 0.7812 | 0.7812 (ss temp=25 sample 1) | extracted core | met |
 | within_class_model | at most 10 % |  |  |  | not built | not measured |
 | model_agreement | at most 4 pp |  |  |  | not built | not measured |
-| discharge | at most 100 mV | 0.0336 to 0.03708 | 0.02214 to 0.050746 | 0.050746 (fs sample 1) | extracted core | met |
-| energy | at most 240 pJ | 110.7 to 113.1 | 110.75 to 113.15 | 113.15 (tt sample 2) | extracted core | met |
-| function_typical | at most 0  | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
-| function | at most 0  | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
-| ramp_stability | at most 20 mV | 0 | 0 to 0.46296 | 0.46296 (ss sample 1) | extracted core | met |
-| sequencer_bench | at most 0  |  |  |  | not built | not measured |
-| sequencer_reset | at most 0  |  |  |  | not built | not measured |
+| discharge | at most 100 mV | 0.03432 to 0.03594 | 0.02485 to 0.04989 | 0.04989 (fs sample 1) | extracted core | met |
+| energy | at most 240 pJ | 110.2 to 114.2 | 110.2 to 114.2 | 114.2 (tt sample 2) | extracted core | met |
+| function_typical | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
+| function | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
+| ramp_stability | at most 20 mV | 0 | 0 to 0.6291 | 0.6291 (ss sample 2) | extracted core | met |
+| sequencer_bench | at most 0 |  |  |  | not built | not measured |
+| sequencer_reset | at most 0 |  |  |  | not built | not measured |
 | flow_setup_slack | at least 0 ns |  |  |  | not built | not measured |
 | flow_hold_slack | at least 0 ns |  |  |  | not built | not measured |
-| flow_violations | at most 0  |  |  |  | not built | not measured |
-| temperature_distance_stretch | at most 5 % | 0.3906 to 1.953 | 0.39062 to 1.9531 | 1.9531 (tt vdd=1.8 sample 1) | extracted core | met (stretch) |
+| flow_violations | at most 0 |  |  |  | not built | not measured |
+| temperature_distance_stretch | at most 5 % | 0 to 1.172 | 0 to 1.172 | 1.172 (tt vdd=1.8 sample 1) | extracted core | met (stretch) |
 | noise_distance_stretch | at most 2 % |  |  |  | not built | not measured (stretch) |
-| first_read_rail | at least 95 % | 100 to 100 | 99.888 to 100.02 | 99.888 (sf sample 2) | extracted core | met |
-| turn_off_overshoot | at most 50 mV | 45.39 to 45.97 | 33.154 to 62.712 | 62.712 (fs sample 2) | extracted core | missed |
-| ramp_time | at least 0.5, at most 2 us | 0.9651 to 0.9896 | 0.68485 to 1.4441 | 0.68485 (ff sample 1) | extracted core | met |
-| wake_lead | at least 200 ns | 901.9 to 923.2 | 381.29 to 1248 | 381.29 (ss sample 2) | extracted core | met |
-| cell_offset_to_noise | at least 10  | 18.47 to 22.98 | 18.468 to 22.978 | 18.468 (tt sample 2) | schematic | met |
-| cell_sign_match | at least 95 % | 100 | 76.6 to 100 | 76.6 (sf sample 1) | schematic | missed at ss and sf, one run failed at ff |
-| cell_held_imbalance | at most 1 mV | 0 | 0 to 0 | | schematic | not measured, one cell_ratio run failed at ff |
-| cell_skew | at most 1 mV | 0.0001213 | 6.0462e-06 to 0.0024289 | 0.0024289 (sf) | schematic | met |
-| remanence_kick | at most 1 mV | 4.134e-08 | 2.5192e-08 to 2.9947e-07 | 2.9947e-07 (ss) | schematic | met |
+| first_read_rail | at least 95 % | 100 to 100 | 99.87 to 100 | 99.87 (sf sample 2) | extracted core | met |
+| turn_off_overshoot | at most 50 mV | -0 to 1.206 | -0 to 15.64 | 15.64 (fs sample 2) | extracted core | met |
+| ramp_time | at least 0.5, at most 2 us | 0.9591 to 1.012 | 0.7169 to 1.5 | 0.7169 (ff sample 1) | extracted core | met |
+| wake_lead | at least 200 ns | 867.3 to 939.1 | 303 to 1234 | 303 (ss sample 2) | extracted core | met |
+| cell_offset_to_noise | at least 10 | 13.81 to 15.91 | 13.81 to 15.91 | 13.81 (tt sample 1) | schematic | met |
+| cell_sign_match | at least 95 % | 96.88 to 100 | 93.75 to 100 | 93.75 (sf sample 2) | schematic | missed |
+| cell_held_imbalance | at most 1 mV | 0 | 0 to 0 | 0 (tt sample 1) | schematic | met |
+| cell_skew | at most 1 mV | 0.0001213 | 6.046e-06 to 0.002429 | 0.002429 (sf) | schematic | met |
+| remanence_kick | at most 1 mV | 4.134e-08 | 2.519e-08 to 2.995e-07 | 2.995e-07 (ss) | schematic | met |
 | read_phase_gap | at least 0.3 ns | 0.5678 | 0.395 to 0.808 | 0.395 (fs) | schematic | met |
-| bitline_swing | at most 5 ns | 0.4215 | 0.34536 to 0.6352 | 0.6352 (ss) | schematic | met |
-| read_path_function | at most 0  | 0 | 0 to 0 | 0 (tt) | schematic | met |
-| keeper_droop | at most 100 mV |  | 26.051 to 33.714 | 33.714 (fs temp=85) | schematic | met |
-| keeper_hold | at most 0  |  | 0 to 0 | 0 (ff temp=85) | schematic | met |
-| keeper_pull | at most 5 ns | 0.4851 | 0.36044 to 0.82442 | 0.82442 (ss) | schematic | met |
-| hg_pullup | at most 5 ns | 2.993 to 3.167 | 2.23 to 5.997 | 5.997 (ss sample 1) | extracted core | missed |
-| turnon_kick | at most 50 mV | 10.16 to 10.51 | 8.5424 to 12.574 | 12.574 (fs sample 2) | extracted core | met |
-| wake_release | at most 20 ns | 1.56 to 1.64 | 1.091 to 2.854 | 2.854 (ss sample 2) | extracted core | met |
-| wake_second_ramp | at least 95 % | 97.97 to 98.13 | 97.496 to 98.314 | 97.496 (ff sample 2) | extracted core | met |
-| ramp_bias_energy | at most 20 pJ | 8.692 to 8.802 | 8.6915 to 8.802 | 8.802 (tt sample 1) | extracted core | met |
-| ramp_phase_margin | at least 45 deg | 91.18 to 91.19 | 90.51 to 92.87 | 90.51 (ss sample 1) | extracted core | failed in the run at sf and fs, met after the bench fix below |
+| bitline_swing | at most 5 ns | 0.4215 | 0.3454 to 0.6352 | 0.6352 (ss) | schematic | met |
+| read_path_function | at most 0 | 0 | 0 to 0 | 0 (tt) | schematic | met |
+| keeper_droop | at most 100 mV |  | 26.05 to 33.71 | 33.71 (fs temp=85) | schematic | met |
+| keeper_hold | at most 0 |  | 0 to 0 | 0 (ff temp=85) | schematic | met |
+| keeper_pull | at most 5 ns | 0.4851 | 0.3604 to 0.8244 | 0.8244 (ss) | schematic | met |
+| hg_pullup | at most 5 ns | 2.107 to 2.249 | 1.636 to 3.843 | 3.843 (ss sample 1) | extracted core | met |
+| turnon_kick | at most 50 mV | 10.26 to 10.79 | 8.683 to 12.84 | 12.84 (fs sample 2) | extracted core | met |
+| wake_release | at most 20 ns | 1.539 to 1.668 | 1.064 to 2.925 | 2.925 (ss sample 2) | extracted core | met |
+| wake_second_ramp | at least 95 % | 97.87 to 98.36 | 97.46 to 98.57 | 97.46 (ff sample 1) | extracted core | met |
+| ramp_bias_energy | at most 20 pJ | 8.983 to 9.736 | 8.983 to 9.736 | 9.736 (tt sample 2) | extracted core | met |
+| ramp_phase_margin | at least 45 deg | 90.46 to 91.2 | 90.46 to 92.76 | 90.46 (tt sample 2) | extracted core | met |
 | core_discharge (hakpuf_core) | at most 100 mV | 0.02688 | 0.01502 to 0.02879 | 0.02879 (ss) | extracted core | met |
-| core_skew (hakpuf_core) | at most 1 mV | 1.06 | 0.2979 to 1.988 | 1.988 (ff) | extracted core | missed |
+| core_skew (hakpuf_core) | at most 1 mV | 0.6675 | 0.6675 to 70.62 | 70.62 (ss) | extracted core | missed |
 
-That run ended in `SIGNOFF FAIL` for `signoff/hakpuf.toml`, only because
-the ramp_loop bench printed no phase margin in four runs (sf and fs): at one
-of its three points the loop gain stayed under 1 over the whole band, which
-the bench took as a failure. The bench now reports such a point as stable
-and still fails when no point reaches unity gain. `signoff sim` of the fixed
-bench at sf, fs and tt (seeds 1 and 2) gave margins of 91.2 to 92.9 degrees.
-The whole CI was not run again after that change. Every other failure of the
-run stands in `signoff/pending`, and `signoff/hakpuf_core.toml` ended in
-`SIGNOFF OPEN`. The planted DIS-driver fault was caught by the discharge row,
-and the planted layout fault by LVS.
+That run ended in `SIGNOFF OPEN` for both configurations, with exit 0. The
+rows left open are those of the parts not built yet (model, agreement,
+sequencer and flow) and the two missed rows cell_sign_match and core_skew,
+each listed with its reason in `signoff/pending`. The planted DIS-driver
+fault was caught by the discharge row, and the planted layout fault by LVS.
+After that run the core_skew deck was given gear integration, because its
+figure had been trapezoidal ringing (`doc/failures.rst`, systematic skew).
+`signoff sim` of the changed deck gave 2.9 mV at tt, 84 mV at ss and 24 mV
+at ff, so the row stays missed and listed. CORE_RUN
 
 The readout on the schematic core at every corner (`make readout-schematic
 JOBS=6`, seeds 1 and 2, 13 minutes on 8 cores) read every bit correctly at
-all five corners. Its figures are given in the next table beside those of
-the extracted core above. signoff reports the energy row as unmeasured at
+all five corners. That run was made at commit 08cf47c, before the HG
+pull-up was buffered and NEUT added, and was not repeated. Its figures are
+given in the next table beside those of the extracted core above. signoff reports the energy row as unmeasured at
 the four corners where the bench prints no energy, so the target exits 1.
 
 | figure | schematic core, every corner | extracted core, every corner |
 |---|---|---|
 | bit_errors | 0 | 0 |
-| energy_pj (tt) | 92.7 to 94.0 | 110.7 to 113.1 |
-| ramp_dip_mv | 0 to 1.39 | 0 to 0.46 |
-| vpuf_first_wl_pct | 99.90 to 100.00 | 99.89 to 100.02 |
-| peak_off_mv | 4.8 to 16.6 | 33.2 to 62.7 |
-| ramp_us | 0.69 to 1.44 | 0.68 to 1.44 |
-| wake_lead_ns | 394 to 1258 | 381 to 1248 |
+| energy_pj (tt) | 92.7 to 94.0 | 110.2 to 114.2 |
+| ramp_dip_mv | 0 to 1.39 | 0 to 0.63 |
+| vpuf_first_wl_pct | 99.90 to 100.00 | 99.87 to 100.02 |
+| peak_off_mv | 4.8 to 16.6 | 0 to 15.6 |
+| ramp_us | 0.69 to 1.44 | 0.72 to 1.50 |
+| wake_lead_ns | 394 to 1258 | 303 to 1234 |
 
 The drawn core adds about 18 pJ a power-up and readout at tt, most of it in
-the 690 fF of DIS wiring and the VPUF wiring, and its DIS-to-VPUF coupling
-raises the turn-off overshoot (`doc/failures.rst`).
+the 690 fF of DIS wiring and the VPUF wiring. Its 72 fF of DIS-to-VPUF
+coupling raised the turn-off overshoot to 63 mV until NEUT in hakpuf_ramp
+was added to cancel it (`doc/failures.rst`).
 
 ## 3 Use
 
@@ -197,7 +198,7 @@ otherwise idle machine.
 |---|---|---|---|
 | one power-up of the extracted core, to WAKE plus 10 cycles, tt | 45 s | about 89 s (six power-ups in 533 s) | 3.07 GB |
 | one readout run, extracted core, tt | 450 s | about 610 s (two runs in 1217 s) | 3.12 GB |
-| ramp bench, two power-ups, tt | | about 400 s | 2.70 GB |
+| ramp bench, two power-ups in one run, tt | | about 279 s | 2.70 GB |
 | uniqueness, two macros, tt | | about 375 s | 6.19 GB |
 | cell_ratio ramp deck (three 64-cell ramps), ff, gear | | 644 s (589 s with trapezoidal integration), two runs at once on an idle machine | 2.48 GB |
 
