@@ -103,7 +103,10 @@ fault was caught by the discharge row, and the planted layout fault by LVS.
 After that run the core_skew deck was given gear integration, because its
 figure had been trapezoidal ringing (`doc/failures.rst`, systematic skew).
 `signoff sim` of the changed deck gave 2.9 mV at tt, 84 mV at ss and 24 mV
-at ff, so the row stays missed and listed. CORE_RUN
+at ff, so the row stays missed and listed. `signoff run
+signoff/hakpuf_core.toml` in a clean clone of commit ed55b8e, which holds
+the changed deck, ended in `SIGNOFF OPEN` with core_skew as its only open
+row.
 
 The readout on the schematic core at every corner (`make readout-schematic
 JOBS=6`, seeds 1 and 2, 13 minutes on 8 cores) read every bit correctly at
@@ -188,19 +191,27 @@ seeds 1 and 2). The sweep was not repeated with gear; it stands in
 
 ## 5 Simulation cost
 
-The CPU and memory figures below were measured with `/usr/bin/time -v`
-around `signoff sim signoff/hakpuf.toml BENCH --corner tt --samples 2 -j 2`,
-so two runs went at once, on a machine that was running other simulations
-beside them. They are therefore upper figures for the budgets of an
-otherwise idle machine.
+The CPU and memory figures of the first four lines below were measured at
+commit 9c41d2e with `/usr/bin/time -v` around `signoff sim
+signoff/hakpuf.toml BENCH --corner CORNER --samples 2 -j 2`, so two runs
+went at once, on a machine that ran nothing else except two core_skew
+simulations during part of the readout runs. The CPU figure is the user and
+system time of the whole command over the runs it made, so it includes the
+netlist extraction that each command makes once. The readout at tt adds two
+short idle-clock runs that the other corners do not make.
 
 | run | budget | CPU per run | peak memory |
 |---|---|---|---|
-| one power-up of the extracted core, to WAKE plus 10 cycles, tt | 45 s | about 89 s (six power-ups in 533 s) | 3.07 GB |
-| one readout run, extracted core, tt | 450 s | about 610 s (two runs in 1217 s) | 3.12 GB |
+| one power-up of the extracted core, to WAKE plus 10 cycles, tt | 45 s | about 94 s (six power-ups in 567 s) | 3.08 GB |
+| one power-up of the extracted core, to WAKE plus 10 cycles, ss | 70 s | about 108 s (six power-ups in 646 s) | 3.07 GB |
+| one readout run, extracted core, tt | 450 s | about 676 s (two runs in 1351 s) | 3.12 GB |
+| one readout run, extracted core, ss | 550 s | about 430 s (two runs in 861 s) | 3.11 GB |
 | ramp bench, two power-ups in one run, tt | | about 279 s | 2.70 GB |
 | uniqueness, two macros, tt | | about 375 s | 6.19 GB |
 | cell_ratio ramp deck (three 64-cell ramps), ff, gear | | 644 s (589 s with trapezoidal integration), two runs at once on an idle machine | 2.48 GB |
+
+The ramp and uniqueness lines were measured earlier on a machine running
+other simulations beside them. Only the readout at ss meets its budget.
 
 `make test` runs as many simulations at once as the free memory allows for
 the two uniqueness runs and one macro for every other run (`JOBS` in the
@@ -208,12 +219,13 @@ Makefile), which gives four on a 24 GB machine. Six at once ran out of
 memory in runs beside each other while the benches were being brought up.
 
 The whole CI run of section 2 (`HOME=$(mktemp -d) /usr/bin/time -v bash
-.ci/run` in a clean clone, 8 cores, four simulations at once) took 1 h 13 min
-46 s and 282 CPU-minutes (16,931 s user and 251 s system), against the
-240 CPU-minute budget and the 30-minute aim. At two simulations at once a
-2-core machine would need about 140 minutes, over the 120-minute CI limit.
-The largest run held 6.19 GB. The missed budgets stand in `signoff/pending`.
-The budgets on an otherwise idle machine were not measured.
+.ci/run` in a clean clone of 9c41d2e, 8 cores, four simulations at once)
+took 1 h 26 min 14 s and 328 CPU-minutes (19,399 s user and 299 s system),
+against the 240 CPU-minute budget and the 30-minute aim. Two simulations
+at once on a 2-core machine would need about 165 minutes, over the
+120-minute CI limit. The ten cell_ratio runs, about 650 s each with gear
+integration, are a third of that CPU. The largest run held 6.20 GB. The
+missed budgets stand in `signoff/pending`.
 
 ### 5.1 KLU
 
