@@ -48,7 +48,8 @@ Benches                                 Call
 skew, remanence, keeper, readpath       ``make crossings JOBS=3``, stopped after readpath
 ramp, discharge at ss                   ``make crossings JOBS=3 CROSSING_BENCHES="ramp discharge cell_ramp"``,
                                         stopped during discharge
-cell_ramp                               ``make crossings JOBS=2 CROSSING_BENCHES=cell_ramp``
+ramp, cell_ramp (present design)        ``signoff sim`` as above at commit ed55b8e, ``-j 3`` for ramp and
+                                        ``-j 4`` for cell_ramp, with ``--samples 2``
 discharge at ff_hot_low, ff_cold_high   ``make crossings JOBS=1 CROSSING_BENCHES=discharge
                                         CROSSINGS=ff_hot_low,ff_cold_high,ss_hot_low,sf_cold,fs_hot,
                                         ss_rc_low,ff_rc_high,sf,fs``, stopped (section 5)
@@ -117,11 +118,11 @@ capacitance of the core is fixed and does not follow them.
 3 Results
 ---------
 
-The ramp and discharge figures were simulated on the drawn core as it was
-before the balance pads of the keeper cell were added (``doc/failures.rst``,
-Core layout). The pads change the wiring capacitance of Q, QB, VPUF and DIS
-by tens of aF a cell, and those two benches were not run again at the
-crossings.
+The ramp and cell_ramp figures come from the present design: the drawn
+core with its balance pads, the ramp driver with the buffered HG pull-up
+and NEUT, and the cell deck with gear integration. The discharge figures
+were simulated on the drawn core as it was before the balance pads and the
+ramp driver's changes, and that bench was not run again at the crossings.
 
 Each table gives one bench's judged figures at every crossing, under the
 limit of the row that judges them (``signoff/hakpuf.toml`` and
@@ -241,20 +242,23 @@ The table below gives them.
 Crossing      hg_rise_ns     turnon_kick_mv  wake_low_ns    wake2_vpuf_pct  bias_pj        Result
               at most 5 ns   at most 50 mV   at most 20 ns  at least 95 %   at most 20 pJ
 ============  =============  ==============  =============  ==============  =============  ======
-ss            6.003 / 5.748  8.541 / 8.947   2.668 / 2.851  98.32 / 98.17   7.571 / 7.315  fail
-ff_hot_low    2.999 / 2.913  8.636 / 9.026   1.494 / 1.57   97.32 / 97.14   7.612 / 7.479  pass
-ff_cold_high  2.461 / 2.27   13 / 13.42      1.151 / 1.21   98.38 / 98.25   10.85 / 10.73  pass
-ss_hot_low    4.576 / 4.272  8.039 / 8.419   2.122 / 2.316  97.82 / 97.65   7.3 / 7.173    pass
-sf_cold       5.602 / 5.444  9.221 / 9.585   2.184 / 2.475  98.61 / 98.49   7.524 / 7.327  fail
-sf            4.342 / 4.166  8.688 / 9.066   1.727 / 1.875  98.15 / 97.99   7.321 / 7.153  pass
-fs            2.515 / 2.355  12.14 / 12.57   1.345 / 1.404  98.12 / 97.97   10.74 / 10.53  pass
-fs_hot        2.523 / 2.414  11.27 / 11.65   1.296 / 1.345  97.14 / 96.96   11.3 / 11.11   pass
-ss_rc_low     5.381 / 5.065  8.363 / 8.761   2.687 / 2.974  98.07 / 97.92   7.022 / 6.806  fail
-ff_rc_high    2.494 / 2.443  12 / 12.37      1.021 / 1.081  97.79 / 97.64   13.76 / 13.37  pass
+ss            3.843 / 3.497  8.683 / 9.247   2.665 / 2.925  98.03 / 98.57   7.682 / 8.525  pass
+ff_hot_low    2.243 / 2.093  8.744 / 9.245   1.477 / 1.601  97.10 / 97.68   7.990 / 8.701  pass
+ff_cold_high  1.700 / 1.597  13.10 / 13.63   1.169 / 1.247  98.16 / 98.59   11.10 / 11.89  pass
+ss_hot_low    3.163 / 2.936  8.185 / 8.686   2.165 / 2.362  97.50 / 98.07   7.401 / 8.054  pass
+sf_cold       3.393 / 3.082  9.334 / 9.851   2.274 / 2.519  98.38 / 98.83   7.655 / 8.458  pass
+sf            2.775 / 2.585  8.776 / 9.272   1.763 / 1.944  97.87 / 98.37   7.439 / 8.088  pass
+fs            1.840 / 1.731  12.26 / 12.84   1.359 / 1.437  97.86 / 98.34   10.90 / 11.83  pass
+fs_hot        1.891 / 1.790  11.31 / 11.86   1.285 / 1.350  96.91 / 97.39   11.52 / 12.34  pass
+ss_rc_low     3.705 / 3.365  8.518 / 9.050   2.825 / 2.996  97.79 / 98.34   7.108 / 7.717  pass
+ff_rc_high    1.795 / 1.716  12.09 / 12.62   1.022 / 1.105  97.62 / 98.05   14.27 / 15.85  pass
 ============  =============  ==============  =============  ==============  =============  ======
 
-hg_pullup misses its limit at ss, sf_cold and ss_rc_low (section 4.1).
-Every other ramp figure meets its limit at every crossing.
+Every ramp figure meets its limit at every crossing (``signoff sim
+signoff/crossings/crossings.toml ramp``, commit ed55b8e, run folder
+``build/crossings/ramp``). An earlier run, before the HG pull-up was
+buffered and widened, missed hg_pullup at ss, sf_cold and ss_rc_low
+(section 4.1).
 
 3.6 Tied ramp of the cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -264,24 +268,28 @@ with Q tied to QB, and finds each cell's offset from the tie currents at the
 deciding rail. No row names cell_ramp. Row cell_sign_match (at least 95 %)
 judges the same figure, sign_match_pct, through the cell_ratio bench, which
 runs this deck and the same computation before its noise step, so that
-row's limit is applied in the table below. "error" marks a run whose
-figures could not be computed (section 4.3).
+row's limit is applied in the table below. The figures come from the deck
+with gear integration and the drawn core's DIS-to-VPUF coupling, run at
+commit ed55b8e with ``signoff sim signoff/crossings/crossings.toml
+cell_ramp --corner ... --samples 2 -j 4`` (run folder
+``build/crossings/cell_ramp``). Every cell had a positive tie conductance
+in every run.
 
-============  ==============  ======
-Crossing      sign_match_pct  Result
+============  ==============  ===============  ======
+Crossing      sign_match_pct  offset_sigma_mv  Result
               at least 95 %
-============  ==============  ======
-ss            98.44 / 92.19   fail
-ff_hot_low    error / 95.31   fail
-ff_cold_high  100 / error     fail
-ss_hot_low    error / 93.75   fail
-sf_cold       96.88 / 100     pass
-sf            76.56 / 96.88   fail
-fs            96.88 / 100     pass
-fs_hot        error / 100     fail
-ss_rc_low     error / 100     fail
-ff_rc_high    error / 95.31   fail
-============  ==============  ======
+============  ==============  ===============  ======
+ss            100 / 100       42.9 / 55.2      pass
+ff_hot_low    98.44 / 100     38.3 / 41.2      pass
+ff_cold_high  100 / 98.44     43.9 / 57.1      pass
+ss_hot_low    100 / 96.88     38.9 / 43.0      pass
+sf_cold       100 / 98.44     43.9 / 56.1      pass
+sf            100 / 93.75     39.8 / 44.6      fail
+fs            100 / 98.44     43.0 / 56.3      pass
+fs_hot        100 / 96.88     37.8 / 40.8      pass
+ss_rc_low     100 / 100       42.8 / 55.0      pass
+ff_rc_high    98.44 / 100     38.9 / 42.5      pass
+============  ==============  ===============  ======
 
 3.7 Discharge
 ~~~~~~~~~~~~~
@@ -314,98 +322,45 @@ ff_rc_high    none / none        not run
 4.1 HG pull-up at slow NMOS and -40 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Row hg_pullup (ramp.hg_rise_ns, PWR falling to HG at 90 % of VDD, at most
-5 ns) is missed at three crossings, as the table below gives. No circuit
-was changed.
-
-============  ===================  ========  =============  ============
-Crossing      Process, VDD, temp.  Passives  hg_rise_ns     Limit
-============  ===================  ========  =============  ============
-ss            ss, 1.62 V, -40 C    high      6.003 / 5.748  at most 5 ns
-sf_cold       sf, 1.62 V, -40 C    high      5.602 / 5.444  at most 5 ns
-ss_rc_low     ss, 1.62 V, -40 C    low       5.381 / 5.065  at most 5 ns
-============  ===================  ========  =============  ============
-
-The three crossings share slow NMOS, -40 C and 1.62 V. With slow NMOS hot
-(ss_hot_low, 4.576 / 4.272 ns) the row is met, and sf_cold, whose PMOS is
-fast, misses as well, so the delay follows NMOS drive at cold and low
-supply rather than the PMOS pull-up XMPU. In ``hakpuf_ramp`` the falling
-PWR reaches the gate of XMPU (net PUG) only through the NAND whose
-pull-down is the series pair XMGN1 and XMGN2 (W = 0.42 um, L = 0.15 um).
-That pair is kept weak so that the gate trips near 0.7 VDD and DIS leads
-HG at turn-off, and it has the least overdrive at ss, -40 C and 1.62 V.
-ss_rc_low is about 0.6 ns faster than ss, which fits the MIM Miller
-capacitor and the res_high_po bias at their low corner. This cause is
-inferred from the spread over the crossings. The bench prints only the PWR
-and HG times, so the shares of the DIS rise, the PUG fall and the HG swing
-are not measured.
-
-The ss crossing is the locked ss corner, with the row, bench and seeds of
-``signoff/hakpuf.toml``, so hg_pullup misses there in the current tree as
-well. An earlier run on the schematic core, with a coarser time step in the
-ramp bench, gave 4.83 ns at ss.
+In the earlier run, row hg_pullup (ramp.hg_rise_ns, PWR falling to HG at
+90 % of VDD, at most 5 ns) missed at ss (6.003 / 5.748 ns), sf_cold
+(5.602 / 5.444 ns) and ss_rc_low (5.381 / 5.065 ns), the three crossings
+with slow NMOS, -40 C and 1.62 V. The pull-up XMPU is now W = 16 um behind
+two inverters, and NEUT cancels the DIS coupling into VPUF that drew on the
+pull-up's current (``doc/failures.rst``). The present run gives 3.843 /
+3.497 ns at ss, 3.393 / 3.082 ns at sf_cold and 3.705 / 3.365 ns at
+ss_rc_low.
 
 4.2 Turn-off overshoot on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ramp and discharge benches also print peak_off_mv, the peak of VPUF
 above VDD after PWR falls. Row turn_off_overshoot (at most 50 mV) judges
-that quantity on the readout bench only, so no row judges it here and it is
-not counted as a miss. On the extracted core it exceeds 50 mV at some
-crossings, as the table below gives for the crossings above 45 mV.
-
-============  =========  =============
-Crossing      Bench      peak_off_mv
-============  =========  =============
-ss            ramp       49.22 / 47.87
-ff_cold_high  ramp       44.3 / 45.97
-ss_hot_low    ramp       45.29 / 44.93
-fs            ramp       58.68 / 58.45
-fs_hot        ramp       52.16 / 50.82
-ss_rc_low     ramp       47.15 / 46.35
-ss            discharge  52.69 / 47.85
-ff_cold_high  discharge  52.48 / none
-============  =========  =============
+that quantity on the readout bench only, so no row judges it here. In the
+earlier run it reached 44 to 59 mV on the ramp bench at six crossings and
+53 mV on the discharge bench at ss and ff_cold_high. In the present ramp
+run, with NEUT, it is at most 13.42 mV (fs_hot, seed 2), and zero at six
+of the ten crossings. The discharge figures of section 3.7 are from the
+earlier design.
 
 4.3 Cell sign match on the tied ramp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-cell_ramp gives sign_match_pct below the 95 % of row cell_sign_match at ss
-(seed 2, 92.19 %), ss_hot_low (seed 2, 93.75 %) and sf (seed 1, 76.56 %).
-Six further runs give no figure, because the post-processing stops with
-"tie conductance ... is not positive" for one cell, as the table below
-gives. A run that gives no figure counts as failed. No circuit was changed.
+An earlier run of cell_ramp, with trapezoidal integration, gave sign
+matches from 76.56 to 100 % and no figure at all in six runs, where some
+cell's tie conductance was not positive. Its offset spreads ran from 1.7
+to 72 mV between seeds of one crossing. The cause was ringing of the node
+currents, which swamped the 9 to 24 pA that the 1 mV tie step moves
+(``doc/failures.rst``, tied-ramp offsets). With gear integration the
+offset spread is 38 to 57 mV at every crossing and the sign match misses
+only at sf with seed 2, which is the locked sf corner, where four of 64
+cells decide against their offset plus residue. Row cell_sign_match is
+listed in ``signoff/pending`` for that run.
 
-============  ====  ====  =====================
-Crossing      Seed  Cell  Tie conductance (S)
-============  ====  ====  =====================
-ff_hot_low    1     0     -1.678e-07
-ff_cold_high  2     8     -4.683e-09
-ss_hot_low    1     0     -3.276e-08
-fs_hot        1     0     -8.332e-08
-ss_rc_low     1     3     -8.995e-10
-ff_rc_high    1     1     -5.024e-08
-============  ====  ====  =====================
-
-The figures point at the offset measurement rather than at the cells. In
-the 14 runs with figures every free cell settles and the ones fraction is
-40.6 to 48.4 %. The tied-offset sigma of the 64 cells ranges from 1.7 mV
-to 72 mV, and the release residue sigma from 3.2 mV to 67 mV. An offset
-spread of one cell design does not move by a factor of 40 between seeds,
-so these spreads come from the measurement. At sf, seed 1, the offset
-sigma is 3.1 mV against a residue sigma of 4.9 mV, so the residue decides
-the sign and matches the free bit in 77 % of the cells. A tie conductance
-that is not positive means the tied cell is not yet regenerating at the
-deciding rail, which is the mean VPUF at which the free cells reach 50 mV
-of imbalance (0.40 to 0.87 V over these runs). The likely cause is that
-this rail falls where the tied latch has little or no loop gain, so the
-tie currents there give a poorly conditioned offset. The bench prints no
-figure that would confirm this.
-
-The ss and sf crossings are locked corners, and row cell_sign_match holds
-at every corner through cell_ratio, which runs this deck and the same
-computation with the same seeds, so the row is likely to miss at ss and sf
-in the sign-off as well.
+The release residue spread is 3.4 to 7.9 mV at most crossings, 13 to 23 mV
+at ff_hot_low and 34 to 35 mV at fs_hot. Those residues are large beside
+the 38 to 41 mV offset spreads there, yet the sign match of offset plus
+residue is 96.9 % or more in both.
 
 5 Runs not completed
 --------------------

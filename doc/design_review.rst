@@ -178,8 +178,10 @@ built yet, and the case stands in ``signoff/pending`` until it is.
      - ``make crossings`` runs each block's shortest bench at the
        crossings once. The identity benches instantiate the whole macro
        with CLK and REN low.
-     - ``doc/crossings.rst``; rows ones_fraction, supply_distance,
-       temperature_distance, between_class and discharge.
+     - ``doc/crossings.rst`` (ramp and cell_ramp on the present design,
+       discharge at three crossings only, listed in ``signoff/pending``);
+       rows ones_fraction, supply_distance, temperature_distance,
+       between_class and discharge.
    * - 20
      - The energy row left out the clock during the ramp.
      - medium
