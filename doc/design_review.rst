@@ -134,8 +134,8 @@ built yet, and the case stands in ``signoff/pending`` until it is.
        over the tie conductance, plus the residue that the DIS release
        leaves on Q - QB in a free ramp. The keeper was swept again on that
        figure (``make keeper-sweep``) and W = 0.42 um, L = 0.15 um kept.
-       That sweep ran before the bench integrated with gear, so it is to
-       be repeated (``signoff/pending``, keeper_sweep).
+       The sweep was repeated with the bench's gear integration and again
+       chose the minimum size (``README.md``, section 4).
      - Project row cell_sign_match (cell_ratio bench, at least 95 %) at
        every corner, missed at sf with seed 2 (93.75 %) and listed in
        ``signoff/pending``. The agreement bench is open.

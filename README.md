@@ -165,29 +165,30 @@ The keeper pair was chosen on the ratio of its tied-ramp offset spread to
 its noise, where the noise is the regeneration noise from .noise at the held
 metastable point and the clamps' reset noise, sqrt(kT/C) of both nodes, in
 quadrature (an estimate). `make keeper-sweep` runs the cell_ratio bench at
-tt, seeds 1 and 2, for each size. The ratios measured are given in the next
-table. Points marked as not run were stopped to free memory for other runs.
+tt, seeds 1 and 2, for each size. The next table gives the ratio of each
+size, pooled over the two seeds, from the sweep at commit 6ed237f with the
+cell bench's gear integration (`benches/sweep_keeper.py --jobs 8 --out
+build/cell/sweep_gear`, every point and seed finished).
 
 | W (um) \ L (um) | 0.15 | 0.25 | 0.35 | 0.5 |
 |---|---|---|---|---|
-| 0.42 | 23.0, 18.5 | 10.4, 4.1 | 9.2, 3.5 | 6.3, not run |
-| 0.6 | not run, 18.4 | 6.1, 12.6 | 6.3, 4.1 | 4.8, 7.8 |
-| 0.8 | not run, 16.3 | not run, 5.7 | not run | not run, 5.3 |
-| 1.0 | not run | not run | not run | not run |
+| 0.42 | 14.88 | 11.80 | 10.11 | 8.58 |
+| 0.6 | 13.46 | 10.69 | 9.21 | 7.85 |
+| 0.8 | 12.77 | 9.89 | 8.72 | 7.69 |
+| 1.0 | 12.30 | 9.42 | 8.41 | 7.58 |
 
-Minimum size, W = 0.42 um and L = 0.15 um, gives the largest ratio with both
-seeds. Its offset spread is 53 to 66 mV against 2.0 mV of regeneration noise
-and 2.1 mV of reset noise (schematic cell, 1.9 fF nodes), so the cell was
-kept as it was. The extracted storage nodes hold 3.3 to 3.6 fF, so the reset
-noise of the drawn cell is about a quarter lower than the ratio assumes.
+Minimum size, W = 0.42 um and L = 0.15 um, gives the largest ratio, and the
+ratio falls with both width and length. Its offset spread is 39.9 to
+45.2 mV against 1.94 to 2.01 mV of regeneration noise and 2.08 mV of reset
+noise (schematic cell, 1.91 fF nodes), so the cell was kept as it was. The
+sign match of every point was 95.3 % or more. The extracted storage nodes
+hold 3.3 to 3.6 fF, so the reset noise of the drawn cell is about a quarter
+lower than the ratio assumes.
 
-The sweep ran before the cell_ratio bench integrated with gear
-(`doc/failures.rst`, tied-ramp offsets), so its offset spreads carry the
-trapezoidal ringing of the tie conductance and the table above is not a
-clean comparison. With gear the minimum size gives offset spreads of 39.9
-to 45.2 mV and ratios of 13.8 and 15.9 at tt (`signoff sim` of cell_ratio,
-seeds 1 and 2). The sweep was not repeated with gear; it stands in
-`signoff/pending`.
+An earlier sweep, made before the bench integrated with gear, carried the
+trapezoidal ringing of the tie conductance in its offset spreads
+(`doc/failures.rst`, tied-ramp offsets) and left several points unrun. It
+also chose the minimum size.
 
 ## 5 Simulation cost
 
