@@ -37,22 +37,18 @@ samples:
        --corner ss,ff_hot_low,ff_cold_high,ss_hot_low,sf_cold,sf,fs,fs_hot,ss_rc_low,ff_rc_high \
        -j 3 --out build/crossings/skew
 
-The figures below come from the calls of the target listed in the next
-table. The benches were run in groups so that ramp and discharge could run
-before cell_ramp, and cell_ramp and discharge ran with fewer simulations at
-once to stay within the machine's memory (section 5).
+The figures below come from the calls listed in the next table. The
+earlier calls of the target, whose ramp, cell_ramp and discharge figures
+are replaced, are described in section 5.
 
 ======================================  =================================================================
 Benches                                 Call
 ======================================  =================================================================
 skew, remanence, keeper, readpath       ``make crossings JOBS=3``, stopped after readpath
-ramp, discharge at ss                   ``make crossings JOBS=3 CROSSING_BENCHES="ramp discharge cell_ramp"``,
-                                        stopped during discharge
-ramp, cell_ramp (present design)        ``signoff sim`` as above at commit ed55b8e, ``-j 3`` for ramp and
+ramp, cell_ramp                         ``signoff sim`` as above at commit ed55b8e, ``-j 3`` for ramp and
                                         ``-j 4`` for cell_ramp, with ``--samples 2``
-discharge at ff_hot_low, ff_cold_high   ``make crossings JOBS=1 CROSSING_BENCHES=discharge
-                                        CROSSINGS=ff_hot_low,ff_cold_high,ss_hot_low,sf_cold,fs_hot,
-                                        ss_rc_low,ff_rc_high,sf,fs``, stopped (section 5)
+discharge                               ``signoff sim`` as above at commit ddf2882, ``-j 6``, with
+                                        ``--samples 2``, in two calls (section 3.7)
 ======================================  =================================================================
 
 The benches, their blocks and the netlists that they simulate are listed in
@@ -296,24 +292,27 @@ ff_rc_high    98.44 / 100     38.9 / 42.5      pass
 
 The discharge bench starts from a powered checkerboard, lets PWR fall and
 takes the largest of VPUF and every Q and QB of the extracted core 500 ns
-later (row discharge). The table below gives every run that finished, and
-"none" marks a run that was not made (section 5). The residual is below
-0.05 mV wherever the bench ran.
+later (row discharge). The figures come from the present design, run at
+commit ddf2882 with ``signoff sim signoff/crossings/crossings.toml
+discharge --samples 2 -j 6`` in two calls (run folders
+``build/crossings/discharge2`` for seven crossings and
+``build/crossings/discharge3`` for ss, ff_hot_low and ff_cold_high). The
+residual is below 0.05 mV at every crossing.
 
 ============  =================  ==========
 Crossing      residual_mv        Result
               at most 100 mV
 ============  =================  ==========
-ss            0.02196 / 0.02755  pass
-ff_hot_low    0.02791 / 0.02788  pass
-ff_cold_high  0.04083 / none     incomplete
-ss_hot_low    none / none        not run
-sf_cold       none / none        not run
-sf            none / none        not run
-fs            none / none        not run
-fs_hot        none / none        not run
-ss_rc_low     none / none        not run
-ff_rc_high    none / none        not run
+ss            0.02485 / 0.02822  pass
+ff_hot_low    0.02515 / 0.02892  pass
+ff_cold_high  0.04467 / 0.04337  pass
+ss_hot_low    0.02968 / 0.03023  pass
+sf_cold       0.02347 / 0.02615  pass
+sf            0.02950 / 0.02972  pass
+fs            0.04989 / 0.04768  pass
+fs_hot        0.03837 / 0.04849  pass
+ss_rc_low     0.02572 / 0.02824  pass
+ff_rc_high    0.03753 / 0.03956  pass
 ============  =================  ==========
 
 4 Misses and other findings
@@ -340,8 +339,8 @@ that quantity on the readout bench only, so no row judges it here. In the
 earlier run it reached 44 to 59 mV on the ramp bench at six crossings and
 53 mV on the discharge bench at ss and ff_cold_high. In the present ramp
 run, with NEUT, it is at most 13.42 mV (fs_hot, seed 2), and zero at six
-of the ten crossings. The discharge figures of section 3.7 are from the
-earlier design.
+of the ten crossings. On the discharge bench it is at most 13.64 mV
+(fs_hot, seed 2), and zero at ff_cold_high.
 
 4.3 Cell sign match on the tied ramp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -362,25 +361,12 @@ at ff_hot_low and 34 to 35 mV at fs_hot. Those residues are large beside
 the 38 to 41 mV offset spreads there, yet the sign match of offset plus
 residue is 96.9 % or more in both.
 
-5 Runs not completed
---------------------
+5 Earlier runs
+--------------
 
 An earlier call of the target, which ran every bench that draws mismatch
 in one call, started three discharge runs beside other simulations on the
-same machine. Each discharge run of the whole macro holds about 3.1 GB,
-the machine ran out of memory, and the kernel ended five of them. That call
-was stopped and none of its figures is used. In the call that gave the
-ramp figures, the kernel ended eight more discharge runs for the same
-reason, and only the two runs at ss finished with figures
-(``build/crossings/discharge_first``).
-
-The last discharge call ran one simulation at a time. A discharge run at
-ff_cold_high took about 15 minutes of CPU, and the call was stopped after
-17 minutes in the second ff_cold_high run, so that run gave no figure. The
-tool had not yet run the post step of the first ff_cold_high run, so its
-residual_mv comes from the bench's own post command
-(``python3 -m hakpuf.bench discharge`` with ``SIGNOFF_DIR`` set to that run's
-folder), written to ``post.rerun.log`` there. The discharge bench was not
-run at ss_hot_low, sf_cold, sf, fs, fs_hot, ss_rc_low and ff_rc_high, nor
-with seed 2 at ff_cold_high, and the discharge row stays open there. The
-locked corners sf and fs are covered by the discharge row of the sign-off.
+same machine, and the kernel ended several of them for lack of memory.
+Those runs and the later partial discharge runs on the earlier design are
+replaced by section 3.7, whose calls ran six discharge simulations at once
+on an otherwise idle 24 GB machine.

@@ -178,10 +178,9 @@ built yet, and the case stands in ``signoff/pending`` until it is.
      - ``make crossings`` runs each block's shortest bench at the
        crossings once. The identity benches instantiate the whole macro
        with CLK and REN low.
-     - ``doc/crossings.rst`` (ramp and cell_ramp on the present design,
-       discharge at three crossings only, listed in ``signoff/pending``);
-       rows ones_fraction, supply_distance, temperature_distance,
-       between_class and discharge.
+     - ``doc/crossings.rst`` (ramp, cell_ramp and discharge on the present
+       design at every crossing); rows ones_fraction, supply_distance,
+       temperature_distance, between_class and discharge.
    * - 20
      - The energy row left out the clock during the ramp.
      - medium
