@@ -99,6 +99,28 @@ reset-noise: $(PYTHON) layout
 	$(PYTHON) benches/reset_noise.py --corner tt --lever --out build/cell/reset_noise_lever
 
 # ---------------------------------------------------------------------------
+# Sequencer
+# ---------------------------------------------------------------------------
+
+.PHONY: sequencer sequencer-lint flow
+
+# Bench and reset test under Icarus
+sequencer:
+	sh tb/run.sh
+
+# Lint, and a generic synthesis that must leave no undriven or looped net
+sequencer-lint:
+	verilator --lint-only -Wall rtl/hakpuf_seq.sv
+	mkdir -p build/sequencer
+	yosys -q -l build/sequencer/synth.log \
+	    -p 'read_slang rtl/hakpuf_seq.sv --top hakpuf_seq; synth -top hakpuf_seq; check -assert; tee -o build/sequencer/synth_stat.txt stat'
+	grep -E '^ +[0-9]+ +cells$$' build/sequencer/synth_stat.txt
+
+# Stock OpenROAD flow on sky130hd, timed at the slow and fast corners
+flow:
+	bash flow/run.sh
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 

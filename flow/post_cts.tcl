@@ -1,0 +1,10 @@
+# ---------------------------------------------------------------------------
+# post_cts.tcl    port budgets from the built tree, then repair
+# ---------------------------------------------------------------------------
+
+set ::clock_tree_built 1
+source $::env(HAKPUF_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
