@@ -26,7 +26,7 @@ all: run
 
 $(PYTHON):
 	/usr/bin/python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy scipy
 
 # ---------------------------------------------------------------------------
 # Main job: one power-up and readout at typical, seed 1
@@ -45,7 +45,7 @@ run: $(PYTHON) layout
 CROSSINGS        := ss,ff_hot_low,ff_cold_high,ss_hot_low,sf_cold,sf,fs,fs_hot,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := skew remanence keeper readpath ramp discharge cell_ramp
 
-.PHONY: readout-schematic crossings keeper-sweep klu-check
+.PHONY: readout-schematic crossings keeper-sweep klu-check model-repeat
 
 # Every deck at tt, seeds 1 and 2, with and without KLU, for the figures
 # before and after. The copies without KLU live under build/klu.
@@ -61,6 +61,11 @@ klu-check: $(PYTHON) layout
 # Keeper width and length on the tied-ramp spread over the noise, tt, seeds 1 and 2
 keeper-sweep: $(PYTHON)
 	$(PYTHON) benches/sweep_keeper.py --jobs 3
+
+# 1e5 seeded power-ups of eight drawn dies for each corner and seed of the
+# recorded model inputs, beside the closed forms
+model-repeat: $(PYTHON)
+	$(PYTHON) -m hakpuf.model repeat benches/model_inputs.csv
 
 # The schematic readout at every corner, kept beside the extracted one in CI.
 # The deck probes cell nets by their extracted names, so a renamed copy runs.

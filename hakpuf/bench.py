@@ -267,6 +267,16 @@ def read_text(path):
         raise ReadError(f"can't read {path}: {error.strerror}") from None
 
 
+def exit_status(label, action, *arguments):
+    """Runs a command; a read error is printed under the label and returns 1."""
+    try:
+        action(*arguments)
+    except ReadError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 BENCHES = {
     "powerup": powerup,
     "temperature": temperature,
@@ -286,12 +296,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if not arguments.folder:
         parser.error("no run folder given and SIGNOFF_DIR is not set")
-    try:
-        BENCHES[arguments.bench](arguments.folder)
-    except ReadError as error:
-        print(f"hakpuf.bench {arguments.bench}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return exit_status(f"hakpuf.bench {arguments.bench}", BENCHES[arguments.bench], arguments.folder)
 
 
 if __name__ == "__main__":

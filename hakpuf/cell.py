@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 from . import bits
-from .bench import first_crossing, figure, parse_row, read_text
+from .bench import exit_status, first_crossing, figure, parse_row, read_text
 from .bits import ReadError
 
 DECIDE_LEVEL = 0.05
@@ -171,26 +171,42 @@ def read_supply(path):
     return vdd
 
 
+def read_ramps(folder, free_name, tied_names, cells, free_vectors=("v(vpuf)", "v(dis)")):
+    """The free power-up table and the tied-ramp tables of a run folder."""
+    free = parse_table(read_text(os.path.join(folder, free_name)),
+                       list(free_vectors) + [f"d{index}" for index in range(cells)])
+    ties = [f"i(vt{index})" for index in range(cells)]
+    tied = [parse_table(read_text(os.path.join(folder, name)), ["v(vpuf)"] + ties)
+            for name in tied_names]
+    return free, tied
+
+
+def decisions(free, tied, cells, vdd):
+    """Deciding rail, decision window, tie currents, offsets and residues of the cells."""
+    times = free["time"]
+    imbalances = [free[f"d{index}"] for index in range(cells)]
+    rail = deciding_rail(times, free["v(vpuf)"], imbalances)
+    currents = [tie_currents_at(run["time"], run["v(vpuf)"],
+                                [run[f"i(vt{index})"] for index in range(cells)], rail)
+                for run in tied]
+    return {
+        "imbalances": imbalances,
+        "rail": rail,
+        "window": decision_window(times, free["v(dis)"], free["v(vpuf)"], rail, vdd),
+        "conductances": tie_conductances(*currents),
+        "offsets": tied_offsets(*currents),
+        "residues": release_residues(times, free["v(dis)"], imbalances, vdd),
+    }
+
+
 def ramp_figures(folder, cells=64):
     """Figures of the tied-ramp bench from its three tables."""
-    imbalance_names = [f"d{index}" for index in range(cells)]
-    tie_names = [f"i(vt{index})" for index in range(cells)]
     vdd = read_supply(os.path.join(folder, "supply.txt"))
-    free = parse_table(read_text(os.path.join(folder, "free.txt")),
-                       ["v(vpuf)", "v(dis)", "v(wake)"] + imbalance_names)
-    tied = [parse_table(read_text(os.path.join(folder, name)), ["v(vpuf)"] + tie_names)
-            for name in ("tied.txt", "tied_1mv.txt")]
-
-    times = free["time"]
-    imbalances = [free[name] for name in imbalance_names]
-    rail = deciding_rail(times, free["v(vpuf)"], imbalances)
-    currents = [tie_currents_at(run["time"], run["v(vpuf)"], [run[name] for name in tie_names], rail)
-                for run in tied]
-    offsets = tied_offsets(*currents)
-    residues = release_residues(times, free["v(dis)"], imbalances, vdd)
-    window = decision_window(times, free["v(dis)"], free["v(vpuf)"], rail, vdd)
-    cell_bits = settled_bits(imbalances, vdd)
-    conductances = tie_conductances(*currents)
+    free, tied = read_ramps(folder, "free.txt", ("tied.txt", "tied_1mv.txt"), cells,
+                            ("v(vpuf)", "v(dis)", "v(wake)"))
+    run = decisions(free, tied, cells, vdd)
+    offsets, residues, conductances = run["offsets"], run["residues"], run["conductances"]
+    cell_bits = settled_bits(run["imbalances"], vdd)
 
     mean, sigma = mean_sigma(resolved(offsets))
     _, residue_sigma = mean_sigma(residues)
@@ -201,11 +217,11 @@ def ramp_figures(folder, cells=64):
         "offset_mean_mv": 1e3 * mean,
         "residue_sigma_mv": 1e3 * residue_sigma,
         "ones_pct": 100 * sum(cell_bits) / len(cell_bits),
-        "deciding_rail_v": rail,
-        "decision_window_ns": 1e9 * window,
+        "deciding_rail_v": run["rail"],
+        "decision_window_ns": 1e9 * run["window"],
         "tie_conductance_us": 1e6 * sum(conductances) / len(conductances),
         "unresolved_cells": sum(1 for offset in offsets if offset is None),
-        "settle_lead_ns": 1e9 * settle_lead(times, free["v(wake)"], imbalances, vdd),
+        "settle_lead_ns": 1e9 * settle_lead(free["time"], free["v(wake)"], run["imbalances"], vdd),
     }
 
 
@@ -271,8 +287,12 @@ def deck_text(path, replace=None):
     return lines[0], "\n".join(lines[1:]) + "\n"
 
 
-def simulate(folder, name, deck, replace=None):
-    """Runs a deck on the signoff header and netlist; returns its log."""
+def simulate(folder, name, deck, replace=None, celsius=None):
+    """Runs a deck on the signoff header and netlist; returns its log.
+
+    A temperature given here overrides the corner's, because ngspice keeps
+    the last .temp line of a deck.
+    """
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -281,7 +301,10 @@ def simulate(folder, name, deck, replace=None):
     path = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     with open(path, "w") as handle:
-        handle.write(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+        handle.write(f"{title}\n.include {header}\n.include {netlist}\n")
+        if celsius is not None:
+            handle.write(f".temp {celsius}\n")
+        handle.write(body)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
@@ -324,15 +347,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if not arguments.folder:
         parser.error("no run folder given and SIGNOFF_DIR is not set")
-    try:
-        if arguments.bench == "ramp":
-            ramp(arguments.folder)
-        else:
-            ratio(arguments.folder)
-    except ReadError as error:
-        print(f"hakpuf.cell {arguments.bench}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    action = ramp if arguments.bench == "ramp" else ratio
+    return exit_status(f"hakpuf.cell {arguments.bench}", action, arguments.folder)
 
 
 if __name__ == "__main__":
