@@ -5,9 +5,9 @@
 .subckt hakpuf_cell RBL WL DIS VPUF VNW VSS
 
 * Keeper pair
-* L = 0.15 gives the largest offset spread to noise, 25 against 14, 10 and 8 at 0.25, 0.35 and 0.5.
-XMN1     Q      QB     VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, spread to noise 25
-XMP1     Q      QB     VPUF   VNW  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, spread to noise 25
+* L = 0.15 gives the largest offset spread to noise, 14.9 against 11.8, 10.1 and 8.6 at 0.25, 0.35 and 0.5.
+XMN1     Q      QB     VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, spread to noise 14.9
+XMP1     Q      QB     VPUF   VNW  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, spread to noise 14.9
 XMN2     QB     Q      VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ mirror of MN1
 XMP2     QB     Q      VPUF   VNW  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ mirror of MP1
 

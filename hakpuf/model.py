@@ -22,6 +22,7 @@ POWER_UPS = 1000
 VOTES = 5
 SPAN = 10
 CORE = 3
+DECIDED = 0.1
 
 
 # ---------------------------------------------------------------------------
@@ -258,6 +259,17 @@ def cell_offsets(run):
             for offset, residue in zip(run["offsets"], run["residues"])]
 
 
+def decided_bits(imbalances, level=DECIDED):
+    """Bit of each free cell from the sign of its last Q - QB, once past the level."""
+    found = []
+    for index, split in enumerate(imbalances):
+        last = float(split[-1])
+        if not (math.isfinite(last) and abs(last) >= level):
+            raise ReadError(f"cell {index} has not decided: q - qb = {1e3 * last:.1f} mV")
+        found.append(1 if last > 0 else 0)
+    return found
+
+
 def core_cells(offsets, limit=CORE):
     """Whether each offset lies within the limit of the median, in sigmas from the interquartile range."""
     offsets = offsets_array(offsets)
@@ -272,7 +284,9 @@ def model_figures(runs, regeneration, reset):
     of every input. So is a cell outside the core of the 25 C offsets. Its
     tie current is far from linear in the small-signal conductance, so its
     drift runs to tens of mV, and a single such cell would set the drift
-    sigma of all 64 although it never flips.
+    sigma of all 64 although it never flips. within_cells_pct keeps every
+    cell with an offset and takes the per-cell form, as a check on the
+    Gaussian one.
     """
     offsets = {celsius: cell_offsets(runs[celsius]) for celsius in TEMPERATURES}
     resolved = [index for index in range(len(offsets[REFERENCE]))
@@ -287,8 +301,12 @@ def model_figures(runs, regeneration, reset):
     _, residue_sigma = cell.mean_sigma(runs[REFERENCE]["residues"])
     noise = noise_sigma(regeneration, reset)
 
+    reference = runs[REFERENCE]
     values = [("offset_mean_mv", 1e3 * mean), ("offset_sigma_mv", 1e3 * sigma),
-              ("tied_sigma_mv", 1e3 * tied_sigma), ("residue_sigma_mv", 1e3 * residue_sigma)]
+              ("tied_sigma_mv", 1e3 * tied_sigma), ("residue_sigma_mv", 1e3 * residue_sigma),
+              ("offset_to_noise", cell.offset_to_noise(tied_sigma, regeneration, reset)),
+              ("sign_match_pct", 100 * cell.sign_match(reference["offsets"], reference["residues"],
+                                                       decided_bits(reference["imbalances"])))]
     within = []
     for celsius in TEMPERATURES[1:]:
         drift_mean, drift_sigma, correlation = drift(by_cell[REFERENCE], by_cell[celsius])
@@ -305,6 +323,9 @@ def model_figures(runs, regeneration, reset):
                ("ones_pct", 100 * ones_fraction(mean, sigma, noise)),
                ("between_pct", 100 * between_class(mean, sigma, noise))]
     values += [("within_pct", 100 * distance) for distance in within]
+    every = {celsius: [offsets[celsius][index] for index in resolved] for celsius in TEMPERATURES}
+    values += [("within_cells_pct", 100 * within_class_of(every[REFERENCE], every[celsius], noise))
+               for celsius in TEMPERATURES[1:]]
     values += [("noise_pct", 100 * noise_distance(mean, sigma, noise)),
                ("flipped_pct", 100 * ever_flipped(mean, sigma, noise)),
                ("vote_error_pct", 100 * vote_error(mean, sigma, noise))]
