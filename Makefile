@@ -129,7 +129,7 @@ flow:
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-test: pytest layout
+test: pytest sequencer-lint layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
