@@ -221,6 +221,41 @@ def test_bench_figures_from_tables(tmp_path):
     assert values["ones_pct"] == [pytest.approx(100 * stats.norm.cdf(mean / math.hypot(sigma, 2.5e-3)))]
 
 
+def test_sign_match_and_offset_to_noise_from_tables(tmp_path):
+    model_folder(tmp_path)
+    values = figures_of(model.bench_figures(tmp_path, NOISE_LOG, cells=4))
+    assert values["sign_match_pct"] == [100]
+    tied = np.std(OFFSETS[25], ddof=1)
+    assert values["offset_to_noise"] == [pytest.approx(tied / 2.5e-3)]
+    expected = [100 * np.mean(model.cell_disagreement(OFFSETS[25], OFFSETS[celsius], 2.5e-3, 2.5e-3))
+                for celsius in (-40, 85)]
+    assert values["within_cells_pct"] == pytest.approx(expected)
+    assert 0 < expected[0] < 0.01
+
+
+def test_sign_match_catches_a_cell_against_its_offset(tmp_path):
+    model_folder(tmp_path)
+    table = (tmp_path / "free_25.txt").read_text().splitlines()
+    flipped = [table[0]]
+    for line in table[1:]:
+        words = line.split()
+        words[3] = repr(-float(words[3]))
+        flipped.append(" ".join(words))
+    (tmp_path / "free_25.txt").write_text("\n".join(flipped) + "\n")
+    values = figures_of(model.bench_figures(tmp_path, NOISE_LOG, cells=4))
+    assert values["sign_match_pct"] == [75]
+
+
+def test_decided_bits_follow_the_sign():
+    assert model.decided_bits([[0.0, 0.2], [0.0, -0.15]]) == [1, 0]
+
+
+@pytest.mark.parametrize("last", [0.05, -0.09, float("nan")])
+def test_undecided_cell_fails(last):
+    with pytest.raises(ReadError, match="has not decided"):
+        model.decided_bits([[0.0, 0.3], [0.0, last]])
+
+
 def test_core_leaves_out_far_offsets():
     offsets = [-0.03, -0.02, -0.01, 0.0, 0.01, 0.02, 0.03, 0.5]
     assert list(model.core_cells(offsets)) == [True] * 7 + [False]

@@ -259,7 +259,81 @@ Without KLU the ramp_loop run of seed 2 stopped with a time step too small
 at the PWR edge, and the run of seed 1 took 12 minutes of CPU against about
 80 s with KLU.
 
-## 6 Files
+## 6 Model
+
+`hakpuf/model.py` predicts the identity's statistics from three inputs of
+the cell benches. The offset x of each cell is its tied-ramp offset at the
+deciding rail plus the release residue, over 64 cells at 25 C, with mean
+mu and spread sigma. The drift is the change of the same cells' offsets at
+-40 and 85 C, with its mean mu_d, spread sigma_d and correlation rho with
+the offset. The noise sigma_n is the regeneration noise from .noise at the
+held point and the clamps' reset noise in quadrature, an estimate. A cell
+with offset x gives a 1 with chance Phi(x / sigma_n), and w = Q(|x| /
+sigma_n) is its chance of going against its offset.
+
+| figure | equation |
+|---|---|
+| ones fraction p | Phi(mu / sqrt(sigma^2 + sigma_n^2)) |
+| between-class distance | 2 p (1 - p) |
+| within-class distance | mean over x of the chance that a power-up at x and one at x + mu_d + rho sigma_d (x - mu) / sigma differ, the second with noise sqrt(sigma_n^2 + sigma_d^2 (1 - rho^2)) |
+| noise-only distance | the same with no drift |
+| cells that ever flip in N power-ups | mean over x of 1 - (1 - w)^N - w^N |
+| error after a majority of 5 | mean over x of the chance of 3 or more of 5 against the offset |
+
+The means over x are taken over N(mu, sigma) by quadrature. mu, sigma and
+the drift leave out any cell more than three spreads (from the
+interquartile range) from the median offset at 25 C, one or two of 64 in
+every run below. Such a cell never flips, but its tie current is far from
+linear in the conductance, and its drift of tens of mV would set sigma_d
+alone. `within_cells_pct` takes the per-cell form over every cell instead,
+as a check.
+
+The `model` bench (`benches/model.sp`, 64 cells with rows 4 to 15 of the
+array lumped into one clamp device on DIS and 400 fF on VPUF) runs at every
+corner with both seeds in about 45 s of CPU a run. The next table gives its
+figures from `signoff sim signoff/hakpuf.toml model --corner CORNER
+--samples 2` at commit 10c5318 (schematic cell, model).
+
+| corner | ones (%) | within, -40 and 85 C (%) | noise-only (%) | flip in 1,000 (%) | majority of 5 (%) | sign match (%) | offset to noise |
+|---|---|---|---|---|---|---|---|
+| tt | 48.5 to 51.2 | 3.6 to 4.3 | 3.6 to 4.3 | 20.7 to 24.4 | 1.4 to 1.6 | 98.4 to 100 | 13.8 to 16.0 |
+| ss | 48.5 to 51.2 | 3.3 to 4.3 | 3.2 to 4.3 | 18.5 to 24.5 | 1.2 to 1.6 | 98.4 to 100 | 15.5 to 16.2 |
+| ff | 48.6 to 51.3 | 3.7 to 4.8 | 3.6 to 4.3 | 20.6 to 24.5 | 1.4 to 1.6 | 100 | 13.8 to 15.9 |
+| sf | 48.4 to 51.3 | 3.6 to 7.8 | 3.3 to 3.9 | 19.0 to 21.9 | 1.3 to 1.5 | 98.4 | 15.0 to 18.0 |
+| fs | 48.5 to 51.2 | 3.6 to 4.3 | 3.3 to 4.2 | 18.8 to 24.0 | 1.3 to 1.6 | 98.4 to 100 | 14.2 to 15.8 |
+
+The within-class distance meets its 10 % limit everywhere, 7.8 % at sf
+seed 2 (85 C) being the largest. The noise-only distance misses the 2 %
+stretch row at every corner: an offset spread about 15 times the noise
+leaves 3 to 4 % of cells close enough to zero to follow the noise, and the
+keeper sweep (section 4) found no size with a larger ratio. The seeded
+transient of `doc/reset_noise.rst`, which carries the reset noise alone,
+saw 0.8 to 1.6 % of cells differ from the noise-free power-up on the
+extracted array.
+
+`make model-repeat` draws eight dies of 256 cells for each recorded input
+(`benches/model_inputs.csv`, from the runs above) and powers each up 10^5
+times with seeded noise, beside the closed forms. It took 57 s. The
+closed forms and the draws agree within the draws' sampling error.
+
+| corner | seed | flip in 10^3, closed / drawn (%) | flip in 10^5, closed / drawn (%) | majority of 5 (%) | noise-only (%) |
+|---|---|---|---|---|---|
+| tt | 1 | 20.7 / 20.4 | 27.7 / 28.2 | 1.38 / 1.47 | 3.63 / 3.81 |
+| tt | 2 | 24.4 / 23.3 | 32.6 / 31.3 | 1.63 / 1.59 | 4.31 / 4.05 |
+| ss | 1 | 18.5 / 18.4 | 24.8 / 25.5 | 1.23 / 1.21 | 3.24 / 3.13 |
+| ss | 2 | 24.5 / 23.2 | 32.7 / 32.6 | 1.64 / 1.54 | 4.31 / 4.01 |
+| ff | 1 | 20.6 / 21.7 | 27.6 / 29.2 | 1.37 / 1.59 | 3.61 / 3.92 |
+| ff | 2 | 24.5 / 24.6 | 32.7 / 33.9 | 1.64 / 1.63 | 4.32 / 4.29 |
+| sf | 1 | 19.0 / 19.2 | 25.5 / 26.2 | 1.26 / 1.44 | 3.34 / 3.67 |
+| sf | 2 | 21.9 / 23.8 | 29.4 / 31.5 | 1.46 / 1.65 | 3.86 / 4.39 |
+| fs | 1 | 18.8 / 19.5 | 25.3 / 26.2 | 1.25 / 1.36 | 3.30 / 3.57 |
+| fs | 2 | 24.0 / 22.9 | 32.0 / 32.0 | 1.60 / 1.25 | 4.23 / 3.76 |
+
+About a quarter of the cells flip at least once in 10^5 power-ups, so the
+identity needs a majority vote or error correction. A majority of 5 leaves
+1.2 to 1.6 % of bits in error.
+
+## 7 Files
 
 | folder | contents |
 |---|---|
