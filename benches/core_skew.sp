@@ -69,19 +69,31 @@ let split = {$first}.v(xcore.xr3c5.q) - {$first}.v(xcore.xr3c5.qb)
 meas tran trel when v(dis)=$&level fall=1 > /dev/null
 meas tran residue find split at=$&trel > /dev/null
 
-* Offset over the rails where cells with mismatch decide (0.25 to 0.4 of
-* VDD over the corners). Points where the latch is not yet regenerating,
-* with under 1 % of the window's peak conductance, are left out because the
-* ratio there is undefined.
+* Offset weighted over the regeneration. With Q - QB = v and a regeneration
+* rate a = g / Cd where the tie conductance g is positive, dv/dt = a (v + x)
+* ends with the sign of v0 + integral of a x exp(-integral of a), so each
+* rail counts by a exp(-integral of a). Cd = 2 fF, half of the 3.3 to 3.6 fF
+* on each extracted storage node plus the Q-QB coupling, puts the weighted
+* rail where the cells of the model bench decide at tt, ss and ff.
+let cdiff = 2e-15
 let conductance = (stepped - tie) / 1m
-let offset = -tie / conductance
-let inside = (rail ge 0.25 * supply) * (rail le 0.4 * supply)
-let peak = vecmax(conductance * inside)
-let inside = inside * (conductance ge 0.01 * peak)
-let skew_mv = 1e3 * vecmax(abs(offset + residue) * inside)
+let gain = (conductance gt 0) * conductance / cdiff
+let decay = exp(-integ(gain))
+let settled = integ(gain * decay)
+let pulled = integ((conductance gt 0) * (-tie) * decay / cdiff)
+let railed = integ(gain * decay * rail)
+let last = length(settled) - 1
+let offset = pulled[last] / settled[last]
+let offset_mv = 1e3 * offset
+let skew_mv = 1e3 * abs(offset + residue)
 let residue_mv = 1e3 * residue
+let decision_rail_v = railed[last] / settled[last]
+let settled_share = settled[last]
 echo skew_mv = $&skew_mv
 echo residue_mv = $&residue_mv
+echo offset_mv = $&offset_mv
+echo decision_rail_v = $&decision_rail_v
+echo settled_share = $&settled_share
 .endc
 
 .end

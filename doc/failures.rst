@@ -222,8 +222,21 @@ Systematic skew of the drawn cell
    value over 0.25 to 0.4 of VDD, came out at 2.9, 84 and 24 mV. At ss the
    window reaches down to rails where the tie conductance is under 0.1 nS
    and the ratio means nothing, and cells with mismatch decide near 0.48 of
-   VDD there, above the window. The window and its screen are to be set
-   from each corner's deciding rail. The row stands in ``signoff/pending``.
+   VDD there, above the window.
+
+   The bench now weights the offset over the regeneration instead of taking
+   its largest value over a fixed window. With Q - QB = v and a rate a =
+   g / Cd where the tie conductance g is positive, v grows as dv/dt = a (v +
+   x), so the cell ends with the sign of the residue plus the integral of
+   a x exp(-integral of a). Each rail then counts by a exp(-integral of a),
+   and rails where the latch does not regenerate count for nothing. With
+   Cd = 2 fF the weighted rail is 0.58, 0.77 and 0.46 V at tt, ss and ff,
+   where the 64 cells of the model bench decide at the same corners (0.59 to
+   0.62 V at 25 C, 0.78 to 0.81 V at -40 C and 0.45 to 0.46 V at 85 C).
+   ``signoff sim`` of core_skew gave offsets of -1.30, -1.47 and -1.35 mV
+   and residues of -0.44, -0.65 and +0.55 mV, so 1.73 mV at tt, 2.12 mV at
+   ss and 0.79 mV at ff against 1 mV. The row stands in
+   ``signoff/pending``.
 
 HG pull-up and turn-off overshoot on the extracted core
 -------------------------------------------------------
