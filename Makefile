@@ -45,7 +45,7 @@ run: $(PYTHON) layout
 CROSSINGS        := ss,ff_hot_low,ff_cold_high,ss_hot_low,sf_cold,sf,fs,fs_hot,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := skew remanence keeper readpath ramp discharge cell_ramp
 
-.PHONY: readout-schematic crossings keeper-sweep klu-check model-repeat
+.PHONY: readout-schematic crossings keeper-sweep klu-check model-repeat plots
 
 # Every deck at tt, seeds 1 and 2, with and without KLU, for the figures
 # before and after. The copies without KLU live under build/klu.
@@ -64,6 +64,11 @@ keeper-sweep: $(PYTHON)
 
 # 1e5 seeded power-ups of eight drawn dies for each corner and seed of the
 # recorded model inputs, beside the closed forms
+# Datasheet plots from the last make test and make run
+plots: $(PYTHON)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py build/signoff/hakpuf/spec $(MAIN)/spec/readout/tt_sample_1 --out doc
+
 model-repeat: $(PYTHON)
 	$(PYTHON) -m hakpuf.model repeat benches/model_inputs.csv
 

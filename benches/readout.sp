@@ -83,7 +83,7 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
   save v(dout{$row})
 end
-save vdd pwr wake xmacro.vpuf xmacro.dis xmacro.wl0 vdd#branch celsius
+save vdd pwr wake xmacro.vpuf xmacro.dis xmacro.hg xmacro.wl0 vdd#branch celsius
 let rail = @vdd[dc]
 
 * The energy window, PWR rising to 500 ns after PWR falls, is simulated at
@@ -185,6 +185,7 @@ foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 wrdata rail.txt v(pwr) v(xmacro.dis) v(xmacro.vpuf) v(wake)
+wrdata hg.txt v(xmacro.hg)
 .endc
 
 .end

@@ -269,3 +269,17 @@ was tried first and moved hg_rise_ns by up to 0.7 ns between seeds, so it was
 dropped. At tt the figures of seed 2 agree within 0.1 %; seed 1's ramp and
 WAKE times are 1.8 % shorter (0.947 against 0.964 us), a time-step effect at
 the 1 ns maximum step.
+
+HG below ground at turn-off
+---------------------------
+
+Symptom: the power sequence plot of the readout at tt (seed 1, extracted
+core) shows HG at -0.77 V for about 0.4 ns as PWR falls.
+
+Cause: DIS rises straight after PWR falls, and MND pulls VPUF from 1.80 to
+0.94 V within 0.4 ns while the HG pull-up still waits for DIS. CM (0.5 pF
+from HG to VPUF) carries that fall onto HG until the pull-up takes over.
+The header's gate then sees 2.57 V against its source, and the HG
+pull-down's drain junction is forward biased.
+
+Fix: none yet. The row stands in ``signoff/pending`` as hg_undershoot.
