@@ -271,8 +271,8 @@ def deck_text(path, replace=None):
     return lines[0], "\n".join(lines[1:]) + "\n"
 
 
-def simulate(folder, name, deck, replace=None):
-    """Runs a deck on the signoff header and netlist; returns its log."""
+def simulate(folder, name, deck, replace=None, includes=()):
+    """Runs a deck on the signoff header, netlist and further includes; returns its log."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -280,8 +280,9 @@ def simulate(folder, name, deck, replace=None):
     title, body = deck_text(deck, replace)
     path = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
+    lines = [title] + [f".include {os.path.abspath(item)}" for item in (header, netlist, *includes)]
     with open(path, "w") as handle:
-        handle.write(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+        handle.write("\n".join(lines) + f"\n{body}")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
