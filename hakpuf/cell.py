@@ -287,8 +287,8 @@ def deck_text(path, replace=None):
     return lines[0], "\n".join(lines[1:]) + "\n"
 
 
-def simulate(folder, name, deck, replace=None, celsius=None):
-    """Runs a deck on the signoff header and netlist; returns its log.
+def simulate(folder, name, deck, replace=None, celsius=None, includes=()):
+    """Runs a deck on the signoff header, netlist and further includes; returns its log.
 
     A temperature given here overrides the corner's, because ngspice keeps
     the last .temp line of a deck.
@@ -300,11 +300,11 @@ def simulate(folder, name, deck, replace=None, celsius=None):
     title, body = deck_text(deck, replace)
     path = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
+    lines = [title] + [f".include {os.path.abspath(item)}" for item in (header, netlist, *includes)]
     with open(path, "w") as handle:
-        handle.write(f"{title}\n.include {header}\n.include {netlist}\n")
         if celsius is not None:
-            handle.write(f".temp {celsius}\n")
-        handle.write(body)
+            lines.append(f".temp {celsius}")
+        handle.write("\n".join(lines) + f"\n{body}")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
