@@ -12,10 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 
 GENERATED = [
     ("cells/gen_core.py", "cells/hakpuf_core.spice"),
-    ("cells/gen_decoder.py", "cells/hakpuf_decoder.spice"),
-    ("cells/gen_readout.py", "cells/hakpuf_readout.spice"),
-    ("benches/gen_readpath.py", "benches/readpath.sp"),
-    ("benches/gen_keeper.py", "benches/keeper.sp"),
     ("benches/checkerboard.py", "benches/checkerboard.ic"),
 ]
 
