@@ -101,23 +101,15 @@ def capacitance_deck(lever):
               ".control",
               *SEED_GATE,
               "save v(kelvin)",
-              "foreach row " + " ".join(str(row) for row in range(bits.ROWS)),
-              "  foreach column " + " ".join(str(column) for column in range(bits.COLUMNS)),
-              "    save v(xcore.xr{$row}c{$column}_q) v(xcore.xr{$row}c{$column}_qb)",
-              "  end",
-              "end",
+              *every_cell("save v(xcore.xr{$row}c{$column}_q) v(xcore.xr{$row}c{$column}_qb)"),
               "tran 20p 22n 0 20p",
               "linearize",
               "let kelvin = v(kelvin)[0]",
               "echo kelvin $&kelvin > capacitance.txt",
               "* Samples at 1.9, 10, 11.9 and 20 ns of the 20 ps grid",
-              "foreach row " + " ".join(str(row) for row in range(bits.ROWS)),
-              "  foreach column " + " ".join(str(column) for column in range(bits.COLUMNS)),
-              "    let q = v(xcore.xr{$row}c{$column}_q)[500] - v(xcore.xr{$row}c{$column}_q)[95]",
-              "    let qb = v(xcore.xr{$row}c{$column}_qb)[1000] - v(xcore.xr{$row}c{$column}_qb)[595]",
-              "    echo $row $column $&q $&qb >> capacitance.txt",
-              "  end",
-              "end",
+              *every_cell("let q = v(xcore.xr{$row}c{$column}_q)[500] - v(xcore.xr{$row}c{$column}_q)[95]",
+                          "let qb = v(xcore.xr{$row}c{$column}_qb)[1000] - v(xcore.xr{$row}c{$column}_qb)[595]",
+                          "echo $row $column $&q $&qb >> capacitance.txt"),
               "let node_cap_ff = 1e15 * 50e-18 / (v(xcore.xr0c0_q)[500] - v(xcore.xr0c0_q)[95])",
               "echo node_cap_ff = $&node_cap_ff",
               ".endc",
@@ -210,16 +202,19 @@ def powerup_deck(name, lever, plan):
     return "\n".join(lines) + "\n"
 
 
-def powerup_control(index):
-    """Run to WAKE and 200 ns on, as the powerup bench does, then dump every cell."""
+def every_cell(*body, indent=""):
+    """ngspice control lines running the body once for every cell of the array."""
     rows = " ".join(str(row) for row in range(bits.ROWS))
     columns = " ".join(str(column) for column in range(bits.COLUMNS))
+    return ([f"{indent}foreach row {rows}", f"{indent}  foreach column {columns}"]
+            + [f"{indent}    {line}" for line in body]
+            + [f"{indent}  end", f"{indent}end"])
+
+
+def powerup_control(index):
+    """Run to WAKE and 200 ns on, as the powerup bench does, then dump every cell."""
     return [
-        "foreach row " + rows,
-        "  foreach column " + columns,
-        "    save v(xcore.xr{$row}c{$column}_q) v(xcore.xr{$row}c{$column}_qb)",
-        "  end",
-        "end",
+        *every_cell("save v(xcore.xr{$row}c{$column}_q) v(xcore.xr{$row}c{$column}_qb)"),
         "save vdd wake",
         "stop when v(wake) > $half",
         "tran 1n 5u",
@@ -232,13 +227,9 @@ def powerup_control(index):
         "  let last = length(time) - 1",
         "  let rail = v(vdd)[last]",
         f"  echo vdd $&rail > cells_{index}.txt",
-        "  foreach row " + rows,
-        "    foreach column " + columns,
-        "      let q = v(xcore.xr{$row}c{$column}_q)[last]",
-        "      let qb = v(xcore.xr{$row}c{$column}_qb)[last]",
-        f"      echo $row $column $&q $&qb >> cells_{index}.txt",
-        "    end",
-        "  end",
+        *every_cell("let q = v(xcore.xr{$row}c{$column}_q)[last]",
+                    "let qb = v(xcore.xr{$row}c{$column}_qb)[last]",
+                    f"echo $row $column $&q $&qb >> cells_{index}.txt", indent="  "),
         "else",
         f"  echo no WAKE by 5 us in power-up {index}",
         "end",

@@ -103,34 +103,8 @@ def ramp_dip(rail, vdd):
 
 def parse_outputs(text, words=bits.ROWS, width=bits.COLUMNS):
     """Supply and sampled DOUT voltages from 'vdd VOLTS' and 'WORD BIT VOLTS' lines."""
-    vdd = None
-    samples = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        try:
-            if fields[0] == "vdd" and len(fields) == 2:
-                if vdd is not None:
-                    raise ReadError("second vdd line")
-                vdd = float(fields[1])
-                continue
-            if len(fields) != 3:
-                raise ReadError(f"expected 'word bit volts', got {line.strip()!r}")
-            word, bit, volts = int(fields[0]), int(fields[1]), float(fields[2])
-        except ValueError as error:
-            raise ReadError(f"line {number}: {error}") from None
-        if not (0 <= word < words and 0 <= bit < width):
-            raise ReadError(f"line {number}: output {word},{bit} is outside the array")
-        if (word, bit) in samples:
-            raise ReadError(f"line {number}: output {word},{bit} appears twice")
-        samples[word, bit] = volts
-    if vdd is None:
-        raise ReadError("output dump has no vdd line")
-    missing = words * width - len(samples)
-    if missing:
-        raise ReadError(f"output dump lacks {missing} of {words * width} samples")
-    return vdd, samples
+    vdd, found = bits.parse_grid(text, words, width, "word bit volts", "output")
+    return vdd, {position: values[0] for position, values in found.items()}
 
 
 def bit_errors(cell_bits, vdd, samples, words=bits.ROWS, width=bits.COLUMNS):

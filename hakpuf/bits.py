@@ -83,14 +83,15 @@ def fractional_distance(first, second):
 # Array dumps
 # ---------------------------------------------------------------------------
 
-def parse_cells(text, rows=ROWS, columns=COLUMNS):
-    """Supply and (q, qb) of every cell from a dump written by a bench.
+def parse_grid(text, rows, columns, layout, kind):
+    """Supply and per-position values of a 'vdd VOLTS' plus 'ROW COLUMN VALUES' dump.
 
-    The dump holds one line 'vdd VOLTS' and one line 'ROW COLUMN Q QB' for
-    each cell; lines starting with '#' are comments.
+    Each line other than the vdd line holds a row, a column and as many
+    numbers as the layout names after them; lines starting with '#' are
+    comments. Every position must appear exactly once.
     """
     vdd = None
-    cells = {}
+    found = {}
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
         if not words or words[0].startswith("#"):
@@ -101,23 +102,28 @@ def parse_cells(text, rows=ROWS, columns=COLUMNS):
                     raise ReadError("second vdd line")
                 vdd = float(words[1])
                 continue
-            if len(words) != 4:
-                raise ReadError(f"expected 'row column q qb', got {line.strip()!r}")
+            if len(words) != len(layout.split()):
+                raise ReadError(f"expected '{layout}', got {line.strip()!r}")
             row, column = int(words[0]), int(words[1])
-            q, qb = float(words[2]), float(words[3])
+            values = tuple(float(word) for word in words[2:])
         except ValueError as error:
             raise ReadError(f"line {number}: {error}") from None
         if not (0 <= row < rows and 0 <= column < columns):
-            raise ReadError(f"line {number}: cell {row},{column} is outside the array")
-        if (row, column) in cells:
-            raise ReadError(f"line {number}: cell {row},{column} appears twice")
-        cells[row, column] = (q, qb)
+            raise ReadError(f"line {number}: {kind} {row},{column} is outside the array")
+        if (row, column) in found:
+            raise ReadError(f"line {number}: {kind} {row},{column} appears twice")
+        found[row, column] = values
     if vdd is None:
-        raise ReadError("dump has no vdd line")
-    missing = rows * columns - len(cells)
+        raise ReadError(f"{kind} dump has no vdd line")
+    missing = rows * columns - len(found)
     if missing:
-        raise ReadError(f"dump lacks {missing} of {rows * columns} cells")
-    return vdd, cells
+        raise ReadError(f"{kind} dump lacks {missing} of {rows * columns} {kind}s")
+    return vdd, found
+
+
+def parse_cells(text, rows=ROWS, columns=COLUMNS):
+    """Supply and (q, qb) of every cell from a dump written by a bench."""
+    return parse_grid(text, rows, columns, "row column q qb", "cell")
 
 
 def bit_string(vdd, cells, rows=ROWS, columns=COLUMNS):
