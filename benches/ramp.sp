@@ -103,6 +103,7 @@ meas tran v_wake2 find v(vpuf) at=t_wake2
 meas tran v_min   min  v(vpuf) from=t_on to=t_wake
 let t_end = t_off + 500n
 meas tran v_peak  max  v(vpuf) from=t_off to=t_end
+meas tran hg_min  min  v(hg)   from=t_off to=t_end
 meas tran q_on    integ i(vddr) from=t_on to=t_off
 meas tran q_off   integ i(vddr) from=t_off to=t_end
 
@@ -139,6 +140,7 @@ let wake_vpuf_pct   = v_wake / supply * 100
 let turnon_kick_mv  = -v_min * 1e3
 let peak_off_mv     = (v_peak - supply) * 1e3
 let hg_rise_ns      = (t_hg - t_off) * 1e9
+let hg_below_mv     = -hg_min * 1e3
 let wake_low_ns     = (t_sleep - t_off) * 1e9
 let wake2_vpuf_pct  = v_wake2 / supply * 100
 let bias_pj         = -q_on * supply * 1e12
@@ -156,6 +158,7 @@ echo wake_vpuf_pct = $&wake_vpuf_pct
 echo turnon_kick_mv = $&turnon_kick_mv
 echo peak_off_mv = $&peak_off_mv
 echo hg_rise_ns = $&hg_rise_ns
+echo hg_below_mv = $&hg_below_mv
 echo wake_low_ns = $&wake_low_ns
 echo wake2_vpuf_pct = $&wake2_vpuf_pct
 echo bias_pj = $&bias_pj

@@ -60,6 +60,11 @@ XMGN4    PUG     PUGB    VSS     VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=2
 * At turn-off VPUF falls under MND while HG rises, and CM draws the
 * pull-up's current: W = 8 left HG at 90 % 5.8 to 6.0 ns after PWR at ss.
 XMPU     HG      PUG     VDD     VDD  sky130_fd_pr__pfet_01v8 W=16   L=0.15 nf=4 ad=3.48   as=5.8    pd=24.87 ps=41.45 $ HG at 90 % within 3.8 ns at ss against CM
+* Follower onto HG while PWR is low. MND pulls VPUF down as soon as DIS passes
+* its threshold, before the gated pull-up acts, and CM carries that fall onto
+* HG, which went to -0.77 V at tt. The pair lifts HG on the same edge of DIS.
+XMFA     FOL     PWRB    VDD     VSS  sky130_fd_pr__nfet_01v8 W=8    L=0.15 nf=2 ad=1.16   as=2.32   pd=9.16 ps=18.32  $ off through the ramp
+XMFB     FOL     DIS     HG      VSS  sky130_fd_pr__nfet_01v8 W=8    L=0.15 nf=2 ad=1.16   as=2.32   pd=9.16 ps=18.32  $ HG within 0.1 V of VSS at turn-off
 
 * ---------------------------------------------------------------------------
 * HON detector and latch

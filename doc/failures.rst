@@ -282,4 +282,12 @@ from HG to VPUF) carries that fall onto HG until the pull-up takes over.
 The header's gate then sees 2.57 V against its source, and the HG
 pull-down's drain junction is forward biased.
 
-Fix: none yet. The row stands in ``signoff/pending`` as hg_undershoot.
+Fix: a follower pair, XMFA gated by PWRB and XMFB gated by DIS, both NMOS
+W 8 um, lifts HG from VDD on the same edge of DIS that turns MND on. A
+pull-up NAND with a lower trip (its NMOS at W 0.84 and 1.68 um) left 478
+and 183 mV at fs. With the follower the ramp bench (``signoff sim``, seed 1
+at every corner and seed 2 at ss and sf) gave HG at most 66, 15 to 18, 97,
+65 and 56 mV below VSS at tt, ss, ff, sf and fs, against 483 mV at tt and
+644 to 726 mV at fs without it, with hg_rise_ns 1.6 to
+3.7 ns and peak_off_mv at most 10.8 mV. The project row hg_undershoot holds
+it under 200 mV at every corner.

@@ -133,8 +133,9 @@ was added to cancel it (`doc/failures.rst`).
 ## 3 Use
 
 The project needs the machine's `signoff` command (the project's sign-off
-tool), ngspice 45, Magic with the SKY130 kit under `$PDK_ROOT`, netgen and
-KLayout. Only a run whose last line is `SIGNOFF PASS` is signed off. While
+tool), ngspice 45 with its Icarus co-simulation library, Magic with the
+SKY130 kit under `$PDK_ROOT`, netgen, KLayout, Icarus Verilog, Verilator,
+Yosys and the OpenROAD flow under `$FLOW_HOME`. Only a run whose last line is `SIGNOFF PASS` is signed off. While
 rows or parts are open, `signoff run` ends in `SIGNOFF OPEN`, and
 `signoff/pending` lists each open item with its reason.
 
@@ -158,6 +159,9 @@ records their results.
 | `make reset-noise` | seeded clamp reset noise on the extracted array | `doc/reset_noise.rst` |
 | `make klu-check` | every deck at tt with and without KLU | section 5 |
 | `make layout-png` | the layout plot of the core | `doc/hakpuf_core.png` |
+| `make model-repeat` | 10^5 seeded power-ups of drawn dies from the recorded model inputs, beside the closed forms | section 6 |
+| `make plots` | the datasheet plots from the last `make test` and `make` | `doc/datasheet.rst` |
+| `make sequencer`, `make flow` | the sequencer's Icarus benches and its OpenROAD flow, as signoff runs them | section 2 |
 
 ## 4 Keeper size
 
@@ -340,7 +344,8 @@ identity needs a majority vote or error correction. A majority of 5 leaves
 | `cells/` | one subcircuit a file |
 | `layout/` | Magic script of the core and its plot script |
 | `benches/` | ngspice decks, command benches and the sweeps run outside CI |
-| `hakpuf/` | Python package: bit strings, distances, ones count, bench and cell figures |
+| `hakpuf/` | Python package: bit strings, distances, ones count, bench and cell figures, model, system bench |
 | `signoff/` | configurations, locked limits copy, pending list, crossing corners |
-| `doc/` | design review, design failures, crossings, reset noise, layout plot |
+| `doc/` | datasheet and its plots, design review, design failures, crossings, reset noise |
+| `rtl/`, `tb/`, `flow/` | sequencer, its Icarus benches and co-simulation wrapper, its OpenROAD flow |
 | `tests/` | pytest tests, own inputs in `cases/`, planted faults in `faults/` |
