@@ -136,9 +136,10 @@ built yet, and the case stands in ``signoff/pending`` until it is.
        figure (``make keeper-sweep``) and W = 0.42 um, L = 0.15 um kept.
        The sweep was repeated with the bench's gear integration and again
        chose the minimum size (``README.md``, section 4).
-     - Project row cell_sign_match (cell_ratio bench, at least 95 %) at
-       every corner, missed at sf with seed 2 (93.75 %) and listed in
-       ``signoff/pending``. The agreement bench is open.
+     - Project row cell_sign_match (model bench, at least 95 %) at every
+       corner. The deck with rows 4 to 15 of the array free misses it at sf
+       with seed 2 (93.75 %), kept as row cell_sign_match_array and listed
+       in ``signoff/pending``.
    * - 15
      - The noise cell had nothing holding Q = QB, so .noise ran at a
        resolved point with a pole that no ramp sees.
@@ -188,8 +189,8 @@ built yet, and the case stands in ``signoff/pending`` until it is.
        short run of the same circuit and adds it for every cycle from PWR
        rising to its own clock's start. It prints the part it added as
        energy_clock_pj.
-     - Row energy. The system bench's own energy is open with the
-       sequencer (``signoff/pending``).
+     - Rows energy and system_energy (the sequencer's RTL with the macro,
+       its clock running from reset).
    * - 21
      - A 5 ns step flipped the six or seven cells that resolve last, and a
        design-failure note said that cells were left unsettled.
@@ -234,9 +235,10 @@ built yet, and the case stands in ``signoff/pending`` until it is.
        edge and hide both hold hazards of the read path.
      - medium
      - The readout bench keeps A and REN at 0.5 ns after the edge. The
-       system bench with 1 ps bridges is open with the sequencer.
-     - Rows function and function_typical; system bench open
-       (``signoff/pending``).
+       system bench bridges with 1 ps and delays the sequencer's outputs by
+       the flow's clock-to-output at the slow corner (4.154 ns).
+     - Rows function and function_typical at every corner, and rows
+       system_function, system_count and system_health at tt.
    * - 27
      - The clamps' reset noise, about 2 mV rms on Q - QB, was missing from
        the noise input, and alone flipped about 2 % of cells.
@@ -245,8 +247,9 @@ built yet, and the case stands in ``signoff/pending`` until it is.
        charge and adds sqrt(kT/C) of both nodes to the regeneration noise
        in the offset-to-noise ratio. A seeded transient estimates the cells
        that it flips (``make reset-noise``).
-     - Row cell_offset_to_noise; ``doc/reset_noise.rst``. The model's
-       noise input is open (``signoff/pending``).
+     - Row cell_offset_to_noise; ``doc/reset_noise.rst``. The model
+       carries both noise parts (rows within_class_model and
+       noise_distance_stretch).
    * - R1
      - After a read WAKE floated high, so a request 1 us later would read
        during the new ramp.
@@ -267,10 +270,11 @@ built yet, and the case stands in ``signoff/pending`` until it is.
      - The sequencer could raise PWR again 20 to 40 ns after a fall,
        before discharge is complete.
      - high
-     - The sequencer must hold PWR low for at least 25 cycles (500 ns)
-       after every fall and after reset. Open: the sequencer is not built.
-     - ``signoff/pending`` row sequencer; its bench is to issue
-       back-to-back requests and a reset during a read.
+     - The sequencer holds PWR low for at least 25 cycles (500 ns) after
+       every fall and after reset.
+     - Row sequencer_bench (back-to-back requests, a reset during a read,
+       the off time after every fall). The planted off-by-one of the off
+       time (``tests/faults/off_time_short.patch``) fails it.
    * - R4
      - The agreement bench's sign count bypasses the model's offset and
        drift, so a model with zero drift would pass.
