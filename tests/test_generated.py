@@ -16,6 +16,7 @@ GENERATED = [
     ("cells/gen_readout.py", "cells/hakpuf_readout.spice"),
     ("benches/gen_readpath.py", "benches/readpath.sp"),
     ("benches/gen_keeper.py", "benches/keeper.sp"),
+    ("benches/gen_agreement.py", "benches/agreement.sp"),
     ("benches/checkerboard.py", "benches/checkerboard.ic"),
 ]
 
