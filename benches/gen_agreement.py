@@ -6,14 +6,18 @@
 import os
 import sys
 
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.dirname(HERE))
+
+from hakpuf.cell import DECIDE_LEVEL  # noqa: E402
+
 ROWS = 16
 COLUMNS = 16
 CELLS = ROWS * COLUMNS
 TEMPERATURES = (25, -40, 85)
-DECIDED = 0.1
 SETTLED = "0.6*vdd"
+RAIL_MARGIN = 0.01
 
-HERE = os.path.dirname(os.path.abspath(__file__))
 SOURCE = os.path.join(HERE, "temperature.sp")
 OUTPUT = os.path.join(HERE, "agreement.sp")
 
@@ -77,10 +81,6 @@ def probes():
             "EVPUF vpuf 0 xmacro.vpuf 0 1",
             "EDIS  dis  0 xmacro.dis  0 1",
             "",
-            f"* Cells past {1e3 * DECIDED:.0f} mV of |Q - QB|, which ends the stretch of the free",
-            "* power-up that the tied ramps must cover"]
-    out += counter("BDEC", "decided", DECIDED)
-    out += ["",
             "* Cells past 0.6 VDD, which ends the free power-up with every bit readable"]
     out += counter("BSET", "settled", "{settle}")
     return out
@@ -100,25 +100,31 @@ def free_powerup():
            "    alter rt{$k} = 1e12",
            "  end",
            "  delete all",
-           "  save vdd vpuf dis decided settled"]
+           "  save vdd vpuf dis settled"]
     out += [f"  save v({net(index, 'q')}) v({net(index, 'qb')})" for index in range(CELLS)]
-    out += [f"  stop when v(decided) > {last}",
+    out += [f"  stop when v(settled) > {last}",
             "  tran 1n 5u",
             "  let last = length(time) - 1",
-            f"  if v(decided)[last] gt {last}",
-            "    let top = v(vpuf)[last]",
-            "    set top = $&top",
-            "    delete all",
-            f"    stop when v(settled) > {last}",
-            "    resume",
-            "  else",
-            "    echo error: not every cell decided by 5 us at $celsius C",
+            f"  if v(settled)[last] lt {last}",
+            "    echo error: not every cell settled by 5 us at $celsius C",
             "    quit",
             "  end"]
     out += [f"  let d{index} = v({net(index, 'q')}) - v({net(index, 'qb')})" for index in range(CELLS)]
     out += ["  wrdata free_{$celsius}.txt v(vpuf) v(dis) $imbalance",
             "  let supply = v(vdd)[0]",
-            "  echo vdd = $&supply > supply.txt"]
+            "  echo vdd = $&supply > supply.txt",
+            "",
+            "* Deciding rail, from the first point of each cell past the level. |Q - QB|",
+            "* only grows once past it and VPUF only rises, so the count of points at or",
+            "* under the level indexes that point, and the mean lies at or above the",
+            "* interpolated one that the offsets are taken at.",
+            "  let railsum = 0",
+            "  foreach k $cells",
+            f"    let under = abs(d{{$k}}) le {DECIDE_LEVEL}",
+            "    let railsum = railsum + v(vpuf)[mean(under) * length(under)]",
+            "  end",
+            f"  let top = railsum / {CELLS} + {RAIL_MARGIN}",
+            "  set top = $&top"]
     return out
 
 
@@ -164,7 +170,7 @@ def control():
             f"foreach celsius {' '.join(str(celsius) for celsius in TEMPERATURES)}",
             ""]
     out += free_powerup()
-    out += ["", "* Tied ramp up to the rail of the last decision"]
+    out += ["", f"* Tied ramp to {1e3 * RAIL_MARGIN:.0f} mV past the deciding rail"]
     out += tied_ramp("tied", None)
     out += ["", "* Tied ramp with 1 mV across each tie"]
     out += tied_ramp("tied_1mv", "1m")
