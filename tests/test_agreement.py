@@ -2,7 +2,9 @@
 # test_agreement.py    model against array figures of the agreement bench
 # ---------------------------------------------------------------------------
 
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,6 +14,7 @@ from hakpuf.bits import ReadError, UnsettledCell
 from test_model import OFFSETS, figures_of, model_folder
 
 VDD = 1.8
+ROOT = Path(__file__).resolve().parent.parent
 
 
 # ---------------------------------------------------------------------------
@@ -150,3 +153,23 @@ def test_command_reads_the_whole_array(tmp_path, capsys):
     model_folder(tmp_path)
     assert agreement.main([str(tmp_path), "--figures"]) == 1
     assert "header" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def test_ties_follow_the_temperature_bench_circuit():
+    spec = importlib.util.spec_from_file_location("gen_agreement", ROOT / "benches" / "gen_agreement.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    lines = (ROOT / "benches" / "agreement.sp").read_text().splitlines()
+    first_tie = lines.index("VT0 xmacro.xcore.xr0c0_q t0 0")
+    circuit = generator.circuit()
+    start = lines.index(circuit[0])
+    assert lines[start:start + len(circuit)] == circuit
+    assert start + len(circuit) < first_tie
+    added = [line.split()[0] for line in lines[first_tie:lines.index(".control")]
+             if line.strip() and line[0] not in "*+."]
+    assert len(added) == 2 * 256 + 3
+    assert {name[0] for name in added} == {"V", "R", "E", "B"}
