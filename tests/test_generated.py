@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 GENERATED = [
     ("cells/gen_core.py", "cells/hakpuf_core.spice"),
+    ("benches/gen_agreement.py", "benches/agreement.sp"),
     ("benches/checkerboard.py", "benches/checkerboard.ic"),
 ]
 
