@@ -10,8 +10,8 @@ and a second reading of the plan added five cases (R1 to R5). Findings 14 to 21
 come from a review of the first cut, by reading its netlists and running its
 short benches, and findings 22 to 27 from a reading of the changed plan. The table
 gives each failing case in short, its severity, the fix or the reason for
-none, and the test or run that covers it. "Open" marks a part that is not
-built yet, and the case stands in ``signoff/pending`` until it is.
+none, and the test or run that covers it. A case that is covered only in
+part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -52,9 +52,11 @@ built yet, and the case stands in ``signoff/pending`` until it is.
      - Model agreement against a separate mismatch run misses 4 points by
        chance about 17 % of the time.
      - high
-     - The agreement bench feeds the model the seed's own cells. Open: the
-       model is not built yet.
-     - ``signoff/pending`` rows model and agreement.
+     - The agreement bench feeds the model the seed's own 256 cells, tied
+       on the temperature bench's netlist after every device so that the
+       draw is unchanged.
+     - Row model_agreement (agreement bench, 0.78 pp at tt with both seeds
+       in ``signoff sim``).
    * - 5
      - With corners listed, a sign-off needs about 86 core power-ups and
        nears the 30-minute CI aim before extraction and faults.
@@ -226,10 +228,13 @@ built yet, and the case stands in ``signoff/pending`` until it is.
        and missed the release residue.
      - medium
      - The residue from a free ramp is added to each tied offset, and the
-       match is graded at every corner. The flipped-cell comparison comes
-       with the agreement bench.
-     - Row cell_sign_match at every corner. The flipped-cell row is open
-       (``signoff/pending``).
+       match is graded at every corner. The agreement bench compares the
+       cells that the array flips with those the model flips.
+     - Rows cell_sign_match at every corner, agreement_sign_match and
+       agreement_flips_missed at tt. The array flips only 3 and 4 cells
+       at tt, all within the sign-match error, so a model that predicts no
+       flip would also meet agreement_flips_missed; this stays listed in
+       ``signoff/pending`` (agreement_flips).
    * - 26
      - d_cosim's default delays would launch A and REN 2.5 ns after the
        edge and hide both hold hazards of the read path.
@@ -279,10 +284,10 @@ built yet, and the case stands in ``signoff/pending`` until it is.
      - The agreement bench's sign count bypasses the model's offset and
        drift, so a model with zero drift would pass.
      - high
-     - The agreement bench is to take the seed's 256 offsets in volts
-       through the model's own extraction and predict the distance with
-       noise set to zero. Open: the model is not built.
-     - ``signoff/pending`` row agreement.
+     - The agreement bench takes the seed's 256 offsets in volts through
+       the model's own extraction (tie current over conductance plus the
+       release residue) and predicts the distance with noise set to zero.
+     - Row model_agreement.
    * - R5
      - No run reads out the extracted array, so bitline coupling in the
        layout would go unseen.
