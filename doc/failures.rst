@@ -208,7 +208,15 @@ Tied-ramp offsets at the slow corners
    (|Q - QB| at 20, 50, 100 or 200 mV) gave 95.3 to 100 % at sf seed 2 but
    85.9 % at sf seed 1 at the 50 mV level; offsets averaged over rails up to
    0.1 V below or above the deciding rail gave 92.2 to 95.3 % there. Neither
-   was kept. The row stands in ``signoff/pending``.
+   was kept.
+
+   The rows on the sign match then moved to the model bench, whose deck
+   lumps rows 4 to 15 of the array (cell_sign_match, every corner), and
+   the cell_ratio deck kept its failing case as row cell_sign_match_array
+   at sf. After the HG follower was added to hakpuf_ramp (HG below ground
+   at turn-off, below), which also loads HG at turn-on, the same deck gave
+   96.9 and 100 % at sf, and the model deck 95.3 to 100 % at every corner
+   (CI run of commit c60ed1c). The row is met and no longer listed.
 
 Systematic skew of the drawn cell
    The core_skew bench uses the same 1 mV tie step as the cell bench. In the

@@ -214,6 +214,10 @@ short idle-clock runs that the other corners do not make.
 | ramp bench, two power-ups in one run, tt | | about 279 s | 2.70 GB |
 | uniqueness, two macros, tt | | about 375 s | 6.19 GB |
 | cell_ratio ramp deck (three 64-cell ramps), ff, gear | | 644 s (589 s with trapezoidal integration), two runs at once on an idle machine | 2.48 GB |
+| model bench, 64 cells at three temperatures and the noise deck, tt | | about 43 s (two runs in 86 s), two runs at once, commit 10c5318 | 0.66 GB |
+| agreement bench, 256 cells free and tied at three temperatures, tt | | about 400 s (two runs in 799 s), one run at a time on a loaded machine | 3.08 GB |
+| system bench, sequencer RTL with the macro, tt, seed 2 | | about 1,046 s, on a loaded machine | 3.16 GB |
+| sequencer flow, synthesis to routing and timing | | 414 s | 0.71 GB |
 
 The ramp and uniqueness lines were measured earlier on a machine running
 other simulations beside them. Only the readout at ss meets its budget.
