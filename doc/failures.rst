@@ -216,7 +216,7 @@ Tied-ramp offsets at the slow corners
    at sf. After the HG follower was added to hakpuf_ramp (HG below ground
    at turn-off, below), which also loads HG at turn-on, the same deck gave
    96.9 and 100 % at sf, and the model deck 95.3 to 100 % at every corner
-   (CI run of commit c60ed1c). The row is met and no longer listed.
+   (CI run of commit 05d5689). The row is met and no longer listed.
 
 Systematic skew of the drawn cell
    The core_skew bench uses the same 1 mV tie step as the cell bench. In the
@@ -299,3 +299,21 @@ at every corner and seed 2 at ss and sf) gave HG at most 66, 15 to 18, 97,
 644 to 726 mV at fs without it, with hg_rise_ns 1.6 to
 3.7 ns and peak_off_mv at most 10.8 mV. The project row hg_undershoot holds
 it under 200 mV at every corner.
+
+Sign-off over its CPU budget
+----------------------------
+
+Symptom: the CI run of commit 9c41d2e took 328 CPU-minutes against 240,
+and the ten cell_ratio runs (about 650 s each) were a third of it.
+
+Cause: the cell_ratio deck holds 64 tied cells beside 192 free ones and runs
+each of its three ramps to 2 us, although the cells decide within about
+1 us.
+
+Fix (in part): the cell rows moved to the model bench, whose deck lumps
+rows 4 to 15 of the array into one clamp device on DIS and 400 fF on VPUF
+and stops each ramp once every cell has decided (about 45 s a run). Its
+offsets agree with those of cell_ratio within 0.05 mV. The cell_ratio deck
+runs only at sf, where it had missed. With the model, agreement, system,
+sequencer and flow benches added, the CI run of commit 05d5689 took 288
+CPU-minutes, still over the budget and listed in ``signoff/pending``.

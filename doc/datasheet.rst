@@ -1,0 +1,367 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst    hakpuf power-up PUF macro datasheet
+.. ---------------------------------------------------------------------------
+
+=====================================================
+hakpuf: 256-bit power-up PUF macro for SKY130, 1.8 V
+=====================================================
+
+1 Description
+=============
+
+hakpuf gives 256 device-unique identity bits from a power-gated array of
+cross-coupled keeper cells. Sixteen words of sixteen 4T keeper cells sit on
+their own rail, VPUF, which a slew-limited PMOS header ramps in about 1 us
+for each identity read. Each cell settles to the state that its own
+mismatch sets, and the macro reads the 16 words out over precharged
+single-ended bitlines with skewed-inverter sensing. An NMOS discharge and a
+clamp pair in every cell return the rail and both storage nodes to ground
+after each read, so no charge survives from one power-up to the next and
+the keepers see no bias between reads.
+
+The macro carries the buskeeper PUF, published as a standard-cell array
+(Maes et al., Experimental Evaluation of Physically Unclonable Functions in
+65 nm CMOS, Section III.B), to a custom cell whose keeper size gives the
+largest ratio of offset spread to noise. A synthesisable sequencer powers
+the macro up, reads it, counts the ones and flags a health failure.
+
+The figures of this datasheet come from ngspice 45 with the SKY130 models.
+The core (array, header and discharge) is drawn in Magic and simulated as
+extracted with its capacitances. The ramp driver, decoder and readout are
+simulated as schematics with estimated wire loads. Each figure names its
+source (extracted core, schematic or model) and the run that made it.
+
+2 Block diagram
+===============
+
+The macro has four blocks around the keeper cell, connected as shown
+below.
+
+.. code-block:: text
+
+    PWR --> hakpuf_ramp --HG--> +---------------- hakpuf_core ----------------+
+            (Miller ramp,  DIS->| header MPH, rail discharge MND              |
+             HON, WAKE) <-VPUF--| 16 x 16 hakpuf_cell, ring of keeper dummies |
+                                +---------------------------------------------+
+    A[3:0] --> hakpuf_decoder --WL[15:0]-->       | RBL[15:0]
+                 ^ WLEN                           v
+    CLK, REN --> hakpuf_readout (phases, precharge, skewed sense, latches) --> DOUT[15:0]
+    WAKE <-- hakpuf_ramp
+
+The blocks are listed in the next table.
+
+=============== ============================================================
+block           contents
+=============== ============================================================
+hakpuf_cell     keeper pair at minimum size (W 0.42 um, L 0.15 um), clamps
+                on Q and QB gated by DIS, read port on Q with a matched
+                dummy stack on QB, read-node clamps
+hakpuf_core     256 cells, header MPH (W 8 um, L 0.5 um), rail discharge MND,
+                ring of dummy keeper pairs
+hakpuf_ramp     0.5 pF MIM Miller capacitor, resistor-referenced ramp sink,
+                HG pull-down and pull-up, HON latch, DIS driver, WAKE
+                replica of the header, DIS coupling neutraliser
+hakpuf_decoder  two 2-to-4 predecoders, 16 NAND3 with WLEN, word-line
+                drivers
+hakpuf_readout  phase generator (PCHB, WLEN, LE) and 16 columns of
+                precharge, half-keeper, skewed sense inverter, latch and
+                output buffer
+=============== ============================================================
+
+3 Ports
+=======
+
+3.1 Macro
+---------
+
+The macro's ports are given in the next table.
+
+============ ========= ====================================================
+port         direction function
+============ ========= ====================================================
+VDD, VSS     supply    1.8 V domain, 1.62 to 1.98 V
+CLK          input     50 MHz clock
+PWR          input     1 ramps the array rail, 0 discharges it
+REN          input     read enable, no input register
+A[3:0]       input     word address, launched on the rising edge of CLK
+WAKE         output    rail within the header's overdrive of VDD
+DOUT[15:0]   output    word read in the previous cycle, held until the next
+                       evaluate phase
+============ ========= ====================================================
+
+3.2 Sequencer
+-------------
+
+``rtl/hakpuf_seq.sv`` drives the macro. Its ports are given in the next
+table.
+
+================ ========= ==================================================
+port             direction function
+================ ========= ==================================================
+clk              input     50 MHz clock, also the macro's CLK
+rst_n            input     asynchronous reset, active low
+req              input     start a power-up and readout
+ready            output    idle and the off time elapsed, req is taken
+busy             output    a request is in progress
+done             output    one-cycle pulse at the end of a request
+id_valid         output    id_bits and ones_count hold a complete read
+id_bits[255:0]   output    identity, word 0 bit 0 first
+ones_count[8:0]  output    ones in id_bits
+health_fail      output    ones_count outside 96 to 160
+wake_timeout     output    WAKE did not rise within 256 cycles
+puf_pwr          output    macro PWR
+puf_ren          output    macro REN
+puf_addr[3:0]    output    macro A[3:0]
+puf_wake         input     macro WAKE, through a two-flop synchroniser
+puf_dout[15:0]   input     macro DOUT
+================ ========= ==================================================
+
+4 Power sequence and read timing
+================================
+
+A request raises PWR. The ramp driver pulls the header's gate HG to its
+threshold, releases DIS as the header starts to conduct, and then lets HG
+fall at the rate that the ramp sink sets through the Miller capacitor, so
+VPUF rises in about 1 us. WAKE rises when VPUF is within the header's
+overdrive of VDD. The sequencer sees WAKE two cycles later, waits 8 cycles
+and reads the 16 words, one a cycle. A and REN are launched on a rising
+edge, and DOUT is sampled on the next. PWR falls after the last word, DIS
+rises at once, and the HG pull-up waits for DIS, so MND already holds VPUF
+when HG swings. PWR stays low for at least 25 cycles after every fall and
+after reset.
+
+.. image:: power_sequence.png
+
+The timing at typical is given in the next table (readout bench, tt, seeds
+1 and 2, extracted core, CI run of commit 05d5689).
+
+============================ =============== ==========================
+event                        typical         over corners
+============================ =============== ==========================
+VPUF ramp, 10 to 90 %        0.94 to 0.97 us 0.71 to 1.46 us
+WAKE ahead of the first read 909 to 962 ns   349 to 1252 ns
+VPUF at the first word line  100.0 %         99.9 to 100.0 %
+16 reads                     320 ns          320 ns
+off time after PWR falls     500 ns          25 cycles of the sequencer
+============================ =============== ==========================
+
+5 Electrical characteristics
+============================
+
+The next table gives every row of the specification and of the project
+with its limit and its minimum and maximum over the corners and seeds that
+the row names, from the CI run of commit 05d5689 (``signoff run`` of
+``signoff/hakpuf.toml`` and ``signoff/hakpuf_core.toml``). The typical
+column gives the tt figures.
+
+============================ ============== ==== ========= ================== ========= =========
+row                          limit          unit min       typical            max       source   
+============================ ============== ==== ========= ================== ========= =========
+ones_fraction                min 40, max 60 %    48.83     48.83 to 56.25     57.03     extracted
+between_class                min 40, max 60 %    47.27     47.27 to 54.3      54.3      extracted
+temperature_distance         max 8          %    0         0 to 2.344         2.344     extracted
+supply_distance              max 5          %    0         0 to 0.3906        0.3906    extracted
+within_class_model           max 10         %    3.177     3.432 to 3.621     4.601     model
+model_agreement              max 4          pp   0.3906    0.3906 to 0.7812   0.7812    extracted
+discharge                    max 100        mV   0.01491   0.03218 to 0.04197 0.04197   extracted
+energy                       max 240        pJ   110.6     110.6 to 115       115       extracted
+function_typical             max 0               0         0                  0         extracted
+function                     max 0               0         0                  0         extracted
+ramp_stability               max 20         mV   0         0 to 0.07786       0.8112    extracted
+sequencer_bench              max 0               0         0                  0         RTL
+sequencer_reset              max 0               0         0                  0         RTL
+flow_setup_slack             min 0          ns   2.959     2.959              2.959     RTL
+flow_hold_slack              min 0          ns   0.1556    0.1556             0.1556    RTL
+flow_violations              max 0               0         0                  0         RTL
+temperature_distance_stretch max 5          %    0         0 to 2.344         2.344     extracted
+noise_distance_stretch       max 2          %    2.829     3.439 to 3.461     3.461     model
+first_read_rail              min 95         %    99.9      100 to 100         100       extracted
+turn_off_overshoot           max 50         mV   0         0  to 0.285        21.69     extracted
+ramp_time                    min 0.5, max 2 us   0.7079    0.9389 to 0.9696   1.456     extracted
+wake_lead                    min 200        ns   348.7     909 to 962.1       1252      extracted
+cell_offset_to_noise         min 10              12.94     12.94 to 14.12     14.12     schematic
+cell_sign_match              min 95         %    95.31     100                100       schematic
+system_function              max 0               0         0                  0         extracted
+system_count                 max 0               0         0                  0         extracted
+system_health                max 0               0         0                  0         extracted
+system_energy                max 240        pJ   92.84     92.84 to 96.44     96.44     extracted
+agreement_sign_match         min 95         %    98.83     98.83              98.83     extracted
+agreement_flips_missed       max 4               1         1 to 4             4         extracted
+cell_sign_match_array        min 95         %    96.88                        100       schematic
+model_ones_fraction          min 40, max 60 %    50.19     50.19 to 55.14     55.14     model
+cell_held_imbalance          max 1          mV   0         0                  0         schematic
+cell_skew                    max 1          mV   6.046e-06 0.0001213          0.002429  schematic
+remanence_kick               max 1          mV   2.519e-08 4.134e-08          2.995e-07 schematic
+read_phase_gap               min 0.3        ns   0.395     0.5678             0.808     schematic
+bitline_swing                max 5          ns   0.3454    0.4215             0.6352    schematic
+read_path_function           max 0               0         0                  0         schematic
+keeper_droop                 max 100        mV   26.05                        33.71     schematic
+keeper_hold                  max 0               0                            0         schematic
+keeper_pull                  max 5          ns   0.3604    0.4851             0.8244    schematic
+hg_pullup                    max 5          ns   1.626     2.141 to 2.209     3.746     extracted
+hg_undershoot                max 200        mV   15.16     65.59 to 68.11     106.3     extracted
+turnon_kick                  max 50         mV   8.591     10.15 to 10.47     12.46     extracted
+wake_release                 max 20         ns   1.146     1.652 to 1.685     2.913     extracted
+wake_second_ramp             min 95         %    97.35     97.75 to 98.41     98.62     extracted
+ramp_bias_energy             max 20         pJ   8.587     8.587 to 9.178     9.178     extracted
+ramp_phase_margin            min 45         deg  90.7      91.22 to 91.56     101       extracted
+core_discharge               max 100        mV   0.01502   0.02688            0.02879   extracted
+core_skew                    max 1          mV   0.5861    1.715              2.088     extracted
+============================ ============== ==== ========= ================== ========= =========
+
+The source column says whether a figure comes from a bench that holds the
+extracted core, from schematics only, from the model or from the RTL.
+Rows core_discharge and core_skew are judged by ``signoff/hakpuf_core.toml``
+at tt, ss and ff. core_skew misses its 1 mV limit at tt and ss and stands
+in ``signoff/pending``. noise_distance_stretch is a stretch row, printed
+and not gating.
+
+6 PUF quality
+=============
+
+The next table sets the macro's figures beside the buskeeper and SRAM PUFs
+of Table II of Maes et al. (fractional Hamming distance to a 25 C
+reference, minimum to maximum over instances). The between-class figure
+compares two dies drawn in one run, which stand for two chips. The
+temperature distance comes from one die (one seed) at tt and 1.8 V, so its
+range covers two seeds, against 192 chips in the reference.
+
+=========================== ====================== ============== ============
+figure                      hakpuf                 buskeeper      SRAM
+=========================== ====================== ============== ============
+distance at -40 C           0 to 0.78 %            8.0 to 11.0 %  7.0 to 8.0 %
+noise-only distance at 25 C 3.44 to 3.46 % (model) 3.0 to 4.5 %   5.0 to 6.0 %
+distance at 85 C            1.56 to 2.34 %         15.5 to 20.5 % 6.5 to 8.0 %
+between-class distance      47.3 to 54.3 %         49.1 %         49.7 %
+=========================== ====================== ============== ============
+
+The array's temperature distance has no noise in it, because transient
+devices are silent in ngspice. The noise-only distance is the model's
+estimate (section 7).
+
+.. image:: corners.png
+
+.. image:: temperature.png
+
+7 Noise and repeated power-ups
+==============================
+
+The noise that decides a bit has two parts, the thermal noise of the
+devices during regeneration and the reset noise that the clamps leave on Q
+and QB as DIS falls. Neither shows in a transient run. The regeneration
+noise comes from .noise at the held metastable point, integrated over the
+regeneration bandwidth that the ramp sets, and the reset noise is the
+square root of kT/C on each storage node. Both are estimates. At tt they
+were 1.9 to 2.0 mV and 2.1 mV, input-referred, against an offset spread of
+29 to 36 mV (model bench, commit 10c5318).
+
+The model (``hakpuf/model.py``) takes those inputs at each corner and
+predicts the distances of repeated power-ups. The next table gives its
+predictions over the five corners and both seeds. The first two lines come
+from the CI run of commit 05d5689, and the others from the model bench at
+commit 10c5318 and ``make model-repeat``, before the HG follower was added
+(README section 6).
+
+==================================== ====================
+figure                               model, every corner
+==================================== ====================
+noise-only distance at 25 C          2.8 to 3.5 %
+within-class distance, -40 and 85 C  3.2 to 4.6 %
+cells that flip in 1,000 power-ups   18.5 to 24.5 %
+cells that flip in 10^5 power-ups    24.8 to 32.7 %
+bit error after a majority of 5      1.2 to 1.6 %
+==================================== ====================
+
+The noise-only distance misses the specification's 2 % stretch row. The
+identity is therefore meant to be used with a majority vote or with the
+helper-data error correction of a later release.
+
+A seeded transient on the extracted array, with kT/C charges placed on
+every storage node at the clamp release, saw 0.8 % (tt) to 1.6 % (sf) of
+cells differ from the noise-free power-up (``doc/reset_noise.rst``).
+
+8 Energy
+========
+
+Energy is the charge drawn from VDD times VDD from PWR rising to 500 ns
+after PWR falls, with CLK running through the whole window. The readout
+bench starts its clock a few cycles before the first read and adds the
+idle clock's energy per cycle, from a short run of the same circuit, for
+every cycle from PWR rising. The next table gives the parts at tt
+(readout bench, seeds 1 and 2, extracted core, CI run of commit 05d5689).
+
+========================================== =================
+part                                       energy
+========================================== =================
+power-up, readout and discharge, own clock 93.2 to 97.2 pJ
+idle clock before the first read           17.4 to 17.9 pJ
+total                                      110.6 to 115.0 pJ
+limit                                      240 pJ
+========================================== =================
+
+The system bench, which runs the sequencer's RTL with the macro and keeps
+PWR high for 1.74 us, measured 92.8 to 96.4 pJ over the same window.
+
+9 Layout and area
+=================
+
+The core is drawn by ``layout/hakpuf_core.tcl`` from the kit's device
+generators. The cell is drawn once and arrayed 16 by 16 with alternate
+columns mirrored, inside a ring of dummy keeper pairs. Header MPH and
+discharge MND sit beside the array with the VPUF and DIS straps. The core
+is 76.4 um by 104.6 um (7,993 um2). It is clean in Magic's DRC and the
+kit's KLayout deck, and matches its schematic in netgen.
+
+.. image:: hakpuf_core.png
+
+10 Verification
+===============
+
+10.1 Sign-off
+-------------
+
+``signoff run`` judges two configurations. ``signoff/hakpuf.toml`` (kind
+models) runs every bench of the macro at the five corners (tt; ss at
+-40 C and 1.62 V; ff at 85 C and 1.98 V; sf at 85 C and 1.62 V; fs at
+-40 C and 1.98 V) with two mismatch seeds where a row asks for them.
+``signoff/hakpuf_core.toml`` (kind analog) runs DRC, LVS and extraction of
+the core, and two rows on the core alone. In the CI run of commit 05d5689
+both ended in SIGNOFF PASS (hakpuf) and SIGNOFF OPEN (hakpuf_core, core_skew open). The open items, each with its reason, are in
+``signoff/pending``.
+
+10.2 Planted faults
+-------------------
+
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to
+a copy of the project. The next table gives each one and the check that
+caught it in the CI run of commit 05d5689.
+
+=========================== ================================ ==============
+patch                       slip                             caught by
+=========================== ================================ ==============
+dis_pullup_source.patch     DIS pull-up source on VPUF       discharge
+keeper_width.patch          one keeper PMOS twice as wide    model_ones_fraction
+off_time_short.patch        off-time count one short         sequencer_bench
+dis_via.patch               via missing on a DIS strap       LVS
+=========================== ================================ ==============
+
+10.3 Crossings
+--------------
+
+Each block's shortest bench ran once outside CI at ten crossings of
+process, supply, temperature and passives (``make crossings``). The
+records are in ``doc/crossings.rst``.
+
+11 Not checked
+==============
+
+The following are not checked, or not yet met.
+
+* Device voltages are not checked by signoff. The project row
+  hg_undershoot holds the header gate HG within 200 mV of VSS at turn-off,
+  and no other node is checked.
+* Ageing is not simulated. The array's rail is off between reads.
+* Noise in transient runs. Every noise figure is an estimate from .noise
+  and kT/C.
+* The ramp driver, decoder and readout are not drawn.
+* Every open item of ``signoff/pending``.

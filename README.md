@@ -8,7 +8,11 @@ ground afterwards. Each cell settles to a state set by its own mismatch, and
 the macro reads the 16 words out over precharged single-ended bitlines.
 Between reads the rail and every storage node are clamped to ground, so no
 charge survives from one power-up to the next. The array with its header and
-discharge is drawn in Magic and simulated as extracted.
+discharge is drawn in Magic and simulated as extracted. A synthesisable
+SystemVerilog sequencer (`rtl/hakpuf_seq.sv`) powers the macro up, reads
+it, counts the ones and flags a health failure, and a numpy and scipy model
+(`hakpuf/model.py`) predicts the distances of repeated power-ups from the
+cell benches. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -44,39 +48,48 @@ goal), with alternate columns mirrored and a ring of dummy keeper pairs.
 ## 2 Results
 
 The figures below come from one `.ci/run` (which runs `make test`) in a
-clean clone of commit 9c41d2e on an 8-core machine, with two mismatch seeds
+clean clone of commit 05d5689 on an 8-core machine, with two mismatch seeds
 at each corner that a row names. Every bench that holds the core simulated
 its Magic extraction (capacitance only), and the other blocks their
 schematics. signoff labels the rows of the models configuration as met on
 the schematic, because the ramp driver, decoder and readout stay schematic.
-The source column says whether a figure's bench holds the extracted core.
+The source column says whether a figure's bench holds the extracted core,
+simulates schematics only, or comes from the model or the RTL.
 
 | row | limit | tt | range | worst (where) | source | status |
 |---|---|---|---|---|---|---|
-| ones_fraction | at least 40, at most 60 % | 47.66 to 55.86 | 47.27 to 56.25 | 56.25 (sf temp=25 sample 2) | extracted core | met |
-| between_class | at least 40, at most 60 % | 46.88 to 51.17 | 46.88 to 51.17 | 46.88 (tt sample 2) | extracted core | met |
-| temperature_distance | at most 8 % | 0 to 1.172 | 0 to 1.172 | 1.172 (tt vdd=1.8 sample 1) | extracted core | met |
-| supply_distance | at most 5 % | 0 to 0.3906 | 0 to 0.7812 | 0.7812 (ss temp=25 sample 1) | extracted core | met |
-| within_class_model | at most 10 % |  |  |  | not built | not measured |
-| model_agreement | at most 4 pp |  |  |  | not built | not measured |
-| discharge | at most 100 mV | 0.03432 to 0.03594 | 0.02485 to 0.04989 | 0.04989 (fs sample 1) | extracted core | met |
-| energy | at most 240 pJ | 110.2 to 114.2 | 110.2 to 114.2 | 114.2 (tt sample 2) | extracted core | met |
+| ones_fraction | at least 40, at most 60 % | 48.83 to 56.25 | 48.83 to 57.03 | 57.03 (ff temp=25 sample 1) | extracted core | met |
+| between_class | at least 40, at most 60 % | 47.27 to 54.3 | 47.27 to 54.3 | 54.3 (tt sample 2) | extracted core | met |
+| temperature_distance | at most 8 % | 0 to 2.344 | 0 to 2.344 | 2.344 (tt vdd=1.8 sample 1) | extracted core | met |
+| supply_distance | at most 5 % | 0 to 0.3906 | 0 to 0.3906 | 0.3906 (tt temp=25 sample 2) | extracted core | met |
+| within_class_model | at most 10 % | 3.432 to 3.621 | 3.177 to 4.601 | 4.601 (fs sample 1) | model | met |
+| model_agreement | at most 4 pp | 0.3906 to 0.7812 | 0.3906 to 0.7812 | 0.7812 (tt vdd=1.8 sample 2) | extracted core | met |
+| discharge | at most 100 mV | 0.03218 to 0.04197 | 0.01491 to 0.04197 | 0.04197 (tt sample 1) | extracted core | met |
+| energy | at most 240 pJ | 110.6 to 115 | 110.6 to 115 | 115 (tt sample 1) | extracted core | met |
 | function_typical | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
 | function | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
-| ramp_stability | at most 20 mV | 0 | 0 to 0.6291 | 0.6291 (ss sample 2) | extracted core | met |
-| sequencer_bench | at most 0 |  |  |  | not built | not measured |
-| sequencer_reset | at most 0 |  |  |  | not built | not measured |
-| flow_setup_slack | at least 0 ns |  |  |  | not built | not measured |
-| flow_hold_slack | at least 0 ns |  |  |  | not built | not measured |
-| flow_violations | at most 0 |  |  |  | not built | not measured |
-| temperature_distance_stretch | at most 5 % | 0 to 1.172 | 0 to 1.172 | 1.172 (tt vdd=1.8 sample 1) | extracted core | met (stretch) |
-| noise_distance_stretch | at most 2 % |  |  |  | not built | not measured (stretch) |
-| first_read_rail | at least 95 % | 100 to 100 | 99.87 to 100 | 99.87 (sf sample 2) | extracted core | met |
-| turn_off_overshoot | at most 50 mV | -0 to 1.206 | -0 to 15.64 | 15.64 (fs sample 2) | extracted core | met |
-| ramp_time | at least 0.5, at most 2 us | 0.9591 to 1.012 | 0.7169 to 1.5 | 0.7169 (ff sample 1) | extracted core | met |
-| wake_lead | at least 200 ns | 867.3 to 939.1 | 303 to 1234 | 303 (ss sample 2) | extracted core | met |
-| cell_offset_to_noise | at least 10 | 13.81 to 15.91 | 13.81 to 15.91 | 13.81 (tt sample 1) | schematic | met |
-| cell_sign_match | at least 95 % | 96.88 to 100 | 93.75 to 100 | 93.75 (sf sample 2) | schematic | missed |
+| ramp_stability | at most 20 mV | 0 to 0.07786 | 0 to 0.8112 | 0.8112 (ss sample 2) | extracted core | met |
+| sequencer_bench | at most 0 | 0 | 0 to 0 | 0 (tt) | RTL | met |
+| sequencer_reset | at most 0 | 0 | 0 to 0 | 0 (tt) | RTL | met |
+| flow_setup_slack | at least 0 ns | 2.959 | 2.959 to 2.959 | 2.959 (tt) | RTL | met |
+| flow_hold_slack | at least 0 ns | 0.1556 | 0.1556 to 0.1556 | 0.1556 (tt) | RTL | met |
+| flow_violations | at most 0 | 0 | 0 to 0 | 0 (tt) | RTL | met |
+| temperature_distance_stretch | at most 5 % | 0 to 2.344 | 0 to 2.344 | 2.344 (tt vdd=1.8 sample 1) | extracted core | met (stretch) |
+| noise_distance_stretch | at most 2 % | 3.439 to 3.461 | 2.829 to 3.461 | 3.461 (tt sample 2) | model | missed (stretch) |
+| first_read_rail | at least 95 % | 100 to 100 | 99.9 to 100 | 99.9 (sf sample 2) | extracted core | met |
+| turn_off_overshoot | at most 50 mV | 0 to 0.285 | 0 to 21.69 | 21.69 (fs sample 1) | extracted core | met |
+| ramp_time | at least 0.5, at most 2 us | 0.9389 to 0.9696 | 0.7079 to 1.456 | 0.7079 (ff sample 1) | extracted core | met |
+| wake_lead | at least 200 ns | 909 to 962.1 | 348.7 to 1252 | 348.7 (ss sample 2) | extracted core | met |
+| cell_offset_to_noise | at least 10 | 12.94 to 14.12 | 12.94 to 14.12 | 12.94 (tt sample 1) | schematic | met |
+| cell_sign_match | at least 95 % | 100 | 95.31 to 100 | 95.31 (sf sample 1) | schematic | met |
+| system_function | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
+| system_count | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
+| system_health | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
+| system_energy | at most 240 pJ | 92.84 to 96.44 | 92.84 to 96.44 | 96.44 (tt sample 1) | extracted core | met |
+| agreement_sign_match | at least 95 % | 98.83 | 98.83 to 98.83 | 98.83 (tt vdd=1.8 sample 1) | extracted core | met |
+| agreement_flips_missed | at most 4 | 1 to 4 | 1 to 4 | 4 (tt vdd=1.8 sample 1) | extracted core | met |
+| cell_sign_match_array | at least 95 % |  | 96.88 to 100 | 96.88 (sf sample 1) | schematic | met |
+| model_ones_fraction | at least 40, at most 60 % | 50.19 to 55.14 | 50.19 to 55.14 | 55.14 (tt sample 2) | model | met |
 | cell_held_imbalance | at most 1 mV | 0 | 0 to 0 | 0 (tt sample 1) | schematic | met |
 | cell_skew | at most 1 mV | 0.0001213 | 6.046e-06 to 0.002429 | 0.002429 (sf) | schematic | met |
 | remanence_kick | at most 1 mV | 4.134e-08 | 2.519e-08 to 2.995e-07 | 2.995e-07 (ss) | schematic | met |
@@ -86,33 +99,37 @@ The source column says whether a figure's bench holds the extracted core.
 | keeper_droop | at most 100 mV |  | 26.05 to 33.71 | 33.71 (fs temp=85) | schematic | met |
 | keeper_hold | at most 0 |  | 0 to 0 | 0 (ff temp=85) | schematic | met |
 | keeper_pull | at most 5 ns | 0.4851 | 0.3604 to 0.8244 | 0.8244 (ss) | schematic | met |
-| hg_pullup | at most 5 ns | 2.107 to 2.249 | 1.636 to 3.843 | 3.843 (ss sample 1) | extracted core | met |
-| turnon_kick | at most 50 mV | 10.26 to 10.79 | 8.683 to 12.84 | 12.84 (fs sample 2) | extracted core | met |
-| wake_release | at most 20 ns | 1.539 to 1.668 | 1.064 to 2.925 | 2.925 (ss sample 2) | extracted core | met |
-| wake_second_ramp | at least 95 % | 97.87 to 98.36 | 97.46 to 98.57 | 97.46 (ff sample 1) | extracted core | met |
-| ramp_bias_energy | at most 20 pJ | 8.983 to 9.736 | 8.983 to 9.736 | 9.736 (tt sample 2) | extracted core | met |
-| ramp_phase_margin | at least 45 deg | 90.46 to 91.2 | 90.46 to 92.76 | 90.46 (tt sample 2) | extracted core | met |
+| hg_pullup | at most 5 ns | 2.141 to 2.209 | 1.626 to 3.746 | 3.746 (ss sample 1) | extracted core | met |
+| hg_undershoot | at most 200 mV | 65.59 to 68.11 | 15.16 to 106.3 | 106.3 (ff sample 1) | extracted core | met |
+| turnon_kick | at most 50 mV | 10.15 to 10.47 | 8.591 to 12.46 | 12.46 (fs sample 2) | extracted core | met |
+| wake_release | at most 20 ns | 1.652 to 1.685 | 1.146 to 2.913 | 2.913 (ss sample 2) | extracted core | met |
+| wake_second_ramp | at least 95 % | 97.75 to 98.41 | 97.35 to 98.62 | 97.35 (ff sample 1) | extracted core | met |
+| ramp_bias_energy | at most 20 pJ | 8.587 to 9.178 | 8.587 to 9.178 | 9.178 (tt sample 2) | extracted core | met |
+| ramp_phase_margin | at least 45 deg | 91.22 to 91.56 | 90.7 to 101 | 90.7 (ss sample 2) | extracted core | met |
 | core_discharge (hakpuf_core) | at most 100 mV | 0.02688 | 0.01502 to 0.02879 | 0.02879 (ss) | extracted core | met |
-| core_skew (hakpuf_core) | at most 1 mV | 0.6675 | 0.6675 to 70.62 | 70.62 (ss) | extracted core | missed |
+| core_skew (hakpuf_core) | at most 1 mV | 1.715 | 0.5861 to 2.088 | 2.088 (ss) | extracted core | missed |
 
-That run ended in `SIGNOFF OPEN` for both configurations, with exit 0. The
-rows left open are those of the parts not built yet (model, agreement,
-sequencer and flow) and the two missed rows cell_sign_match and core_skew,
-each listed with its reason in `signoff/pending`. The planted DIS-driver
-fault was caught by the discharge row, and the planted layout fault by LVS.
-After that run the core_skew deck was given gear integration, because its
-figure had been trapezoidal ringing (`doc/failures.rst`, systematic skew).
-`signoff sim` of the changed deck gave 2.9 mV at tt, 84 mV at ss and 24 mV
-at ff, so the row stays missed and listed. `signoff run
-signoff/hakpuf_core.toml` in a clean clone of commit ed55b8e, which holds
-the changed deck, ended in `SIGNOFF OPEN` with core_skew as its only open
-row.
+That run ended in `SIGNOFF PASS` for `signoff/hakpuf.toml` and in
+`SIGNOFF OPEN` for `signoff/hakpuf_core.toml`, with exit 0. The one open
+row is core_skew, the drawn cell's systematic offset, 1.71 mV at tt and
+2.09 mV at ss against 1 mV after four recorded sizings of its balance pads
+(`doc/failures.rst`). The stretch row noise_distance_stretch is missed at
+every corner (2.8 to 3.5 % from the model against 2 %), and is printed
+without gating. The four planted faults were caught: the DIS-driver slip by
+the discharge row, the doubled keeper PMOS by model_ones_fraction, the
+off-time count one short by sequencer_bench, and the missing DIS via by
+LVS. The system bench ran the sequencer's RTL through d_cosim with the
+whole macro at tt. Its 256 identity bits matched the settled cells for
+both seeds, the health flag stayed clear, and it used 92.8 to 96.4 pJ from
+PWR rising to 500 ns after PWR falls, against 110.6 to 115.0 pJ composed by
+the readout bench, whose fixed schedule keeps PWR high longer.
 
 The readout on the schematic core at every corner (`make readout-schematic
 JOBS=6`, seeds 1 and 2, 13 minutes on 8 cores) read every bit correctly at
 all five corners. That run was made at commit 08cf47c, before the HG
 pull-up was buffered and NEUT added, and was not repeated. Its figures are
-given in the next table beside those of the extracted core above. signoff reports the energy row as unmeasured at
+given in the next table beside those of the extracted core from the CI
+run of commit 9c41d2e, also before the HG follower. signoff reports the energy row as unmeasured at
 the four corners where the bench prints no energy, so the target exits 1.
 
 | figure | schematic core, every corner | extracted core, every corner |
@@ -228,13 +245,18 @@ Makefile), which gives four on a 24 GB machine. Six at once ran out of
 memory in runs beside each other while the benches were being brought up.
 
 The whole CI run of section 2 (`HOME=$(mktemp -d) /usr/bin/time -v bash
-.ci/run` in a clean clone of 9c41d2e, 8 cores, four simulations at once)
-took 1 h 26 min 14 s and 328 CPU-minutes (19,399 s user and 299 s system),
-against the 240 CPU-minute budget and the 30-minute aim. Two simulations
-at once on a 2-core machine would need about 165 minutes, over the
-120-minute CI limit. The ten cell_ratio runs, about 650 s each with gear
-integration, are a third of that CPU. The largest run held 6.20 GB. The
-missed budgets stand in `signoff/pending`.
+.ci/run` in a clean clone of 05d5689, 8 cores, four simulations at once)
+took 1 h 24 min 40 s and 288 CPU-minutes (17,002 s user and 253 s system),
+against the 240 CPU-minute budget and the 30-minute aim. The spec check of
+`signoff/hakpuf.toml` took 3,978 s, its faults 907 s and the whole of
+`signoff/hakpuf_core.toml` about 3 minutes. Two simulations at once on a
+2-core machine would need about 144 minutes, over the 120-minute CI limit.
+The largest run held 6.20 GB. The earlier CI run of commit 9c41d2e took
+328 CPU-minutes. Since then the cell rows moved from ten cell_ratio runs
+(about 650 s each) to the model bench (about 45 s each) with two
+cell_ratio runs kept at sf, and the model, agreement, system, sequencer
+and flow benches were added. The missed budgets stand in
+`signoff/pending`.
 
 ### 5.1 KLU
 
@@ -295,6 +317,11 @@ every run below. Such a cell never flips, but its tie current is far from
 linear in the conductance, and its drift of tens of mV would set sigma_d
 alone. `within_cells_pct` takes the per-cell form over every cell instead,
 as a check.
+
+The CI run of section 2 (commit 05d5689, with the HG follower of
+`doc/failures.rst`) gave a within-class distance of 3.2 to 4.6 % and a
+noise-only distance of 2.8 to 3.5 % over the corners. The tables below
+were made before the HG follower was added.
 
 The `model` bench (`benches/model.sp`, 64 cells with rows 4 to 15 of the
 array lumped into one clamp device on DIS and 400 fF on VPUF) runs at every
