@@ -13,7 +13,9 @@ run once at the crossings that the specification's ranges allow (-40 to
 85 C, 1.62 to 1.98 V, the four process skews, and the kit's resistor and
 capacitor corners). The keeper cell is at its chosen size, W = 0.42 um and
 L = 0.15 um (``cells/hakpuf_cell.spice``). Every figure that a row judges is
-given below, whether it passes or fails.
+given below, whether it passes or fails. The HG follower was added to
+hakpuf_ramp after these runs, and only the ramp bench was run again at the
+crossings with it (section 3.5).
 
 1 Run
 -----
@@ -227,34 +229,38 @@ ff_rc_high    0.4585           0.3454        0           pass
 ~~~~~~~~~~~~~~~
 
 The ramp bench powers the extracted core twice through the ramp driver.
-Its judged figures are the HG rise after PWR falls (row hg_pullup), the
-lowest VPUF before WAKE (row turnon_kick), the WAKE fall after PWR falls
-(row wake_release), VPUF at the second WAKE (row wake_second_ramp) and the
+Its judged figures are the HG rise after PWR falls (row hg_pullup), HG
+below VSS after PWR falls (row hg_undershoot), the lowest VPUF before
+WAKE (row turnon_kick), the WAKE fall after PWR falls (row wake_release), VPUF at the second WAKE (row wake_second_ramp) and the
 bias energy (row ramp_bias_energy). The last row names tt alone and is
 judged at the crossings only because ``--corner`` replaces its corner list.
 The table below gives them.
 
-============  =============  ==============  =============  ==============  =============  ======
-Crossing      hg_rise_ns     turnon_kick_mv  wake_low_ns    wake2_vpuf_pct  bias_pj        Result
-              at most 5 ns   at most 50 mV   at most 20 ns  at least 95 %   at most 20 pJ
-============  =============  ==============  =============  ==============  =============  ======
-ss            3.843 / 3.497  8.683 / 9.247   2.665 / 2.925  98.03 / 98.57   7.682 / 8.525  pass
-ff_hot_low    2.243 / 2.093  8.744 / 9.245   1.477 / 1.601  97.10 / 97.68   7.990 / 8.701  pass
-ff_cold_high  1.700 / 1.597  13.10 / 13.63   1.169 / 1.247  98.16 / 98.59   11.10 / 11.89  pass
-ss_hot_low    3.163 / 2.936  8.185 / 8.686   2.165 / 2.362  97.50 / 98.07   7.401 / 8.054  pass
-sf_cold       3.393 / 3.082  9.334 / 9.851   2.274 / 2.519  98.38 / 98.83   7.655 / 8.458  pass
-sf            2.775 / 2.585  8.776 / 9.272   1.763 / 1.944  97.87 / 98.37   7.439 / 8.088  pass
-fs            1.840 / 1.731  12.26 / 12.84   1.359 / 1.437  97.86 / 98.34   10.90 / 11.83  pass
-fs_hot        1.891 / 1.790  11.31 / 11.86   1.285 / 1.350  96.91 / 97.39   11.52 / 12.34  pass
-ss_rc_low     3.705 / 3.365  8.518 / 9.050   2.825 / 2.996  97.79 / 98.34   7.108 / 7.717  pass
-ff_rc_high    1.795 / 1.716  12.09 / 12.62   1.022 / 1.105  97.62 / 98.05   14.27 / 15.85  pass
-============  =============  ==============  =============  ==============  =============  ======
+============  =============  =================  ==============  =============  ==============  =============  ======
+Crossing      hg_rise_ns     hg_below_mv        turnon_kick_mv  wake_low_ns    wake2_vpuf_pct  bias_pj        Result
+              at most 5 ns   at most 200 mV     at most 50 mV   at most 20 ns  at least 95 %   at most 20 pJ
+============  =============  =================  ==============  =============  ==============  =============  ======
+ss            3.746 / 3.562  17.56 / 15.16      8.591 / 8.912   2.848 / 2.913  97.92 / 98.62   7.241 / 7.892  pass
+ff_hot_low    2.199 / 2.115  92.38 / 86.51      8.653 / 8.94    1.595 / 1.628  96.95 / 97.7    7.704 / 8.265  pass
+ff_cold_high  1.643 / 1.594  110.5 / 110.1      12.96 / 13.3    1.217 / 1.242  98.05 / 98.64   10.49 / 11.31  pass
+ss_hot_low    3.134 / 3.008  -0.2123 / -0.6631  8.04 / 8.323    2.337 / 2.39   97.36 / 98.11   7.089 / 7.598  pass
+sf_cold       3.333 / 3.168  80.94 / 80.16      9.247 / 9.553   2.432 / 2.504  98.27 / 98.88   7.233 / 7.873  pass
+sf            2.749 / 2.642  65.25 / 64.86      8.691 / 8.976   1.922 / 1.971  97.73 / 98.41   7.118 / 7.651  pass
+fs            1.8 / 1.746    55.93 / 51.77      12.11 / 12.46   1.418 / 1.445  97.77 / 98.39   10.41 / 11.14  pass
+fs_hot        1.844 / 1.793  45.22 / 38.08      11.16 / 11.49   1.372 / 1.39   96.79 / 97.41   11.23 / 11.8   pass
+ss_rc_low     3.587 / 3.392  30.91 / 26.83      8.389 / 8.717   2.864 / 2.933  97.68 / 98.39   6.763 / 7.251  pass
+ff_rc_high    1.756 / 1.717  59.45 / 55.05      11.99 / 12.3    1.108 / 1.126  97.5 / 98.07    13.89 / 14.97  pass
+============  =============  =================  ==============  =============  ==============  =============  ======
 
 Every ramp figure meets its limit at every crossing (``signoff sim
-signoff/crossings/crossings.toml ramp``, commit ed55b8e, run folder
-``build/crossings/ramp``). An earlier run, before the HG pull-up was
-buffered and widened, missed hg_pullup at ss, sf_cold and ss_rc_low
-(section 4.1).
+signoff/crossings/crossings.toml ramp``, commit 05d5689 with the HG
+follower of ``doc/failures.rst``, run folder ``build/crossings/ramp_hg``).
+hg_below_mv is the lowest HG after PWR falls, below VSS, judged by row
+hg_undershoot; a negative value means HG stayed above VSS. The run before
+the follower (commit ed55b8e, ``build/crossings/ramp``) did not print it,
+and its other figures differ from these by under 0.2 ns, 0.6 mV and 1 pJ.
+An earlier run, before the HG pull-up was buffered and widened, missed
+hg_pullup at ss, sf_cold and ss_rc_low (section 4.1).
 
 3.6 Tied ramp of the cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~
