@@ -232,8 +232,9 @@ The ramp bench powers the extracted core twice through the ramp driver.
 Its judged figures are the HG rise after PWR falls (row hg_pullup), HG
 below VSS after PWR falls (row hg_undershoot), the lowest VPUF before
 WAKE (row turnon_kick), the WAKE fall after PWR falls (row wake_release),
-VPUF at the second WAKE (row wake_second_ramp) and the bias energy (row ramp_bias_energy). The last row names tt alone and is
-judged at the crossings only because ``--corner`` replaces its corner list.
+VPUF at the second WAKE (row wake_second_ramp) and the bias energy (row
+ramp_bias_energy). The last row names tt alone and is judged at the
+crossings only because ``--corner`` replaces its corner list.
 The table below gives them.
 
 ============  =============  =================  ==============  =============  ==============  =============  ======
