@@ -163,6 +163,14 @@ The two commands below do all the set-up on a fresh machine.
 | `make` | draws the core, then one power-up and readout of the macro at typical, printing the 256-bit identity of seed 1, its ones fraction and the energy |
 | `make test` | the Python tests, then `signoff run` on each configuration in `signoff/`, then the pending list; fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` |
 
+`make` runs seeds 1 and 2 of the readout at tt side by side, because
+signoff draws mismatch two seeds at a time, and shows seed 1. At commit
+f432a2f it took 10 min 34 s of wall time and 1,250 s of CPU on 8 cores
+while other simulations ran, with a peak of 3.12 GB, and printed identity
+3652995f40772df039795eb08d70278b8dd6d35d61f27490b109247039c0a34e, ones
+fraction 47.7 % and energy 110.2 pJ. The HG follower added after that run
+moves the energy to 115.0 pJ (section 2).
+
 Both create a Python environment in `build/venv` on first use. `.ci/run`
 installs the Debian packages that they need and runs `make test`. The runs
 outside CI are make targets, listed in the next table with the document that
