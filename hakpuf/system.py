@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 from . import bits
-from .bench import bit_errors, figure, logged_figure, parse_outputs, read_text
+from .bench import bit_errors, exit_status, figure, logged_figure, parse_outputs, read_text
 from .bits import ReadError
 from .cell import simulate
 
@@ -145,16 +145,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if not arguments.folder:
         parser.error("no run folder given and SIGNOFF_DIR is not set")
-    folder = os.path.abspath(arguments.folder)
-    try:
-        if arguments.figures_only:
-            figures(folder)
-        else:
-            run(folder)
-    except ReadError as error:
-        print(f"hakpuf.system: {error}", file=sys.stderr)
-        return 1
-    return 0
+    action = figures if arguments.figures_only else run
+    return exit_status("hakpuf.system", action, os.path.abspath(arguments.folder))
 
 
 if __name__ == "__main__":
