@@ -13,8 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from hakpuf import bits
-from hakpuf.bench import parse_wrdata, read_text
+from hakpuf.bench import parse_wrdata, read_text, temperature_distances
 from hakpuf.bits import ReadError
 from hakpuf.cell import logged_figures
 
@@ -46,16 +45,6 @@ def run_folders(spec, bench, prefix):
     if not names:
         raise ReadError(f"{folder} holds no run starting {prefix}")
     return [os.path.join(folder, name) for name in names]
-
-
-def distances(folder):
-    """Distance of the -40 and 85 C power-ups from the 25 C one, in %."""
-    reads = {}
-    for celsius in (-40, 25, 85):
-        vdd, cells = bits.read_cells_file(os.path.join(folder, f"cells_{celsius}.txt"))
-        reads[celsius] = bits.bit_string(vdd, cells)
-    return {celsius: 100 * bits.fractional_distance(reads[25], reads[celsius])
-            for celsius in (-40, 25, 85)}
 
 
 # ---------------------------------------------------------------------------
@@ -115,8 +104,8 @@ def corners(spec, path):
 def temperature(spec, path):
     figure, axes = plt.subplots(figsize=SIZE)
     for seed, folder in enumerate(run_folders(spec, "temperature", "tt_"), start=1):
-        found = distances(folder)
-        axes.plot(list(found), list(found.values()), "o-", label=f"array, seed {seed}")
+        _, found = temperature_distances(folder)
+        axes.plot([-40, 25, 85], [found["-40"], 0.0, found["85"]], "o-", label=f"array, seed {seed}")
     for seed, folder in enumerate(run_folders(spec, "model", "tt_"), start=1):
         values = logged_figures(read_text(os.path.join(folder, "command.log")))
         within, noise = values.get("within_pct", []), values.get("noise_pct", [])

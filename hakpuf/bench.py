@@ -153,12 +153,19 @@ def powerup(folder):
     figure("split_mv", 1e3 * bits.mean_split(reads["1.80"][1]))
 
 
-def temperature(folder):
+def temperature_distances(folder):
+    """Cell dumps of the three temperatures, and the distance in % of -40 and 85 C from 25 C."""
     reads = {name: bits.read_cells_file(os.path.join(folder, f"cells_{name}.txt"))
              for name in TEMPERATURES}
     strings = {name: bits.bit_string(*reads[name]) for name in TEMPERATURES}
+    return reads, {name: 100 * bits.fractional_distance(strings[name], strings["25"])
+                   for name in ("-40", "85")}
+
+
+def temperature(folder):
+    reads, distances = temperature_distances(folder)
     for name in ("-40", "85"):
-        figure("distance_pct", 100 * bits.fractional_distance(strings[name], strings["25"]))
+        figure("distance_pct", distances[name])
     figure("split_mv", 1e3 * bits.mean_split(reads["25"][1]))
 
 
