@@ -232,7 +232,7 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(dout{$index}) v(wl{$index})
   save @m.xread.xcolumn{$index}.xmpc.msky130_fd_pr__pfet_01v8[id]
   save @m.xread.xcolumn{$index}.xmpk.msky130_fd_pr__pfet_01v8[id]
-  save @m.xread.xcolumn{$index}.xmps.msky130_fd_pr__pfet_01v8[id]
+  save @m.xread.xcolumn{$index}.xmps.msky130_fd_pr__pfet_01v8_lvt[id]
   save v(xr{$index}c0.q) v(xr{$index}c0.qb) v(xr{$index}c1.q) v(xr{$index}c1.qb)
 end
 run
@@ -327,10 +327,12 @@ let energy_read = -qread * supply * 1e12
 * Bitline share from the precharge, half-keeper and sense pull-up currents
 let qbit = 0
 foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach device xmpc xmpk xmps
+  foreach device xmpc xmpk
     meas tran qdev integ @m.xread.xcolumn{$column}.{$device}.msky130_fd_pr__pfet_01v8[id] from=10n to=330n
     let qbit = qbit + abs(qdev)
   end
+  meas tran qdev integ @m.xread.xcolumn{$column}.xmps.msky130_fd_pr__pfet_01v8_lvt[id] from=10n to=330n
+  let qbit = qbit + abs(qdev)
 end
 let energy_bit = qbit * supply * 1e12
 let energy_phase = energy_read - energy_bit

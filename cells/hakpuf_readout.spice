@@ -22,16 +22,17 @@ XMN      OUT     IN      VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1
 * Column
 * ---------------------------------------------------------------------------
 
-* The sense inverter trips at about 0.56 VDD at tt (0.47 at ss, 0.65 at ff).
-* A plain inverter of pfet_01v8 cannot reach 0.7 VDD, since its pull-up is
-* near threshold there, and the read needs no more than this.
+* The sense inverter trips at about 0.71 VDD at tt (0.62 at ss, 0.77 at ff).
+* Its pull-up is a low-threshold PMOS, because a pfet_01v8 is near threshold
+* at 0.7 VDD, and its pull-down is two long NMOS in series.
 .subckt hakpuf_readout_column VDD VSS RBL PCHB LE LEB DOUT
 
 * Precharge, half-keeper and sense
 XMPC     RBL     PCHB    VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ 25 fF bitline, ample margin at ss
 XMPK     RBL     SO      VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.42 L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ half-keeper, weak against one read stack
-XMPS     SO      RBL     VDD     VDD  sky130_fd_pr__pfet_01v8 W=2    L=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ wide pull-up raises the trip point
-XMNS     SO      RBL     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long pull-down raises the trip point
+XMPS     SO      RBL     VDD     VDD  sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ shortest LVT length, W sets 0.71 VDD
+XMNS1    SO      RBL     SN      VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ two L=1 in series halve the pull-down
+XMNS2    SN      RBL     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ two L=1 in series halve the pull-down
 
 * Latch
 XMTN     LD      LE      SO      VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ pass gate, minimum

@@ -53,11 +53,21 @@ Word-line pulse at each rising edge
    tracks the phase chain over corners, keeps the pulse under 9 mV.
 
 Sense trip point below target
-   The skewed inverter tripped at 0.52 VDD at tt with a 1.26 um pull-up.
-   A pfet_01v8 pull-up is near its threshold at 0.7 VDD. A 2.0 um pull-up
-   and an L = 1 um pull-down give 0.56 VDD at tt, which the read margins
-   accept (bitline_swing and keeper_pull rows). The 0.7 VDD target is not
-   reached.
+   The skewed inverter tripped at 0.52 VDD at tt with a 1.26 um pull-up,
+   and at 0.56 VDD (0.47 at ss, 0.65 at ff) with a 2.0 um pull-up over an
+   L = 1 um pull-down. A pfet_01v8 pull-up is near its threshold at 0.7 VDD,
+   so a weaker pull-down gains little with it. Two and four L = 1 um NMOS in
+   series gave 0.59 and 0.61 VDD at tt, and a 4 um pull-up over two gave
+   0.60 VDD. The pull-up is now a pfet_01v8_lvt (W 2 um, L 0.35 um, the
+   shortest LVT length) over two nfet_01v8 of W 0.42 um and L 1 um in
+   series. In a DC sweep (SO at half VDD) it trips at 0.71, 0.62, 0.77,
+   0.68 and 0.72 VDD at tt, ss, ff, sf and fs. The LVT pull-up over a single
+   L = 1 um pull-down reached only 0.66 VDD at tt, and over four in series
+   0.75 VDD at tt and 0.83 VDD at ff. The larger sense gates load RBL more,
+   so the bitline swing at tt rose from 0.42 to 0.46 ns and the readpath
+   energy of 16 reads from 34.3 to 37.3 pJ (readpath bench, schematic). The
+   readout energy at tt rose from 115.0 and 110.6 pJ to 118.5 and 114.6 pJ
+   (seeds 1 and 2, extracted core).
 
 Wire loads counted twice
    The decoder carried 12 fF per word line and the readout 10 fF per
