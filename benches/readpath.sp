@@ -73,33 +73,39 @@ CD15     dout15  vss     10f
 * ---------------------------------------------------------------------------
 
 * Columns 0 and 1 hold real cells on a steady rail, with DIS low. The other
-* columns are read stacks with MR1's gate tied to the pattern, so that every
-* word line and bitline carries its full load.
+* columns hold each cell's read port and its dummy, with the MR1 and MD1 gates
+* tied to the pattern and its complement, so that every word line and
+* bitline carries its full load.
 
-.subckt read_stack RBL WL BIT VSS
-XMA      RBL     WL      S       VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB      S       BIT     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends read_stack
+.subckt read_port RBL WL BIT BITB VSS
+XMR1     RN      BIT     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR2     RBL     WL      RN      VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD1     DN      BITB    VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD2     RBL     VSS     DN      VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC3     RN      VSS     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC4     DN      VSS     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends read_port
 
 .subckt tied_column RBL VSS
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15
-xs0      RBL WL0  B0  VSS read_stack
-xs1      RBL WL1  B1  VSS read_stack
-xs2      RBL WL2  B2  VSS read_stack
-xs3      RBL WL3  B3  VSS read_stack
-xs4      RBL WL4  B4  VSS read_stack
-xs5      RBL WL5  B5  VSS read_stack
-xs6      RBL WL6  B6  VSS read_stack
-xs7      RBL WL7  B7  VSS read_stack
-xs8      RBL WL8  B8  VSS read_stack
-xs9      RBL WL9  B9  VSS read_stack
-xs10     RBL WL10 B10 VSS read_stack
-xs11     RBL WL11 B11 VSS read_stack
-xs12     RBL WL12 B12 VSS read_stack
-xs13     RBL WL13 B13 VSS read_stack
-xs14     RBL WL14 B14 VSS read_stack
-xs15     RBL WL15 B15 VSS read_stack
++ BN0 BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8 BN9 BN10 BN11 BN12 BN13 BN14 BN15
+xp0      RBL WL0  B0  BN0  VSS read_port
+xp1      RBL WL1  B1  BN1  VSS read_port
+xp2      RBL WL2  B2  BN2  VSS read_port
+xp3      RBL WL3  B3  BN3  VSS read_port
+xp4      RBL WL4  B4  BN4  VSS read_port
+xp5      RBL WL5  B5  BN5  VSS read_port
+xp6      RBL WL6  B6  BN6  VSS read_port
+xp7      RBL WL7  B7  BN7  VSS read_port
+xp8      RBL WL8  B8  BN8  VSS read_port
+xp9      RBL WL9  B9  BN9  VSS read_port
+xp10     RBL WL10 B10 BN10 VSS read_port
+xp11     RBL WL11 B11 BN11 VSS read_port
+xp12     RBL WL12 B12 BN12 VSS read_port
+xp13     RBL WL13 B13 BN13 VSS read_port
+xp14     RBL WL14 B14 BN14 VSS read_port
+xp15     RBL WL15 B15 BN15 VSS read_port
 .ends tied_column
 
 * Cell columns
@@ -137,35 +143,49 @@ xr13c1    rbl1    wl13   vss vpuf vnw vss hakpuf_cell
 xr14c1    rbl1    wl14   vss vpuf vnw vss hakpuf_cell
 xr15c1    rbl1    wl15   vss vpuf vnw vss hakpuf_cell
 
-* Tied columns, word 0 first in each row of gates
+* Tied columns, word 0 first in each row of gates, the complement below
 xc2  rbl2  vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vss  vpuf vpuf vss  vpuf vss  vss  vpuf vss  vss  vpuf vpuf vpuf vpuf vss  vss  tied_column
++ vss  vpuf vpuf vss  vpuf vss  vss  vpuf vss  vss  vpuf vpuf vpuf vpuf vss  vss
++ vpuf vss  vss  vpuf vss  vpuf vpuf vss  vpuf vpuf vss  vss  vss  vss  vpuf vpuf tied_column
 xc3  rbl3  vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vpuf vpuf vpuf vpuf vss  vss  vss  vss  vss  vpuf vss  vss  vpuf vss  vpuf vpuf tied_column
++ vpuf vpuf vpuf vpuf vss  vss  vss  vss  vss  vpuf vss  vss  vpuf vss  vpuf vpuf
++ vss  vss  vss  vss  vpuf vpuf vpuf vpuf vpuf vss  vpuf vpuf vss  vpuf vss  vss  tied_column
 xc4  rbl4  vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vpuf vss  vss  vpuf vpuf vpuf vss  vss  vss  vpuf vss  vpuf vss  vpuf vpuf vss  tied_column
++ vpuf vss  vss  vpuf vpuf vpuf vss  vss  vss  vpuf vss  vpuf vss  vpuf vpuf vss
++ vss  vpuf vpuf vss  vss  vss  vpuf vpuf vpuf vss  vpuf vss  vpuf vss  vss  vpuf tied_column
 xc5  rbl5  vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vpuf vpuf vpuf vss  vss  vss  vpuf vpuf vpuf vss  vss  vss  vpuf vss  vss  vpuf tied_column
++ vpuf vpuf vpuf vss  vss  vss  vpuf vpuf vpuf vss  vss  vss  vpuf vss  vss  vpuf
++ vss  vss  vss  vpuf vpuf vpuf vss  vss  vss  vpuf vpuf vpuf vss  vpuf vpuf vss  tied_column
 xc6  rbl6  vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vss  vss  vss  vss  vpuf vpuf vpuf vpuf vpuf vpuf vpuf vpuf vss  vss  vss  vss  tied_column
++ vss  vss  vss  vss  vpuf vpuf vpuf vpuf vpuf vpuf vpuf vpuf vss  vss  vss  vss
++ vpuf vpuf vpuf vpuf vss  vss  vss  vss  vss  vss  vss  vss  vpuf vpuf vpuf vpuf tied_column
 xc7  rbl7  vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vss  vpuf vss  vpuf vss  vss  vss  vpuf vpuf vss  vpuf vss  vss  vpuf vpuf vpuf tied_column
++ vss  vpuf vss  vpuf vss  vss  vss  vpuf vpuf vss  vpuf vss  vss  vpuf vpuf vpuf
++ vpuf vss  vpuf vss  vpuf vpuf vpuf vss  vss  vpuf vss  vpuf vpuf vss  vss  vss  tied_column
 xc8  rbl8  vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vpuf vss  vpuf vpuf vpuf vss  vss  vss  vpuf vpuf vss  vpuf vss  vss  vpuf vss  tied_column
++ vpuf vss  vpuf vpuf vpuf vss  vss  vss  vpuf vpuf vss  vpuf vss  vss  vpuf vss
++ vss  vpuf vss  vss  vss  vpuf vpuf vpuf vss  vss  vpuf vss  vpuf vpuf vss  vpuf tied_column
 xc9  rbl9  vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vss  vpuf vss  vss  vpuf vss  vpuf vpuf vss  vpuf vpuf vss  vss  vpuf vss  vpuf tied_column
++ vss  vpuf vss  vss  vpuf vss  vpuf vpuf vss  vpuf vpuf vss  vss  vpuf vss  vpuf
++ vpuf vss  vpuf vpuf vss  vpuf vss  vss  vpuf vss  vss  vpuf vpuf vss  vpuf vss  tied_column
 xc10 rbl10 vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vss  vss  vss  vpuf vss  vss  vss  vss  vpuf vpuf vss  vss  vpuf vpuf vpuf vss  tied_column
++ vss  vss  vss  vpuf vss  vss  vss  vss  vpuf vpuf vss  vss  vpuf vpuf vpuf vss
++ vpuf vpuf vpuf vss  vpuf vpuf vpuf vpuf vss  vss  vpuf vpuf vss  vss  vss  vpuf tied_column
 xc11 rbl11 vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vss  vss  vpuf vss  vss  vpuf vpuf vpuf vpuf vss  vss  vpuf vss  vss  vpuf vpuf tied_column
++ vss  vss  vpuf vss  vss  vpuf vpuf vpuf vpuf vss  vss  vpuf vss  vss  vpuf vpuf
++ vpuf vpuf vss  vpuf vpuf vss  vss  vss  vss  vpuf vpuf vss  vpuf vpuf vss  vss  tied_column
 xc12 rbl12 vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vpuf vpuf vss  vpuf vss  vpuf vpuf vss  vpuf vpuf vpuf vpuf vpuf vss  vss  vss  tied_column
++ vpuf vpuf vss  vpuf vss  vpuf vpuf vss  vpuf vpuf vpuf vpuf vpuf vss  vss  vss
++ vss  vss  vpuf vss  vpuf vss  vss  vpuf vss  vss  vss  vss  vss  vpuf vpuf vpuf tied_column
 xc13 rbl13 vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vpuf vss  vpuf vss  vpuf vpuf vss  vss  vpuf vss  vpuf vpuf vss  vss  vss  vpuf tied_column
++ vpuf vss  vpuf vss  vpuf vpuf vss  vss  vpuf vss  vpuf vpuf vss  vss  vss  vpuf
++ vss  vpuf vss  vpuf vss  vss  vpuf vpuf vss  vpuf vss  vss  vpuf vpuf vpuf vss  tied_column
 xc14 rbl14 vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vss  vss  vpuf vpuf vss  vpuf vss  vpuf vss  vpuf vpuf vss  vpuf vss  vpuf vss  tied_column
++ vss  vss  vpuf vpuf vss  vpuf vss  vpuf vss  vpuf vpuf vss  vpuf vss  vpuf vss
++ vpuf vpuf vss  vss  vpuf vss  vpuf vss  vpuf vss  vss  vpuf vss  vpuf vss  vpuf tied_column
 xc15 rbl15 vss wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vpuf vpuf vpuf vss  vpuf vss  vss  vpuf vss  vpuf vpuf vpuf vss  vpuf vss  vss  tied_column
++ vpuf vpuf vpuf vss  vpuf vss  vss  vpuf vss  vpuf vpuf vpuf vss  vpuf vss  vss
++ vss  vss  vss  vpuf vss  vpuf vpuf vss  vpuf vss  vss  vss  vpuf vss  vpuf vpuf tied_column
 
 * Word-line and bitline wire in the core, estimate
 CWWL0    wl0    vss     12.5f

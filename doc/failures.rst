@@ -69,6 +69,16 @@ Sense trip point below target
    readout energy at tt rose from 115.0 and 110.6 pJ to 118.5 and 114.6 pJ
    (seeds 1 and 2, extracted core).
 
+Light stand-in bitlines
+   The 14 stand-in columns of the readpath bench carried only MR1 and MR2 of
+   each cell, without the dummy MD2 whose drain is on RBL, so their bitlines
+   were lighter than real ones. Each stand-in now holds the cell's read port
+   (MR1, MR2, MC3) and its dummy (MD1, MD2, MC4), with MD1 on the complement
+   of the pattern. Over tt, ss, ff, sf and fs the readpath energy of 16
+   reads rose from 37.3, 28.7, 54.9, 29.7 and 45.1 pJ to 38.6, 30.8, 56.8,
+   31.0 and 48.6 pJ, and the bit errors stayed 0. The analysis time rose
+   from 39 to 71 s at tt and from 113 to 202 s at ss (two runs at once).
+
 Wire loads counted twice
    The decoder carried 12 fF per word line and the readout 10 fF per
    bitline, while the core already carries both. The block copies were
