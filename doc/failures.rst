@@ -147,7 +147,8 @@ Extracted array biased towards ones
    0.34, 1.65 and 4.21 mV. The 1 mV skew budget is not met on the drawn
    cell at tt and ff and stands in ``signoff/pending``. Q still carries
    about 60 aF less static load than QB, which the corners weigh
-   differently, so a further step would add that load to Q.
+   differently, so a further step would add that load to Q. Mended later,
+   see Systematic skew of the drawn cell below.
 
 Ramp driver on the drawn core
 -----------------------------
@@ -245,6 +246,41 @@ Systematic skew of the drawn cell
    and residues of -0.44, -0.65 and +0.55 mV, so 1.73 mV at tt, 2.12 mV at
    ss and 0.79 mV at ff against 1 mV. The row stands in
    ``signoff/pending``.
+
+   A rerun of the same layout (``signoff sim`` of core_skew at tt, ss and ff)
+   gave offsets of -1.28, -1.45 and -1.35 mV, residues of -0.43, -0.64 and
+   +0.76 mV, and so 1.71, 2.09 and 0.59 mV. The extracted inner cell xr5c5
+   carries 1614 aF of wiring on Q and 1672 aF on QB. Its couplings to VPUF
+   (171 and 168 aF) and to DIS (200 aF each) are balanced, but QB carries 52
+   aF more static load (supplies, word lines and bitlines), mostly to VSS (630
+   against 534 aF), which Q offsets only in part towards VDD (212 against 185
+   aF). The offset has nearly the same size at every corner, as a load that
+   the common-mode rise of the tied nodes draws would give. The residue
+   follows the total load, because DIS pulls both nodes 40 to 60 mV below VSS
+   as the clamps release and the lighter node moves further.
+
+   First step: the Q drain strap runs on from the PMOS up to the middle of the
+   VDD line, which adds 57 aF of static load and 7 aF to VPUF on Q. ``signoff
+   sim`` of core_skew gave offsets of -0.29, -0.69 and +0.11 mV and residues
+   of +0.35, +0.35 and +0.06 mV, so 0.06 mV at tt, 0.35 mV at ss and 0.17 mV
+   at ff. Q was now 19 aF heavier than QB in all, 9 aF of it to VPUF.
+
+   Fix: the QB pad under VPUF and its widened line are 0.6 um tall instead of
+   0.5 um, which adds 11 aF to VPUF on QB. Q has 1693 aF (VPUF 178 aF, DIS 201
+   aF, static 919 aF) and QB 1692 aF (179, 201 and 916 aF). The DIS-to-VPUF
+   coupling of the core rises from 72.05 to 72.83 fF, and VPUF from 320 to 328
+   fF in all. ``signoff sim`` of core_skew gave offsets of +0.09, +0.15 and
+   +0.02 mV and residues of -0.07, -0.07 and -0.05 mV, so 0.02 mV at tt, 0.08
+   mV at ss and 0.03 mV at ff, with weighted rails of 0.58, 0.77 and 0.46 V.
+   The row is met and no longer listed in ``signoff/pending``.
+
+   Other shapes were extracted and not simulated. A Q pad under a locally
+   widened VDD line, drawn like the QB pad under VPUF, added 140 aF to VDD but
+   also 19 aF to DIS, from the DIS line of the row above. Running the strap on
+   to the top edge of the VDD line added 76 aF to VDD, more than QB's excess.
+   Pads between the upper DIS line and VPUF coupled mostly to those two lines
+   (up to 27 aF to DIS and 20 aF to VPUF) and little to VDD. Widening the QB
+   pad towards the clamp column added 11 aF to DIS.
 
 HG pull-up and turn-off overshoot on the extracted core
 -------------------------------------------------------

@@ -234,12 +234,16 @@ line $y_p
 # The Q crossing runs beside the PMOS and the QB crossing beside the NMOS, so
 # Q couples more to VPUF and QB more to DIS, and both the ramp and the DIS
 # release pushed every cell of the extracted core towards 1 (9.6 mV at tt).
-# A QB pad under a locally widened VPUF line, and a Q pad on its clamp strap
-# under the DIS line, bring the offset plus residue to 0.3 to 2 mV.
+# A QB pad under a locally widened VPUF line and a Q pad on its clamp strap
+# under the DIS line balance those couplings. The Q drain strap runs on under
+# the VDD line to carry QB's static load, and the taller QB pad matches the
+# VPUF coupling that the strap adds. Q and QB then differ by under 4 aF in
+# their loads to VPUF, to DIS and to static nets.
 set x_qb [expr {$cx - $x_q}]
-rect m1 [expr {$x_qb + 0.115}] [expr {$y_p - 0.25}] [expr {$x_qb + 0.715}] [expr {$y_p + 0.25}]
-rect m2 [expr {$x_qb - 0.115}] [expr {$y_p - 0.25}] [expr {$x_qb + 0.715}] [expr {$y_p + 0.25}]
+rect m1 [expr {$x_qb + 0.115}] [expr {$y_p - 0.3}] [expr {$x_qb + 0.715}] [expr {$y_p + 0.3}]
+rect m2 [expr {$x_qb - 0.115}] [expr {$y_p - 0.3}] [expr {$x_qb + 0.715}] [expr {$y_p + 0.3}]
 rect m1 [expr {$cx + $x_q - 0.48}] [expr {$y_a + 0.21}] [expr {$cx + $x_q - 0.115}] [expr {$y_dis_top + 0.2}]
+rect m1 [expr {$cx + $x_q - 0.115}] [expr {$y_p + $kw / 2}] [expr {$cx + $x_q + 0.115}] [expr {$y_tap}]
 
 # ---------------------------------------------------------------------------
 # Dummy: keeper pair only, every terminal on a rail
