@@ -75,12 +75,14 @@ meas tran residue find split at=$&trel > /dev/null
 * rail counts by a exp(-integral of a). Cd = 2 fF, half of the 3.3 to 3.6 fF
 * on each extracted storage node plus the Q-QB coupling, puts the weighted
 * rail where the cells of the model bench decide at tt, ss and ff.
+* The tie current flows from Q through VT to QB, so x = current / g is
+* positive where the cell prefers Q high, the sign of the residue.
 let cdiff = 2e-15
 let conductance = (stepped - tie) / 1m
 let gain = (conductance gt 0) * conductance / cdiff
 let decay = exp(-integ(gain))
 let settled = integ(gain * decay)
-let pulled = integ((conductance gt 0) * (-tie) * decay / cdiff)
+let pulled = integ((conductance gt 0) * tie * decay / cdiff)
 let railed = integ(gain * decay * rail)
 let last = length(settled) - 1
 let offset = pulled[last] / settled[last]

@@ -305,17 +305,17 @@ Systematic skew of the drawn cell
    The free cell xr3c5 of these runs (their decks re-run with its Q - QB
    printed at 1.2 us) settled with Q high at tt, ss and ff on the old layout,
    with Q high at tt and ss and low at ff after the first step, and with Q low
-   at tt and ss after the fix. The bench's offset plus residue has the
-   opposite sign in seven of these eight cases. The bench takes the offset as
-   minus the tie current over the tie conductance, whereas ``hakpuf/cell.py``
-   takes plus and checks that sign against the free bits of the cell benches,
-   so the bench's offset is positive towards 0. With the sign of
-   ``hakpuf/cell.py`` all eight cases are predicted, and the fix gives 0.16 mV
-   at tt, 0.23 mV at ss and 0.06 mV at ff. At ff the free cell already
-   regenerates as DIS falls (0.75 mV at 5 % of VDD and 2.5 mV at 2 % on the
-   old layout), so there the residue holds part of the offset. The bench was
-   left unchanged, since with the fix its figure stays under 0.25 mV with
-   either sign.
+   at tt and ss after the fix. The bench's offset plus residue had the
+   opposite sign in seven of these eight cases, because the bench took the
+   offset as minus the tie current over the tie conductance, whereas
+   ``hakpuf/cell.py`` takes plus and checks that sign against the free bits of
+   the cell benches. With that sign all eight cases are predicted. The bench
+   now takes the same sign, and ``signoff sim`` of core_skew on the fix gives
+   offsets of -0.09, -0.15 and -0.02 mV, residues of -0.07, -0.07 and
+   -0.05 mV, and so 0.16 mV at tt, 0.23 mV at ss and 0.06 mV at ff. At ff the
+   free cell already regenerates as DIS falls (0.75 mV at 5 % of VDD and
+   2.5 mV at 2 % on the old layout), so there the residue holds part of the
+   offset.
 
 HG pull-up and turn-off overshoot on the extracted core
 -------------------------------------------------------
