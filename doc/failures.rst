@@ -279,20 +279,22 @@ Systematic skew of the drawn cell
    follows the total load, because DIS pulls both nodes 40 to 60 mV below VSS
    as the clamps release and the lighter node moves further.
 
-   First step: the Q drain strap runs on from the PMOS up to the middle of the
-   VDD line, which adds 57 aF of static load and 7 aF to VPUF on Q. ``signoff
-   sim`` of core_skew gave offsets of -0.29, -0.69 and +0.11 mV and residues
-   of +0.35, +0.35 and +0.06 mV, so 0.06 mV at tt, 0.35 mV at ss and 0.17 mV
-   at ff. Q was now 19 aF heavier than QB in all, 9 aF of it to VPUF.
+   First step, with the same sign: the Q drain strap runs on from the PMOS
+   up to the middle of the VDD line, which adds 57 aF of static load and 7
+   aF to VPUF on Q. ``signoff sim`` of core_skew gave offsets of -0.29,
+   -0.69 and +0.11 mV and residues of +0.35, +0.35 and +0.06 mV, so 0.06 mV
+   at tt, 0.35 mV at ss and 0.17 mV at ff. Q was now 19 aF heavier than QB
+   in all, 9 aF of it to VPUF.
 
-   Fix: the QB pad under VPUF and its widened line are 0.6 um tall instead of
-   0.5 um, which adds 11 aF to VPUF on QB. Q has 1693 aF (VPUF 178 aF, DIS 201
-   aF, static 919 aF) and QB 1692 aF (179, 201 and 916 aF). The DIS-to-VPUF
-   coupling of the core rises from 72.05 to 72.83 fF, and VPUF from 320 to 328
-   fF in all. ``signoff sim`` of core_skew gave offsets of +0.09, +0.15 and
-   +0.02 mV and residues of -0.07, -0.07 and -0.05 mV, so 0.02 mV at tt, 0.08
-   mV at ss and 0.03 mV at ff, with weighted rails of 0.58, 0.77 and 0.46 V.
-   The row is met and no longer listed in ``signoff/pending``.
+   Fix: the QB pad under VPUF and its widened line are 0.6 um tall instead
+   of 0.5 um, which adds 11 aF to VPUF on QB. Q has 1693 aF (VPUF 178 aF,
+   DIS 201 aF, static 919 aF) and QB 1692 aF (179, 201 and 916 aF). The
+   DIS-to-VPUF coupling of the core rises from 72.05 to 72.83 fF, and VPUF
+   from 320 to 328 fF in all. ``signoff sim`` of core_skew, with the
+   bench's first sign (below), gave offsets of +0.09, +0.15 and +0.02 mV
+   and residues of -0.07, -0.07 and -0.05 mV, so 0.02 mV at tt, 0.08 mV at
+   ss and 0.03 mV at ff, with weighted rails of 0.58, 0.77 and 0.46 V. The
+   row is met and no longer listed in ``signoff/pending``.
 
    Other shapes were extracted and not simulated. A Q pad under a locally
    widened VDD line, drawn like the QB pad under VPUF, added 140 aF to VDD but
