@@ -390,3 +390,32 @@ offsets agree with those of cell_ratio within 0.05 mV. The cell_ratio deck
 runs only at sf, where it had missed. With the model, agreement, system,
 sequencer and flow benches added, the CI run of commit 05d5689 took 288
 CPU-minutes, still over the budget and listed in ``signoff/pending``.
+
+Second step: a readout run at tt (seed 1, the deck with its energy tail,
+two runs at once) was timed in segments with ``stop`` and ``rusage``. The
+ramp to 1.97 us took 87 s, the 12 idle clock cycles before the first read
+59 s, the 16 reads 152 s, the turn-off 25 s and the 440 ns energy tail
+134 s. The idle segments were dear only because CLK kept running, and the
+word address kept toggling after the last read: every clock edge drops the
+step to about 20 ps and takes about 25 time points to recover. The ramp
+bench, 279 s a run at every corner and both seeds, simulated the same
+power-up and turn-off again in order to add a second power-up.
+
+The readout bench now runs CLK for 22 cycles only (3 before the first read,
+2 after the last), holds the address at word 0 after the last read, and adds
+the idle clock's energy for every cycle outside that span from the short
+runs. It keeps the whole macro powered down for 1 us after PWR falls and
+then ramps it again to the second WAKE, so it also prints the turn-off and
+second-ramp figures of the ramp bench (hg_rise_ns, hg_below_mv,
+turnon_kick_mv, wake_low_ns, wake2_vpuf_pct), whose rows read it at every
+corner. The ramp bench runs in CI only for ramp_bias_energy at tt, which
+needs the ramp driver on its own supply. ``signoff sim`` of readout at tt,
+seeds 1 and 2: 976 s of CPU for both runs against 1,023 s before, every
+bit and the ramp, WAKE and rail figures unchanged, and energy 114.0 and
+110.0 pJ against 118.5 and 114.6 pJ, the difference being the address
+counter that no longer toggles in the tail. HG falls further below VSS at
+turn-off in the readout bench than in the ramp bench (128 to 130 mV at tt
+and 183 to 185 mV at ff against 66 to 68 and 97 to 106 mV), because HG has
+settled fully to VSS by the time the readout's PWR falls, about 1.4 us
+after WAKE at tt against 0.4 us in the ramp bench. The row hg_undershoot
+(200 mV) holds at ff with 15 mV to spare.
