@@ -415,7 +415,8 @@ bit and the ramp, WAKE and rail figures unchanged, and energy 114.0 and
 110.0 pJ against 118.5 and 114.6 pJ, the difference being the address
 counter that no longer toggles in the tail. HG falls further below VSS at
 turn-off in the readout bench than in the ramp bench (128 to 130 mV at tt
-and 183 to 185 mV at ff against 66 to 68 and 97 to 106 mV), because HG has
-settled fully to VSS by the time the readout's PWR falls, about 1.4 us
-after WAKE at tt against 0.4 us in the ramp bench. The row hg_undershoot
-(200 mV) holds at ff with 15 mV to spare.
+and 183 to 185 mV at ff against 66 to 68 and 97 to 106 mV). In the
+readout run at tt (seed 1) HG is still at 0.36 V 400 ns after WAKE, where
+the ramp bench drops PWR, and at 0.5 mV when the readout drops it 1.4 us
+after WAKE, so the swing that CM carries at turn-off starts from lower down.
+The row hg_undershoot (200 mV) holds at ff with 15 mV to spare.
