@@ -420,3 +420,10 @@ readout run at tt (seed 1) HG is still at 0.36 V 400 ns after WAKE, where
 the ramp bench drops PWR, and at 0.5 mV when the readout drops it 1.4 us
 after WAKE, so the swing that CM carries at turn-off starts from lower down.
 The row hg_undershoot (200 mV) holds at ff with 15 mV to spare.
+
+The system bench was also to end 510 ns after PWR falls instead of at its
+fixed 3 us, by a ``stop`` condition on PWR and a resumed run. Under the
+sign-off's ngspice settings (``ngbehavior=hsa``) with the d_cosim instance
+in the deck, ngspice stopped with a general protection fault within seconds
+of the start, with either a two-clause or a plain ``stop when time``
+condition, and ran without it. The bench keeps its fixed run.
