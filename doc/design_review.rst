@@ -37,7 +37,8 @@ part stands in ``signoff/pending``.
      - WAKE comes from a header replica on VPUF with its gate on HG. HG is
        never forced low.
      - Project row first_read_rail (readout.vpuf_first_wl_pct, at least
-       95 %) at every corner; ramp bench row wake_second_ramp.
+       95 %) at every corner; row wake_second_ramp (readout bench, second
+       power-up 1 us after the first).
    * - 3
      - Kind models runs no DRC, LVS or extraction, so a broken drawn core
        would pass.
@@ -172,8 +173,9 @@ part stands in ``signoff/pending``.
      - low
      - A 1 ns maximum step, and the bench stops 20 ns after the second
        WAKE.
-     - Ramp bench rows hg_pullup, turnon_kick, wake_release,
-       wake_second_ramp and ramp_bias_energy.
+     - Rows hg_pullup, turnon_kick, wake_release and wake_second_ramp
+       (readout bench, every corner) and ramp_bias_energy (ramp bench,
+       tt).
    * - 19
      - The crossings were never run, and the identity benches powered the
        core with stand-ins for the decoder and the precharge devices.
@@ -188,9 +190,9 @@ part stands in ``signoff/pending``.
      - The energy row left out the clock during the ramp.
      - medium
      - The readout bench measures the idle clock's energy per cycle in a
-       short run of the same circuit and adds it for every cycle from PWR
-       rising to its own clock's start. It prints the part it added as
-       energy_clock_pj.
+       short run of the same circuit and adds it for every cycle of the
+       energy window outside its own 22 clocked cycles. It prints the part
+       it added as energy_clock_pj.
      - Rows energy and system_energy (the sequencer's RTL with the macro,
        its clock running from reset).
    * - 21
@@ -261,7 +263,7 @@ part stands in ``signoff/pending``.
      - high
      - An NMOS gated by DIS clears the replica drain whenever the array is
        off.
-     - Ramp bench, two power-ups 1 us apart: rows wake_release and
+     - Readout bench, two power-ups 1 us apart: rows wake_release and
        wake_second_ramp at every corner.
    * - R2
      - The read-stack node kept the last read's charge through discharge
