@@ -105,7 +105,9 @@ part stands in ``signoff/pending``.
      - A 1 mV skew budget at every corner, measured without mismatch with
        the array loads. The cell's offset sigma is 56 mV at tt, which
        widens the margin.
-     - Project row cell_skew (skew bench) at every corner.
+     - Project row cell_skew (skew bench) at every corner, and row
+       core_skew on the drawn cell (``signoff/hakpuf_core.toml``, tt, ss
+       and ff).
    * - 11
      - A plain long-channel ramp sink spreads about 4 to 1 over corners.
      - medium
