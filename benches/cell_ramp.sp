@@ -18,6 +18,9 @@ CWDIS  dis  0 99.8f
 CWDV   dis  vpuf 72f   $ DIS to VPUF coupling of the drawn core, which NEUT in hakpuf_ramp cancels
 CWAKE  wake 0 5f
 
+* Level of WAKE that ends the free power-up
+.csparam wake_stop = {0.9 * vdd}
+
 * Word lines held low by idle drivers, bitlines by idle precharge devices
 RWL0  wl0  0 1k
 RWL1  wl1  0 1k
@@ -347,28 +350,59 @@ set cells = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
 
 set imbalance = ( )
 set ties = ( )
-save vdd vpuf dis wake
 foreach k $cells
-  save v(xc{$k}.q) v(xc{$k}.qb) i(vt{$k})
   set imbalance = ( $imbalance d{$k} )
   set ties = ( $ties i(vt{$k}) )
 end
+set wake_stop = $&wake_stop
 
-* Free power-up
+* reset restores the ties and keeps the mismatch draw. It also drops the
+* save list and the stop condition, so every run sets its own. The stopped
+* free run is written without linearize, which would pad it with zeros to
+* 2 us.
+
+* Free power-up until WAKE is past 90 % of the supply
 foreach k $cells
   alter rt{$k} = 1e12
 end
+save vdd vpuf dis wake
+foreach k $cells
+  save v(xc{$k}.q) v(xc{$k}.qb)
+end
+stop when v(wake) > $wake_stop
 tran 1n 2u 0 1n
-linearize
 foreach k $cells
   let d{$k} = v(xc{$k}.q) - v(xc{$k}.qb)
 end
 wrdata free.txt v(vpuf) v(dis) v(wake) $imbalance
+let supply = v(vdd)[0]
+echo vdd = $&supply > supply.txt
+
+* End of the tied ramps
+* The last point with a cell short of 50 mV of |Q - QB| lies within the 1 ns
+* maximum step of the last decision. The tied ramps end 11 ns after it, by
+* which time their VPUF, about 5 ns ahead of the free one, is past the rail
+* of that decision. A fixed end keeps the 1 ns grid of linearize. With a cell
+* that never decides they run the full 1 us, and the post script reports
+* that cell.
+let decided = 0 * time
+foreach k $cells
+  let decided = decided + (abs(d{$k}) ge 0.05)
+end
+set tied_end = 1u
+if vecmax(decided) gt 63.5
+  let undecided = time * (decided lt 63.5)
+  let tied_end = vecmax(undecided) + 11e-9
+  set tied_end = $&tied_end
+end
 
 * Tied ramp
-* reset restores RT to 1 ohm and keeps the mismatch draw.
 reset
-tran 1n 1u 0 1n
+save vpuf
+foreach k $cells
+  save i(vt{$k})
+end
+tran 1n $tied_end 0 1n
 linearize
 wrdata tied.txt v(vpuf) $ties
 
@@ -377,12 +411,13 @@ reset
 foreach k $cells
   alter vt{$k} dc = 1m
 end
-tran 1n 1u 0 1n
+save vpuf
+foreach k $cells
+  save i(vt{$k})
+end
+tran 1n $tied_end 0 1n
 linearize
 wrdata tied_1mv.txt v(vpuf) $ties
-
-let supply = v(vdd)[0]
-echo vdd = $&supply > supply.txt
 .endc
 
 .end

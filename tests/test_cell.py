@@ -114,14 +114,28 @@ def test_settled_bits_and_unsettled_cell():
         cell.settled_bits([[0, 0.5]], 1.8)
 
 
+def test_settle_lead_is_wake_less_the_last_cell_in_either_order():
+    times = [0.0, 1.0, 2.0, 3.0]
+    wake = [0.0, 0.0, 0.0, 1.8]      # 0.9 V at t = 2.5
+    early = [0.0, 1.8, 1.8, 1.8]     # 0.9 V at t = 0.5
+    late = [0.0, 0.0, -1.8, -1.8]    # -0.9 V at t = 1.5
+    assert cell.settle_lead(times, wake, [early, late], 1.8) == pytest.approx(1.0)
+    assert cell.settle_lead(times, wake, [late, early], 1.8) == pytest.approx(1.0)
+
+
+def test_settle_lead_without_wake_fails():
+    with pytest.raises(ReadError, match="does not rise"):
+        cell.settle_lead([0.0, 1.0], [0.0, 0.5], [[0.0, 1.8]], 1.8)
+
+
 def test_spread_is_sample_sigma():
     mean, sigma = cell.mean_sigma([1.0, 3.0])
     assert mean == 2.0
     assert sigma == pytest.approx(math.sqrt(2))
 
 
-def ramp_folder(path, vdd=1.8):
-    times = [index * 1e-8 for index in range(201)]
+def ramp_folder(path, vdd=1.8, points=201):
+    times = [index * 1e-8 for index in range(points)]
     vpuf = [min(vdd, max(0.0, (time - 1e-7) * 1.8e6)) for time in times]
     dis = [vdd if time < 1e-7 else max(0.0, vdd - (time - 1e-7) * 1e8) for time in times]
     wake = [vdd if time >= 1.6e-6 else 0.0 for time in times]
@@ -150,6 +164,19 @@ def test_ramp_figures_from_dumps(tmp_path):
     # at 496 and 596 ns, on a rail of 1.8 V/us from 100 ns
     assert values["deciding_rail_v"] == pytest.approx(0.802, abs=0.01)
     assert values["settle_lead_ns"] > 0
+
+
+def test_free_run_stopped_past_wake_gives_the_same_figures(tmp_path):
+    ramp_folder(tmp_path)
+    whole = cell.ramp_figures(tmp_path, cells=2)
+    ramp_folder(tmp_path, points=162)
+    assert cell.ramp_figures(tmp_path, cells=2) == whole
+
+
+def test_free_run_stopped_before_wake_fails(tmp_path):
+    ramp_folder(tmp_path, points=160)
+    with pytest.raises(ReadError, match="does not rise"):
+        cell.ramp_figures(tmp_path, cells=2)
 
 
 def test_ramp_figures_with_missing_dump_fail(tmp_path):
