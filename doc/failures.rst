@@ -337,3 +337,44 @@ offsets agree with those of cell_ratio within 0.05 mV. The cell_ratio deck
 runs only at sf, where it had missed. With the model, agreement, system,
 sequencer and flow benches added, the CI run of commit 05d5689 took 288
 CPU-minutes, still over the budget and listed in ``signoff/pending``.
+
+The cell_ramp deck, which cell_ratio runs, then got shorter ramps. Its free
+power-up stops once WAKE is past 90 % of the supply (1.59 to 1.69 us at sf,
+1.24 to 1.32 us at tt), because settle_lead_ns needs the WAKE edge and the
+settled bits need nothing later. The free table is written on the
+simulator's own time points. The tied ramps end 11 ns after the last cell's
+|Q - QB| reaches 50 mV in the free run (0.68 to 0.69 us at sf, 0.65 to
+0.67 us at tt), where their VPUF is past the rail of that decision, and
+keep the 1 ns grid of linearize. Each run now saves only the vectors it
+writes, because ``reset`` had dropped the save list and the tied ramps had
+saved every node. The maximum step, gear integration, cells and seeds are
+unchanged.
+
+The next table gives the CPU of ``/usr/bin/time -v signoff sim
+signoff/hakpuf.toml cell_ratio --corner ... --samples 2 -j 2`` (user plus
+system, both seeds together, noise deck included) on the shared machine.
+
+======  ================  ==============
+Corner  Before            After
+======  ================  ==============
+sf      261 and 262 s     197 s
+tt      305 and 271 s     187 s
+======  ================  ==============
+
+The tied tables are identical to the earlier ones row for row up to their
+last one or two rows, well past the rail. The free table linearized onto
+the 1 ns grid gives exactly the earlier figures apart from settle_lead_ns,
+whose WAKE edge falls in the last nanosecond of the stopped run. The
+simulation itself is therefore unchanged, and the figures move only because
+the free run is read on its own time points. Over both seeds at sf and tt,
+sign_match_pct, tied_sign_match_pct, ones_pct and unresolved_cells are
+equal. offset_sigma_mv and offset_mean_mv agree within 0.0001 mV,
+residue_sigma_mv within 0.0003 mV, deciding_rail_v within 2 uV,
+decision_window_ns within 0.02 ns, settle_lead_ns within 0.23 ns, the noise
+figures within 0.00001 mV and offset_to_noise within 0.0001. Repeated runs
+of the earlier deck gave identical figures.
+
+A first version also stopped the tied ramps (``stop when v(vpuf) > $top``)
+and wrote them without linearize, as the model deck does. It cost 233 s at
+sf and moved the tie conductance of one cell (sf seed 2, cell 31) from 8.30
+to 7.65 nS, which shifted offset_mean_mv by 0.04 mV, so it was not kept.
