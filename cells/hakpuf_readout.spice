@@ -60,13 +60,20 @@ XMON     DOUT    LB      VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7
 + DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
 
-* Input buffers
-XMPCK1   CLKB    CLK     VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ small load on the clock tree
-XMNCK1   CLKB    CLK     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ half the pull-up, balanced edges
-XMPCK2   CLKI    CLKB    VDD     VDD  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ LE and PCHB gates and the chain
-XMNCK2   CLKI    CLKB    VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ half the pull-up
+* REN buffer
 XMPRN1   RENB    REN     VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ small load on REN
 XMNRN1   RENB    REN     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ half the pull-up
+
+* Clock gate, CLKB from CLK low and REN
+* REN changes only while CLK is high, where CLKB is low whatever REN, so
+* the gate never cuts a clock pulse. With REN low, CLKI and the chain rest
+* high, which holds PCHB and WLEN low and leaves nothing to toggle.
+XMCA     CKM     RENB    VDD     VDD  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ NOR pull-up, two in series
+XMCB     CLKB    CLK     CKM     VDD  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ two in series, CLK next to the output
+XMCC     CLKB    CLK     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ small load on the clock tree
+XMCD     CLKB    RENB    VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ holds CLKB low while idle, minimum
+XMPCK    CLKI    CLKB    VDD     VDD  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ LE and PCHB gates and the chain
+XMNCK    CLKI    CLKB    VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ half the pull-up
 
 * Clock delay chain, CLKD1 after four stages and CLKD2 after eight
 xdelay0  VDD VSS CLKI  D1A   hakpuf_readout_delay
