@@ -63,8 +63,10 @@ hakpuf_ramp     0.5 pF MIM Miller capacitor, resistor-referenced ramp sink,
                 replica of the header, DIS coupling neutraliser
 hakpuf_decoder  two 2-to-4 predecoders, 16 NAND3 with WLEN, word-line
                 drivers
-hakpuf_readout  phase generator (PCHB, WLEN, LE) and 16 columns of
-                precharge, half-keeper, skewed sense inverter, latch and
+hakpuf_readout  phase generator (PCHB, WLEN, LE), clocked only while REN
+                is high, and 16 columns of precharge, half-keeper, sense
+                inverter (trip point 0.71 VDD at tt, 0.62 to 0.77 VDD over
+                the corners, DC sweep of the schematic column), latch and
                 output buffer
 =============== ============================================================
 

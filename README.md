@@ -37,7 +37,7 @@ The blocks and their files are listed in the next table.
 | hakpuf_core | `cells/hakpuf_core.spice`, `layout/hakpuf_core.tcl` | 256 cells, header MPH, rail discharge MND, 64 dummy keeper pairs (netlist written by `cells/gen_core.py`, layout drawn by the Magic script) |
 | hakpuf_ramp | `cells/hakpuf_ramp.spice` | 0.5 pF MIM Miller capacitor, res_high_po-referenced ramp sink, HG pull-down and pull-up, HON latch, DIS driver, WAKE replica |
 | hakpuf_decoder | `cells/hakpuf_decoder.spice` | address hold delay, two 2-to-4 predecoders, and one word-line subcircuit (NAND3 with WLEN and driver) instanced 16 times |
-| hakpuf_readout | `cells/hakpuf_readout.spice` | phase generator (PCHB, WLEN, LE), and one column subcircuit (precharge, half-keeper, skewed sense inverter, latch and output buffer) instanced 16 times |
+| hakpuf_readout | `cells/hakpuf_readout.spice` | phase generator (PCHB, WLEN, LE) whose clock REN gates, and one column subcircuit (precharge, half-keeper, sense inverter with a low-threshold pull-up tripping at 0.71 VDD at tt in a DC sweep (`doc/failures.rst`), latch and output buffer) instanced 16 times |
 | hakpuf | `cells/hakpuf.spice` | top level, connects the blocks |
 
 The drawn core is 76.4 um by 104.6 um (7,993 um2 against a 15,000 um2
