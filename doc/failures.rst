@@ -468,3 +468,20 @@ sign-off's ngspice settings (``ngbehavior=hsa``) with the d_cosim instance
 in the deck, ngspice stopped with a general protection fault within seconds
 of the start, with either a two-clause or a plain ``stop when time``
 condition, and ran without it. The bench keeps its fixed run.
+
+The largest part left was the clock itself. With REN low the phases stay
+still, but the input buffers and the eight long-channel stages of the delay
+chain toggled on every edge, 0.19 pJ a cycle at tt, and each edge cut the
+time step of the whole array. The first clock inverter is now a NOR of CLK
+and RENB, so with REN low the chain rests with CLKI high, PCHB low
+(precharge on) and WLEN low. REN changes only while CLK is high, when the
+NOR's output is low whatever REN does, so no clock pulse is cut short at the
+first or the last read. An AND of CLK and REN, which would leave the chain
+resting low, turns the last edge into a 0.5 ns pulse that either dies in the
+long-channel chain or raises WLEN a second time, so it was not used. The
+readpath and keeper rows hold at every corner (phase gap 0.39 ns at fs,
+bitline swing 0.67 ns at ss, droop 24.9 mV, 0 errors), and the idle cycle
+costs no measurable energy. ``signoff sim`` at tt, seeds 1 and 2: the
+system bench took 851 s of CPU for both runs with 0 bit errors and 78.2 and
+81.3 pJ, and the powerup bench 404 s for its six power-ups, about 67 s
+each against the 45 s budget.
