@@ -271,9 +271,12 @@ and flow benches were added. The missed budgets stand in
 Every deck without .noise runs with `option klu`. The figures of the decks
 run both ways at tt are compared below, from `signoff sim` of the copies
 without KLU that `make klu-check` writes, against the same decks with KLU
-(for powerup, temperature and ramp, the sign-off run of section 2). The
-readout and uniqueness decks were not run without KLU, so their comparison
-is still open.
+(for powerup, temperature and ramp, an earlier sign-off run). These runs
+predate the changes of the last release (drawn-cell balance, gated read
+clock, readout schedule), except the readout lines, which were run both
+ways with `signoff sim` at commit f7bb675, before the read clock was gated.
+The uniqueness deck was not run without KLU, so its comparison is still
+open.
 
 | deck | figure | without KLU | with KLU |
 |---|---|---|---|
@@ -290,8 +293,17 @@ is still open.
 | ramp | hg_rise_ns, seeds 1 and 2 | 3.167, 2.993 | 3.167, 2.993 |
 | ramp | turnon_kick_mv | 10.158, 10.508 | 10.158, 10.508 |
 | ramp | bias_pj | 8.799, 8.687 | 8.802, 8.692 |
+| readout | bits that differ, seeds 1 and 2 | 1 of 256, 0 | |
+| readout | ones_pct, seeds 1 and 2 | 54.69, 48.44 | 55.08, 48.44 |
+| readout | ramp_us, seeds 1 and 2 | 0.9224, 0.9700 | 0.9393, 0.9700 |
+| readout | energy_pj, seeds 1 and 2 | 113.683, 109.685 | 113.392, 109.687 |
+| readout | bit_errors, seeds 1 and 2 | 0, 0 | 0, 0 |
 
-Every judged figure agrees to four digits. The remanence kick differs below
+Every judged figure of the earlier decks agrees to four digits. In the
+readout of seed 1 one cell powers up the other way without KLU, and the
+ramp and WAKE times are 1.8 % shorter, a difference of the size that the
+ramp bench showed for the same seed between two of its schedules
+(`doc/failures.rst`, ramp bench cost). Seed 2 agrees to four digits. The remanence kick differs below
 1e-7 mV, where both are numerical noise, and the decoder energy by 0.5 %.
 Without KLU the ramp_loop run of seed 2 stopped with a time step too small
 at the PWR edge, and the run of seed 1 took 12 minutes of CPU against about
