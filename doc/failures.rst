@@ -485,3 +485,9 @@ costs no measurable energy. ``signoff sim`` at tt, seeds 1 and 2: the
 system bench took 851 s of CPU for both runs with 0 bit errors and 78.2 and
 81.3 pJ, and the powerup bench 404 s for its six power-ups, about 67 s
 each against the 45 s budget.
+
+Device bypass (``.option klu bypass=1``) was tried on the readout bench at
+tt, seeds 1 and 2. The ramp took as long as before (50 s against 51 s to
+1 us), the clocked idle cycles and the reads about a sixth to a third less
+(43 s against 59 s, 127 s against 152 s), and one cell of seed 2 powered up
+the other way, with the ramp time 0.5 % longer. Bypass is not used.
