@@ -15,7 +15,11 @@ capacitor corners). The keeper cell is at its chosen size, W = 0.42 um and
 L = 0.15 um (``cells/hakpuf_cell.spice``). Every figure that a row judges is
 given below, whether it passes or fails. The HG follower was added to
 hakpuf_ramp after these runs, and only the ramp bench was run again at the
-crossings with it (section 3.5).
+crossings with it (section 3.5). The low-threshold sense pull-up and the
+REN-gated read clock came later still, and the keeper and readpath benches
+were run again with them (sections 3.3 and 3.4). The balanced drawn cell
+came last, and the ramp, cell_ramp and discharge benches, which hold the
+drawn core, were not run at the crossings with it.
 
 1 Run
 -----
@@ -46,7 +50,8 @@ are replaced, are described in section 5.
 ======================================  =================================================================
 Benches                                 Call
 ======================================  =================================================================
-skew, remanence, keeper, readpath       ``make crossings JOBS=3``, stopped after readpath
+skew, remanence                         ``make crossings JOBS=3``, stopped after readpath
+keeper, readpath                        ``signoff sim`` as above at commit 2f66354, ``-j 2``
 ramp, cell_ramp                         ``signoff sim`` as above at commit ed55b8e, ``-j 3`` for ramp and
                                         ``-j 4`` for cell_ramp, with ``--samples 2``
 discharge                               ``signoff sim`` as above at commit ddf2882, ``-j 6``, with
@@ -180,22 +185,24 @@ The keeper bench holds one bitline against 15 leaking cells with the clock
 stopped, and then pulls it down through one read stack. The droop and the
 false ones are judged at 85 C with each crossing's process and supply (rows
 keeper_droop and keeper_hold), and the pull time at the crossing's own
-temperature (row keeper_pull), as the table below gives.
+temperature (row keeper_pull), as the table below gives (``signoff sim
+signoff/crossings/crossings.toml readpath keeper``, commit 2f66354, with the
+low-threshold sense pull-up and the REN-gated read clock).
 
 ============  ====================  ===============  ============  ======
 Crossing      droop_10ns_mv         false_ones       pull_ns       Result
               at most 100 mV, 85 C  at most 0, 85 C  at most 5 ns
 ============  ====================  ===============  ============  ======
-ss            20.78                 0                0.8244        pass
-ff_hot_low    19.98                 0                0.4904        pass
-ff_cold_high  26.05                 0                0.3223        pass
-ss_hot_low    20.78                 0                0.8314        pass
-sf_cold       12.1                  0                0.5483        pass
-sf            12.1                  0                0.5224        pass
-fs            33.71                 0                0.4329        pass
-fs_hot        33.71                 0                0.4717        pass
-ss_rc_low     20.78                 0                0.8244        pass
-ff_rc_high    26.05                 0                0.3604        pass
+ss            22.84                 0                0.7756        pass
+ff_hot_low    16.8                  0                0.5202        pass
+ff_cold_high  18.42                 0                0.3385        pass
+ss_hot_low    22.84                 0                0.853         pass
+sf_cold       11                    0                0.5531        pass
+sf            11                    0                0.5568        pass
+fs            18.04                 0                0.4352        pass
+fs_hot        18.04                 0                0.4772        pass
+ss_rc_low     22.84                 0                0.7756        pass
+ff_rc_high    18.42                 0                0.3687        pass
 ============  ====================  ===============  ============  ======
 
 3.4 Read path
@@ -204,25 +211,26 @@ ff_rc_high    26.05                 0                0.3604        pass
 Sixteen reads through the decoder and the readout give the smallest gap
 between the LE, WLEN and PCHB edges (row read_phase_gap), the time from
 WLEN to RBL at half VDD (row bitline_swing) and the bit errors (row
-read_path_function), listed in the table below. The phase gap is smallest
-at ff_cold_high, 0.3685 ns against at least 0.3 ns. It shrinks with fast
-NMOS, high supply and cold, from 0.6465 ns at ff_hot_low to 0.4585 ns at
-ff_rc_high, 0.395 ns at fs and 0.3685 ns at ff_cold_high.
+read_path_function), listed in the table below (same run as the keeper
+table). The phase gap is smallest at ff_cold_high, 0.3785 ns against at
+least 0.3 ns. It shrinks with fast NMOS, high supply and cold, from
+0.6483 ns at ff_hot_low to 0.4585 ns at ff_rc_high, 0.3919 ns at fs and
+0.3785 ns at ff_cold_high.
 
 ============  ===============  ============  ==========  ======
 Crossing      phase_gap_ns     rbl_swing_ns  bit_errors  Result
               at least 0.3 ns  at most 5 ns  at most 0
 ============  ===============  ============  ==========  ======
-ss            0.808            0.6352        0           pass
-ff_hot_low    0.6465           0.4522        0           pass
-ff_cold_high  0.3685           0.2827        0           pass
-ss_hot_low    0.86             0.6892        0           pass
-sf_cold       0.784            0.4274        0           pass
-sf            0.783            0.4525        0           pass
-fs            0.395            0.3811        0           pass
-fs_hot        0.4975           0.4718        0           pass
-ss_rc_low     0.808            0.6352        0           pass
-ff_rc_high    0.4585           0.3454        0           pass
+ss            0.7718           0.6682        0           pass
+ff_hot_low    0.6483           0.5035        0           pass
+ff_cold_high  0.3785           0.3083        0           pass
+ss_hot_low    0.8587           0.8045        0           pass
+sf_cold       0.7867           0.4877        0           pass
+sf            0.7781           0.4835        0           pass
+fs            0.3919           0.4322        0           pass
+fs_hot        0.4988           0.5224        0           pass
+ss_rc_low     0.7718           0.6682        0           pass
+ff_rc_high    0.4585           0.356         0           pass
 ============  ===============  ============  ==========  ======
 
 3.5 Ramp driver
