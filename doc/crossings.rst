@@ -17,9 +17,9 @@ given below, whether it passes or fails. The HG follower was added to
 hakpuf_ramp after these runs, and only the ramp bench was run again at the
 crossings with it (section 3.5). The low-threshold sense pull-up and the
 REN-gated read clock came later still, and the keeper and readpath benches
-were run again with them (sections 3.3 and 3.4). The balanced drawn cell
-came last, and the ramp, cell_ramp and discharge benches, which hold the
-drawn core, were not run at the crossings with it.
+were run again with them (sections 3.3 and 3.4). The drawn cell was also
+rebalanced for the core_skew row, and the ramp and discharge benches, which
+hold the drawn core, were not run at the crossings after that.
 
 1 Run
 -----
