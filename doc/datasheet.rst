@@ -134,89 +134,95 @@ after reset.
 
 .. image:: power_sequence.png
 
+The plot shows the readout bench at tt (seed 1, extracted core), which
+powers the macro up, reads it, holds it off for 1 us and powers it up again.
 The timing at typical is given in the next table (readout bench, tt, seeds
-1 and 2, extracted core, CI run of commit 05d5689).
+1 and 2, extracted core, CI run of commit 2f66354).
 
-============================ =============== ==========================
-event                        typical         over corners
-============================ =============== ==========================
-VPUF ramp, 10 to 90 %        0.94 to 0.97 us 0.71 to 1.46 us
-WAKE ahead of the first read 909 to 962 ns   349 to 1252 ns
-VPUF at the first word line  100.0 %         99.9 to 100.0 %
-16 reads                     320 ns          320 ns
-off time after PWR falls     500 ns          25 cycles of the sequencer
-============================ =============== ==========================
+============================== =============== ==========================
+event                          typical         over corners
+============================== =============== ==========================
+VPUF ramp, 10 to 90 %          0.94 to 0.97 us 0.71 to 1.46 us
+WAKE ahead of the first read   909 to 962 ns   349 to 1253 ns
+VPUF at the first word line    100.0 %         99.9 to 100.0 %
+16 reads                       320 ns          320 ns
+PWR falling to HG at 90 %      2.09 to 2.16 ns 1.62 to 3.66 ns
+PWR falling to WAKE falling    1.63 to 1.66 ns 1.16 to 2.83 ns
+VPUF at WAKE, 1 us off         97.7 to 98.4 %  97.3 to 98.6 %
+off time after PWR falls       500 ns          25 cycles of the sequencer
+============================== =============== ==========================
 
 5 Electrical characteristics
 ============================
 
 The next table gives every row of the specification and of the project
 with its limit and its minimum and maximum over the corners and seeds that
-the row names, from the CI run of commit 05d5689 (``signoff run`` of
+the row names, from the CI run of commit 2f66354 (``signoff run`` of
 ``signoff/hakpuf.toml`` and ``signoff/hakpuf_core.toml``). The typical
 column gives the tt figures.
 
-============================ ============== ==== ========= ================== ========= =========
-row                          limit          unit min       typical            max       source   
-============================ ============== ==== ========= ================== ========= =========
-ones_fraction                min 40, max 60 %    48.83     48.83 to 56.25     57.03     extracted
-between_class                min 40, max 60 %    47.27     47.27 to 54.3      54.3      extracted
-temperature_distance         max 8          %    0         0 to 2.344         2.344     extracted
-supply_distance              max 5          %    0         0 to 0.3906        0.3906    extracted
-within_class_model           max 10         %    3.177     3.432 to 3.621     4.601     model
-model_agreement              max 4          pp   0.3906    0.3906 to 0.7812   0.7812    extracted
-discharge                    max 100        mV   0.01491   0.03218 to 0.04197 0.04197   extracted
-energy                       max 240        pJ   110.6     110.6 to 115       115       extracted
-function_typical             max 0               0         0                  0         extracted
-function                     max 0               0         0                  0         extracted
-ramp_stability               max 20         mV   0         0 to 0.07786       0.8112    extracted
-sequencer_bench              max 0               0         0                  0         RTL
-sequencer_reset              max 0               0         0                  0         RTL
-flow_setup_slack             min 0          ns   2.959     2.959              2.959     RTL
-flow_hold_slack              min 0          ns   0.1556    0.1556             0.1556    RTL
-flow_violations              max 0               0         0                  0         RTL
-temperature_distance_stretch max 5          %    0         0 to 2.344         2.344     extracted
-noise_distance_stretch       max 2          %    2.829     3.439 to 3.461     3.461     model
-first_read_rail              min 95         %    99.9      100 to 100         100       extracted
-turn_off_overshoot           max 50         mV   0         0  to 0.285        21.69     extracted
-ramp_time                    min 0.5, max 2 us   0.7079    0.9389 to 0.9696   1.456     extracted
-wake_lead                    min 200        ns   348.7     909 to 962.1       1252      extracted
-cell_offset_to_noise         min 10              12.94     12.94 to 14.12     14.12     schematic
-cell_sign_match              min 95         %    95.31     100                100       schematic
-system_function              max 0               0         0                  0         extracted
-system_count                 max 0               0         0                  0         extracted
-system_health                max 0               0         0                  0         extracted
-system_energy                max 240        pJ   92.84     92.84 to 96.44     96.44     extracted
-agreement_sign_match         min 95         %    98.83     98.83              98.83     extracted
-agreement_flips_missed       max 4               1         1 to 4             4         extracted
-cell_sign_match_array        min 95         %    96.88                        100       schematic
-model_ones_fraction          min 40, max 60 %    50.19     50.19 to 55.14     55.14     model
-cell_held_imbalance          max 1          mV   0         0                  0         schematic
-cell_skew                    max 1          mV   6.046e-06 0.0001213          0.002429  schematic
-remanence_kick               max 1          mV   2.519e-08 4.134e-08          2.995e-07 schematic
-read_phase_gap               min 0.3        ns   0.395     0.5678             0.808     schematic
-bitline_swing                max 5          ns   0.3454    0.4215             0.6352    schematic
-read_path_function           max 0               0         0                  0         schematic
-keeper_droop                 max 100        mV   26.05                        33.71     schematic
-keeper_hold                  max 0               0                            0         schematic
-keeper_pull                  max 5          ns   0.3604    0.4851             0.8244    schematic
-hg_pullup                    max 5          ns   1.626     2.141 to 2.209     3.746     extracted
-hg_undershoot                max 200        mV   15.16     65.59 to 68.11     106.3     extracted
-turnon_kick                  max 50         mV   8.591     10.15 to 10.47     12.46     extracted
-wake_release                 max 20         ns   1.146     1.652 to 1.685     2.913     extracted
-wake_second_ramp             min 95         %    97.35     97.75 to 98.41     98.62     extracted
-ramp_bias_energy             max 20         pJ   8.587     8.587 to 9.178     9.178     extracted
-ramp_phase_margin            min 45         deg  90.7      91.22 to 91.56     101       extracted
-core_discharge               max 100        mV   0.01502   0.02688            0.02879   extracted
-core_skew                    max 1          mV   0.5861    1.715              2.088     extracted
-============================ ============== ==== ========= ================== ========= =========
+============================ ============== ==== ========= ================= ========= =========
+row                          limit          unit min       typical           max       source
+============================ ============== ==== ========= ================= ========= =========
+ones_fraction                min 40, max 60 %    47.66     48.44 to 55.08    55.08     extracted
+between_class                min 40, max 60 %    49.61     49.61 to 50.39    50.39     extracted
+temperature_distance         max 8          %    1.172     1.172 to 2.734    2.734     extracted
+supply_distance              max 5          %    0         0 to 0.3906       1.172     extracted
+within_class_model           max 10         %    3.177     3.432 to 3.621    4.601     model
+model_agreement              max 4          pp   0.7812    0.7812 to 1.172   1.172     extracted
+discharge                    max 100        mV   0.01515   0.0316 to 0.03977 0.04147   extracted
+energy                       max 240        pJ   84.66     84.66 to 87.91    87.91     extracted
+function_typical             max 0               0         0                 0         extracted
+function                     max 0               0         0                 0         extracted
+ramp_stability               max 20         mV   0         0 to 0.4257       0.8515    extracted
+sequencer_bench              max 0               0         0                 0         RTL
+sequencer_reset              max 0               0         0                 0         RTL
+flow_setup_slack             min 0          ns   2.959     2.959             2.959     RTL
+flow_hold_slack              min 0          ns   0.1556    0.1556            0.1556    RTL
+flow_violations              max 0               0         0                 0         RTL
+temperature_distance_stretch max 5          %    1.172     1.172 to 2.734    2.734     extracted
+noise_distance_stretch       max 2          %    2.829     3.439 to 3.461    3.461     model
+first_read_rail              min 95         %    99.89     100 to 100        100       extracted
+turn_off_overshoot           max 50         mV   0         0 to 0.469        19.7      extracted
+ramp_time                    min 0.5, max 2 us   0.7083    0.9393 to 0.97    1.456     extracted
+wake_lead                    min 200        ns   348.6     909 to 961.9      1253      extracted
+cell_offset_to_noise         min 10              12.94     12.94 to 14.12    14.12     schematic
+cell_sign_match              min 95         %    95.31     100               100       schematic
+system_function              max 0               0         0                 0         extracted
+system_count                 max 0               0         0                 0         extracted
+system_health                max 0               0         0                 0         extracted
+system_energy                max 240        pJ   78.24     78.24 to 81.31    81.31     extracted
+agreement_sign_match         min 95         %    97.27     97.27 to 99.61    99.61     extracted
+agreement_flips_missed       max 4               5         5 to 6            6         extracted
+cell_sign_match_array        min 95         %    96.88                       100       schematic
+model_ones_fraction          min 40, max 60 %    50.19     50.19 to 55.14    55.14     model
+cell_held_imbalance          max 1          mV   0         0                 0         schematic
+cell_skew                    max 1          mV   6.046e-06 0.0001213         0.002429  schematic
+remanence_kick               max 1          mV   2.519e-08 4.134e-08         2.995e-07 schematic
+read_phase_gap               min 0.3        ns   0.3919    0.5674            0.7781    schematic
+bitline_swing                max 5          ns   0.356     0.4534            0.6682    schematic
+read_path_function           max 0               0         0                 0         schematic
+keeper_droop                 max 100        mV   18.04                       18.42     schematic
+keeper_hold                  max 0               0                           0         schematic
+keeper_pull                  max 5          ns   0.3687    0.4953            0.7756    schematic
+hg_pullup                    max 5          ns   1.617     2.09 to 2.161     3.655     extracted
+hg_undershoot                max 200        mV   43.06     125.9 to 131.4    189.6     extracted
+turnon_kick                  max 50         mV   8.613     10.19 to 10.53    12.52     extracted
+wake_release                 max 20         ns   1.164     1.634 to 1.66     2.83      extracted
+wake_second_ramp             min 95         %    97.32     97.74 to 98.4     98.61     extracted
+ramp_bias_energy             max 20         pJ   8.592     8.592 to 9.205    9.205     extracted
+ramp_phase_margin            min 45         deg  90.71     91.22 to 91.57    92.78     extracted
+core_discharge               max 100        mV   0.01735   0.02807           0.02807   extracted
+core_skew                    max 1          mV   0.06191   0.1571            0.2262    extracted
+============================ ============== ==== ========= ================= ========= =========
 
 The source column says whether a figure comes from a bench that holds the
 extracted core, from schematics only, from the model or from the RTL.
 Rows core_discharge and core_skew are judged by ``signoff/hakpuf_core.toml``
-at tt, ss and ff. core_skew misses its 1 mV limit at tt and ss and stands
-in ``signoff/pending``. noise_distance_stretch is a stretch row, printed
-and not gating.
+at tt, ss and ff. agreement_flips_missed misses its limit of 4 at tt and
+stands in ``signoff/pending``: the array flips 10 and 7 cells between
+temperatures (seeds 1 and 2) and the model's offsets find 4 and 2 of them.
+noise_distance_stretch is a stretch row, printed and not gating.
 
 6 PUF quality
 =============
@@ -231,10 +237,10 @@ range covers two seeds, against 192 chips in the reference.
 =========================== ====================== ============== ============
 figure                      hakpuf                 buskeeper      SRAM
 =========================== ====================== ============== ============
-distance at -40 C           0 to 0.78 %            8.0 to 11.0 %  7.0 to 8.0 %
+distance at -40 C           1.17 %                 8.0 to 11.0 %  7.0 to 8.0 %
 noise-only distance at 25 C 3.44 to 3.46 % (model) 3.0 to 4.5 %   5.0 to 6.0 %
-distance at 85 C            1.56 to 2.34 %         15.5 to 20.5 % 6.5 to 8.0 %
-between-class distance      47.3 to 54.3 %         49.1 %         49.7 %
+distance at 85 C            1.56 to 2.73 %         15.5 to 20.5 % 6.5 to 8.0 %
+between-class distance      49.6 to 50.4 %         49.1 %         49.7 %
 =========================== ====================== ============== ============
 
 The array's temperature distance has no noise in it, because transient
@@ -260,7 +266,7 @@ were 1.9 to 2.0 mV and 2.1 mV, input-referred, against an offset spread of
 The model (``hakpuf/model.py``) takes those inputs at each corner and
 predicts the distances of repeated power-ups. The next table gives its
 predictions over the five corners and both seeds. The first two lines come
-from the CI run of commit 05d5689, and the others from the model bench at
+from the CI run of commit 2f66354, and the others from the model bench at
 commit 10c5318 and ``make model-repeat``, before the HG follower was added
 (README section 6).
 
@@ -286,23 +292,26 @@ cells differ from the noise-free power-up (``doc/reset_noise.rst``).
 ========
 
 Energy is the charge drawn from VDD times VDD from PWR rising to 500 ns
-after PWR falls, with CLK running through the whole window. The readout
-bench starts its clock a few cycles before the first read and adds the
-idle clock's energy per cycle, from a short run of the same circuit, for
-every cycle from PWR rising. The next table gives the parts at tt
-(readout bench, seeds 1 and 2, extracted core, CI run of commit 05d5689).
+after PWR falls, with CLK running through the whole window. The read
+phase generator takes its clock only while REN is high, so an idle cycle
+costs no measurable energy. The readout bench runs its clock for the 22
+cycles around the reads and adds the idle clock's energy per cycle, from a
+short run of the same circuit, for every other cycle of the window. The
+next table gives the parts at tt (readout bench, seeds 1 and 2, extracted
+core, CI run of commit 2f66354).
 
 ========================================== =================
 part                                       energy
 ========================================== =================
-power-up, readout and discharge, own clock 93.2 to 97.2 pJ
-idle clock before the first read           17.4 to 17.9 pJ
-total                                      110.6 to 115.0 pJ
+power-up, readout and discharge, own clock 84.7 to 87.9 pJ
+idle clock outside the 22 cycles           0.0 pJ
+total                                      84.7 to 87.9 pJ
 limit                                      240 pJ
 ========================================== =================
 
 The system bench, which runs the sequencer's RTL with the macro and keeps
-PWR high for 1.74 us, measured 92.8 to 96.4 pJ over the same window.
+PWR high for 1.64 to 1.72 us, measured 78.2 to 81.3 pJ over the same
+window.
 
 9 Layout and area
 =================
@@ -327,16 +336,17 @@ models) runs every bench of the macro at the five corners (tt; ss at
 -40 C and 1.62 V; ff at 85 C and 1.98 V; sf at 85 C and 1.62 V; fs at
 -40 C and 1.98 V) with two mismatch seeds where a row asks for them.
 ``signoff/hakpuf_core.toml`` (kind analog) runs DRC, LVS and extraction of
-the core, and two rows on the core alone. In the CI run of commit 05d5689
-both ended in SIGNOFF PASS (hakpuf) and SIGNOFF OPEN (hakpuf_core, core_skew open). The open items, each with its reason, are in
-``signoff/pending``.
+the core, and two rows on the core alone. In the CI run of commit 2f66354
+``signoff/hakpuf.toml`` ended in SIGNOFF OPEN, with agreement_flips_missed
+open, and ``signoff/hakpuf_core.toml`` in SIGNOFF PASS. The open items,
+each with its reason, are in ``signoff/pending``.
 
 10.2 Planted faults
 -------------------
 
 Each planted fault is a patch in ``tests/faults/`` that signoff applies to
 a copy of the project. The next table gives each one and the check that
-caught it in the CI run of commit 05d5689.
+caught it in the CI run of commit 2f66354.
 
 =========================== ================================ ==============
 patch                       slip                             caught by
