@@ -48,7 +48,7 @@ goal), with alternate columns mirrored and a ring of dummy keeper pairs.
 ## 2 Results
 
 The figures below come from one `.ci/run` (which runs `make test`) in a
-clean clone of commit 05d5689 on an 8-core machine, with two mismatch seeds
+clean clone of commit 2f66354 on an 8-core machine, with two mismatch seeds
 at each corner that a row names. Every bench that holds the core simulated
 its Magic extraction (capacitance only), and the other blocks their
 schematics. signoff labels the rows of the models configuration as met on
@@ -58,71 +58,74 @@ simulates schematics only, or comes from the model or the RTL.
 
 | row | limit | tt | range | worst (where) | source | status |
 |---|---|---|---|---|---|---|
-| ones_fraction | at least 40, at most 60 % | 48.83 to 56.25 | 48.83 to 57.03 | 57.03 (ff temp=25 sample 1) | extracted core | met |
-| between_class | at least 40, at most 60 % | 47.27 to 54.3 | 47.27 to 54.3 | 54.3 (tt sample 2) | extracted core | met |
-| temperature_distance | at most 8 % | 0 to 2.344 | 0 to 2.344 | 2.344 (tt vdd=1.8 sample 1) | extracted core | met |
-| supply_distance | at most 5 % | 0 to 0.3906 | 0 to 0.3906 | 0.3906 (tt temp=25 sample 2) | extracted core | met |
-| within_class_model | at most 10 % | 3.432 to 3.621 | 3.177 to 4.601 | 4.601 (fs sample 1) | model | met |
-| model_agreement | at most 4 pp | 0.3906 to 0.7812 | 0.3906 to 0.7812 | 0.7812 (tt vdd=1.8 sample 2) | extracted core | met |
-| discharge | at most 100 mV | 0.03218 to 0.04197 | 0.01491 to 0.04197 | 0.04197 (tt sample 1) | extracted core | met |
-| energy | at most 240 pJ | 110.6 to 115 | 110.6 to 115 | 115 (tt sample 1) | extracted core | met |
+| ones_fraction | at least 40, at most 60 % | 48.44 to 55.08 | 47.656 to 55.078 | 55.078 (tt temp=25 sample 1) | extracted core | met |
+| between_class | at least 40, at most 60 % | 49.61 to 50.39 | 49.609 to 50.391 | 50.391 (tt sample 1) | extracted core | met |
+| temperature_distance | at most 8 % | 1.172 to 2.734 | 1.1719 to 2.7344 | 2.7344 (tt vdd=1.8 sample 1) | extracted core | met |
+| supply_distance | at most 5 % | 0 to 0.3906 | 0 to 1.1719 | 1.1719 (fs temp=25 sample 2) | extracted core | met |
+| within_class_model | at most 10 % | 3.432 to 3.621 | 3.1768 to 4.6015 | 4.6015 (fs sample 1) | model | met |
+| model_agreement | at most 4 pp | 0.7812 to 1.172 | 0.78125 to 1.1719 | 1.1719 (tt vdd=1.8 sample 2) | extracted core | met |
+| discharge | at most 100 mV | 0.0316 to 0.03977 | 0.015151 to 0.041469 | 0.041469 (fs sample 1) | extracted core | met |
+| energy | at most 240 pJ | 84.66 to 87.91 | 84.659 to 87.912 | 87.912 (tt sample 1) | extracted core | met |
 | function_typical | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
 | function | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
-| ramp_stability | at most 20 mV | 0 to 0.07786 | 0 to 0.8112 | 0.8112 (ss sample 2) | extracted core | met |
+| ramp_stability | at most 20 mV | 0 to 0.4257 | 0 to 0.85154 | 0.85154 (ss sample 2) | extracted core | met |
 | sequencer_bench | at most 0 | 0 | 0 to 0 | 0 (tt) | RTL | met |
 | sequencer_reset | at most 0 | 0 | 0 to 0 | 0 (tt) | RTL | met |
-| flow_setup_slack | at least 0 ns | 2.959 | 2.959 to 2.959 | 2.959 (tt) | RTL | met |
+| flow_setup_slack | at least 0 ns | 2.959 | 2.9593 to 2.9593 | 2.9593 (tt) | RTL | met |
 | flow_hold_slack | at least 0 ns | 0.1556 | 0.1556 to 0.1556 | 0.1556 (tt) | RTL | met |
 | flow_violations | at most 0 | 0 | 0 to 0 | 0 (tt) | RTL | met |
-| temperature_distance_stretch | at most 5 % | 0 to 2.344 | 0 to 2.344 | 2.344 (tt vdd=1.8 sample 1) | extracted core | met (stretch) |
-| noise_distance_stretch | at most 2 % | 3.439 to 3.461 | 2.829 to 3.461 | 3.461 (tt sample 2) | model | missed (stretch) |
-| first_read_rail | at least 95 % | 100 to 100 | 99.9 to 100 | 99.9 (sf sample 2) | extracted core | met |
-| turn_off_overshoot | at most 50 mV | 0 to 0.285 | 0 to 21.69 | 21.69 (fs sample 1) | extracted core | met |
-| ramp_time | at least 0.5, at most 2 us | 0.9389 to 0.9696 | 0.7079 to 1.456 | 0.7079 (ff sample 1) | extracted core | met |
-| wake_lead | at least 200 ns | 909 to 962.1 | 348.7 to 1252 | 348.7 (ss sample 2) | extracted core | met |
-| cell_offset_to_noise | at least 10 | 12.94 to 14.12 | 12.94 to 14.12 | 12.94 (tt sample 1) | schematic | met |
-| cell_sign_match | at least 95 % | 100 | 95.31 to 100 | 95.31 (sf sample 1) | schematic | met |
+| temperature_distance_stretch | at most 5 % | 1.172 to 2.734 | 1.1719 to 2.7344 | 2.7344 (tt vdd=1.8 sample 1) | extracted core | met |
+| noise_distance_stretch | at most 2 % | 3.439 to 3.461 | 2.829 to 3.4606 | 3.4606 (tt sample 2) | model | missed (stretch) |
+| first_read_rail | at least 95 % | 100 to 100 | 99.894 to 100.01 | 99.894 (sf sample 2) | extracted core | met |
+| turn_off_overshoot | at most 50 mV | 0 to 0.469 | 0 to 19.697 | 19.697 (fs sample 1) | extracted core | met |
+| ramp_time | at least 0.5, at most 2 us | 0.9393 to 0.97 | 0.7083 to 1.456 | 0.7083 (ff sample 1) | extracted core | met |
+| wake_lead | at least 200 ns | 909 to 961.9 | 348.56 to 1253 | 348.56 (ss sample 2) | extracted core | met |
+| cell_offset_to_noise | at least 10 | 12.94 to 14.12 | 12.936 to 14.125 | 12.936 (tt sample 1) | schematic | met |
+| cell_sign_match | at least 95 % | 100 | 95.312 to 100 | 95.312 (sf sample 1) | schematic | met |
 | system_function | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
 | system_count | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
 | system_health | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
-| system_energy | at most 240 pJ | 92.84 to 96.44 | 92.84 to 96.44 | 96.44 (tt sample 1) | extracted core | met |
-| agreement_sign_match | at least 95 % | 98.83 | 98.83 to 98.83 | 98.83 (tt vdd=1.8 sample 1) | extracted core | met |
-| agreement_flips_missed | at most 4 | 1 to 4 | 1 to 4 | 4 (tt vdd=1.8 sample 1) | extracted core | met |
-| cell_sign_match_array | at least 95 % |  | 96.88 to 100 | 96.88 (sf sample 1) | schematic | met |
-| model_ones_fraction | at least 40, at most 60 % | 50.19 to 55.14 | 50.19 to 55.14 | 55.14 (tt sample 2) | model | met |
+| system_energy | at most 240 pJ | 78.24 to 81.31 | 78.239 to 81.307 | 81.307 (tt sample 1) | extracted core | met |
+| agreement_sign_match | at least 95 % | 97.27 to 99.61 | 97.266 to 99.609 | 97.266 (tt vdd=1.8 sample 2) | extracted core | met |
+| agreement_flips_missed | at most 4 | 5 to 6 | 5 to 6 | 6 (tt vdd=1.8 sample 1) | extracted core | missed |
+| cell_sign_match_array | at least 95 % |  | 96.875 to 100 | 96.875 (sf sample 1) | schematic | met |
+| model_ones_fraction | at least 40, at most 60 % | 50.19 to 55.14 | 50.193 to 55.139 | 55.139 (tt sample 2) | model | met |
 | cell_held_imbalance | at most 1 mV | 0 | 0 to 0 | 0 (tt sample 1) | schematic | met |
-| cell_skew | at most 1 mV | 0.0001213 | 6.046e-06 to 0.002429 | 0.002429 (sf) | schematic | met |
-| remanence_kick | at most 1 mV | 4.134e-08 | 2.519e-08 to 2.995e-07 | 2.995e-07 (ss) | schematic | met |
-| read_phase_gap | at least 0.3 ns | 0.5678 | 0.395 to 0.808 | 0.395 (fs) | schematic | met |
-| bitline_swing | at most 5 ns | 0.4215 | 0.3454 to 0.6352 | 0.6352 (ss) | schematic | met |
+| cell_skew | at most 1 mV | 0.0001213 | 6.0462e-06 to 0.0024289 | 0.0024289 (sf) | schematic | met |
+| remanence_kick | at most 1 mV | 4.134e-08 | 2.5192e-08 to 2.9947e-07 | 2.9947e-07 (ss) | schematic | met |
+| read_phase_gap | at least 0.3 ns | 0.5674 | 0.3919 to 0.7781 | 0.3919 (fs) | schematic | met |
+| bitline_swing | at most 5 ns | 0.4534 | 0.35605 to 0.6682 | 0.6682 (ss) | schematic | met |
 | read_path_function | at most 0 | 0 | 0 to 0 | 0 (tt) | schematic | met |
-| keeper_droop | at most 100 mV |  | 26.05 to 33.71 | 33.71 (fs temp=85) | schematic | met |
+| keeper_droop | at most 100 mV |  | 18.043 to 18.423 | 18.423 (ff temp=85) | schematic | met |
 | keeper_hold | at most 0 |  | 0 to 0 | 0 (ff temp=85) | schematic | met |
-| keeper_pull | at most 5 ns | 0.4851 | 0.3604 to 0.8244 | 0.8244 (ss) | schematic | met |
-| hg_pullup | at most 5 ns | 2.141 to 2.209 | 1.626 to 3.746 | 3.746 (ss sample 1) | extracted core | met |
-| hg_undershoot | at most 200 mV | 65.59 to 68.11 | 15.16 to 106.3 | 106.3 (ff sample 1) | extracted core | met |
-| turnon_kick | at most 50 mV | 10.15 to 10.47 | 8.591 to 12.46 | 12.46 (fs sample 2) | extracted core | met |
-| wake_release | at most 20 ns | 1.652 to 1.685 | 1.146 to 2.913 | 2.913 (ss sample 2) | extracted core | met |
-| wake_second_ramp | at least 95 % | 97.75 to 98.41 | 97.35 to 98.62 | 97.35 (ff sample 1) | extracted core | met |
-| ramp_bias_energy | at most 20 pJ | 8.587 to 9.178 | 8.587 to 9.178 | 9.178 (tt sample 2) | extracted core | met |
-| ramp_phase_margin | at least 45 deg | 91.22 to 91.56 | 90.7 to 101 | 90.7 (ss sample 2) | extracted core | met |
-| core_discharge (hakpuf_core) | at most 100 mV | 0.02688 | 0.01502 to 0.02879 | 0.02879 (ss) | extracted core | met |
-| core_skew (hakpuf_core) | at most 1 mV | 1.715 | 0.5861 to 2.088 | 2.088 (ss) | extracted core | missed |
+| keeper_pull | at most 5 ns | 0.4953 | 0.36867 to 0.77557 | 0.77557 (ss) | schematic | met |
+| hg_pullup | at most 5 ns | 2.09 to 2.161 | 1.617 to 3.655 | 3.655 (ss sample 1) | extracted core | met |
+| hg_undershoot | at most 200 mV | 125.9 to 131.4 | 43.061 to 189.57 | 189.57 (ff sample 1) | extracted core | met |
+| turnon_kick | at most 50 mV | 10.19 to 10.53 | 8.6126 to 12.518 | 12.518 (fs sample 2) | extracted core | met |
+| wake_release | at most 20 ns | 1.634 to 1.66 | 1.164 to 2.83 | 2.83 (ss sample 2) | extracted core | met |
+| wake_second_ramp | at least 95 % | 97.74 to 98.4 | 97.322 to 98.608 | 97.322 (ff sample 1) | extracted core | met |
+| ramp_bias_energy | at most 20 pJ | 8.592 to 9.205 | 8.5922 to 9.2055 | 9.2055 (tt sample 2) | extracted core | met |
+| ramp_phase_margin | at least 45 deg | 91.22 to 91.57 | 90.709 to 92.779 | 90.709 (ss sample 2) | extracted core | met |
+| core_discharge (hakpuf_core) | at most 100 mV | 0.02807 | 0.017351 to 0.028068 | 0.028068 (tt) | extracted core | met |
+| core_skew (hakpuf_core) | at most 1 mV | 0.1571 | 0.061909 to 0.22617 | 0.22617 (ss) | extracted core | met |
 
-That run ended in `SIGNOFF PASS` for `signoff/hakpuf.toml` and in
-`SIGNOFF OPEN` for `signoff/hakpuf_core.toml`, with exit 0. The one open
-row is core_skew, the drawn cell's systematic offset, 1.71 mV at tt and
-2.09 mV at ss against 1 mV after four recorded sizings of its balance pads
-(`doc/failures.rst`). The stretch row noise_distance_stretch is missed at
-every corner (2.8 to 3.5 % from the model against 2 %), and is printed
-without gating. The four planted faults were caught: the DIS-driver slip by
-the discharge row, the doubled keeper PMOS by model_ones_fraction, the
-off-time count one short by sequencer_bench, and the missing DIS via by
-LVS. The system bench ran the sequencer's RTL through d_cosim with the
-whole macro at tt. Its 256 identity bits matched the settled cells for
-both seeds, the health flag stayed clear, and it used 92.8 to 96.4 pJ from
-PWR rising to 500 ns after PWR falls, against 110.6 to 115.0 pJ composed by
-the readout bench, whose fixed schedule keeps PWR high longer.
+That run ended in `SIGNOFF OPEN` for `signoff/hakpuf.toml` and in
+`SIGNOFF PASS` for `signoff/hakpuf_core.toml`, with exit 0. The one open
+row is agreement_flips_missed. Since the drawn cell was balanced, the
+array flips 10 and 7 cells between temperatures (seeds 1 and 2) where it
+flipped 3 and 4 before, and the model's tied-ramp offsets flip 4 and 2 of
+them, so 6 and 5 flips are missed against a limit of 4 (`signoff/pending`).
+The locked agreement row, model_agreement, is met at 0.78 to 1.17 points
+against 4. core_skew, the drawn cell's systematic offset, is met at
+0.16 mV at tt and 0.23 mV at ss after the Q strap and the QB pad were
+resized (`doc/failures.rst`). The stretch row noise_distance_stretch is
+missed at every corner (2.8 to 3.5 % from the model against 2 %), and is
+printed without gating. The four planted faults were caught: the DIS-driver slip by the discharge row, the doubled keeper PMOS by model_ones_fraction, the off-time count one short by sequencer_bench, and the missing DIS via by LVS. The system bench ran the sequencer's RTL
+through d_cosim with the whole macro at tt. Its 256 identity bits matched
+the settled cells for both seeds, the health flag stayed clear, and it
+used 78.2 to 81.3 pJ from PWR rising to 500 ns after PWR falls, against
+84.7 to 87.9 pJ composed by the readout bench, whose fixed schedule keeps
+PWR high longer.
 
 The readout on the schematic core at every corner (`make readout-schematic
 JOBS=6`, seeds 1 and 2, 13 minutes on 8 cores) read every bit correctly at
@@ -165,11 +168,11 @@ The two commands below do all the set-up on a fresh machine.
 
 `make` runs seeds 1 and 2 of the readout at tt side by side, because
 signoff draws mismatch two seeds at a time, and shows seed 1. At commit
-f432a2f it took 10 min 34 s of wall time and 1,250 s of CPU on 8 cores
-while other simulations ran, with a peak of 3.12 GB, and printed identity
-3652995f40772df039795eb08d70278b8dd6d35d61f27490b109247039c0a34e, ones
-fraction 47.7 % and energy 110.2 pJ. The HG follower added after that run
-moves the energy to 115.0 pJ (section 2).
+2f66354 it took 9 min 17 s of wall time and 1,080 s of CPU on 8 cores
+while the CI run of section 2 ran beside it, with a peak of 3.14 GB, and
+printed identity
+f324c2c3a77ec7407d519dfc4be4a6f7ee37b7ac5e1d043c26e4b102b7758ffe, ones
+fraction 55.1 % and energy 87.9 pJ.
 
 Both create a Python environment in `build/venv` on first use. `.ci/run`
 installs the Debian packages that they need and runs `make test`. The runs
@@ -221,31 +224,38 @@ also chose the minimum size.
 
 ## 5 Simulation cost
 
-The CPU and memory figures of the first four lines below were measured at
-commit 9c41d2e with `/usr/bin/time -v` around `signoff sim
-signoff/hakpuf.toml BENCH --corner CORNER --samples 2 -j 2`, so two runs
-went at once, on a machine that ran nothing else except two core_skew
-simulations during part of the readout runs. The CPU figure is the user and
-system time of the whole command over the runs it made, so it includes the
-netlist extraction that each command makes once. The readout at tt adds two
-short idle-clock runs that the other corners do not make.
+The CPU and memory figures below were measured with `/usr/bin/time -v`
+around `signoff sim signoff/hakpuf.toml BENCH --corner CORNER --samples 2
+-j 2`, so two runs went at once, on an 8-core machine that also ran other
+simulations. The CPU figure is the user and system time of the whole
+command over the runs it made, so it includes the netlist extraction that
+each command makes once. Lines marked earlier were measured on another
+machine of the same kind before the last release's changes.
 
 | run | budget | CPU per run | peak memory |
 |---|---|---|---|
-| one power-up of the extracted core, to WAKE plus 10 cycles, tt | 45 s | about 94 s (six power-ups in 567 s) | 3.08 GB |
-| one power-up of the extracted core, to WAKE plus 10 cycles, ss | 70 s | about 108 s (six power-ups in 646 s) | 3.07 GB |
-| one readout run, extracted core, tt | 450 s | about 676 s (two runs in 1351 s) | 3.12 GB |
-| one readout run, extracted core, ss | 550 s | about 430 s (two runs in 861 s) | 3.11 GB |
-| ramp bench, two power-ups in one run, tt | | about 279 s | 2.70 GB |
-| uniqueness, two macros, tt | | about 375 s | 6.19 GB |
-| cell_ratio ramp deck (three 64-cell ramps), ff, gear | | 644 s (589 s with trapezoidal integration), two runs at once on an idle machine | 2.48 GB |
-| model bench, 64 cells at three temperatures and the noise deck, tt | | about 43 s (two runs in 86 s), two runs at once, commit 10c5318 | 0.66 GB |
-| agreement bench, 256 cells free and tied at three temperatures, tt | | about 400 s (two runs in 799 s), one run at a time on a loaded machine | 3.08 GB |
-| system bench, sequencer RTL with the macro, tt, seed 2 | | about 1,046 s, on a loaded machine | 3.16 GB |
-| sequencer flow, synthesis to routing and timing | | 414 s | 0.71 GB |
+| one power-up of the extracted core, to WAKE plus 10 cycles, tt | 45 s | about 67 s (six power-ups in 404 s, commit a81015a) | 3.08 GB |
+| one power-up of the extracted core, to WAKE plus 10 cycles, ss | 70 s | not measured again (about 108 s earlier) | 3.07 GB |
+| one readout run, extracted core, tt | 450 s | about 535 s (two runs in 1,073 s, the main job of section 3 at commit 2f66354, with the CI run beside it) | 3.14 GB |
+| one readout run, extracted core, ss | 550 s | not measured again (about 430 s earlier, without the second power-up) | 3.11 GB |
+| system bench, sequencer RTL with the macro, tt | | about 425 s (two runs in 851 s, commit a81015a) | 3.15 GB |
+| cell_ratio, 64 tied cells beside 192 free ones, sf | | about 98 s (two runs in 197 s) | 2.48 GB |
+| ramp bench, two power-ups in one run, tt | | about 279 s earlier | 2.70 GB |
+| uniqueness, two macros, tt | | about 375 s earlier | 6.19 GB |
+| model bench, 64 cells at three temperatures and the noise deck, tt | | about 43 s earlier | 0.66 GB |
+| agreement bench, 256 cells free and tied at three temperatures, tt | | about 400 s earlier | 3.08 GB |
+| sequencer flow, synthesis to routing and timing | | 414 s earlier | 0.71 GB |
 
-The ramp and uniqueness lines were measured earlier on a machine running
-other simulations beside them. Only the readout at ss meets its budget.
+The power-up misses its budget. One power-up is about 1,400 time points
+at the 1 ns maximum step, at two to three and a half Newton iterations
+each, and every iteration evaluates the 3,330 BSIM4 devices of the core and
+those of the other blocks, whose kit models
+give each device internal body nodes (about 16,600 equations). The budget
+would need a coarser step, which flips late cells (`doc/failures.rst`), or
+a cheaper device model than the kit's. KLU is used (section 5.1). Device
+bypass (`option bypass=1`) cut the clocked parts of a readout run by a
+sixth to a third but not its ramp, and flipped one cell of 512, so it is
+not used (`doc/failures.rst`).
 
 `make test` runs as many simulations at once as the free memory allows for
 the two uniqueness runs and one macro for every other run (`JOBS` in the
@@ -253,18 +263,24 @@ Makefile), which gives four on a 24 GB machine. Six at once ran out of
 memory in runs beside each other while the benches were being brought up.
 
 The whole CI run of section 2 (`HOME=$(mktemp -d) /usr/bin/time -v bash
-.ci/run` in a clean clone of 05d5689, 8 cores, four simulations at once)
-took 1 h 24 min 40 s and 288 CPU-minutes (17,002 s user and 253 s system),
-against the 240 CPU-minute budget and the 30-minute aim. The spec check of
-`signoff/hakpuf.toml` took 3,978 s, its faults 907 s and the whole of
-`signoff/hakpuf_core.toml` about 3 minutes. Two simulations at once on a
-2-core machine would need about 144 minutes, over the 120-minute CI limit.
-The largest run held 6.20 GB. The earlier CI run of commit 9c41d2e took
-328 CPU-minutes. Since then the cell rows moved from ten cell_ratio runs
-(about 650 s each) to the model bench (about 45 s each) with two
-cell_ratio runs kept at sf, and the model, agreement, system, sequencer
-and flow benches were added. The missed budgets stand in
-`signoff/pending`.
+.ci/run` in a clean clone of 2f66354, 8 cores, four simulations at once)
+took 1 h 22 min 51 s and 276 CPU-minutes (16,330 s user and 254 s system),
+against the 240 CPU-minute budget and the 30-minute aim, and exited 0. For
+about a quarter of its spec check, other simulations ran beside it (the
+keeper and readpath crossings and the main job), which slows runs through
+shared memory. The spec check of `signoff/hakpuf.toml` took 3,742 s, its
+faults 1,017 s and the whole of `signoff/hakpuf_core.toml` about 3 minutes.
+The largest run held 6.21 GB. Summed from the run folders' file times, the
+readout runs took 83 minutes, the power-ups 42, the system bench 20, the
+discharge and ramp_loop runs 18 each, and the planted DIS-driver fault,
+which reruns the discharge row at every corner one run at a time, about
+18. Two simulations at once on a 2-core machine would need about 138
+minutes, over the 120-minute CI limit. The CI run of commit 05d5689 on an
+earlier machine took 288 CPU-minutes. Since then the ramp bench's rows
+moved to the readout bench, which now also makes the second power-up, the
+read clock runs only around the reads and is gated by REN, and the
+cell_ramp deck stops its ramps once the cells have decided
+(`doc/failures.rst`). The missed budgets stand in `signoff/pending`.
 
 ### 5.1 KLU
 
@@ -338,7 +354,7 @@ linear in the conductance, and its drift of tens of mV would set sigma_d
 alone. `within_cells_pct` takes the per-cell form over every cell instead,
 as a check.
 
-The CI run of section 2 (commit 05d5689, with the HG follower of
+The CI run of section 2 (commit 2f66354, with the HG follower of
 `doc/failures.rst`) gave a within-class distance of 3.2 to 4.6 % and a
 noise-only distance of 2.8 to 3.5 % over the corners. The tables below
 were made before the HG follower was added.
