@@ -266,9 +266,9 @@ The whole CI run of section 2 (`HOME=$(mktemp -d) /usr/bin/time -v bash
 .ci/run` in a clean clone of 2f66354, 8 cores, four simulations at once)
 took 1 h 22 min 51 s and 276 CPU-minutes (16,330 s user and 254 s system),
 against the 240 CPU-minute budget and the 30-minute aim, and exited 0. For
-about a quarter of its spec check, other simulations ran beside it (the
-keeper and readpath crossings and the main job), which slows runs through
-shared memory. The spec check of `signoff/hakpuf.toml` took 3,742 s, its
+24 minutes of its 62-minute spec check and part of its faults, other
+simulations ran beside it (the keeper and readpath crossings and the main
+job), which slows runs through shared memory. The spec check of `signoff/hakpuf.toml` took 3,742 s, its
 faults 1,017 s and the whole of `signoff/hakpuf_core.toml` about 3 minutes.
 The largest run held 6.21 GB. Summed from the run folders' file times, the
 readout runs took 83 minutes, the power-ups 42, the system bench 20, the
