@@ -491,3 +491,20 @@ tt, seeds 1 and 2. The ramp took as long as before (50 s against 51 s to
 1 us), the clocked idle cycles and the reads about a sixth to a third less
 (43 s against 59 s, 127 s against 152 s), and one cell of seed 2 powered up
 the other way, with the ramp time 0.5 % longer. Bypass is not used.
+
+Flips missed by the model after the cell balance
+------------------------------------------------
+
+Symptom: in the CI run of commit 2f66354 the row agreement_flips_missed
+gave 6 and 5 (seeds 1 and 2) against at most 4, where it had given 1 to 4.
+
+Cause: after the Q strap and the QB pad were resized for core_skew, the
+extracted array flips 10 and 7 cells between -40, 25 and 85 C at tt,
+against 3 and 4 before, with temperature distances of 1.2 to 2.7 %. The
+model's tied-ramp offsets flip 4 of the 10 and 2 of the 7. The row's limit
+came from a sign match of at least 98.4 % at each temperature, and the sign
+match at 85 C is now 98.0 and 97.3 %, so more of the flipping cells lie
+where the tied ramp's sign is wrong. The locked row model_agreement holds
+at 0.78 to 1.17 points.
+
+Fix: none yet. The row stands in ``signoff/pending``.

@@ -109,23 +109,25 @@ simulates schematics only, or comes from the model or the RTL.
 | core_discharge (hakpuf_core) | at most 100 mV | 0.02807 | 0.017351 to 0.028068 | 0.028068 (tt) | extracted core | met |
 | core_skew (hakpuf_core) | at most 1 mV | 0.1571 | 0.061909 to 0.22617 | 0.22617 (ss) | extracted core | met |
 
-That run ended in `SIGNOFF OPEN` for `signoff/hakpuf.toml` and in
-`SIGNOFF PASS` for `signoff/hakpuf_core.toml`, with exit 0. The one open
-row is agreement_flips_missed. Since the drawn cell was balanced, the
-array flips 10 and 7 cells between temperatures (seeds 1 and 2) where it
-flipped 3 and 4 before, and the model's tied-ramp offsets flip 4 and 2 of
-them, so 6 and 5 flips are missed against a limit of 4 (`signoff/pending`).
-The locked agreement row, model_agreement, is met at 0.78 to 1.17 points
-against 4. core_skew, the drawn cell's systematic offset, is met at
-0.16 mV at tt and 0.23 mV at ss after the Q strap and the QB pad were
-resized (`doc/failures.rst`). The stretch row noise_distance_stretch is
-missed at every corner (2.8 to 3.5 % from the model against 2 %), and is
-printed without gating. The four planted faults were caught: the DIS-driver slip by the discharge row, the doubled keeper PMOS by model_ones_fraction, the off-time count one short by sequencer_bench, and the missing DIS via by LVS. The system bench ran the sequencer's RTL
-through d_cosim with the whole macro at tt. Its 256 identity bits matched
-the settled cells for both seeds, the health flag stayed clear, and it
-used 78.2 to 81.3 pJ from PWR rising to 500 ns after PWR falls, against
-84.7 to 87.9 pJ composed by the readout bench, whose fixed schedule keeps
-PWR high longer.
+That run ended in `SIGNOFF OPEN` for `signoff/hakpuf.toml` and in `SIGNOFF
+PASS` for `signoff/hakpuf_core.toml`, with exit 0. The one open row is
+agreement_flips_missed. Since the drawn cell was balanced, the array flips
+10 and 7 cells between temperatures (seeds 1 and 2) where it flipped 3 and
+4 before, and the model's tied-ramp offsets flip 4 and 2 of them, so 6 and
+5 flips are missed against a limit of 4 (`signoff/pending`). The locked
+agreement row, model_agreement, is met at 0.78 to 1.17 points against 4.
+core_skew, the drawn cell's systematic offset, is met at 0.16 mV at tt and
+0.23 mV at ss after the Q strap and the QB pad were resized
+(`doc/failures.rst`). The stretch row noise_distance_stretch is missed at
+every corner (2.8 to 3.5 % from the model against 2 %), and is printed
+without gating. The four planted faults were caught: the DIS-driver slip
+by the discharge row, the doubled keeper PMOS by model_ones_fraction, the
+off-time count one short by sequencer_bench, and the missing DIS via by
+LVS. The system bench ran the sequencer's RTL through d_cosim with the
+whole macro at tt. Its 256 identity bits matched the settled cells for
+both seeds, the health flag stayed clear, and it used 78.2 to 81.3 pJ from
+PWR rising to 500 ns after PWR falls, against 84.7 to 87.9 pJ composed by
+the readout bench, whose fixed schedule keeps PWR high longer.
 
 The readout on the schematic core at every corner (`make readout-schematic
 JOBS=6`, seeds 1 and 2, 13 minutes on 8 cores) read every bit correctly at
