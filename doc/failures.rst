@@ -503,8 +503,9 @@ extracted array flips 10 and 7 cells between -40, 25 and 85 C at tt,
 against 3 and 4 before, with temperature distances of 1.2 to 2.7 %. The
 model's tied-ramp offsets flip 4 of the 10 and 2 of the 7. The row's limit
 came from a sign match of at least 98.4 % at each temperature, and the sign
-match at 85 C is now 98.0 and 97.3 %, so more of the flipping cells lie
-where the tied ramp's sign is wrong. The locked row model_agreement holds
-at 0.78 to 1.17 points.
+match at 85 C is now 98.0 and 97.3 % (5 and 7 cells), so that premise no
+longer holds. Which of the missed flips are sign misses of the tied ramp
+was not examined. The locked row model_agreement holds at 0.78 to
+1.17 points.
 
 Fix: none yet. The row stands in ``signoff/pending``.
