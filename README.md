@@ -293,8 +293,8 @@ without KLU that `make klu-check` writes, against the same decks with KLU
 predate the changes of the last release (drawn-cell balance, gated read
 clock, readout schedule), except the readout lines, which were run both
 ways with `signoff sim` at commit f7bb675, before the read clock was gated.
-The uniqueness deck was not run without KLU, so its comparison is still
-open.
+The uniqueness deck was run without KLU at commit 4fdb41e (the circuits of
+2f66354) against the CI run of section 2.
 
 | deck | figure | without KLU | with KLU |
 |---|---|---|---|
@@ -316,6 +316,9 @@ open.
 | readout | ramp_us, seeds 1 and 2 | 0.9224, 0.9700 | 0.9393, 0.9700 |
 | readout | energy_pj, seeds 1 and 2 | 113.683, 109.685 | 113.392, 109.687 |
 | readout | bit_errors, seeds 1 and 2 | 0, 0 | 0, 0 |
+| uniqueness | bits that differ, both dies, seeds 1 and 2 | 0, 0 | |
+| uniqueness | between_pct, seeds 1 and 2 | 50.39, 49.61 | 50.39, 49.61 |
+| uniqueness | CPU of both runs | 1,402 s | about 512 s |
 
 Every judged figure of the earlier decks agrees to four digits. In the
 readout of seed 1 one cell powers up the other way without KLU, and the
