@@ -74,13 +74,17 @@ model-repeat: $(PYTHON)
 
 # The schematic readout at every corner, kept beside the extracted one in CI.
 # The deck probes cell nets by their extracted names, so a renamed copy runs.
+# signoff/schematic/readout.toml judges the energy at tt and the bits at
+# every corner, each on its own bench of that copy.
 SCHEMATIC := build/readout_schematic
 
 readout-schematic: $(PYTHON)
 	mkdir -p $(SCHEMATIC)
 	sed 's/}_q)/}.q)/g; s/}_qb)/}.qb)/g' benches/readout.sp >$(SCHEMATIC)/readout.sp
-	sed 's|benches/readout.sp|$(SCHEMATIC)/readout.sp|' signoff/hakpuf.toml >$(SCHEMATIC)/hakpuf.toml
-	signoff sim $(SCHEMATIC)/hakpuf.toml readout --schematic --corner tt,ss,ff,sf,fs --samples 2 -j $(JOBS) --out $(SCHEMATIC)/run
+	signoff sim signoff/schematic/readout.toml readout_typical --schematic --corner tt \
+	    --samples 2 -j $(JOBS) --out $(SCHEMATIC)/typical
+	signoff sim signoff/schematic/readout.toml readout_corners --schematic --corner ss,ff,sf,fs \
+	    --samples 2 -j $(JOBS) --out $(SCHEMATIC)/corners
 
 # ramp, discharge and cell_ramp draw mismatch, so they run with two samples.
 # With --samples the tool also draws samples for a bench whose rows have none,
