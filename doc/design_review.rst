@@ -8,10 +8,14 @@ Design review
 The architecture was reviewed against the specification before design work,
 and a second reading of the plan added five cases (R1 to R5). Findings 14 to 21
 come from a review of the first cut, by reading its netlists and running its
-short benches, and findings 22 to 27 from a reading of the changed plan. The table
-gives each failing case in short, its severity, the fix or the reason for
-none, and the test or run that covers it. A case that is covered only in
-part stands in ``signoff/pending``.
+short benches, and findings 22 to 27 from a reading of the changed plan.
+Findings 28 to 35 come from a review of release 0.3 by a clean-clone CI run
+and short runs of its benches, and findings 36 to 40 from a reading of the
+plan for the releases after it. The table gives each failing case in short,
+its severity, the fix or the reason for none, and the test or run that
+covers it. A case that is covered only in part stands in
+``signoff/pending``, and a finding whose fix belongs to a later release is
+marked open with that release.
 
 .. list-table::
    :header-rows: 1
@@ -259,6 +263,117 @@ part stands in ``signoff/pending``.
      - Row cell_offset_to_noise; ``doc/reset_noise.rst``. The model
        carries both noise parts (rows within_class_model and
        noise_distance_stretch).
+   * - 28
+     - A whole sign-off took 242 to 276 CPU-minutes, about 125 to 140
+       minutes with two runs at once on a 2-core machine, against the
+       120-minute CI limit. The readout simulated about 1 us between WAKE
+       and a fixed first read and 1 us of off time before a second
+       power-up, all at the 1 ns step.
+     - high
+     - Reads start at WAKE plus 10 cycles through a schedule computed
+       from WAKE, and the readout ends 50 ns after PWR falls except at tt.
+       The turn-off and second power-up moved to the discharge deck. The
+       identity benches end once every cell has resolved. The costly
+       short benches were measured and cut.
+     - The CPU ledger of ``README.md`` from one clean-clone run under
+       180 CPU-minutes. Project row resolved_changes (readout bench, every
+       corner) holds the early end of the identity benches.
+   * - 29
+     - The noise-only distance is 2.8 to 3.5 % at every corner against the
+       2 % stretch row, and the keeper sweep cannot find a better ratio.
+     - high
+     - Open, release 0.5: matched node capacitors on Q and QB, sized for a
+       noise-only distance of at most 1.5 % with the drawn wiring counted.
+     - Row noise_distance_stretch, printed at every corner and listed in
+       ``signoff/pending`` (noise_stretch).
+   * - 30
+     - The model's noise cell holds the schematic's 1.9 fF storage nodes,
+       while the drawn cell's hold 3.3 to 3.6 fF.
+     - medium
+     - Open, release 0.5: the noise taken with the drawn cell's node
+       capacitance, printed by the model bench.
+     - Listed in ``signoff/pending`` (noise_stretch).
+   * - 31
+     - agreement_flips_missed was 6 and 5 against 4, because the model's
+       offsets were taken at one deciding rail.
+     - medium
+     - The model and agreement benches weight each cell's tied offset over
+       its regeneration, as the core_skew bench does.
+     - Row agreement_flips_missed (agreement bench, tt, seeds 1 and 2).
+   * - 32
+     - ``make readout-schematic`` last ran before the HG follower and NEUT,
+       and exited 1 because the energy row had no figure away from tt.
+       The ramp and discharge crossings predate the drawn cell's balance.
+     - medium
+     - The target judges energy at tt and the bits at every corner, on two
+       benches of one renamed deck (``signoff/schematic/readout.toml``).
+       The crossings are open for release 0.5, on its final design.
+     - The recorded run in ``README.md``, section 2.
+   * - 33
+     - The keeper-width fault said that XMP1 is drawn wider, while it
+       changes only the schematic.
+     - low
+     - The patch's comment says schematic.
+     - Reading ``tests/faults/keeper_width.patch``.
+   * - 34
+     - The main job took 7 to 9 minutes, two readout runs of 4.7 us each.
+     - low
+     - The shorter readout schedule of finding 28.
+     - The timed ``make`` in ``README.md``, section 3.
+   * - 35
+     - A mask from repeated power-ups at 25 C misses the bits that
+       temperature moves, because their drift exceeds the noise.
+     - medium
+     - Open. Release 0.5 puts the node capacitors' far plates on the lines
+       SQ and SQB, and release 0.7 adds the margin driver and the enroll
+       mode.
+     - The enroll rows of release 0.7.
+   * - 36
+     - A margin read towards 1 would raise the health flag on a healthy
+       die, and a health count on the plain read alone would miss a dead
+       margin driver.
+     - high
+     - Open, release 0.7: health on the plain read, and a margin check
+       with its own flag.
+     - Sequencer bench cases of release 0.7.
+   * - 37
+     - The row wake_second_ramp kept the readout's second power-up at every
+       corner, as large as the margin to the CPU budget.
+     - high
+     - The turn-off and second power-up run in the discharge deck, from a
+       powered checkerboard through the least off time of 25 cycles.
+       Each release keeps a per-bench ledger.
+     - Rows discharge, turn_off_overshoot, hg_pullup, hg_undershoot,
+       wake_release and wake_second_ramp on the discharge bench at every
+       corner; the ledger of ``README.md``.
+   * - 38
+     - With the storage nodes on the capacitors' top plates, a metal 5
+       strap or an integrator's route over the macro would add skew and
+       kick that no extraction of a leaf block sees.
+     - high
+     - Open. Release 0.5 puts Q and QB on the bottom plates under SQ and
+       SQB, and release 0.8 obstructs every metal over the core in the
+       LEF and extracts the top's routes.
+     - core_skew with a metal 5 strap (release 0.5); the LEF test
+       (release 0.8).
+   * - 39
+     - SQ and SQB couple the deciding cells through the margin switches
+       and push the undecided cells towards the majority.
+     - high
+     - Open, release 0.7: each line's impedance to VSS about 40 ohm or
+       less while the cells decide, and the model bench's lines loaded by
+       the other 192 capacitors.
+     - The largest SQ - SQB printed by the powerup and readout benches
+       (release 0.7).
+   * - 40
+     - The regeneration weighting takes Cd = 2 fF as a constant, which the
+       node capacitors would make several-fold wrong.
+     - medium
+     - Each weighting bench measures its own node capacitance and prints
+       its weighted rail beside the rail where its free cells reach 50 mV
+       of abs(Q - QB).
+     - The model, agreement and core_skew benches' printed node
+       capacitance and rails.
    * - R1
      - After a read WAKE floated high, so a request 1 us later would read
        during the new ramp.
