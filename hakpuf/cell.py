@@ -8,6 +8,8 @@ import os
 import subprocess
 import sys
 
+import numpy as np
+
 from . import bits
 from .bench import exit_status, first_crossing, figure, parse_row, read_text
 from .bits import ReadError
@@ -15,6 +17,8 @@ from .bits import ReadError
 DECIDE_LEVEL = 0.05
 TIE_STEP = 1e-3
 RELEASE_SHARE = 0.05
+PULSE_GUARD = 1e-9
+PULSE_TOLERANCE = 1e-3
 
 
 # ---------------------------------------------------------------------------
@@ -171,32 +175,173 @@ def read_supply(path):
     return vdd
 
 
-def read_ramps(folder, free_name, tied_names, cells, free_vectors=("v(vpuf)", "v(dis)")):
-    """The free power-up table and the tied-ramp tables of a run folder."""
+def read_ramps(folder, free_name, tied_names, cells, free_vectors=("v(vpuf)", "v(dis)"),
+               pulsed=False):
+    """The free power-up table and the tied-ramp tables of a run folder.
+
+    With pulsed set, the last tied table also carries the tie voltage.
+    """
     free = parse_table(read_text(os.path.join(folder, free_name)),
                        list(free_vectors) + [f"d{index}" for index in range(cells)])
     ties = [f"i(vt{index})" for index in range(cells)]
-    tied = [parse_table(read_text(os.path.join(folder, name)), ["v(vpuf)"] + ties)
-            for name in tied_names]
+    tied = []
+    for number, name in enumerate(tied_names, start=1):
+        vectors = ["v(vpuf)"] + (["tie"] if pulsed and number == len(tied_names) else []) + ties
+        tied.append(parse_table(read_text(os.path.join(folder, name)), vectors))
     return free, tied
 
 
-def decisions(free, tied, cells, vdd):
-    """Deciding rail, decision window, tie currents, offsets and residues of the cells."""
+def free_decisions(free, cells, vdd):
+    """Deciding rail, decision window and release residues of the free cells."""
     times = free["time"]
     imbalances = [free[f"d{index}"] for index in range(cells)]
     rail = deciding_rail(times, free["v(vpuf)"], imbalances)
-    currents = [tie_currents_at(run["time"], run["v(vpuf)"],
-                                [run[f"i(vt{index})"] for index in range(cells)], rail)
-                for run in tied]
     return {
         "imbalances": imbalances,
         "rail": rail,
         "window": decision_window(times, free["v(dis)"], free["v(vpuf)"], rail, vdd),
-        "conductances": tie_conductances(*currents),
-        "offsets": tied_offsets(*currents),
         "residues": release_residues(times, free["v(dis)"], imbalances, vdd),
     }
+
+
+def decisions(free, tied, cells, vdd):
+    """Free decisions, with tie conductances and offsets at the deciding rail."""
+    run = free_decisions(free, cells, vdd)
+    currents = [tie_currents_at(table["time"], table["v(vpuf)"],
+                                [table[f"i(vt{index})"] for index in range(cells)], run["rail"])
+                for table in tied]
+    run.update(conductances=tie_conductances(*currents), offsets=tied_offsets(*currents))
+    return run
+
+
+# ---------------------------------------------------------------------------
+# Offsets weighted over the regeneration
+# ---------------------------------------------------------------------------
+
+# With Q - QB = v, the tie current is I0 + g u - Cd du/dt for a tie voltage u,
+# where Cd is half of each node's capacitance plus the Q-QB coupling. A free
+# cell then follows dv/dt = a (v + x) with a = g / Cd and x = I0 / g, and ends
+# with the sign of v0 + integral of a x exp(-integral of a). Each instant of
+# the tied ramp therefore counts by a exp(-integral of a) where g is positive.
+
+def tie_pulse(times, tie, step=TIE_STEP, tolerance=PULSE_TOLERANCE):
+    """First and last time of the stepped ramp at which the tie voltage leaves its step."""
+    if len(times) != len(tie):
+        raise ReadError(f"{len(times)} times and {len(tie)} tie voltages")
+    if abs(tie[0] - step) > tolerance * step:
+        raise ReadError(f"tie voltage starts at {1e3 * tie[0]:.4f} mV, not at the {1e3 * step:g} mV step")
+    moved = [index for index, value in enumerate(tie) if abs(value - step) > tolerance * step]
+    if not moved:
+        raise ReadError("the tie voltage is never pulsed, so the node capacitance is unknown")
+    if moved[-1] == len(tie) - 1:
+        raise ReadError("the tie voltage pulse runs past the end of the ramp")
+    return times[moved[0] - 1], times[moved[-1] + 1]
+
+
+def node_capacitances(times, tie, currents):
+    """Q-QB capacitance Cd of each tied cell, from its tie current during the pulse.
+
+    Over a pulse that returns to the step, the slow terms I0 and g u leave
+    almost nothing in the sum of I du, so Cd = -sum(I du) / sum(du^2 / dt).
+    Each interval takes the current at its end, as the implicit integrator
+    does, so the edges of the pulse are not smeared.
+    """
+    times = np.asarray(times, dtype=float)
+    tie = np.asarray(tie, dtype=float)
+    steps = np.diff(tie)
+    energy = float(np.sum(steps ** 2 / np.diff(times)))
+    if not energy > 0:
+        raise ReadError("the tie voltage never moves, so the node capacitance is unknown")
+    found = []
+    for index, current in enumerate(currents):
+        current = np.asarray(current, dtype=float)
+        if current.shape != tie.shape:
+            raise ReadError(f"cell {index}: {len(current)} tie currents and {len(tie)} tie voltages")
+        capacitance = -float(np.sum(current[1:] * steps)) / energy
+        if not capacitance > 0:
+            raise ReadError(f"cell {index}: node capacitance {1e15 * capacitance:.3f} fF is not positive")
+        found.append(capacitance)
+    return found
+
+
+def patched_conductance(times, conductance, start, stop):
+    """Conductance with the pulse window bridged by a straight line."""
+    times = np.asarray(times, dtype=float)
+    conductance = np.asarray(conductance, dtype=float)
+    outside = (times < start) | (times > stop)
+    if outside.sum() < 2:
+        raise ReadError("the pulse covers the whole tied ramp")
+    return np.interp(times, times[outside], conductance[outside])
+
+
+def weighted_offset(times, vpuf, current, conductance, capacitance):
+    """Offset, rail and settled share of one cell, weighted over its regeneration.
+
+    The offset is None where the conductance is never positive.
+    """
+    times = np.asarray(times, dtype=float)
+    current = np.asarray(current, dtype=float)
+    conductance = np.asarray(conductance, dtype=float)
+    if not capacitance > 0:
+        raise ReadError(f"node capacitance {capacitance} is not positive")
+    regenerating = conductance > 0
+    rate = np.where(regenerating, conductance, 0.0) / capacitance
+    widths = np.diff(times)
+    gained = np.concatenate(([0.0], np.cumsum(0.5 * widths * (rate[1:] + rate[:-1]))))
+    decay = np.exp(-gained)
+
+    def integral(values):
+        return float(np.sum(0.5 * widths * (values[1:] + values[:-1])))
+
+    settled = integral(rate * decay)
+    if not settled > 0:
+        return None, None, 0.0
+    pulled = integral(np.where(regenerating, current, 0.0) * decay / capacitance)
+    rail = integral(rate * decay * np.asarray(vpuf, dtype=float))
+    return pulled / settled, rail / settled, float(-np.expm1(-gained[-1]))
+
+
+def weighted_decisions(free, tied, cells, vdd, step=TIE_STEP):
+    """Deciding rail and residues of the free cells, with offsets weighted over
+    the regeneration of the tied ones and each cell's node capacitance.
+
+    The tied tables are put on the time points of the unstepped one. The
+    stepped table carries a pulse of the tie voltage, from which each cell's
+    capacitance is measured, and its conductance is bridged over the pulse.
+    """
+    run = free_decisions(free, cells, vdd)
+    base, stepped = tied
+    times = np.asarray(base["time"], dtype=float)
+    last = stepped["time"][-1]
+    keep = times <= last
+    if keep.sum() < 2:
+        raise ReadError("the stepped ramp ends before the unstepped one starts")
+    times = times[keep]
+    vpuf = np.asarray(base["v(vpuf)"], dtype=float)[keep]
+    start, stop = tie_pulse(stepped["time"], stepped["tie"], step)
+    currents = [stepped[f"i(vt{index})"] for index in range(cells)]
+    capacitances = node_capacitances(stepped["time"], stepped["tie"], currents)
+
+    offsets, rails, settled, rail_offsets, conductances = [], [], [], [], []
+    when = first_crossing(list(times), list(vpuf), run["rail"])
+    for index in range(cells):
+        current = np.asarray(base[f"i(vt{index})"], dtype=float)[keep]
+        moved = np.interp(times, stepped["time"], currents[index])
+        conductance = patched_conductance(times, (moved - current) / step, start, stop + PULSE_GUARD)
+        offset, rail, share = weighted_offset(times, vpuf, current, conductance, capacitances[index])
+        offsets.append(offset)
+        rails.append(rail)
+        settled.append(share)
+        at_rail = float(np.interp(when, times, conductance))
+        conductances.append(at_rail)
+        rail_offsets.append(float(np.interp(when, times, current)) / at_rail if at_rail > 0 else None)
+    found = [rail for rail in rails if rail is not None]
+    if not found:
+        raise ReadError("no cell has a positive tie conductance")
+    run.update(offsets=offsets, rail_offsets=rail_offsets, conductances=conductances,
+               capacitances=capacitances, settled=settled,
+               weighted_rail=sum(found) / len(found))
+    return run
 
 
 def ramp_figures(folder, cells=64):

@@ -194,6 +194,104 @@ def test_garbled_supply_fails(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# Offsets weighted over the regeneration
+# ---------------------------------------------------------------------------
+
+def pulse_run(capacitance=2e-15, conductance=2e-8, offset=5e-3, step=1e-3, start=500e-9):
+    """Stepped tie voltage with a 1 mV triangle from the start, and the tie
+    current I0 + g u - Cd du/dt that it draws, the derivative taken backwards."""
+    times = sorted({index * 1e-8 for index in range(101)}
+                   | {start + index * 1e-10 for index in range(1, 31)})
+    tie = [step + step * max(0.0, 1 - abs(time - start - 1e-9) / 1e-9) for time in times]
+    current = [conductance * (offset + tie[0])]
+    for index in range(1, len(times)):
+        slope = (tie[index] - tie[index - 1]) / (times[index] - times[index - 1])
+        current.append(conductance * (offset + tie[index]) - capacitance * slope)
+    return times, tie, current
+
+
+def test_node_capacitance_known_answer_in_both_orders():
+    for capacitance in (2e-15, 5e-15):
+        times, tie, current = pulse_run(capacitance)
+        other = pulse_run(7e-15 - capacitance)[2]
+        found = cell.node_capacitances(times, tie, [current, other])
+        assert found == pytest.approx([capacitance, 7e-15 - capacitance], rel=1e-3)
+
+
+def test_node_capacitance_of_a_current_against_the_pulse_fails():
+    times, tie, current = pulse_run()
+    with pytest.raises(ReadError, match="cell 1: node capacitance .* not positive"):
+        cell.node_capacitances(times, tie, [current, [-value for value in current]])
+
+
+def test_node_capacitance_without_pulse_or_with_unequal_lists_fails():
+    times, tie, current = pulse_run()
+    with pytest.raises(ReadError, match="never moves"):
+        cell.node_capacitances(times, [1e-3] * len(times), [current])
+    with pytest.raises(ReadError, match="cell 0"):
+        cell.node_capacitances(times, tie, [current[:-1]])
+
+
+def test_tie_pulse_window_and_bad_tie_voltages():
+    times, tie, _ = pulse_run()
+    start, stop = cell.tie_pulse(times, tie)
+    assert start == pytest.approx(500e-9)
+    assert stop == pytest.approx(502e-9)
+    with pytest.raises(ReadError, match="never pulsed"):
+        cell.tie_pulse(times, [1e-3] * len(times))
+    with pytest.raises(ReadError, match="not at the 1 mV step"):
+        cell.tie_pulse(times, [0.0] + tie[1:])
+    with pytest.raises(ReadError, match="past the end"):
+        cell.tie_pulse(times[:52], tie[:52])
+    with pytest.raises(ReadError, match="times and"):
+        cell.tie_pulse(times, tie[1:])
+
+
+def test_bridge_over_the_pulse_is_a_straight_line():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert list(cell.patched_conductance(times, [1.0, 9.0, -9.0, 9.0, 5.0], 0.5, 3.5)) == \
+        pytest.approx([1.0, 2.0, 3.0, 4.0, 5.0])
+    with pytest.raises(ReadError, match="whole tied ramp"):
+        cell.patched_conductance(times, [1.0] * 5, -1.0, 3.5)
+
+
+RAMP = [index * 1e-9 for index in range(3001)]
+
+
+def test_constant_offset_is_kept_with_its_sign():
+    for offset in (4e-3, -4e-3):
+        current = [2e-8 * offset] * len(RAMP)
+        found, _, share = cell.weighted_offset(RAMP, RAMP, current, [2e-8] * len(RAMP), 2e-15)
+        assert found == pytest.approx(offset, rel=1e-9)
+        assert share == pytest.approx(1.0)
+
+
+def test_offset_step_is_weighted_by_its_share_of_the_regeneration():
+    # a = 1e7 /s; the offset is +3 mV up to 100 ns and -5 mV after, so it
+    # counts 1 - exp(-1) and exp(-1) - exp(-30) of 1 - exp(-30)
+    rate, switch = 1e7, 100e-9
+    current = [2e-8 * (3e-3 if time <= switch else -5e-3) for time in RAMP]
+    found, rail, _ = cell.weighted_offset(RAMP, RAMP, current, [2e-8] * len(RAMP), 2e-15)
+    early = 1 - math.exp(-rate * switch)
+    assert found == pytest.approx(3e-3 * early - 5e-3 * (1 - early), abs=2e-5)
+    # weighted mean of t under a exp(-a t) is 1 / a, which doubles with Cd
+    assert rail == pytest.approx(1 / rate, rel=1e-2)
+    _, slower, _ = cell.weighted_offset(RAMP, RAMP, current, [2e-8] * len(RAMP), 4e-15)
+    assert slower == pytest.approx(2 / rate, rel=1e-2)
+
+
+def test_rails_without_regeneration_count_for_nothing():
+    conductance = [-1e-8 if time < 1e-6 else 2e-8 for time in RAMP]
+    current = [1e-6 if time < 1e-6 else 2e-8 * 1e-3 for time in RAMP]
+    found, rail, _ = cell.weighted_offset(RAMP, RAMP, current, conductance, 2e-15)
+    assert found == pytest.approx(1e-3, rel=1e-2)
+    assert rail == pytest.approx(1.1e-6, rel=1e-2)
+    assert cell.weighted_offset(RAMP, RAMP, current, [-1e-8] * len(RAMP), 2e-15) == (None, None, 0.0)
+    with pytest.raises(ReadError, match="not positive"):
+        cell.weighted_offset(RAMP, RAMP, current, conductance, 0.0)
+
+
+# ---------------------------------------------------------------------------
 # Noise and ratio
 # ---------------------------------------------------------------------------
 
