@@ -344,6 +344,17 @@ foreach celsius 25 -40 85
   end
   stop when v(decided) > 63.5
   tran 1n 2u 0 1n
+  let middle = -1
+  meas tran middle when v(decided) = 32 rise = 1
+  if middle lt 0
+    echo error: half the cells never decide at $celsius C
+    quit
+  end
+  let rise = middle + 1n
+  let fall = middle + 2n
+  set middle = $&middle
+  set rise = $&rise
+  set fall = $&fall
   foreach k $cells
     let d{$k} = v(xc{$k}.q) - v(xc{$k}.qb)
   end
@@ -365,20 +376,24 @@ foreach celsius 25 -40 85
   tran 1n 2u 0 1n
   wrdata tied_{$celsius}.txt v(vpuf) $ties
 
-* Tied ramp with 1 mV across each tie
+* Tied ramp with 1 mV across each tie. A 1 mV triangle on every tie, 2 ns
+* long and starting as half the free cells pass 100 mV, measures each cell's
+* node capacitance where it decides.
   reset
   option temp = $celsius
   foreach k $cells
     alter vt{$k} dc = 1m
+    alter @vt{$k}[pwl] = [ 0 1m $middle 1m $rise 2m $fall 1m ]
   end
   delete all
-  save vpuf
+  save vpuf xc0.q t0
   foreach k $cells
     save i(vt{$k})
   end
   stop when v(vpuf) > $top
   tran 1n 2u 0 1n
-  wrdata tied_1mv_{$celsius}.txt v(vpuf) $ties
+  let tie = v(xc0.q) - v(t0)
+  wrdata tied_1mv_{$celsius}.txt v(vpuf) tie $ties
 end
 .endc
 

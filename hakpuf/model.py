@@ -249,14 +249,29 @@ def power_ups(offsets, noise, count, rng, chunk=POWER_UPS, votes=VOTES):
 
 def temperature_run(folder, celsius, vdd, cells=CELLS):
     free, tied = cell.read_ramps(folder, f"free_{celsius}.txt",
-                                 (f"tied_{celsius}.txt", f"tied_1mv_{celsius}.txt"), cells)
-    return cell.decisions(free, tied, cells, vdd)
+                                 (f"tied_{celsius}.txt", f"tied_1mv_{celsius}.txt"), cells,
+                                 pulsed=True)
+    return cell.weighted_decisions(free, tied, cells, vdd)
 
 
-def cell_offsets(run):
+def rail_figures(runs):
+    """Deciding and weighted rails, their largest gap, node capacitance and settled share."""
+    values = []
+    for celsius in TEMPERATURES:
+        values += [("deciding_rail_v", runs[celsius]["rail"]),
+                   ("weighted_rail_v", runs[celsius]["weighted_rail"])]
+    gap = max(abs(runs[celsius]["weighted_rail"] - runs[celsius]["rail"]) for celsius in TEMPERATURES)
+    capacitances = runs[REFERENCE]["capacitances"]
+    values += [("rail_gap_mv", 1e3 * gap),
+               ("node_cap_ff", 1e15 * sum(capacitances) / len(capacitances)),
+               ("settled_share_min", min(runs[REFERENCE]["settled"]))]
+    return values
+
+
+def cell_offsets(run, key="offsets"):
     """Tied offset plus release residue of each cell, None where the tie found no conductance."""
     return [None if offset is None else offset + residue
-            for offset, residue in zip(run["offsets"], run["residues"])]
+            for offset, residue in zip(run[key], run["residues"])]
 
 
 def decided_bits(imbalances, level=DECIDED):
@@ -306,7 +321,10 @@ def model_figures(runs, regeneration, reset):
               ("tied_sigma_mv", 1e3 * tied_sigma), ("residue_sigma_mv", 1e3 * residue_sigma),
               ("offset_to_noise", cell.offset_to_noise(tied_sigma, regeneration, reset)),
               ("sign_match_pct", 100 * cell.sign_match(reference["offsets"], reference["residues"],
-                                                       decided_bits(reference["imbalances"])))]
+                                                       decided_bits(reference["imbalances"]))),
+              ("rail_sign_match_pct", 100 * cell.sign_match(reference["rail_offsets"],
+                                                            reference["residues"],
+                                                            decided_bits(reference["imbalances"])))]
     within = []
     for celsius in TEMPERATURES[1:]:
         drift_mean, drift_sigma, correlation = drift(by_cell[REFERENCE], by_cell[celsius])
@@ -315,8 +333,7 @@ def model_figures(runs, regeneration, reset):
         within.append(within_class(mean, sigma, noise, drift_mean, drift_sigma, correlation))
     values += [("regen_noise_mv", 1e3 * regeneration), ("reset_noise_mv", 1e3 * reset),
                ("noise_mv", 1e3 * noise)]
-    for celsius in TEMPERATURES:
-        values.append(("deciding_rail_v", runs[celsius]["rail"]))
+    values += rail_figures(runs)
     values += [("decision_window_ns", 1e9 * runs[REFERENCE]["window"]),
                ("unresolved_cells", len(offsets[REFERENCE]) - len(resolved)),
                ("outlier_cells", len(resolved) - len(kept)),

@@ -175,11 +175,30 @@ CONDUCTANCE = 1e-8
 NOISE_LOG = "held_imbalance_mv = 0.2\nregen_noise_mv = 2\nreset_noise_mv = 1.5\n"
 
 
-def model_folder(path, offsets=OFFSETS, vdd=1.8):
-    """Tables of three temperatures whose cells regenerate only after the clamps let go."""
+CAPACITANCE = 2e-15
+PULSE = 5e-7
+
+
+def tie_voltage(time, step=1e-3):
+    """1 mV step with a 1 mV triangle, 2 ns long, from PULSE."""
+    return step * (1 + max(0.0, 1 - abs(time - PULSE - 1e-9) / 1e-9))
+
+
+def model_folder(path, offsets=OFFSETS, vdd=1.8, flat=()):
+    """Tables of three temperatures whose cells regenerate only after the clamps let go.
+
+    Cells listed in flat draw the same tie current with the step as without,
+    apart from the pulse.
+    """
     times = [index * 1e-8 for index in range(101)]
-    vpuf = [min(vdd, max(0.0, (time - 1e-7) * 1.8e6)) for time in times]
+    stepped = sorted(set(times) | {PULSE + index * 1e-10 for index in range(1, 31)})
+
+    def rail(time):
+        return min(vdd, max(0.0, (time - 1e-7) * 1.8e6))
+
+    vpuf = [rail(time) for time in times]
     dis = [vdd if time < 1e-7 else max(0.0, vdd - (time - 1e-7) * 1e8) for time in times]
+    tie = [tie_voltage(time) for time in stepped]
     for celsius, cells in offsets.items():
         free = []
         for offset in cells:
@@ -187,11 +206,17 @@ def model_folder(path, offsets=OFFSETS, vdd=1.8):
             free.append([sign * (math.exp(max(0.0, time - 3e-7) / 5e-8) - 1) * 1e-3 for time in times])
         names = ["v(vpuf)", "v(dis)"] + [f"d{index}" for index in range(len(cells))]
         (path / f"free_{celsius}.txt").write_text(table(names, zip(times, vpuf, dis, *free)))
-        ties = ["v(vpuf)"] + [f"i(vt{index})" for index in range(len(cells))]
-        for name, step in ((f"tied_{celsius}.txt", 0.0), (f"tied_1mv_{celsius}.txt", 1e-3)):
-            rows = [(time, rail, *(CONDUCTANCE * (offset + step) for offset in cells))
-                    for time, rail in zip(times, vpuf)]
-            (path / name).write_text(table(ties, rows))
+        ties = [f"i(vt{index})" for index in range(len(cells))]
+        rows = [(time, rail, *(CONDUCTANCE * offset for offset in cells))
+                for time, rail in zip(times, vpuf)]
+        (path / f"tied_{celsius}.txt").write_text(table(["v(vpuf)"] + ties, rows))
+        rows = []
+        for index, time in enumerate(stepped):
+            slope = 0.0 if index == 0 else (tie[index] - tie[index - 1]) / (time - stepped[index - 1])
+            currents = [CONDUCTANCE * (offset + (0.0 if (celsius, number) in flat else tie[index]))
+                        - CAPACITANCE * slope for number, offset in enumerate(cells)]
+            rows.append((time, rail(time), tie[index], *currents))
+        (path / f"tied_1mv_{celsius}.txt").write_text(table(["v(vpuf)", "tie"] + ties, rows))
     (path / "supply.txt").write_text(f"vdd = {vdd}\n")
 
 
@@ -219,6 +244,21 @@ def test_bench_figures_from_tables(tmp_path):
         [100 * model.within_class(mean, sigma, 2.5e-3, *item) for item in drifts])
     assert values["noise_pct"] == [pytest.approx(100 * model.noise_distance(mean, sigma, 2.5e-3))]
     assert values["ones_pct"] == [pytest.approx(100 * stats.norm.cdf(mean / math.hypot(sigma, 2.5e-3)))]
+
+
+def test_node_capacitance_and_weighted_rail_from_tables(tmp_path):
+    # a = g / Cd = 5e6 /s on a rail rising at 1.8 V/us from 100 ns, ramps
+    # weighted up to 1 us: k (exp(-a t0) / a - exp(-a T) (T - t0 + 1 / a)) / (1 - exp(-a T))
+    model_folder(tmp_path)
+    values = figures_of(model.bench_figures(tmp_path, NOISE_LOG, cells=4))
+    rate, start, end = CONDUCTANCE / CAPACITANCE, 1e-7, 1e-6
+    rail = 1.8e6 * (math.exp(-rate * start) / rate
+                    - math.exp(-rate * end) * (end - start + 1 / rate)) / (1 - math.exp(-rate * end))
+    assert values["node_cap_ff"] == [pytest.approx(2.0, rel=1e-3)]
+    assert values["weighted_rail_v"] == pytest.approx([rail] * 3, rel=1e-2)
+    assert values["rail_gap_mv"] == [pytest.approx(1e3 * abs(rail - values["deciding_rail_v"][0]), rel=2e-2)]
+    assert values["settled_share_min"] == [pytest.approx(1 - math.exp(-rate * end), rel=1e-3)]
+    assert values["offset_mean_mv"][0] == pytest.approx(1e3 * np.mean(OFFSETS[25]))
 
 
 def test_sign_match_and_offset_to_noise_from_tables(tmp_path):
@@ -272,10 +312,7 @@ def test_outlier_is_left_out_of_the_inputs(tmp_path):
 
 
 def test_cell_without_conductance_is_left_out(tmp_path):
-    model_folder(tmp_path)
-    text = (tmp_path / "tied_1mv_85.txt").read_text().splitlines()
-    rows = [text[0]] + [" ".join(line.split()[:2] + ["0"] + line.split()[3:]) for line in text[1:]]
-    (tmp_path / "tied_1mv_85.txt").write_text("\n".join(rows) + "\n")
+    model_folder(tmp_path, flat={(85, 0)})
     values = figures_of(model.bench_figures(tmp_path, NOISE_LOG, cells=4))
     assert values["unresolved_cells"] == [1]
     assert values["offset_mean_mv"][0] == pytest.approx(1e3 * np.mean(OFFSETS[25][1:]))
