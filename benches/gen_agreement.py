@@ -9,13 +9,13 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
 
-from hakpuf.cell import DECIDE_LEVEL  # noqa: E402
+from hakpuf.cell import DECIDE_LEVEL, TIE_STEP  # noqa: E402
 
 ROWS = 16
 COLUMNS = 16
 CELLS = ROWS * COLUMNS
 TEMPERATURES = (25, -40, 85)
-SETTLED = "0.6*vdd"
+SETTLED = "0.5*vdd"
 RAIL_MARGIN = 0.01
 
 SOURCE = os.path.join(HERE, "temperature.sp")
@@ -81,7 +81,7 @@ def probes():
             "EVPUF vpuf 0 xmacro.vpuf 0 1",
             "EDIS  dis  0 xmacro.dis  0 1",
             "",
-            "* Cells past 0.6 VDD, which ends the free power-up with every bit readable"]
+            "* Cells past 0.5 VDD, which ends the free power-up once every cell has resolved"]
     out += counter("BSET", "settled", "{settle}")
     return out
 
@@ -116,34 +116,59 @@ def free_powerup():
             "",
             "* Deciding rail, from the first point of each cell past the level. |Q - QB|",
             "* only grows once past it and VPUF only rises, so the count of points at or",
-            "* under the level indexes that point, and the mean lies at or above the",
-            "* interpolated one that the offsets are taken at.",
+            "* under the level indexes that point. The tied ramps run past the last",
+            "* cell's rail, so that every cell's regeneration is weighted whole.",
             "  let railsum = 0",
+            "  let railtop = 0",
             "  foreach k $cells",
             f"    let under = abs(d{{$k}}) le {DECIDE_LEVEL}",
-            "    let railsum = railsum + v(vpuf)[mean(under) * length(under)]",
+            "    let here = v(vpuf)[mean(under) * length(under)]",
+            "    let railsum = railsum + here",
+            "    if here gt railtop",
+            "      let railtop = here",
+            "    end",
             "  end",
-            f"  let top = railsum / {CELLS} + {RAIL_MARGIN}",
-            "  set top = $&top"]
+            f"  let rail = railsum / {CELLS}",
+            f"  let top = railtop + {RAIL_MARGIN}",
+            "  set top = $&top",
+            "",
+            "* Tie pulse from where VPUF passes the mean deciding rail",
+            "  let middle = -1",
+            "  meas tran middle when v(vpuf) = $&rail rise = 1",
+            "  if middle lt 0",
+            "    echo error: VPUF never reaches the deciding rail at $celsius C",
+            "    quit",
+            "  end",
+            "  let rise = middle + 1n",
+            "  let fall = middle + 2n",
+            "  set middle = $&middle",
+            "  set rise = $&rise",
+            "  set fall = $&fall"]
     return out
 
 
-def tied_ramp(name, step):
+def tied_ramp(name, pulsed):
+    step, peak = f"{1e3 * TIE_STEP:g}m", f"{2e3 * TIE_STEP:g}m"
     out = ["  reset",
            "  option temp = $celsius",
            "  option method = gear"]
-    if step:
+    if pulsed:
         out += ["  foreach k $cells",
                 f"    alter vt{{$k}} dc = {step}",
+                f"    alter @vt{{$k}}[pwl] = [ 0 {step} $middle {step} $rise {peak} $fall {step} ]",
                 "  end"]
     out += ["  delete all",
-            "  save vpuf",
+            "  save vpuf" + (f" {net(0, 'q')} t0" if pulsed else ""),
             "  foreach k $cells",
             "    save i(vt{$k})",
             "  end",
             "  stop when v(vpuf) > $top",
-            "  tran 1n 5u",
-            f"  wrdata {name}_{{$celsius}}.txt v(vpuf) $ties"]
+            "  tran 1n 5u"]
+    if pulsed:
+        out += [f"  let tie = v({net(0, 'q')}) - v(t0)",
+                f"  wrdata {name}_{{$celsius}}.txt v(vpuf) tie $ties"]
+    else:
+        out += [f"  wrdata {name}_{{$celsius}}.txt v(vpuf) $ties"]
     return out
 
 
@@ -170,10 +195,11 @@ def control():
             f"foreach celsius {' '.join(str(celsius) for celsius in TEMPERATURES)}",
             ""]
     out += free_powerup()
-    out += ["", f"* Tied ramp to {1e3 * RAIL_MARGIN:.0f} mV past the deciding rail"]
-    out += tied_ramp("tied", None)
-    out += ["", "* Tied ramp with 1 mV across each tie"]
-    out += tied_ramp("tied_1mv", "1m")
+    out += ["", f"* Tied ramp to {1e3 * RAIL_MARGIN:.0f} mV past the last deciding rail"]
+    out += tied_ramp("tied", False)
+    out += ["", "* Tied ramp with 1 mV across each tie. A 1 mV triangle on every tie, 2 ns",
+            "* long, measures each cell's node capacitance where the cells decide."]
+    out += tied_ramp("tied_1mv", True)
     out += ["end",
             ".endc",
             "",

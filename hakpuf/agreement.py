@@ -65,6 +65,8 @@ def agreement_figures(runs, vdd):
     add up both temperatures.
     """
     offsets = {celsius: model.cell_offsets(runs[celsius]) for celsius in model.TEMPERATURES}
+    rail_offsets = {celsius: model.cell_offsets(runs[celsius], "rail_offsets")
+                    for celsius in model.TEMPERATURES}
     strings = {celsius: array_bits(runs[celsius], vdd) for celsius in model.TEMPERATURES}
     count = len(strings[REFERENCE])
     if any(len(offsets[celsius]) != count or len(strings[celsius]) != count
@@ -74,7 +76,7 @@ def agreement_figures(runs, vdd):
     # Distances and flipped cells
     distances = []
     errors = []
-    array_flips = model_flips = found = 0
+    array_flips = model_flips = found = rail_found = 0
     for celsius in OTHERS:
         array_distance = bits.fractional_distance(strings[celsius], strings[REFERENCE])
         predicted = model_distance(offsets[REFERENCE], offsets[celsius])
@@ -83,16 +85,20 @@ def agreement_figures(runs, vdd):
                       (f"{NAMES[celsius]}_model_pct", 100 * predicted)]
         by_array = flipped(strings[REFERENCE], strings[celsius])
         by_model = model_flipped(offsets[REFERENCE], offsets[celsius])
+        by_rail = model_flipped(rail_offsets[REFERENCE], rail_offsets[celsius])
         array_flips += len(by_array)
         model_flips += len(by_model)
         found += len(by_array & by_model)
+        rail_found += len(by_array & by_rail)
 
-    # Sign match of each temperature
+    # Sign match of each temperature, weighted and at the deciding rail
     matches = {}
+    rail_matches = {}
     for celsius in model.TEMPERATURES:
         run = runs[celsius]
         cell_bits = [int(bit) for bit in strings[celsius]]
         matches[celsius] = 100 * cell.sign_match(run["offsets"], run["residues"], cell_bits)
+        rail_matches[celsius] = 100 * cell.sign_match(run["rail_offsets"], run["residues"], cell_bits)
 
     unresolved = sum(1 for index in range(count)
                      if any(offsets[celsius][index] is None for celsius in model.TEMPERATURES))
@@ -105,10 +111,13 @@ def agreement_figures(runs, vdd):
               ("flips_missed", array_flips - found)]
     values += distances
     values += [(f"{NAMES[celsius]}_sign_match_pct", matches[celsius]) for celsius in OTHERS]
-    values += [("offset_sigma_mv", 1e3 * sigma),
+    values += [("rail_sign_match_pct", rail_matches[REFERENCE])]
+    values += [(f"{NAMES[celsius]}_rail_sign_match_pct", rail_matches[celsius]) for celsius in OTHERS]
+    values += [("rail_flips_missed", array_flips - rail_found),
+               ("offset_sigma_mv", 1e3 * sigma),
                ("ones_pct", 100 * bits.ones_fraction(strings[REFERENCE])),
                ("unresolved_cells", unresolved)]
-    values += [("deciding_rail_v", runs[celsius]["rail"]) for celsius in model.TEMPERATURES]
+    values += model.rail_figures(runs)
     return values
 
 

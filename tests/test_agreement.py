@@ -56,23 +56,30 @@ def test_unsettled_cell_fails():
 # Figures
 # ---------------------------------------------------------------------------
 
-def run(offsets_mv, bits, residues_mv=None, rail=0.6):
+def run(offsets_mv, bits, residues_mv=None, rail=0.6, rail_offsets_mv=None, weighted=None):
     residues_mv = residues_mv or [0.0] * len(offsets_mv)
+    rail_offsets_mv = rail_offsets_mv or offsets_mv
     return {"offsets": [None if value is None else 1e-3 * value for value in offsets_mv],
+            "rail_offsets": [None if value is None else 1e-3 * value for value in rail_offsets_mv],
             "residues": [1e-3 * value for value in residues_mv],
             "imbalances": [[0.0, 1.7 if bit == "1" else -1.7] for bit in bits],
-            "rail": rail}
+            "rail": rail,
+            "weighted_rail": rail if weighted is None else weighted,
+            "capacitances": [1e-15 * (index + 1) for index in range(len(offsets_mv))],
+            "settled": [1.0 - 0.01 * index for index in range(len(offsets_mv))]}
 
 
 # Cell 5's residue turns its tied offset of +3 mV negative, so it matches its
 # 0 at 25 C; cell 7 powers up against its offset. At -40 C the model flips
 # cells 1 and 6 and the array cells 1 to 4; at 85 C the model flips none and
-# the array cell 4, and cell 6 has no offset.
+# the array cell 4, and cell 6 has no offset. The offsets at the deciding rail
+# differ at -40 C in cell 3, which they flip as the array does.
 RESIDUES = [0, 0, 0, 0, 0, -4, 0, 0]
 RUNS = {
-    25: run([10, 8, 6, -4, -6, 3, -2, 5], "11100000", RESIDUES, 0.60),
-    -40: run([10, -8, 6, -4, -6, 3, 2, 5], "10011000", RESIDUES, 0.55),
-    85: run([10, 8, 6, -4, -6, 3, None, 5], "11101000", RESIDUES, 0.65),
+    25: run([10, 8, 6, -4, -6, 3, -2, 5], "11100000", RESIDUES, 0.60, weighted=0.61),
+    -40: run([10, -8, 6, -4, -6, 3, 2, 5], "10011000", RESIDUES, 0.55,
+             [10, -8, 6, 4, -6, 3, 2, 5], 0.57),
+    85: run([10, 8, 6, -4, -6, 3, None, 5], "11101000", RESIDUES, 0.65, weighted=0.64),
 }
 
 
@@ -94,6 +101,13 @@ def test_figures_known_answer():
     assert values["unresolved_cells"] == [1]
     assert values["ones_pct"] == [pytest.approx(37.5)]
     assert values["deciding_rail_v"] == [0.60, 0.55, 0.65]
+    assert values["weighted_rail_v"] == [0.61, 0.57, 0.64]
+    assert values["rail_gap_mv"] == [pytest.approx(20.0)]
+    assert values["node_cap_ff"] == [pytest.approx(4.5)]
+    assert values["settled_share_min"] == [pytest.approx(0.93)]
+    assert values["rail_sign_match_pct"] == [pytest.approx(87.5)]
+    assert values["cold_rail_sign_match_pct"] == [pytest.approx(50.0)]
+    assert values["rail_flips_missed"] == [3]
     combined = [10, 8, 6, -4, -6, -1, -2, 5]
     assert values["offset_sigma_mv"] == [pytest.approx(np.std(combined, ddof=1))]
 
