@@ -48,20 +48,56 @@ RT    t xcore.xr5c5.qb 1
 .option klu method=gear
 
 .control
-save vpuf dis i(vt) v(xcore.xr3c5.q) v(xcore.xr3c5.qb)
+save vpuf dis i(vt) v(xcore.xr3c5.q) v(xcore.xr3c5.qb) v(xcore.xr5c5.q) v(t)
 let supply = @vdd[dc]
 
-* Tied ramp, then the same with 1 mV across the tie
+* Tied ramp
 tran 1n 1.2u
 linearize
 set first = "$curplot"
+let size = abs(v(xcore.xr3c5.q) - v(xcore.xr3c5.qb))
+
+* Deciding rail, where the free cell passes 50 mV
+let tdecide = -1
+meas tran tdecide when size = 0.05 rise = 1 > /dev/null
+if tdecide lt 0
+  echo error: the free cell never passes 50 mV
+  quit
+end
+meas tran rail_at find v(vpuf) at = $&tdecide > /dev/null
+set deciding = $&rail_at
+
+* Same ramp with 1 mV across the tie. A 1 mV triangle on the tie, 2 ns up
+* and 2 ns down from the whole nanosecond before the deciding time, measures
+* the node capacitance where the cell decides. Whole nanoseconds keep the
+* corners on the linearized points.
+let start = floor(1e9 * tdecide) * 1e-9
+let peak = start + 2n
+let stop = start + 4n
+let bridged = start + 5n
+set start = $&start
+set peak = $&peak
+set stop = $&stop
+set bridged = $&bridged
 reset
 alter vt dc = 1m
+alter @vt[pwl] = [ 0 1m $start 1m $peak 2m $stop 1m ]
 tran 1n 1.2u
 linearize
 let rail = v(vpuf)
 let tie = {$first}.vt#branch
 let stepped = vt#branch
+let voltage = v(xcore.xr5c5.q) - v(t)
+
+* Node capacitance Cd = -sum(I du) / sum(du^2 / dt), half of each node's
+* capacitance plus the Q-QB coupling. The slow parts of the tie current leave
+* almost nothing in the sum over a pulse that returns to where it started.
+let last = length(voltage) - 1
+let moved = voltage[1, last] - voltage[0, last - 1]
+let pushed = stepped[1, last] * moved
+let squared = moved * moved / 1n
+let cdiff = -sum(pushed) / sum(squared)
+let node_cap_ff = 1e15 * cdiff
 
 * Release residue as DIS falls through 5 % of VDD
 let level = 0.05 * supply
@@ -72,29 +108,33 @@ meas tran residue find split at=$&trel > /dev/null
 * Offset weighted over the regeneration. With Q - QB = v and a regeneration
 * rate a = g / Cd where the tie conductance g is positive, dv/dt = a (v + x)
 * ends with the sign of v0 + integral of a x exp(-integral of a), so each
-* rail counts by a exp(-integral of a). Cd = 2 fF, half of the 3.3 to 3.6 fF
-* on each extracted storage node plus the Q-QB coupling, puts the weighted
-* rail where the cells of the model bench decide at tt, ss and ff.
+* rail counts by a exp(-integral of a). The conductance is bridged by a
+* straight line over the pulse and 1 ns after it.
 * The tie current flows from Q through VT to QB, so x = current / g is
 * positive where the cell prefers Q high, the sign of the residue.
-let cdiff = 2e-15
-let conductance = (stepped - tie) / 1m
+let measured = (stepped - tie) / 1m
+meas tran before find measured at = $start > /dev/null
+meas tran after find measured at = $bridged > /dev/null
+let inside = (time gt $start) * (time lt $bridged)
+let line = before + (after - before) * (time - $start) / 5n
+let conductance = measured + inside * (line - measured)
 let gain = (conductance gt 0) * conductance / cdiff
 let decay = exp(-integ(gain))
 let settled = integ(gain * decay)
 let pulled = integ((conductance gt 0) * tie * decay / cdiff)
 let railed = integ(gain * decay * rail)
-let last = length(settled) - 1
 let offset = pulled[last] / settled[last]
 let offset_mv = 1e3 * offset
 let skew_mv = 1e3 * abs(offset + residue)
 let residue_mv = 1e3 * residue
-let decision_rail_v = railed[last] / settled[last]
+let weighted_rail_v = railed[last] / settled[last]
 let settled_share = settled[last]
 echo skew_mv = $&skew_mv
 echo residue_mv = $&residue_mv
 echo offset_mv = $&offset_mv
-echo decision_rail_v = $&decision_rail_v
+echo node_cap_ff = $&node_cap_ff
+echo deciding_rail_v = $deciding
+echo weighted_rail_v = $&weighted_rail_v
 echo settled_share = $&settled_share
 .endc
 
