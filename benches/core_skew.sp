@@ -96,7 +96,7 @@ let last = length(voltage) - 1
 let moved = voltage[1, last] - voltage[0, last - 1]
 let pushed = stepped[1, last] * moved
 let squared = moved * moved / 1n
-let cdiff = -sum(pushed) / sum(squared)
+let cdiff = -mean(pushed) / mean(squared)
 let node_cap_ff = 1e15 * cdiff
 
 * Release residue as DIS falls through 5 % of VDD
