@@ -508,4 +508,168 @@ longer holds. Which of the missed flips are sign misses of the tied ramp
 was not examined. The locked row model_agreement holds at 0.78 to
 1.17 points.
 
-Fix: none yet. The row stands in ``signoff/pending``.
+The offsets are now weighted over each cell's regeneration (next entry).
+Which of the missed flips are sign misses was then examined on the tables of
+the agreement runs at tt, seeds 1 and 2. Every missed flip is a cell whose
+offset plus residue lies within about 2 mV of zero at one of its two
+temperatures, mostly a cell whose residue nearly cancels its tied offset.
+At -40 C all three flips of each seed are missed by every form tried below.
+The array flips r11c12, r13c14 and r4c15 (seed 1) and r1c11, r3c10 and
+r6c12 (seed 2) there, while their weighted offset plus residue keeps its
+sign, from -0.5, +1.6 and +1.1 mV (seed 1) and +1.0, -0.5 and -0.4 mV
+(seed 2) at 25 C.
+
+Three attempts on the offset extraction were made, each computed with the
+functions of ``hakpuf/cell.py`` from the tables of the weighted bench run
+(``signoff sim signoff/hakpuf.toml agreement --corner tt --samples 2 -j 2``,
+commit 6624da6, extracted core). Attempts 2 to 4 were not kept.
+
+The next table gives flips_missed and the model's flips for seeds 1 and 2.
+
+====================================================  ==========  ===========
+Offset                                                Missed      Model flips
+====================================================  ==========  ===========
+At the deciding rail (commit 542e424)                 6 and 5     6 and 4
+1 Weighted over the whole regeneration (the bench)    6 and 5     7 and 5
+2 Weighted, tied ramps 10 mV past the mean rail       6 and 5     5 and 4
+3 Linear solution up to each cell's own 50 mV point   5 and 5     7 and 3
+4 Linear solution from the release, g of either sign  6 and 4     7 and 8
+====================================================  ==========  ===========
+
+Attempt 2 kept the earlier ramp length, where the weights have settled
+to about 0.75 in the median cell and 0.45 to 0.65 in the least. Attempt 3 took the sign of v0 plus the
+unnormalised integral up to the time each free cell passes 50 mV, which is
+exact for the linear latch, since the sign is set once the cell has
+decided. Attempt 4 started the integral as DIS falls through 5 % of VDD
+and let the rate go negative where the latch does not regenerate, so that
+the residue decays towards the passive balance. The integral of the rate
+never falls below -0.007, so little changes. The sign match at 25, -40
+and 85 C stays at 96.9 to 99.6 % in every attempt, 1 to 8 cells at a
+temperature, so the premise of the limit of 4
+does not hold. The best figure is 5 at both seeds (attempt 3). The row is
+out of reach of the offset extraction and stands in ``signoff/pending``.
+
+Offsets weighted over the regeneration
+--------------------------------------
+
+The model and agreement benches took each cell's tied-ramp offset where
+VPUF crosses one deciding rail, where the free cells' |Q - QB| reaches
+50 mV on average. core_skew already weighted its offset over the
+regeneration, but with the Q-QB capacitance Cd fixed at 2 fF, which the
+node capacitors of a later release would change several-fold.
+
+With Q - QB = v and a tie voltage u, the tie current is I0 + g u - Cd du/dt,
+where Cd is half of each node's capacitance plus the Q-QB coupling. All
+three benches now weight the offset by a exp(-integral of a), a = g / Cd,
+where g is positive, and add the release residue as before. The stepped
+tied ramp carries a 1 mV triangle on every tie, 2 ns long (4 ns in
+core_skew), where the cells decide, and Cd = -sum(I du) / sum(du^2 / dt) over it, so
+each cell gets its own measured capacitance. The conductance is bridged by
+a straight line over the pulse and 1 ns after it. The agreement bench's tied
+ramps now run 10 mV past the rail where its last cell passes 50 mV instead
+of 10 mV past the mean rail, because the weights of the late cells had
+settled to only 0.45 to 0.65 there, and its free power-ups end once every cell
+is past 0.5 VDD instead of 0.6 VDD.
+
+Adding 1 fF across Q and QB of each of the 64 model cells (model bench at
+tt, seeds 1 and 2, a deck change not kept) raised the measured Cd from
+1.101 to 2.086 fF, within 1.5 % of the added 1 fF. The measured Cd is
+1.10 fF on the schematic cell of the model bench, 2.04 to 2.05 fF on the
+extracted core of the agreement bench at tt, and 2.041 fF on the inner
+cell of core_skew at tt, taken there at a 1.01 V rail against 0.64 V in
+the agreement bench, so its bias dependence is weak.
+
+The weighted rail was to lie within 20 mV of the 50 mV rail at tt, ss and
+ff. It lies 50 to 55 mV below it at tt on both benches. On the model bench
+(``signoff sim signoff/hakpuf.toml model --corner ss,ff --samples 2 -j 2``,
+commit b3270a8) the largest gap over the three temperatures is 51.6 and
+55.2 mV at ss and 44.1 and 45.7 mV at ff, with Cd of 1.135 and 1.069 fF.
+With the added 1 fF it is 76.8 and 82.9 mV at tt. No project row was
+added. The weights peak where the integral of a is near 1, while a
+cell reaches 50 mV where exp(integral of a) - 1 is 50 mV over its offset
+plus residue, later for the small offsets, so the mean 50 mV rail lies
+above the weighted one.
+
+The next table gives the model bench at tt (``signoff sim
+signoff/hakpuf.toml model --corner tt --samples 2 -j 2``, schematic cells),
+seeds 1 and 2, before (commit 542e424) and after (commit fea6a52).
+
+===================  ===================  ===================
+Figure               Before               After
+===================  ===================  ===================
+sign_match_pct       100 and 100          98.44 and 100
+offset_sigma_mv      37.58 and 37.03      35.83 and 36.38
+offset_mean_mv       0.18 and 4.80        -0.19 and 5.72
+offset_to_noise      12.94 and 14.12      12.40 and 13.17
+ones_pct             50.19 and 55.14      49.79 and 56.22
+within_pct, -40 C    3.53 and 3.62        3.96 and 3.88
+within_pct, 85 C     3.44 and 3.43        3.91 and 3.74
+noise_pct            3.44 and 3.46        3.61 and 3.51
+deciding_rail_v      0.610 and 0.608      unchanged
+weighted_rail_v                           0.559 and 0.558
+rail_gap_mv                               50.5 and 50.6
+node_cap_ff                               1.101 and 1.102
+===================  ===================  ===================
+
+The one cell against its offset at seed 1 (cell 60) has a weighted offset
+of +6.80 mV and a residue of -6.73 mV, against a bit of 0. Drift
+correlation falls from 0.79 to 0.94 to 0.62 to 0.79.
+
+The next table gives the agreement bench at tt (``signoff sim
+signoff/hakpuf.toml agreement --corner tt --samples 2 -j 2``, extracted
+core), seeds 1 and 2, before (commit 542e424) and after (commit 6624da6).
+
+=====================  ===================  ===================
+Figure                 Before               After
+=====================  ===================  ===================
+sign_match_pct, 25 C   99.61 and 97.27      98.83 and 97.66
+sign_match_pct, -40 C  98.83 and 98.44      98.83 and 98.44
+sign_match_pct, 85 C   98.05 and 97.27      99.22 and 96.88
+array_flips            10 and 7             10 and 7
+model_flips            6 and 4              7 and 5
+flips_missed           6 and 5              6 and 5
+error_pp               0.78 and 1.17        1.17 and 0.78
+weighted_rail_v, 25 C                       0.593 and 0.585
+deciding_rail_v, 25 C  0.646 and 0.639      unchanged
+rail_gap_mv                                 52.5 and 54.9
+node_cap_ff                                 2.044 and 2.054
+=====================  ===================  ===================
+
+The array flips the same cells in both runs. At seed 1 it flips r4c15,
+r11c12 and r13c14 between 25 and -40 C, and r3c8, r5c5, r5c12, r7c14,
+r11c10, r12c0 and r13c14 between 25 and 85 C. At seed 2 it flips r1c11,
+r3c10 and r6c12 at -40 C, and r4c8, r6c13, r7c5 and r10c13 at 85 C.
+
+The next table gives the cells whose offsets change sign.
+
+======  =====  ==========================  ==========================
+Seed    Temp   Before                      After
+======  =====  ==========================  ==========================
+1       -40 C  r12c0                       r3c6, r5c12, r12c0
+1       85 C   r3c6, r3c8, r5c5, r12c0,    r3c8, r5c5, r7c14, r13c14
+               r13c14
+2       -40 C  none                        r12c9
+2       85 C   r4c8, r6c12, r7c5, r8c10    r4c8, r6c12, r7c5, r12c9
+======  =====  ==========================  ==========================
+
+core_skew at tt (``signoff sim signoff/hakpuf_core.toml core_skew --corner
+tt``, extracted core) gave 0.1571 mV with Cd = 2 fF (commit 542e424) and
+0.1572 mV with the measured 2.041 fF (commit b3270a8), with an offset of
+-0.087 mV and a residue of -0.070 mV in both, and a weighted rail of
+0.583 and 0.585 V. Its free cell, which has no mismatch, passes 50 mV only
+at a 1.01 V rail.
+
+The next table gives the CPU of the two runs of each ``signoff sim``
+command above (``/usr/bin/time -v``, user plus system, two runs at once on
+the shared machine) and the peak resident size.
+
+===========  ===================  ===================  ========
+Bench        Before               After                Peak
+===========  ===================  ===================  ========
+model, tt    107 s                120 s                0.66 GB
+agreement    798 s                980 s                3.08 GB
+===========  ===================  ===================  ========
+
+The agreement runs cost about 490 s each against 399 s. The free power-ups
+ending at 0.5 VDD saved 4.5 % of their time points (the 85 C runs ended 90
+to 115 ns earlier), and the longer tied ramps added 65 % to theirs.
