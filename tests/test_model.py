@@ -318,12 +318,22 @@ def test_cell_without_conductance_is_left_out(tmp_path):
     assert values["offset_mean_mv"][0] == pytest.approx(1e3 * np.mean(OFFSETS[25][1:]))
 
 
+def flatten_pulse(path):
+    """The stepped table with its tie voltage held at the step throughout."""
+    lines = path.read_text().splitlines()
+    rows = [lines[0]] + [" ".join(line.split()[:2] + ["1e-3"] + line.split()[3:]) for line in lines[1:]]
+    path.write_text("\n".join(rows) + "\n")
+
+
 @pytest.mark.parametrize("damage, message", [
     (lambda path: (path / "tied_-40.txt").unlink(), "can't read"),
     (lambda path: (path / "free_85.txt").write_text("time v(vpuf)\n0 x\n"), "header"),
     (lambda path: (path / "tied_25.txt").write_text(
         (path / "tied_25.txt").read_text().replace("e-", "x-", 1)), "not a number"),
     (lambda path: (path / "supply.txt").write_text("vdd 1.8\n"), "vdd = VOLTS"),
+    (lambda path: (path / "tied_1mv_25.txt").write_text(
+        (path / "tied_1mv_25.txt").read_text().replace(" tie ", " ", 1)), "header"),
+    (lambda path: flatten_pulse(path / "tied_1mv_85.txt"), "never pulsed"),
 ])
 def test_missing_or_garbled_tables_fail(tmp_path, damage, message):
     model_folder(tmp_path)
