@@ -673,3 +673,8 @@ agreement    798 s                980 s                3.08 GB
 The agreement runs cost about 490 s each against 399 s. The free power-ups
 ending at 0.5 VDD saved 4.5 % of their time points (the 85 C runs ended 90
 to 115 ns earlier), and the longer tied ramps added 65 % to theirs.
+Ending the tied ramps 0.1, 0.2 or 0.3 V past the mean deciding rail instead
+would have cut them to 59 to 98 % of their present length, but turned the
+sign of offset plus residue in up to 2, 1 and 1 of the 256 cells at a
+temperature (tables of the runs above), so they still run to the last
+cell's rail.
