@@ -519,10 +519,10 @@ r6c12 (seed 2) there, while their weighted offset plus residue keeps its
 sign, from -0.5, +1.6 and +1.1 mV (seed 1) and +1.0, -0.5 and -0.4 mV
 (seed 2) at 25 C.
 
-Three attempts on the offset extraction were made, each computed with the
-functions of ``hakpuf/cell.py`` from the tables of the weighted bench run
-(``signoff sim signoff/hakpuf.toml agreement --corner tt --samples 2 -j 2``,
-commit 6624da6, extracted core). Attempts 2 to 4 were not kept.
+Attempt 1 is the weighted bench itself (``signoff sim signoff/hakpuf.toml
+agreement --corner tt --samples 2 -j 2``, commit 6624da6, extracted core).
+Attempts 2 to 4 were computed with the functions of ``hakpuf/cell.py`` from
+the tables of that run and were not kept.
 
 The next table gives flips_missed and the model's flips for seeds 1 and 2.
 
@@ -537,16 +537,15 @@ At the deciding rail (commit 542e424)                 6 and 5     6 and 4
 ====================================================  ==========  ===========
 
 Attempt 2 kept the earlier ramp length, where the weights have settled
-to about 0.75 in the median cell and 0.45 to 0.65 in the least. Attempt 3 took the sign of v0 plus the
-unnormalised integral up to the time each free cell passes 50 mV, which is
-exact for the linear latch, since the sign is set once the cell has
-decided. Attempt 4 started the integral as DIS falls through 5 % of VDD
+to about 0.75 in the median cell and 0.45 to 0.65 in the least. Attempt 3
+took the sign of v0 plus the unnormalised integral up to the time each free
+cell passes 50 mV, which is exact for the linear latch, since the sign is
+set once the cell has decided. Attempt 4 started the integral as DIS falls through 5 % of VDD
 and let the rate go negative where the latch does not regenerate, so that
 the residue decays towards the passive balance. The integral of the rate
 never falls below -0.007, so little changes. The sign match at 25, -40
 and 85 C stays at 96.9 to 99.6 % in every attempt, 1 to 8 cells at a
-temperature, so the premise of the limit of 4
-does not hold. The best figure is 5 at both seeds (attempt 3). The row is
+temperature, so the premise of the limit of 4 does not hold. The best figure is 5 at both seeds (attempt 3). The row is
 out of reach of the offset extraction and stands in ``signoff/pending``.
 
 Offsets weighted over the regeneration
