@@ -658,8 +658,8 @@ tt``, extracted core) gave 0.1571 mV with Cd = 2 fF (commit 542e424) and
 0.583 and 0.585 V. Its free cell, which has no mismatch, passes 50 mV only
 at a 1.01 V rail.
 
-The next table gives the CPU of the two runs of each ``signoff sim``
-command above (``/usr/bin/time -v``, user plus system, two runs at once on
+The next table gives the CPU of each ``signoff sim`` command above (two
+runs, one for core_skew) (``/usr/bin/time -v``, user plus system, two runs at once on
 the shared machine) and the peak resident size.
 
 ===========  ===================  ===================  ========
@@ -667,6 +667,7 @@ Bench        Before               After                Peak
 ===========  ===================  ===================  ========
 model, tt    107 s                120 s                0.66 GB
 agreement    798 s                980 s                3.08 GB
+core_skew    117 s                123 s                2.70 GB
 ===========  ===================  ===================  ========
 
 The agreement runs cost about 490 s each against 399 s. The free power-ups
