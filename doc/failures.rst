@@ -658,9 +658,10 @@ tt``, extracted core) gave 0.1571 mV with Cd = 2 fF (commit 542e424) and
 0.583 and 0.585 V. Its free cell, which has no mismatch, passes 50 mV only
 at a 1.01 V rail.
 
-The next table gives the CPU of each ``signoff sim`` command above (two
-runs, one for core_skew) (``/usr/bin/time -v``, user plus system, two runs at once on
-the shared machine) and the peak resident size.
+The next table gives the CPU of each ``signoff sim`` command above, user
+plus system from ``/usr/bin/time -v`` on the shared machine, and the peak
+resident size. The model and agreement commands ran two runs at once, and
+core_skew one run.
 
 ===========  ===================  ===================  ========
 Bench        Before               After                Peak
