@@ -548,6 +548,12 @@ and 85 C stays at 96.9 to 99.6 % in every attempt, 1 to 8 cells at a
 temperature, so the premise of the limit of 4 does not hold. The best figure is 5 at both seeds (attempt 3). The row is
 out of reach of the offset extraction and stands in ``signoff/pending``.
 
+Every missed flip is also a late cell. Its |Q - QB| passes 50 mV at a rail
+of 0.74 to 1.14 V, against means of 0.54 to 0.78 V over the array, when
+most of the array has already decided and draws on the shared lines. The
+tied ramps, in which no cell regenerates, do not see that, which may leave
+the error of about 1 mV. This was not tested.
+
 Offsets weighted over the regeneration
 --------------------------------------
 
