@@ -19,6 +19,7 @@ TIE_STEP = 1e-3
 RELEASE_SHARE = 0.05
 PULSE_GUARD = 1e-9
 PULSE_TOLERANCE = 1e-3
+MATCH_SPAN = (0.1, 0.95)
 
 
 # ---------------------------------------------------------------------------
@@ -274,6 +275,38 @@ def patched_conductance(times, conductance, start, stop):
     return np.interp(times, times[outside], conductance[outside])
 
 
+def matched_times(times, vpuf, other_times, other_vpuf, span=MATCH_SPAN):
+    """Time of the other tied ramp at each time point of this one, matched by VPUF.
+
+    Two tied ramps of one deck can drift apart by a nanosecond or more, and
+    the tie current changes by up to a few pA/ns, so comparing them at equal
+    time would put that slope into the conductance. Each time point where
+    VPUF rises to a new height within the span of its top is matched to the
+    first time the other ramp reaches that height, and the shift is held
+    between and beyond those points.
+    """
+    times = np.asarray(times, dtype=float)
+    vpuf = np.asarray(vpuf, dtype=float)
+    other_times = np.asarray(other_times, dtype=float)
+    other_vpuf = np.asarray(other_vpuf, dtype=float)
+    if vpuf.shape != times.shape or other_vpuf.shape != other_times.shape:
+        raise ReadError("each tied ramp needs one VPUF value for each time point")
+    other_rise = np.maximum.accumulate(other_vpuf)
+    fresh = np.concatenate(([True], np.diff(other_rise) > 0))
+    heights, reached = other_rise[fresh], other_times[fresh]
+    rise = np.maximum.accumulate(vpuf)
+    low, high = span[0] * rise[-1], span[1] * rise[-1]
+    matched = (np.concatenate(([False], np.diff(rise) > 0)) & (vpuf >= max(low, heights[0]))
+               & (vpuf <= min(high, heights[-1])))
+    if matched.sum() < 2:
+        raise ReadError("the tied ramps share no rising part")
+    shift = np.interp(vpuf[matched], heights, reached) - times[matched]
+    found = times + np.interp(times, times[matched], shift)
+    if not np.all(np.diff(found) > 0):
+        raise ReadError("the tied ramps drift apart faster than they run")
+    return found
+
+
 def weighted_offset(times, vpuf, current, conductance, capacitance):
     """Offset, rail and settled share of one cell, weighted over its regeneration.
 
@@ -305,20 +338,21 @@ def weighted_decisions(free, tied, cells, vdd, step=TIE_STEP):
     """Deciding rail and residues of the free cells, with offsets weighted over
     the regeneration of the tied ones and each cell's node capacitance.
 
-    The tied tables are put on the time points of the unstepped one. The
-    stepped table carries a pulse of the tie voltage, from which each cell's
+    The stepped table is put on the time points of the unstepped one at equal
+    VPUF. It carries a pulse of the tie voltage, from which each cell's
     capacitance is measured, and its conductance is bridged over the pulse.
     """
     run = free_decisions(free, cells, vdd)
     base, stepped = tied
     times = np.asarray(base["time"], dtype=float)
-    last = stepped["time"][-1]
-    keep = times <= last
+    matched = matched_times(times, base["v(vpuf)"], stepped["time"], stepped["v(vpuf)"])
+    keep = matched <= stepped["time"][-1]
     if keep.sum() < 2:
         raise ReadError("the stepped ramp ends before the unstepped one starts")
-    times = times[keep]
+    times, matched = times[keep], matched[keep]
     vpuf = np.asarray(base["v(vpuf)"], dtype=float)[keep]
-    start, stop = tie_pulse(stepped["time"], stepped["tie"], step)
+    start, stop = (float(np.interp(when, matched, times))
+                   for when in tie_pulse(stepped["time"], stepped["tie"], step))
     currents = [stepped[f"i(vt{index})"] for index in range(cells)]
     capacitances = node_capacitances(stepped["time"], stepped["tie"], currents)
 
@@ -326,7 +360,7 @@ def weighted_decisions(free, tied, cells, vdd, step=TIE_STEP):
     when = first_crossing(list(times), list(vpuf), run["rail"])
     for index in range(cells):
         current = np.asarray(base[f"i(vt{index})"], dtype=float)[keep]
-        moved = np.interp(times, stepped["time"], currents[index])
+        moved = np.interp(matched, stepped["time"], currents[index])
         conductance = patched_conductance(times, (moved - current) / step, start, stop + PULSE_GUARD)
         offset, rail, share = weighted_offset(times, vpuf, current, conductance, capacitances[index])
         offsets.append(offset)
