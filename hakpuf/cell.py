@@ -307,16 +307,25 @@ def matched_times(times, vpuf, other_times, other_vpuf, span=MATCH_SPAN):
     return found
 
 
-def weighted_offset(times, vpuf, current, conductance, capacitance):
+def weighted_offset(times, vpuf, current, conductance, capacitance, begin=None):
     """Offset, rail and settled share of one cell, weighted over its regeneration.
 
-    The offset is None where the conductance is never positive.
+    Only time points from begin on count. The offset is None where the
+    conductance is never positive there.
     """
     times = np.asarray(times, dtype=float)
+    vpuf = np.asarray(vpuf, dtype=float)
     current = np.asarray(current, dtype=float)
     conductance = np.asarray(conductance, dtype=float)
     if not capacitance > 0:
         raise ReadError(f"node capacitance {capacitance} is not positive")
+    if begin is not None:
+        if not times[0] <= begin < times[-1]:
+            raise ReadError(f"weighting start {begin:.3e} s is outside the tied ramp")
+        later = times > begin
+        vpuf, current, conductance = (np.concatenate(([np.interp(begin, times, values)], values[later]))
+                                      for values in (vpuf, current, conductance))
+        times = np.concatenate(([begin], times[later]))
     regenerating = conductance > 0
     rate = np.where(regenerating, conductance, 0.0) / capacitance
     widths = np.diff(times)
@@ -330,7 +339,7 @@ def weighted_offset(times, vpuf, current, conductance, capacitance):
     if not settled > 0:
         return None, None, 0.0
     pulled = integral(np.where(regenerating, current, 0.0) * decay / capacitance)
-    rail = integral(rate * decay * np.asarray(vpuf, dtype=float))
+    rail = integral(rate * decay * vpuf)
     return pulled / settled, rail / settled, float(-np.expm1(-gained[-1]))
 
 
@@ -339,7 +348,8 @@ def weighted_decisions(free, tied, cells, vdd, step=TIE_STEP):
     the regeneration of the tied ones and each cell's node capacitance.
 
     The stepped table is put on the time points of the unstepped one at equal
-    VPUF. It carries a pulse of the tie voltage, from which each cell's
+    VPUF, and the weighting starts at the VPUF of the clamp release. The
+    stepped table carries a pulse of the tie voltage, from which each cell's
     capacitance is measured, and its conductance is bridged over the pulse.
     """
     run = free_decisions(free, cells, vdd)
@@ -353,6 +363,13 @@ def weighted_decisions(free, tied, cells, vdd, step=TIE_STEP):
     vpuf = np.asarray(base["v(vpuf)"], dtype=float)[keep]
     start, stop = (float(np.interp(when, matched, times))
                    for when in tie_pulse(stepped["time"], stepped["tie"], step))
+
+    # The weighting starts where the free cells' clamps release, because the
+    # release residue stands for everything before it. The tie currents swing
+    # fast as DIS falls, so even a fraction of a nanosecond between the tied
+    # ramps there reads as a large false conductance.
+    release = first_crossing(free["time"], free["v(dis)"], RELEASE_SHARE * vdd, rising=False)
+    begin = first_crossing(list(times), list(vpuf), value_at(free["time"], free["v(vpuf)"], release))
     currents = [stepped[f"i(vt{index})"] for index in range(cells)]
     capacitances = node_capacitances(stepped["time"], stepped["tie"], currents)
 
@@ -362,7 +379,8 @@ def weighted_decisions(free, tied, cells, vdd, step=TIE_STEP):
         current = np.asarray(base[f"i(vt{index})"], dtype=float)[keep]
         moved = np.interp(matched, stepped["time"], currents[index])
         conductance = patched_conductance(times, (moved - current) / step, start, stop + PULSE_GUARD)
-        offset, rail, share = weighted_offset(times, vpuf, current, conductance, capacitances[index])
+        offset, rail, share = weighted_offset(times, vpuf, current, conductance, capacitances[index],
+                                              begin)
         offsets.append(offset)
         rails.append(rail)
         settled.append(share)

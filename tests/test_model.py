@@ -247,17 +247,20 @@ def test_bench_figures_from_tables(tmp_path):
 
 
 def test_node_capacitance_and_weighted_rail_from_tables(tmp_path):
-    # a = g / Cd = 5e6 /s on a rail rising at 1.8 V/us from 100 ns, ramps
-    # weighted up to 1 us: k (exp(-a t0) / a - exp(-a T) (T - t0 + 1 / a)) / (1 - exp(-a T))
+    # a = g / Cd = 5e6 /s on a rail rising at 1.8 V/us from t0 = 100 ns. The
+    # clamps release at tr = 118.875 ns, where the tabled DIS falls through
+    # 5 % of 1.8 V, and the ramps end at T = 1 us. With s = T - tr the rail is
+    # k (tr - t0 + (1 / a - exp(-a s) (s + 1 / a)) / (1 - exp(-a s))).
     model_folder(tmp_path)
     values = figures_of(model.bench_figures(tmp_path, NOISE_LOG, cells=4))
-    rate, start, end = CONDUCTANCE / CAPACITANCE, 1e-7, 1e-6
-    rail = 1.8e6 * (math.exp(-rate * start) / rate
-                    - math.exp(-rate * end) * (end - start + 1 / rate)) / (1 - math.exp(-rate * end))
+    rate, start, release, end = CONDUCTANCE / CAPACITANCE, 1e-7, 118.875e-9, 1e-6
+    span = end - release
+    rail = 1.8e6 * (release - start + (1 / rate - math.exp(-rate * span) * (span + 1 / rate))
+                    / (1 - math.exp(-rate * span)))
     assert values["node_cap_ff"] == [pytest.approx(2.0, rel=1e-3)]
-    assert values["weighted_rail_v"] == pytest.approx([rail] * 3, rel=1e-2)
+    assert values["weighted_rail_v"] == pytest.approx([rail] * 3, rel=2e-3)
     assert values["rail_gap_mv"] == [pytest.approx(1e3 * abs(rail - values["deciding_rail_v"][0]), rel=2e-2)]
-    assert values["settled_share_min"] == [pytest.approx(1 - math.exp(-rate * end), rel=1e-3)]
+    assert values["settled_share_min"] == [pytest.approx(1 - math.exp(-rate * span), rel=1e-3)]
     assert values["offset_mean_mv"][0] == pytest.approx(1e3 * np.mean(OFFSETS[25]))
 
 
