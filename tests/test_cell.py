@@ -255,6 +255,26 @@ def test_bridge_over_the_pulse_is_a_straight_line():
         cell.patched_conductance(times, [1.0] * 5, -1.0, 3.5)
 
 
+def test_stepped_ramp_is_matched_by_vpuf_in_both_orders():
+    times = [index * 1e-9 for index in range(101)]
+    early = [min(1.0, time / 80e-9) for time in times]
+    late = [min(1.0, max(0.0, time - 2e-9) / 80e-9) for time in times]
+    found = cell.matched_times(times, early, times, late)
+    assert found[50] == pytest.approx(52e-9)
+    assert found[0] == pytest.approx(2e-9)
+    assert cell.matched_times(times, late, times, early)[50] == pytest.approx(48e-9)
+    assert list(cell.matched_times(times, early, times, early)) == pytest.approx(times)
+
+
+def test_ramps_without_a_common_rise_fail():
+    times = [index * 1e-9 for index in range(101)]
+    rising = [time / 100e-9 for time in times]
+    with pytest.raises(ReadError, match="no rising part"):
+        cell.matched_times(times, rising, times, [0.0] * len(times))
+    with pytest.raises(ReadError, match="one VPUF value"):
+        cell.matched_times(times, rising[1:], times, rising)
+
+
 RAMP = [index * 1e-9 for index in range(3001)]
 
 
@@ -289,6 +309,63 @@ def test_rails_without_regeneration_count_for_nothing():
     assert cell.weighted_offset(RAMP, RAMP, current, [-1e-8] * len(RAMP), 2e-15) == (None, None, 0.0)
     with pytest.raises(ReadError, match="not positive"):
         cell.weighted_offset(RAMP, RAMP, current, conductance, 0.0)
+
+
+def test_weighting_starts_at_the_release():
+    # a = 1e7 /s; a false -50 mV before 200 ns must not count, and the rail
+    # is then weighted from 200 ns: 200 ns + 1 / a
+    current = [2e-8 * (-50e-3 if time < 200e-9 else 3e-3) for time in RAMP]
+    found, rail, share = cell.weighted_offset(RAMP, RAMP, current, [2e-8] * len(RAMP), 2e-15,
+                                              begin=200e-9)
+    assert found == pytest.approx(3e-3, rel=1e-6)
+    assert rail == pytest.approx(200e-9 + 1e-7, rel=1e-2)
+    assert share == pytest.approx(1.0)
+    unweighted, _, _ = cell.weighted_offset(RAMP, RAMP, current, [2e-8] * len(RAMP), 2e-15)
+    assert unweighted < -40e-3
+    with pytest.raises(ReadError, match="outside the tied ramp"):
+        cell.weighted_offset(RAMP, RAMP, current, [2e-8] * len(RAMP), 2e-15, begin=4e-6)
+
+
+def shifted_ramps(offsets, delay, vdd=1.8, capacitance=2e-15, pulse=600e-9):
+    """Free and tied tables whose stepped ramp runs a delay behind the others.
+
+    The conductance rises with VPUF and the tie current with it, so that any
+    time between the ramps reads as conductance.
+    """
+    times = [index * 1e-9 for index in range(1001)]
+
+    def rail(time):
+        return min(vdd, max(0.0, (time - 1e-7) * 1.8e6))
+
+    def conductance(volts):
+        return 1e-8 * volts / vdd
+
+    def tie(time):
+        return 1e-3 * (1 + max(0.0, 1 - abs(time - pulse - 1e-9) / 1e-9))
+
+    free = {"time": times, "v(vpuf)": [rail(time) for time in times],
+            "v(dis)": [vdd if time < 1e-7 else max(0.0, vdd - (time - 1e-7) * 1e8) for time in times]}
+    base = {"time": times, "v(vpuf)": free["v(vpuf)"]}
+    stepped = {"time": times, "v(vpuf)": [rail(time - delay) for time in times],
+               "tie": [tie(time) for time in times]}
+    for index, offset in enumerate(offsets):
+        sign = 1 if offset > 0 else -1
+        free[f"d{index}"] = [sign * (math.exp(max(0.0, time - 3e-7) / 5e-8) - 1) * 1e-3 for time in times]
+        base[f"i(vt{index})"] = [conductance(volts) * offset for volts in base["v(vpuf)"]]
+        stepped[f"i(vt{index})"] = [
+            conductance(volts) * (offset + tie(time))
+            - capacitance * (0.0 if number == 0 else (tie(time) - tie(times[number - 1])) / 1e-9)
+            for number, (time, volts) in enumerate(zip(times, stepped["v(vpuf)"]))]
+    return free, [base, stepped]
+
+
+@pytest.mark.parametrize("delay", [3e-9, -3e-9])
+def test_tied_ramps_a_few_ns_apart_give_the_same_offsets(delay):
+    offsets = [20e-3, -20e-3]
+    free, tied = shifted_ramps(offsets, delay)
+    run = cell.weighted_decisions(free, tied, len(offsets), 1.8)
+    assert run["offsets"] == pytest.approx(offsets, rel=1e-3)
+    assert run["capacitances"] == pytest.approx([2e-15] * 2, rel=1e-2)
 
 
 # ---------------------------------------------------------------------------
