@@ -685,3 +685,115 @@ would have cut them to 59 to 98 % of their present length, but turned the
 sign of offset plus residue in up to 2, 1 and 1 of the 256 cells at a
 temperature (tables of the runs above), so they still run to the last
 cell's rail.
+
+Tied ramps out of step
+----------------------
+
+The model bench at sf (``signoff sim signoff/hakpuf.toml model --corner
+sf,fs --samples 2 -j 2``, commit be5a98b, schematic cells) missed
+within_class_model at seed 1, with within_pct of 13.44 and 13.24 % against
+at most 10 %. The drift mean was +8.9 mV at both temperatures and the drift
+sigma 10 to 11 mV, while the per-cell form gave 4.2 and 2.9 %. At 25 C the
+weighted offsets had a mean of -11.4 mV against -1.0 and -0.7 mV at -40 and
+85 C. Positive offsets were pulled towards zero (cell 19 at +43.6 mV
+against +89.4 and +73.1 mV) and negative ones away from it (cell 12 at
+-106.3 mV against -63.4 and -64.3 mV), and the settled share of cells 6, 12
+and 14 fell to 0.73 to 0.84.
+
+In that run the unstepped tied ramp at 25 C ran behind the stepped one and
+the free power-up. The lag was 0.15 ns at a VPUF of 0.2 V and grew to
+1.34 ns at 0.5 V and 1.37 ns beyond. The conductance was the difference of the
+two tied ramps at equal time, so it took up the slope of the tie current
+times the lag, divided by the 1 mV step. That error is positive where the
+tie current rises along the ramp and negative where it falls, so positive
+offsets shrank and negative ones grew. The initial transient solutions of
+the ramp's nodes were equal in the three 25 C runs, and running the
+temperatures in the order -40, 25 and 85 C (a deck change not kept) gave
+the same figures to the last digit, so the first run after the operating
+point is not the cause. The lag is most likely a different step sequence of
+the integrator along the ramp, which was not examined. It is within the 1 %
+accuracy of the ramp time at the 1 ns maximum step. In the ten runs of the
+five corners below, the largest lag between the tied ramps elsewhere is
+0.16 ns (fs, seed 1, 85 C).
+
+The stepped table is now put on the unstepped one at equal VPUF. Each time
+point where VPUF rises to a new height between 10 and 95 % of its top is
+matched to the time at which the stepped ramp first reaches that height,
+and the shift is held between and beyond those points. This alone brought
+within_pct at sf seed 1 to 7.4 and 6.1 % (tables of the run above). The
+rest came from the fall of DIS, where the tie currents swing fast and the
+0.2 to 0.4 ns left between the ramps read as up to 100 nS of conductance
+before the clamps release, an integral of a of about 0.7 in cell 13. The
+weighting now starts where the unstepped ramp reaches the VPUF at which
+DIS of the free power-up falls through 5 % of VDD, because the release
+residue already holds everything before it. Starting at the release with
+the ramps still compared at equal time gave 13.5 and 13.4 %.
+
+With the matched tables, the linear latch integrated from each release
+residue follows the free Q - QB of cells 0, 14, 19, 23 and 44 at 25 C
+within 12 % (5.6 mV at most) up to 50 mV, against 10 to 104 % (4 to
+20 mV) from the tables compared at equal time. At a VPUF of 0.60 V cell
+44 reaches 39.5 mV free, 41.8 mV from the matched tables and 55.5 mV from
+the others. Cell 13, whose residue of +15.5 mV nearly balances its offset
+of about -16 mV, stays close to its balance point, and the prediction
+departs from it by up to 28 mV against 80 mV.
+
+The next table gives the model bench at sf, seed 1, schematic cells,
+before (the sf,fs command above, commit be5a98b) and after (``signoff sim
+signoff/hakpuf.toml model --corner tt,ss,ff,sf,fs --samples 2 -j 2``,
+commit 77787e5). Pairs are at -40 and 85 C, and the rails at 25, -40 and
+85 C.
+
+==================  =======================  =======================
+Figure              Before                   After
+==================  =======================  =======================
+within_pct          13.44 and 13.24          4.04 and 4.45
+within_cells_pct    4.15 and 2.88            3.84 and 3.52
+drift_mean_mv       8.93 and 8.99            0.06 and 0.50
+drift_sigma_mv      11.19 and 10.39          3.66 and 3.21
+drift_correlation   -0.12 and -0.37          0.64 and -0.33
+offset_mean_mv      -6.72                    -0.47
+offset_sigma_mv     35.28                    35.81
+tied_sigma_mv       41.42                    35.57
+offset_to_noise     15.23                    13.08
+ones_pct            42.47                    49.48
+settled_share_min   0.730                    0.983
+outlier_cells       2                        0
+weighted_rail_v     0.652, 0.816, 0.523      0.654, 0.817, 0.523
+==================  =======================  =======================
+
+The next table gives the model bench at tt, seeds 1 and 2, before
+(``signoff sim signoff/hakpuf.toml model --corner tt --samples 2 -j 2``,
+commit fea6a52, the same model bench as be5a98b) and after (the five-corner
+command, commit 77787e5). Pairs in a cell are seeds 1 and 2.
+
+=======================  =================  =================
+Figure                   Before             After
+=======================  =================  =================
+within_pct, -40 C        3.96 and 3.88      3.92 and 3.81
+within_pct, 85 C         3.91 and 3.74      4.13 and 3.92
+within_cells_pct, -40 C  3.40 and 3.79      3.38 and 3.61
+within_cells_pct, 85 C   3.71 and 3.21      3.82 and 3.12
+sign_match_pct           98.44 and 100      100 and 100
+offset_mean_mv           -0.19 and 5.72     -0.19 and 5.72
+offset_sigma_mv          35.83 and 36.38    35.86 and 36.41
+noise_pct                3.61 and 3.51      3.60 and 3.51
+weighted_rail_v, 85 C    0.460 and 0.456    0.473 and 0.466
+rail_gap_mv              50.5 and 50.6      49.4 and 50.4
+=======================  =================  =================
+
+Over all ten runs of that command, within_pct lies between 3.51 and
+4.58 % (tt 3.81 to 4.13, ss 3.51 to 3.57, ff 3.90 to 4.54, sf 3.75 to
+4.45, fs 3.78 to 4.58), against 3.47 to 13.44 % before. No cell is left
+out of any statistic by this change, and outlier_cells is 0 or 1 at every
+corner and seed (1 at tt and ss seed 2, 0 elsewhere). noise_distance_stretch
+stays missed at 3.0 to 3.6 %, as before. At fs and 85 C the clamps release
+only 8.6 ns before the mean deciding rail at seed 1 and the release residue
+has a sigma of 65 mV, so most of the decision is made while DIS falls. The
+weighted rail there now lies above the deciding rail (0.500 against
+0.449 V), and rail_gap_mv at fs rises from 42.9 to 50.8 mV at seed 1.
+
+The deck is unchanged. The five corners took 390 s of CPU in one command
+(381 s user, 9 s system, ten runs, two at once, peak 0.66 GB), against
+424 s for the same ten runs in three commands before (tt, ss and ff, sf
+and fs), so the difference is the load of the shared machine.

@@ -222,8 +222,9 @@ def decisions(free, tied, cells, vdd):
 # With Q - QB = v, the tie current is I0 + g u - Cd du/dt for a tie voltage u,
 # where Cd is half of each node's capacitance plus the Q-QB coupling. A free
 # cell then follows dv/dt = a (v + x) with a = g / Cd and x = I0 / g, and ends
-# with the sign of v0 + integral of a x exp(-integral of a). Each instant of
-# the tied ramp therefore counts by a exp(-integral of a) where g is positive.
+# with the sign of v0 + integral of a x exp(-integral of a), with v0 the
+# residue at the clamp release. Each instant of the tied ramp after the
+# release therefore counts by a exp(-integral of a) where g is positive.
 
 def tie_pulse(times, tie, step=TIE_STEP, tolerance=PULSE_TOLERANCE):
     """First and last time of the stepped ramp at which the tie voltage leaves its step."""
