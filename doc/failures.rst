@@ -793,6 +793,39 @@ has a sigma of 65 mV, so most of the decision is made while DIS falls. The
 weighted rail there now lies above the deciding rail (0.500 against
 0.449 V), and rail_gap_mv at fs rises from 42.9 to 50.8 mV at seed 1.
 
+The agreement bench takes the same weighting, so it was run again
+(``signoff sim signoff/hakpuf.toml agreement --corner tt --samples 2 -j 2``,
+extracted core, commit dd074af, whose weighting is that of 77787e5). Its
+tied ramps lie within 0.03 ns of each other at every temperature, so the
+change there comes from starting the weighting at the release. The next
+table gives seeds 1 and 2 before (commit 6624da6) and after.
+
+=========================  =================  =================
+Figure                     Before             After
+=========================  =================  =================
+error_pp                   1.17 and 0.78      0.39 and 0.78
+flips_missed               6 and 5            5 and 4
+flips_found                4 and 2            5 and 3
+model_flips                7 and 5            8 and 8
+array_flips                10 and 7           10 and 7
+sign_match_pct, 25 C       98.83 and 97.66    98.83 and 97.27
+cold_sign_match_pct        98.83 and 98.44    99.22 and 98.44
+hot_sign_match_pct         99.22 and 96.88    100 and 98.05
+cold_model_pct             1.17 and 0.39      0.78 and 0.78
+hot_model_pct              1.56 and 1.56      2.34 and 2.34
+weighted_rail_v, 85 C      0.503 and 0.495    0.560 and 0.534
+rail_gap_mv                52.5 and 54.9      49.7 and 48.4
+=========================  =================  =================
+
+The model now finds r11c10 (seed 1) and r10c13 (seed 2) at 85 C. It no
+longer flips r3c6 at -40 C (seed 1, not flipped by the array), and newly
+flips r11c12 at 85 C (seed 1), r8c12 at -40 C and r1c11 and r3c10 at 85 C
+(seed 2), none of which the array flips there. agreement_flips_missed
+stays missed at seed 1 (5 against at most 4) and is met at seed 2.
+model_agreement and agreement_sign_match are met at both seeds. The
+command took 960 s of CPU (947 s user, 13 s system, two runs at once,
+peak 3.08 GB) against 980 s before, with no change to the deck.
+
 The deck is unchanged. The five corners took 390 s of CPU in one command
 (381 s user, 9 s system, ten runs, two at once, peak 0.66 GB), against
 424 s for the same ten runs in three commands before (tt, ss and ff, sf
