@@ -795,10 +795,11 @@ weighted rail there now lies above the deciding rail (0.500 against
 
 The agreement bench takes the same weighting, so it was run again
 (``signoff sim signoff/hakpuf.toml agreement --corner tt --samples 2 -j 2``,
-extracted core, commit dd074af, whose weighting is that of 77787e5). Its
-tied ramps lie within 0.03 ns of each other at every temperature, so the
-change there comes from starting the weighting at the release. The next
-table gives seeds 1 and 2 before (commit 6624da6) and after.
+extracted core, commits dd074af to ff7decc, which differ from 77787e5 in
+tests and comments only). Its tied ramps lie within 0.03 ns of each other
+at every temperature, so the change there comes from starting the
+weighting at the release. The next table gives seeds 1 and 2 before
+(commit 6624da6) and after.
 
 =========================  =================  =================
 Figure                     Before             After
