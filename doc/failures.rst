@@ -508,4 +508,326 @@ longer holds. Which of the missed flips are sign misses of the tied ramp
 was not examined. The locked row model_agreement holds at 0.78 to
 1.17 points.
 
-Fix: none yet. The row stands in ``signoff/pending``.
+The offsets are now weighted over each cell's regeneration (next entry).
+Which of the missed flips are sign misses was then examined on the tables of
+the agreement runs at tt, seeds 1 and 2. Every missed flip is a cell whose
+offset plus residue lies within about 2 mV of zero at one of its two
+temperatures, mostly a cell whose residue nearly cancels its tied offset.
+At -40 C all three flips of each seed are missed by every form tried below.
+The array flips r11c12, r13c14 and r4c15 (seed 1) and r1c11, r3c10 and
+r6c12 (seed 2) there, while their weighted offset plus residue keeps its
+sign, from -0.5, +1.6 and +1.1 mV (seed 1) and +1.0, -0.5 and -0.4 mV
+(seed 2) at 25 C.
+
+Attempt 1 is the weighted bench itself (``signoff sim signoff/hakpuf.toml
+agreement --corner tt --samples 2 -j 2``, commit 6624da6, extracted core).
+Attempts 2 to 4 were computed with the functions of ``hakpuf/cell.py`` from
+the tables of that run and were not kept.
+
+The next table gives flips_missed and the model's flips for seeds 1 and 2.
+
+====================================================  ==========  ===========
+Offset                                                Missed      Model flips
+====================================================  ==========  ===========
+At the deciding rail (commit 542e424)                 6 and 5     6 and 4
+1 Weighted over the whole regeneration (the bench)    6 and 5     7 and 5
+2 Weighted, tied ramps 10 mV past the mean rail       6 and 5     5 and 4
+3 Linear solution up to each cell's own 50 mV point   5 and 5     7 and 3
+4 Linear solution from the release, g of either sign  6 and 4     7 and 8
+====================================================  ==========  ===========
+
+Attempt 2 kept the earlier ramp length, where the weights have settled
+to about 0.75 in the median cell and 0.45 to 0.65 in the least. Attempt 3
+took the sign of v0 plus the unnormalised integral up to the time each free
+cell passes 50 mV, which is exact for the linear latch, since the sign is
+set once the cell has decided. Attempt 4 started the integral as DIS falls through 5 % of VDD
+and let the rate go negative where the latch does not regenerate, so that
+the residue decays towards the passive balance. The integral of the rate
+never falls below -0.007, so little changes. The sign match at 25, -40
+and 85 C stays at 96.9 to 99.6 % in every attempt, 1 to 8 cells at a
+temperature, so the premise of the limit of 4 does not hold. The best figure is 5 at both seeds (attempt 3). The row is
+out of reach of the offset extraction and stands in ``signoff/pending``.
+
+Every missed flip is also a late cell. Its |Q - QB| passes 50 mV at a rail
+of 0.74 to 1.14 V, against means of 0.54 to 0.78 V over the array, when
+most of the array has already decided and draws on the shared lines. The
+tied ramps, in which no cell regenerates, do not see that, which may leave
+the error of about 1 mV. This was not tested.
+
+Offsets weighted over the regeneration
+--------------------------------------
+
+The model and agreement benches took each cell's tied-ramp offset where
+VPUF crosses one deciding rail, where the free cells' |Q - QB| reaches
+50 mV on average. core_skew already weighted its offset over the
+regeneration, but with the Q-QB capacitance Cd fixed at 2 fF, which the
+node capacitors of a later release would change several-fold.
+
+With Q - QB = v and a tie voltage u, the tie current is I0 + g u - Cd du/dt,
+where Cd is half of each node's capacitance plus the Q-QB coupling. All
+three benches now weight the offset by a exp(-integral of a), a = g / Cd,
+where g is positive, and add the release residue as before. The stepped
+tied ramp carries a 1 mV triangle on every tie, 2 ns long (4 ns in
+core_skew), where the cells decide, and Cd = -sum(I du) / sum(du^2 / dt) over it, so
+each cell gets its own measured capacitance. The conductance is bridged by
+a straight line over the pulse and 1 ns after it. The agreement bench's tied
+ramps now run 10 mV past the rail where its last cell passes 50 mV instead
+of 10 mV past the mean rail, because the weights of the late cells had
+settled to only 0.45 to 0.65 there, and its free power-ups end once every cell
+is past 0.5 VDD instead of 0.6 VDD.
+
+Adding 1 fF across Q and QB of each of the 64 model cells (model bench at
+tt, seeds 1 and 2, a deck change not kept) raised the measured Cd from
+1.101 to 2.086 fF, within 1.5 % of the added 1 fF. The measured Cd is
+1.10 fF on the schematic cell of the model bench, 2.04 to 2.05 fF on the
+extracted core of the agreement bench at tt, and 2.041 fF on the inner
+cell of core_skew at tt, taken there at a 1.01 V rail against 0.64 V in
+the agreement bench, so its bias dependence is weak.
+
+The weighted rail was to lie within 20 mV of the 50 mV rail at tt, ss and
+ff. It lies 50 to 55 mV below it at tt on both benches. On the model bench
+(``signoff sim signoff/hakpuf.toml model --corner ss,ff --samples 2 -j 2``,
+commit b3270a8) the largest gap over the three temperatures is 51.6 and
+55.2 mV at ss and 44.1 and 45.7 mV at ff, with Cd of 1.135 and 1.069 fF.
+With the added 1 fF it is 76.8 and 82.9 mV at tt. No project row was
+added. The weights peak where the integral of a is near 1, while a
+cell reaches 50 mV where exp(integral of a) - 1 is 50 mV over its offset
+plus residue, later for the small offsets, so the mean 50 mV rail lies
+above the weighted one.
+
+The next table gives the model bench at tt (``signoff sim
+signoff/hakpuf.toml model --corner tt --samples 2 -j 2``, schematic cells),
+seeds 1 and 2, before (commit 542e424) and after (commit fea6a52).
+
+===================  ===================  ===================
+Figure               Before               After
+===================  ===================  ===================
+sign_match_pct       100 and 100          98.44 and 100
+offset_sigma_mv      37.58 and 37.03      35.83 and 36.38
+offset_mean_mv       0.18 and 4.80        -0.19 and 5.72
+offset_to_noise      12.94 and 14.12      12.40 and 13.17
+ones_pct             50.19 and 55.14      49.79 and 56.22
+within_pct, -40 C    3.53 and 3.62        3.96 and 3.88
+within_pct, 85 C     3.44 and 3.43        3.91 and 3.74
+noise_pct            3.44 and 3.46        3.61 and 3.51
+deciding_rail_v      0.610 and 0.608      unchanged
+weighted_rail_v                           0.559 and 0.558
+rail_gap_mv                               50.5 and 50.6
+node_cap_ff                               1.101 and 1.102
+===================  ===================  ===================
+
+The one cell against its offset at seed 1 (cell 60) has a weighted offset
+of +6.80 mV and a residue of -6.73 mV, against a bit of 0. Drift
+correlation falls from 0.79 to 0.94 to 0.62 to 0.79.
+
+The next table gives the agreement bench at tt (``signoff sim
+signoff/hakpuf.toml agreement --corner tt --samples 2 -j 2``, extracted
+core), seeds 1 and 2, before (commit 542e424) and after (commit 6624da6).
+
+=====================  ===================  ===================
+Figure                 Before               After
+=====================  ===================  ===================
+sign_match_pct, 25 C   99.61 and 97.27      98.83 and 97.66
+sign_match_pct, -40 C  98.83 and 98.44      98.83 and 98.44
+sign_match_pct, 85 C   98.05 and 97.27      99.22 and 96.88
+array_flips            10 and 7             10 and 7
+model_flips            6 and 4              7 and 5
+flips_missed           6 and 5              6 and 5
+error_pp               0.78 and 1.17        1.17 and 0.78
+weighted_rail_v, 25 C                       0.593 and 0.585
+deciding_rail_v, 25 C  0.646 and 0.639      unchanged
+rail_gap_mv                                 52.5 and 54.9
+node_cap_ff                                 2.044 and 2.054
+=====================  ===================  ===================
+
+The array flips the same cells in both runs. At seed 1 it flips r4c15,
+r11c12 and r13c14 between 25 and -40 C, and r3c8, r5c5, r5c12, r7c14,
+r11c10, r12c0 and r13c14 between 25 and 85 C. At seed 2 it flips r1c11,
+r3c10 and r6c12 at -40 C, and r4c8, r6c13, r7c5 and r10c13 at 85 C.
+
+The next table gives the cells whose offsets change sign.
+
+======  =====  ==========================  ==========================
+Seed    Temp   Before                      After
+======  =====  ==========================  ==========================
+1       -40 C  r12c0                       r3c6, r5c12, r12c0
+1       85 C   r3c6, r3c8, r5c5, r12c0,    r3c8, r5c5, r7c14, r13c14
+               r13c14
+2       -40 C  none                        r12c9
+2       85 C   r4c8, r6c12, r7c5, r8c10    r4c8, r6c12, r7c5, r12c9
+======  =====  ==========================  ==========================
+
+core_skew at tt (``signoff sim signoff/hakpuf_core.toml core_skew --corner
+tt``, extracted core) gave 0.1571 mV with Cd = 2 fF (commit 542e424) and
+0.1572 mV with the measured 2.041 fF (commit b3270a8), with an offset of
+-0.087 mV and a residue of -0.070 mV in both, and a weighted rail of
+0.583 and 0.585 V. Its free cell, which has no mismatch, passes 50 mV only
+at a 1.01 V rail.
+
+The next table gives the CPU of each ``signoff sim`` command above, user
+plus system from ``/usr/bin/time -v`` on the shared machine, and the peak
+resident size. The model and agreement commands ran two runs at once, and
+core_skew one run.
+
+===========  ===================  ===================  ========
+Bench        Before               After                Peak
+===========  ===================  ===================  ========
+model, tt    107 s                120 s                0.66 GB
+agreement    798 s                980 s                3.08 GB
+core_skew    117 s                123 s                2.70 GB
+===========  ===================  ===================  ========
+
+The agreement runs cost about 490 s each against 399 s. The free power-ups
+ending at 0.5 VDD saved 4.5 % of their time points (the 85 C runs ended 90
+to 115 ns earlier), and the longer tied ramps added 65 % to theirs.
+Ending the tied ramps 0.1, 0.2 or 0.3 V past the mean deciding rail instead
+would have cut them to 59 to 98 % of their present length, but turned the
+sign of offset plus residue in up to 2, 1 and 1 of the 256 cells at a
+temperature (tables of the runs above), so they still run to the last
+cell's rail.
+
+Tied ramps out of step
+----------------------
+
+The model bench at sf (``signoff sim signoff/hakpuf.toml model --corner
+sf,fs --samples 2 -j 2``, commit be5a98b, schematic cells) missed
+within_class_model at seed 1, with within_pct of 13.44 and 13.24 % against
+at most 10 %. The drift mean was +8.9 mV at both temperatures and the drift
+sigma 10 to 11 mV, while the per-cell form gave 4.2 and 2.9 %. At 25 C the
+weighted offsets had a mean of -11.4 mV against -1.0 and -0.7 mV at -40 and
+85 C. Positive offsets were pulled towards zero (cell 19 at +43.6 mV
+against +89.4 and +73.1 mV) and negative ones away from it (cell 12 at
+-106.3 mV against -63.4 and -64.3 mV), and the settled share of cells 6, 12
+and 14 fell to 0.73 to 0.84.
+
+In that run the unstepped tied ramp at 25 C ran behind the stepped one and
+the free power-up. The lag was 0.15 ns at a VPUF of 0.2 V and grew to
+1.34 ns at 0.5 V and 1.37 ns beyond. The conductance was the difference of the
+two tied ramps at equal time, so it took up the slope of the tie current
+times the lag, divided by the 1 mV step. That error is positive where the
+tie current rises along the ramp and negative where it falls, so positive
+offsets shrank and negative ones grew. The initial transient solutions of
+the ramp's nodes were equal in the three 25 C runs, and running the
+temperatures in the order -40, 25 and 85 C (a deck change not kept) gave
+the same figures to the last digit, so the first run after the operating
+point is not the cause. The lag is most likely a different step sequence of
+the integrator along the ramp, which was not examined. It is within the 1 %
+accuracy of the ramp time at the 1 ns maximum step. In the ten runs of the
+five corners below, the largest lag between the tied ramps elsewhere is
+0.16 ns (fs, seed 1, 85 C).
+
+The stepped table is now put on the unstepped one at equal VPUF. Each time
+point where VPUF rises to a new height between 10 and 95 % of its top is
+matched to the time at which the stepped ramp first reaches that height,
+and the shift is held between and beyond those points. This alone brought
+within_pct at sf seed 1 to 7.4 and 6.1 % (tables of the run above). The
+rest came from the fall of DIS, where the tie currents swing fast and the
+0.2 to 0.4 ns left between the ramps read as up to 100 nS of conductance
+before the clamps release, an integral of a of about 0.7 in cell 13. The
+weighting now starts where the unstepped ramp reaches the VPUF at which
+DIS of the free power-up falls through 5 % of VDD, because the release
+residue already holds everything before it. Starting at the release with
+the ramps still compared at equal time gave 13.5 and 13.4 %.
+
+With the matched tables, the linear latch integrated from each release
+residue follows the free Q - QB of cells 0, 14, 19, 23 and 44 at 25 C
+within 12 % (5.6 mV at most) up to 50 mV, against 10 to 104 % (4 to
+20 mV) from the tables compared at equal time. At a VPUF of 0.60 V cell
+44 reaches 39.5 mV free, 41.8 mV from the matched tables and 55.5 mV from
+the others. Cell 13, whose residue of +15.5 mV nearly balances its offset
+of about -16 mV, stays close to its balance point, and the prediction
+departs from it by up to 28 mV against 80 mV.
+
+The next table gives the model bench at sf, seed 1, schematic cells,
+before (the sf,fs command above, commit be5a98b) and after (``signoff sim
+signoff/hakpuf.toml model --corner tt,ss,ff,sf,fs --samples 2 -j 2``,
+commit 77787e5). Pairs are at -40 and 85 C, and the rails at 25, -40 and
+85 C.
+
+==================  =======================  =======================
+Figure              Before                   After
+==================  =======================  =======================
+within_pct          13.44 and 13.24          4.04 and 4.45
+within_cells_pct    4.15 and 2.88            3.84 and 3.52
+drift_mean_mv       8.93 and 8.99            0.06 and 0.50
+drift_sigma_mv      11.19 and 10.39          3.66 and 3.21
+drift_correlation   -0.12 and -0.37          0.64 and -0.33
+offset_mean_mv      -6.72                    -0.47
+offset_sigma_mv     35.28                    35.81
+tied_sigma_mv       41.42                    35.57
+offset_to_noise     15.23                    13.08
+ones_pct            42.47                    49.48
+settled_share_min   0.730                    0.983
+outlier_cells       2                        0
+weighted_rail_v     0.652, 0.816, 0.523      0.654, 0.817, 0.523
+==================  =======================  =======================
+
+The next table gives the model bench at tt, seeds 1 and 2, before
+(``signoff sim signoff/hakpuf.toml model --corner tt --samples 2 -j 2``,
+commit fea6a52, the same model bench as be5a98b) and after (the five-corner
+command, commit 77787e5). Pairs in a cell are seeds 1 and 2.
+
+=======================  =================  =================
+Figure                   Before             After
+=======================  =================  =================
+within_pct, -40 C        3.96 and 3.88      3.92 and 3.81
+within_pct, 85 C         3.91 and 3.74      4.13 and 3.92
+within_cells_pct, -40 C  3.40 and 3.79      3.38 and 3.61
+within_cells_pct, 85 C   3.71 and 3.21      3.82 and 3.12
+sign_match_pct           98.44 and 100      100 and 100
+offset_mean_mv           -0.19 and 5.72     -0.19 and 5.72
+offset_sigma_mv          35.83 and 36.38    35.86 and 36.41
+noise_pct                3.61 and 3.51      3.60 and 3.51
+weighted_rail_v, 85 C    0.460 and 0.456    0.473 and 0.466
+rail_gap_mv              50.5 and 50.6      49.4 and 50.4
+=======================  =================  =================
+
+Over all ten runs of that command, within_pct lies between 3.51 and
+4.58 % (tt 3.81 to 4.13, ss 3.51 to 3.57, ff 3.90 to 4.54, sf 3.75 to
+4.45, fs 3.78 to 4.58), against 3.47 to 13.44 % before. No cell is left
+out of any statistic by this change, and outlier_cells is 0 or 1 at every
+corner and seed (1 at tt and ss seed 2, 0 elsewhere). noise_distance_stretch
+stays missed at 3.0 to 3.6 %, as before. At fs and 85 C the clamps release
+only 8.6 ns before the mean deciding rail at seed 1 and the release residue
+has a sigma of 65 mV, so most of the decision is made while DIS falls. The
+weighted rail there now lies above the deciding rail (0.500 against
+0.449 V), and rail_gap_mv at fs rises from 42.9 to 50.8 mV at seed 1.
+
+The agreement bench takes the same weighting, so it was run again
+(``signoff sim signoff/hakpuf.toml agreement --corner tt --samples 2 -j 2``,
+extracted core, commits dd074af to ff7decc, which differ from 77787e5 in
+tests and comments only). Its tied ramps lie within 0.03 ns of each other
+at every temperature, so the change there comes from starting the
+weighting at the release. The next table gives seeds 1 and 2 before
+(commit 6624da6) and after.
+
+=========================  =================  =================
+Figure                     Before             After
+=========================  =================  =================
+error_pp                   1.17 and 0.78      0.39 and 0.78
+flips_missed               6 and 5            5 and 4
+flips_found                4 and 2            5 and 3
+model_flips                7 and 5            8 and 8
+array_flips                10 and 7           10 and 7
+sign_match_pct, 25 C       98.83 and 97.66    98.83 and 97.27
+cold_sign_match_pct        98.83 and 98.44    99.22 and 98.44
+hot_sign_match_pct         99.22 and 96.88    100 and 98.05
+cold_model_pct             1.17 and 0.39      0.78 and 0.78
+hot_model_pct              1.56 and 1.56      2.34 and 2.34
+weighted_rail_v, 85 C      0.503 and 0.495    0.560 and 0.534
+rail_gap_mv                52.5 and 54.9      49.7 and 48.4
+=========================  =================  =================
+
+The model now finds r11c10 (seed 1) and r10c13 (seed 2) at 85 C. It no
+longer flips r3c6 at -40 C (seed 1, not flipped by the array), and newly
+flips r11c12 at 85 C (seed 1), r8c12 at -40 C and r1c11 and r3c10 at 85 C
+(seed 2), none of which the array flips there. agreement_flips_missed
+stays missed at seed 1 (5 against at most 4) and is met at seed 2.
+model_agreement and agreement_sign_match are met at both seeds. The
+command took 960 s of CPU (947 s user, 13 s system, two runs at once,
+peak 3.08 GB) against 980 s before, with no change to the deck.
+
+The deck is unchanged. The five corners took 390 s of CPU in one command
+(381 s user, 9 s system, ten runs, two at once, peak 0.66 GB), against
+424 s for the same ten runs in three commands before (tt, ss and ff, sf
+and fs), so the difference is the load of the shared machine.
