@@ -45,6 +45,11 @@ CDOUT15 dout15 0 10f
 
 .option klu
 
+* Resolved cells, placed after every device to keep the mismatch draw. It
+* stands below the options because gen_agreement.py copies the circuit
+* above them, and the agreement bench counts its own settled cells.
+.include benches/resolved.inc
+
 .control
 
 * Temperature sweep
@@ -60,21 +65,57 @@ foreach celsius 25 -40 85
       save v(xmacro.xcore.xr{$row}c{$column}_q) v(xmacro.xcore.xr{$row}c{$column}_qb)
     end
   end
-  save vdd wake
+  save vdd wake resolved
 
-* Run to WAKE, then 10 cycles on to where the sequencer reads. Without WAKE
-* by 5 us no dump is written, so the post script fails the run.
+* Run until every cell has resolved (|Q - QB| past half the supply), or else
+* to WAKE and 10 cycles on, where the sequencer reads. The counter is taken
+* at the last Newton iterate, so each stop is confirmed on the stored point
+* and the run goes on a point at a time until they agree. Without WAKE by
+* 5 us no dump is written, so the post script fails the run.
   let half = @vdd[dc] / 2
+  let tread = 5u
+  let waking = 0
+  let open = 256
+  stop when v(resolved) > 255.5
   stop when v(wake) > $&half
   tran 1n 5u
-  let last = length(time) - 1
-  if v(wake)[last] gt half
-    let tread = time[last] + 200n
-    delete all
-    stop when time > $&tread
-    resume
+  repeat 100
     let last = length(time) - 1
     let rail = v(vdd)[last]
+    let open = 0
+    foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        let split = v(xmacro.xcore.xr{$row}c{$column}_q)[last] - v(xmacro.xcore.xr{$row}c{$column}_qb)[last]
+        if abs(split) le rail / 2
+          let open = open + 1
+        end
+      end
+    end
+    if open eq 0
+      break
+    end
+    if (time[last] ge tread) or (time[last] ge 4.999u)
+      break
+    end
+    if (waking eq 0) and (v(wake)[last] gt half)
+      let waking = 1
+      let tread = time[last] + 200n
+    end
+    delete all
+    stop when v(resolved) > 255.5
+    if waking eq 0
+      stop when v(wake) > $&half
+    else
+      stop when time > $&tread
+    end
+    resume
+  end
+
+  if (open eq 0) or (waking eq 1)
+    let last = length(time) - 1
+    let rail = v(vdd)[last]
+    let tend = time[last]
+    echo power-up ended at $&tend s with $&open cells unresolved
     echo vdd $&rail > cells_{$celsius}.txt
     foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -71,6 +71,10 @@ CDOUT2_13 dout2_13 0 10f
 CDOUT2_14 dout2_14 0 10f
 CDOUT2_15 dout2_15 0 10f
 
+* Resolved cells of both dies, placed after every device to keep the
+* mismatch draw
+.include benches/resolved_dies.inc
+
 .option klu
 
 .control
@@ -83,30 +87,66 @@ foreach die 1 2
     end
   end
 end
-save vdd wake1 wake2
+save vdd wake1 wake2 resolved
 
-* Run until both macros have raised WAKE, then 10 cycles on to where the
-* sequencer reads. Without WAKE by 5 us no dump is written, so the post
-* script fails the run.
+* Run until every cell of both dies has resolved (|Q - QB| past half the
+* supply), or else until both macros have raised WAKE and 10 cycles on,
+* where the sequencer reads. The counter is taken at the last Newton
+* iterate, so each stop is confirmed on the stored point and the run goes on
+* a point at a time until they agree. Without WAKE from both by 5 us no dump
+* is written, so the post script fails the run.
 let half = @vdd[dc] / 2
+let tread = 5u
+let waking = 0
+let open = 512
+stop when v(resolved) > 511.5
 stop when v(wake1) > $&half
+stop when v(wake2) > $&half
 tran 1n 5u
-let last = length(time) - 1
-if v(wake1)[last] gt half
-  if v(wake2)[last] lt half
-    delete all
-    stop when v(wake2) > $&half
-    resume
-  end
-end
-let last = length(time) - 1
-if (v(wake1)[last] gt half) and (v(wake2)[last] gt half)
-  let tread = time[last] + 200n
-  delete all
-  stop when time > $&tread
-  resume
+repeat 100
   let last = length(time) - 1
   let rail = v(vdd)[last]
+  let open = 0
+  foreach die 1 2
+    foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        let split = v(xmacro{$die}.xcore.xr{$row}c{$column}_q)[last] - v(xmacro{$die}.xcore.xr{$row}c{$column}_qb)[last]
+        if abs(split) le rail / 2
+          let open = open + 1
+        end
+      end
+    end
+  end
+  if open eq 0
+    break
+  end
+  if (time[last] ge tread) or (time[last] ge 4.999u)
+    break
+  end
+  if (waking eq 0) and (v(wake1)[last] gt half) and (v(wake2)[last] gt half)
+    let waking = 1
+    let tread = time[last] + 200n
+  end
+  delete all
+  stop when v(resolved) > 511.5
+  if waking eq 0
+    if v(wake1)[last] le half
+      stop when v(wake1) > $&half
+    end
+    if v(wake2)[last] le half
+      stop when v(wake2) > $&half
+    end
+  else
+    stop when time > $&tread
+  end
+  resume
+end
+
+if (open eq 0) or (waking eq 1)
+  let last = length(time) - 1
+  let rail = v(vdd)[last]
+  let tend = time[last]
+  echo power-up ended at $&tend s with $&open cells unresolved
   foreach die 1 2
     echo vdd $&rail > cells_die{$die}.txt
     foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
