@@ -1,6 +1,6 @@
-hakpuf ramp driver on the array, two power-ups
+hakpuf ramp driver on the array, bias energy of one power-up
 * ---------------------------------------------------------------------------
-* ramp.sp    header ramp, HON, WAKE and turn-off on the array
+* ramp.sp    header ramp, HON and WAKE on the array
 * ---------------------------------------------------------------------------
 
 * Supplies, with the ramp block on its own source for its charge
@@ -8,11 +8,11 @@ VDD      vdd     0       {vdd}
 VDDR     vddr    0       {vdd}
 
 * PWR through a source resistance, first edge at 100 ns. The sequencer's
-* schedule after it is digital: WAKE, seen once, drops PWR 400 ns later and
-* raises it again 1 us after that, each edge 0.3 ns long through a bridge
-* whose edges are breakpoints of the analog run. AGAIN rises with the second
-* WAKE, 20 ns before the run ends. The bridges only sense WAKE and drive
-* their own nodes.
+* schedule after it is digital: WAKE, seen once, drops PWR 400 ns later, the
+* edge 0.3 ns long through a bridge whose edges are breakpoints of the
+* analog run. The schedule is that of ramp_schedule.sp, which goes on to a
+* second power-up, so the first one is simulated identically. The bridges
+* only sense WAKE and drive their own nodes.
 VPWR     pwr1    0       pwl(0 0 100n 0 100.3n {vdd})
 EPWR     pwrs    pwr1    off     0       {-vdd}
 RPWR     pwrs    pwr     500
@@ -68,18 +68,18 @@ CWAKE    wake    0       5f
 .option klu
 
 .control
-save v(pwr) v(hg) v(vpuf) v(dis) v(wake) i(vddr) v(again)
+save v(pwr) v(hg) v(vpuf) v(dis) v(wake) i(vddr) v(off)
 let supply = @vdd[dc]
 let half   = supply / 2
 
-* One run of the whole schedule, which ends 20 ns after the second WAKE, or
-* at 12 us if that WAKE never comes (the WAKE measures then fail the run).
-* Delete drops the save list as well as the stop, so the list is given again.
-stop when v(again) > 0.5
+* One power-up, which ends 20 ns after OFF starts the fall of PWR, or at 12 us
+* if WAKE never comes (the WAKE measures then fail the run). Delete drops the
+* save list as well as the stop, so the list is given again.
+stop when v(off) > 0.5
 tran 1n 12u
 let t_stop = time[length(time) - 1] + 20n
 delete all
-save v(pwr) v(hg) v(vpuf) v(dis) v(wake) i(vddr) v(again)
+save v(pwr) v(hg) v(vpuf) v(dis) v(wake) i(vddr) v(off)
 stop when time > $&t_stop
 resume
 
@@ -91,21 +91,12 @@ let low    = 0.1 * supply
 let high   = 0.9 * supply
 meas tran t_on    when v(pwr)=half rise=1
 meas tran t_off   when v(pwr)=half fall=1
-meas tran t_on2   when v(pwr)=half rise=2
 meas tran t_low   when v(vpuf)=low  rise=1
 meas tran t_high  when v(vpuf)=high rise=1
 meas tran t_wake  when v(wake)=half rise=1
-meas tran t_sleep when v(wake)=half fall=1
-meas tran t_wake2 when v(wake)=half rise=2
-meas tran t_hg    when v(hg)=high   rise=1 from=t_off
 meas tran v_wake  find v(vpuf) at=t_wake
-meas tran v_wake2 find v(vpuf) at=t_wake2
 meas tran v_min   min  v(vpuf) from=t_on to=t_wake
-let t_end = t_off + 500n
-meas tran v_peak  max  v(vpuf) from=t_off to=t_end
-meas tran hg_min  min  v(hg)   from=t_off to=t_end
 meas tran q_on    integ i(vddr) from=t_on to=t_off
-meas tran q_off   integ i(vddr) from=t_off to=t_end
 
 * Largest fall below the running peak, 10 % of the ramp to WAKE
 let rail = v(vpuf)
@@ -138,31 +129,16 @@ let ramp_dip_mv     = dip * 1e3
 let wake_us         = (t_wake - t_on) * 1e6
 let wake_vpuf_pct   = v_wake / supply * 100
 let turnon_kick_mv  = -v_min * 1e3
-let peak_off_mv     = (v_peak - supply) * 1e3
-let hg_rise_ns      = (t_hg - t_off) * 1e9
-let hg_below_mv     = -hg_min * 1e3
-let wake_low_ns     = (t_sleep - t_off) * 1e9
-let wake2_vpuf_pct  = v_wake2 / supply * 100
 let bias_pj         = -q_on * supply * 1e12
-let turnoff_pj      = -q_off * supply * 1e12
 if turnon_kick_mv < 0
   let turnon_kick_mv = 0
-end
-if peak_off_mv < 0
-  let peak_off_mv = 0
 end
 echo ramp_us = $&ramp_us
 echo ramp_dip_mv = $&ramp_dip_mv
 echo wake_us = $&wake_us
 echo wake_vpuf_pct = $&wake_vpuf_pct
 echo turnon_kick_mv = $&turnon_kick_mv
-echo peak_off_mv = $&peak_off_mv
-echo hg_rise_ns = $&hg_rise_ns
-echo hg_below_mv = $&hg_below_mv
-echo wake_low_ns = $&wake_low_ns
-echo wake2_vpuf_pct = $&wake2_vpuf_pct
 echo bias_pj = $&bias_pj
-echo turnoff_pj = $&turnoff_pj
 .endc
 
 .end
