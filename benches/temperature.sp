@@ -73,7 +73,7 @@ foreach celsius 25 -40 85
 * and the run goes on a point at a time until they agree. Without WAKE by
 * 5 us no dump is written, so the post script fails the run.
   let half = @vdd[dc] / 2
-  let tread = 5u
+  let tread = 5e-6
   let waking = 0
   let open = 256
   stop when v(resolved) > 255.5
@@ -94,12 +94,17 @@ foreach celsius 25 -40 85
     if open eq 0
       break
     end
-    if (time[last] ge tread) or (time[last] ge 4.999u)
+    if time[last] ge tread
       break
     end
-    if (waking eq 0) and (v(wake)[last] gt half)
-      let waking = 1
-      let tread = time[last] + 200n
+    if time[last] ge 4.999e-6
+      break
+    end
+    if waking eq 0
+      if v(wake)[last] gt half
+        let waking = 1
+        let tread = time[last] + 200n
+      end
     end
     delete all
     stop when v(resolved) > 255.5
@@ -111,7 +116,11 @@ foreach celsius 25 -40 85
     resume
   end
 
-  if (open eq 0) or (waking eq 1)
+  let dump = waking
+  if open eq 0
+    let dump = 1
+  end
+  if dump eq 1
     let last = length(time) - 1
     let rail = v(vdd)[last]
     let tend = time[last]

@@ -96,7 +96,7 @@ save vdd wake1 wake2 resolved
 * a point at a time until they agree. Without WAKE from both by 5 us no dump
 * is written, so the post script fails the run.
 let half = @vdd[dc] / 2
-let tread = 5u
+let tread = 5e-6
 let waking = 0
 let open = 512
 stop when v(resolved) > 511.5
@@ -120,12 +120,19 @@ repeat 100
   if open eq 0
     break
   end
-  if (time[last] ge tread) or (time[last] ge 4.999u)
+  if time[last] ge tread
     break
   end
-  if (waking eq 0) and (v(wake1)[last] gt half) and (v(wake2)[last] gt half)
-    let waking = 1
-    let tread = time[last] + 200n
+  if time[last] ge 4.999e-6
+    break
+  end
+  if waking eq 0
+    if v(wake1)[last] gt half
+      if v(wake2)[last] gt half
+        let waking = 1
+        let tread = time[last] + 200n
+      end
+    end
   end
   delete all
   stop when v(resolved) > 511.5
@@ -142,7 +149,11 @@ repeat 100
   resume
 end
 
-if (open eq 0) or (waking eq 1)
+let dump = waking
+if open eq 0
+  let dump = 1
+end
+if dump eq 1
   let last = length(time) - 1
   let rail = v(vdd)[last]
   let tend = time[last]
