@@ -6,8 +6,9 @@ hakpuf ramp driver Miller loop, phase margin on the ramp
 * Supply
 VDD      vdd     0       {vdd}
 
-* PWR through a source resistance, rising at 100 ns
-VPWR     pwrs    0       pwl(0 0 100n 0 100.3n {vdd})
+* PWR through a source resistance, rising at 20 ns. The operating point
+* holds the powered-down state, so the idle time before the edge is short.
+VPWR     pwrs    0       pwl(0 0 20n 0 20.3n {vdd})
 RPWR     pwrs    pwr     500
 CPWR     pwr     0       0.3p
 
