@@ -509,3 +509,151 @@ was not examined. The locked row model_agreement holds at 0.78 to
 1.17 points.
 
 Fix: none yet. The row stands in ``signoff/pending``.
+
+Identity power-ups past resolution
+----------------------------------
+
+Symptom: in the CI run of commit 542e424 the powerup, temperature and
+uniqueness benches took 228, 294 and 240 s a run, 56 CPU-minutes of the
+242, for eight power-ups a corner and seed.
+
+Cause: each power-up ran to WAKE and 10 clock cycles on (200 ns after
+WAKE), where the sequencer reads. At tt every cell has resolved 0.6 to
+0.9 us after the start, well before WAKE, and the bits do not change after
+that.
+
+Fix: each power-up now ends at the first time point at which every cell
+has resolved, that is, |Q - QB| exceeds half the supply, the test by which
+``hakpuf/bits.py`` reads a bit. A B-source written by
+``benches/resolved.py`` counts the resolved cells (``resolved.inc`` for
+one macro, ``resolved_dies.inc`` for the 512 cells of the uniqueness
+bench), and ``stop when`` ends the run at the full count. The B-source is
+evaluated at the last Newton iterate of a point, so the control block
+checks the stored point with the same test before the dump and otherwise
+goes on a point at a time. If the cells have not all resolved by WAKE plus
+10 cycles, the power-up ends there as before, the dump is written and the
+bit reader fails on the unsettled cells. The dump files and their format
+are unchanged. Note that a power-up whose cells resolve before WAKE no
+longer checks that WAKE rises, which the readout rows judge at every
+corner.
+
+The first version tested each cell inside an ``if`` condition, where
+ngspice leaves the braces of ``{$row}`` in the vector name. Every test
+failed with a warning and the run failed, although the dumps were right.
+The split is now taken into a vector with ``let`` first. A run of the
+fallback alone (a copy of the powerup deck at 1.80 V whose test never
+passes) then showed that ngspice reads ``(waking eq 0) and (...)`` as the
+vector ``wakingeq0``, so WAKE was never taken and the run stepped on a
+point at a time to the end of its 100 passes without a dump. The control
+block now uses plain conditions in nested ``if`` blocks only. The same
+fallback run, repeated, ended at WAKE plus 200 ns (1.438 and 1.491 us,
+seeds 1 and 2) with all 256 cells counted as unresolved, and wrote dumps
+equal to those of the deck before within 1e-13 V.
+
+The figures before (commit 542e424) and after at tt, seeds 1 and 2, from
+``signoff sim signoff/hakpuf.toml BENCH --corner tt --samples 2`` with
+``-j 2`` (``-j 1`` for uniqueness), are given in the next table. They come
+from the extracted core. Every bit string of every dump is identical
+before and after, compared cell by cell. split_mv, the mean |Q - QB|, is
+smaller because the dump is taken as the last cell passes half the supply.
+
+===========  ============================  ====================  ====================
+Bench        Figure                        Before (seed 1, 2)    After (seed 1, 2)
+===========  ============================  ====================  ====================
+powerup      ones_pct at 1.62, 1.80, 1.98  54.69, 55.08, 54.69   54.69, 55.08, 54.69
+                                           48.44, 48.44, 48.44   48.44, 48.44, 48.44
+powerup      supply_distance_pct           0.39, 0.39 and 0, 0   0.39, 0.39 and 0, 0
+powerup      split_mv                      1796.45, 1796.53      1112.28, 1062.82
+temperature  distance_pct at -40 and 85 C  1.17, 2.73            1.17, 2.73
+                                           1.17, 1.56            1.17, 1.56
+temperature  split_mv                      1796.45, 1796.53      1112.28, 1062.82
+uniqueness   between_pct                   50.39, 49.61          50.39, 49.61
+uniqueness   ones_pct, dies 1 and 2        55.08, 52.34          55.08, 52.34
+                                           48.44, 44.92          48.44, 44.92
+uniqueness   split_mv                      1796.59, 1796.52      1126.21, 1060.47
+===========  ============================  ====================  ====================
+
+The next table gives the CPU time of each command (user plus system, both
+runs together, ``/usr/bin/time -v``) on the shared machine, and its peak
+resident memory.
+
+===========  ===========  ==========  ===========
+Bench        Before       After       Peak memory
+===========  ===========  ==========  ===========
+powerup      514 s        322 s       3.08 GB
+temperature  710 s        425 s       3.16 GB
+uniqueness   489 s        322 s       6.21 GB
+===========  ===========  ==========  ===========
+
+Block bench cost
+----------------
+
+Symptom: in the CI run of commit 542e424 the ramp bench took 236 s a run
+for the one row that it serves in CI (ramp_bias_energy at tt), and the
+ramp_loop bench 99 s a run at every corner and seed.
+
+Cause: the ramp bench simulated the whole schedule (power-up, turn-off,
+1 us off and a second power-up to WAKE), although the bias energy is
+integrated from PWR rising to PWR falling. In the ramp_loop bench a run
+was timed in segments with ``rusage`` (tt, seed 1, two runs at once): the
+netlist took 14 s to read and expand, the transient to three quarters of
+the rail 60 s (944 time points at the 1 ns maximum step, 3.5 Newton
+iterations each, two thirds of it in device evaluation), and the six
+operating points and AC sweeps 18 s together, 5 to 6 s of which for the
+two at the top point, where the operating point needs about 260
+iterations. The transient spent its first 100 ns before PWR rose.
+
+Fix: the ramp bench now ends 20 ns after the schedule starts the fall of
+PWR, and prints the figures of the first power-up. The same circuit and
+schedule run to the second WAKE as bench ramp_schedule
+(``benches/ramp_schedule.sp``), for the crossings. In the ramp_loop bench
+PWR rises at 20 ns instead of 100 ns. The transient and its 1 ns maximum
+step, the three points and the AC sweeps are unchanged, so most of its
+cost remains.
+
+The figures before (commit 542e424) and after at tt, seeds 1 and 2, are
+given in the next table. The ramp figures come from ``signoff sim
+signoff/hakpuf.toml ramp --corner tt --samples 2 -j 2`` (extracted core,
+ramp driver from its schematic). The ramp_loop figures come from the same
+command on a copy of the deck that adds ``rusage`` between the analyses,
+which changes nothing in the simulation. Every figure of the first
+power-up is unchanged to the printed digit, and so are the three points
+of the ramp_loop bench (VPUF and HG), each unity-gain frequency and each
+margin.
+
+==========  ==================  ==================  ==================
+Bench       Figure              Before (seed 1, 2)  After (seed 1, 2)
+==========  ==================  ==================  ==================
+ramp        bias_pj             8.5922, 9.20546     8.5922, 9.20546
+ramp        ramp_us             0.924573, 0.975134  0.924573, 0.975134
+ramp        wake_us             1.12222, 1.19582    1.12222, 1.19582
+ramp        wake_vpuf_pct       97.7324, 98.3981    97.7324, 98.3981
+ramp        turnon_kick_mv      10.15, 10.468       10.15, 10.468
+ramp        ramp_dip_mv         0.256571, 0.334709  0.256571, 0.334709
+ramp_loop   phase_margin_deg    91.5675, 91.2207    91.5675, 91.2207
+ramp_loop   unity_gain_mhz      6.25498, 3.83342    6.25498, 3.83342
+==========  ==================  ==================  ==================
+
+The next table gives the CPU time of each command (user plus system, both
+runs together) and its peak resident memory. The ramp_loop transient
+fell from 944 to 864 time points.
+
+==========  ===========  ==========  ===========
+Bench       Before       After       Peak memory
+==========  ===========  ==========  ===========
+ramp        446 s        256 s       2.70 GB
+ramp_loop   188 s        177 s       2.70 GB
+==========  ===========  ==========  ===========
+
+The core_discharge deck held one line for each cell's initial state, save
+and test (1,886 lines). The initial states now come from
+``benches/checkerboard_core.ic``, which ``benches/checkerboard.py`` writes
+with the core configuration's names, and the saves and the largest
+residual are ngspice loops (94 lines). The first loop named the nets as
+the schematic does (``xcore.xr0c0.q``). The tool maps such names in the
+deck's own lines to the extracted ones (``xcore.xr0c0_q``) but cannot map
+a name built in a loop, so no cell was saved and the run failed. The loops
+now use the extracted names. ``signoff sim signoff/hakpuf_core.toml
+core_discharge --corner tt`` (extracted core) gives residual_mv 0.0280679
+and rail_mv 0.011095 before (commit 542e424) and after, with 59 s of CPU
+before and 48 s after.
