@@ -575,14 +575,17 @@ uniqueness   split_mv                      1796.59, 1796.52      1126.21, 1060.4
 
 The next table gives the CPU time of each command (user plus system, both
 runs together, ``/usr/bin/time -v``) on the shared machine, and its peak
-resident memory.
+resident memory. The after column is commit 8a490e2. The first version
+(commit a3de5dd, the same simulation with the parenthesised conditions)
+took 343, 425 and 322 s, which shows how much the load of the machine
+moves these figures.
 
 ===========  ===========  ==========  ===========
 Bench        Before       After       Peak memory
 ===========  ===========  ==========  ===========
 powerup      514 s        322 s       3.08 GB
-temperature  710 s        425 s       3.16 GB
-uniqueness   489 s        322 s       6.21 GB
+temperature  710 s        466 s       3.16 GB
+uniqueness   489 s        340 s       6.21 GB
 ===========  ===========  ==========  ===========
 
 Block bench cost
