@@ -10,11 +10,15 @@ hakpuf sequencer RTL and macro in one power-up and readout
 * CLK rises at 10 ns + k * 20 ns from the start. RST_N rises at 25 ns, the
 * off time after reset ends at the edge of 490 ns, and the request held from
 * 300 ns raises PWR on the edge of 510 ns. The sequencer then runs alone.
+* The run ends at 2.8 us, 70 ns after the energy window closes for the later
+* of the two seeds at tt (PWR high for 1.72 us). A stop condition can't end
+* it earlier because ngspice faults with d_cosim and stop. A window that
+* ends after the run prints no energy, which fails system_energy.
 .param tclk = 20n
 .param trst = 25n
 .param treq = 300n
 .param tdrop = 700n
-.param tend = 3000n
+.param tend = 2800n
 .param tco  = 4.154n
 .csparam tclk = {tclk}
 .csparam tend = {tend}

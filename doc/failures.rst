@@ -660,3 +660,22 @@ now use the extracted names. ``signoff sim signoff/hakpuf_core.toml
 core_discharge --corner tt`` (extracted core) gives residual_mv 0.0280679
 and rail_mv 0.011095 before (commit 542e424) and after, with 59 s of CPU
 before and 48 s after.
+
+The system bench ran to a fixed 3 us. At tt PWR is high for 1.64 and
+1.72 us (seeds 1 and 2) from 510 ns, so the energy window closed at 2.65
+and 2.73 us, and the last 270 ns were simulated for nothing but the
+sequencer's outputs, which are settled long before. The run now ends at
+2.8 us. The 510 ns before PWR rises are the sequencer's own off time of
+25 cycles after reset and stay. ``signoff sim signoff/hakpuf.toml system
+--corner tt --samples 2 -j 2`` (extracted core and RTL) gives the same
+figures before (commit 542e424) and after: energy_pj 81.307 and 78.2389,
+wake_us 1.12145 and 1.20344, pwr_high_us 1.64003 and 1.72, launch_ns
+4.295 and 4.355, bit_errors, count_errors and health_fail 0, and ones
+count 140 and 124. The cell, identity and flag dumps are identical byte
+for byte. Both runs took 1,158 s of CPU before and 968 s after, with
+3.15 GB at the peak.
+
+The readpath and keeper benches were measured at commit 542e424 and left
+as they are. ``signoff sim`` of readpath at tt took 69 s of CPU for its
+one run (1.77 GB), 63 s of it in the transient, and of keeper at tt and
+ff, each at 27 and 85 C, 70 s for the four runs (0.73 GB).
