@@ -678,4 +678,9 @@ for byte. Both runs took 1,158 s of CPU before and 968 s after, with
 The readpath and keeper benches were measured at commit 542e424 and left
 as they are. ``signoff sim`` of readpath at tt took 69 s of CPU for its
 one run (1.77 GB), 63 s of it in the transient, and of keeper at tt and
-ff, each at 27 and 85 C, 70 s for the four runs (0.73 GB).
+ff, each at 27 and 85 C, 70 s for the four runs (0.73 GB). A second
+readpath run with ``rusage`` after its measures gave 2,218 time points
+(339 of them rejected) and 9,857 Newton iterations over 12,047 equations,
+with 56 of its 73 s in device evaluation. Most devices are the read ports
+of the fourteen tied columns, which load the bitlines of the reads that the
+rows judge, so nothing was removed.
