@@ -832,8 +832,6 @@ The deck is unchanged. The five corners took 390 s of CPU in one command
 424 s for the same ten runs in three commands before (tt, ss and ff, sf
 and fs), so the difference is the load of the shared machine.
 
-Fix: none yet. The row stands in ``signoff/pending``.
-
 Identity power-ups past resolution
 ----------------------------------
 
