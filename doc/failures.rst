@@ -509,3 +509,128 @@ was not examined. The locked row model_agreement holds at 0.78 to
 1.17 points.
 
 Fix: none yet. The row stands in ``signoff/pending``.
+
+Readout schedule from WAKE
+--------------------------
+
+Symptom: a readout run simulated about 4.7 us, of which about 1 us lay
+between WAKE and a fixed first read at 2.21 us and 1 us was an off time
+before a second power-up. Nothing was judged in either span, and every
+time point costs the whole array.
+
+Fix: the readout deck stops at WAKE, writes the sequencer's schedule into
+its sources and resumes. Word 0 is launched on the 10th rising CLK edge
+after WAKE (two synchroniser cycles and eight settling cycles), on the grid
+of 10 ns + k * 20 ns, with A and REN 0.5 ns after their edges, and PWR falls
+on the edge that samples word 15. CLK runs from 3 cycles before the first
+read to 2 after the last (22 cycles, now counted from the schedule). The
+run ends 50 ns after PWR falls, and at tt 500 ns after it for the energy
+window. The turn-off and second power-up rows (turn_off_overshoot,
+hg_pullup, hg_undershoot, wake_release, wake_second_ramp) moved to the
+turn-off deck. The row wake_lead now measures WAKE ahead of the CLK edge
+that samples word 0 (at least 200 ns), since the first read no longer has
+a fixed time.
+
+The deck also prints the moment every cell has resolved, the first time
+point at which the smallest |Q - QB| of the array exceeds half the supply.
+The row resolved_changes counts the cells whose Q - QB reaches zero or the
+other sign between that moment and the last read, or whose bit differs at
+the last read. The moment is printed beside it as resolved_ns (from PWR
+rising) with the smallest |Q - QB| at it as resolved_split_mv.
+
+The first version started every scheduled source with a waveform whose
+next corner lay beyond the run (for example ``pwl(0 0 1 0)``). An ngspice
+source computes its next breakpoint only once the time passes the one it
+has pending, so the edges written at WAKE were not breakpoints. REN crossed
+half the supply 0.35 ns early at tt (seed 1), and 5 bits read wrong. Each
+scheduled source now starts as DC 0, PWR falls through a second source in
+series with its rising one, and the idle clock of the short runs has a
+source of its own. REN and PWR then cross at the scheduled times to the
+0.01 ns that the log shows, and the deck writes no dump unless both are within 0.2 ns.
+
+The figures before and after are from ``/usr/bin/time -v signoff sim
+signoff/hakpuf.toml readout --corner tt --samples 2 -j 2`` (extracted core),
+before at commit 542e424, with the other workers' simulations beside both
+runs. The following table gives seeds 1 and 2.
+
+=====================  ===================  ===================
+Figure                 Before               After
+=====================  ===================  ===================
+bit_errors             0, 0                 0, 0
+dout_margin_mv         900.0, 900.0         900.0, 900.0
+ones_pct               55.08, 48.44         55.08, 48.44
+energy_pj              87.912, 84.659       81.439, 78.879
+energy_run_pj          87.918, 84.666       81.443, 78.884
+energy_clock_pj        -0.0065, -0.0066     -0.0045, -0.0047
+clock_cycle_pj         -5.3e-5, -5.3e-5     -5.3e-5, -5.3e-5
+ramp_us                0.93928, 0.96996     0.93928, 0.96996
+wake_us                1.13759, 1.19050     1.13759, 1.19050
+wake_lead_ns           961.9, 909.0         202.0, 209.1
+ramp_dip_mv            0.426, 0             0.426, 0
+turnon_kick_mv         10.194, 10.529       10.194, 10.529
+vpuf_first_wl_pct      100.010, 100.011     99.831, 99.848
+resolved_changes                            0, 0
+resolved_ns                                 655.7, 634.9
+resolved_split_mv                           992.6, 923.5
+CPU, both runs         991 s                651 s
+wall time              8 min 19 s           5 min 28 s
+peak memory            3.14 GB              3.13 GB
+=====================  ===================  ===================
+
+The energy is lower because the window from PWR rising to 500 ns after PWR
+falls is 780 ns (seed 1) and 720 ns (seed 2) shorter, and the rail draws
+about 8 pJ a microsecond while it is up and idle. The rail at the first word
+line is lower because the first word line now rises about 0.2 us after WAKE
+instead of about 1 us. The before figures of wake_lead_ns measure WAKE
+ahead of the fixed first read, and the after figures WAKE ahead of the edge
+that samples word 0.
+
+Turn-off deck
+-------------
+
+Symptom: the discharge deck cost about 80 s of CPU for 515 ns, nearly three
+times a power-up's cost per simulated nanosecond.
+
+Cause: with ``.option acct`` a run at tt (seed 1, 66 s) spent 21 s reading
+and expanding the netlist, 17 s in an operating point of only 44
+iterations, and 32 s in a transient of 551 time points (59 ms each, the
+same as a power-up's). Each operating point iteration took about 0.39 s
+against 13 ms for a transient one. Under ``.ic`` without ``uic``, ngspice
+clears the matrix row of every set node against every node of the circuit
+in each operating point iteration, and the checkerboard sets 518 nodes of a
+circuit of about 20,800 equations. The transient itself was at the 1 ns
+maximum step throughout.
+
+Fix: the deck now also carries the turn-off rows and the second power-up,
+so the fixed costs are shared. PWR falls on the edge of 30 ns, stays low
+for the sequencer's least off time of 25 cycles (500 ns) and rises again,
+and the run stops at WAKE. The residual is read at the end of the off time,
+just before PWR rises, and the turn-off figures over the off time. A run at
+tt (seed 1) took 139 s, of which 18 s netlist, 16 s operating point and
+109 s transient (1,725 time points). The .ic operating point stays, because
+the powered checkerboard has no other start.
+
+The figures before and after are from ``/usr/bin/time -v signoff sim
+signoff/hakpuf.toml discharge --corner tt --samples 2 -j 2`` (extracted
+core), before at commit 542e424 (the turn-off figures then from the readout
+bench of the same commit), after from the new deck with ``.option acct``
+added. The following table gives seeds 1 and 2.
+
+=====================  ===================  ===================
+Figure                 Before               After
+=====================  ===================  ===================
+residual_mv            0.03977, 0.03160     0.03976, 0.03160
+start_pct              99.980, 99.977       99.979, 99.977
+peak_off_mv            0.469, 0             0.903, 0
+hg_rise_ns             2.161, 2.090         2.167, 2.076
+hg_below_mv            131.4, 125.9         129.3, 118.5
+wake_low_ns            1.634, 1.660         1.646, 1.670
+wake2_vpuf_pct         97.74, 98.40         97.72, 98.40
+CPU, both runs         141 s                293 s
+wall time              1 min 13 s           2 min 33 s
+peak memory            3.11 GB              3.13 GB
+=====================  ===================  ===================
+
+The old discharge deck printed peak_off_mv as 0.905 and 0 over its own
+515 ns. The readout's second power-up followed an off time of 1 us, this
+deck's one of 500 ns.

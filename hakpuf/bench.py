@@ -194,6 +194,52 @@ def discharge(folder):
     figure("residual_mv", 1e3 * max(abs(value) for value in nodes))
 
 
+RESOLVED = "row column q qb lowest highest"
+
+# ngspice echoes six significant digits, so Q - QB from the printed Q and QB
+# can miss its own printed bound by a few uV.
+PRINT_TOLERANCE = 1e-4
+
+
+def parse_resolved(text, rows=bits.ROWS, columns=bits.COLUMNS):
+    """Supply and (q, qb, lowest, highest) of every cell at the moment the array resolved.
+
+    Q and QB are taken at that moment, and lowest and highest bound Q - QB
+    from there to the last read.
+    """
+    vdd, found = bits.parse_grid(text, rows, columns, RESOLVED, "cell")
+    for (row, column), values in found.items():
+        if not all(math.isfinite(value) for value in values):
+            raise ReadError(f"cell {row},{column}: value is not finite")
+        q, qb, lowest, highest = values
+        if not lowest - PRINT_TOLERANCE <= q - qb <= highest + PRINT_TOLERANCE:
+            raise ReadError(f"cell {row},{column}: q - qb lies outside its own range")
+    return vdd, found
+
+
+def resolved_changes(vdd, resolved, settled):
+    """Cells that change state after every cell has resolved, and the smallest |q - qb| then.
+
+    A cell changes state when Q - QB reaches zero or the other sign between
+    the moment and the last read, or when its bit at the last read differs.
+    Every cell must have resolved at the moment itself.
+    """
+    if set(resolved) != set(settled):
+        raise ReadError("the resolved and settled dumps hold different cells")
+    changes = 0
+    smallest = math.inf
+    for position, (q, qb, lowest, highest) in sorted(resolved.items()):
+        try:
+            bit = bits.cell_bit(q, qb, vdd)
+        except bits.UnsettledCell:
+            raise ReadError(f"cell {position[0]},{position[1]} has not resolved at the moment") from None
+        crossed = lowest <= 0 if bit else highest >= 0
+        if crossed or bits.cell_bit(*settled[position], vdd) != bit:
+            changes += 1
+        smallest = min(smallest, abs(q - qb))
+    return changes, smallest
+
+
 def readout(folder):
     vdd, cells = bits.read_cells_file(os.path.join(folder, "cells.txt"))
     cell_bits = bits.bit_string(vdd, cells)
@@ -206,6 +252,12 @@ def readout(folder):
     rail = parse_wrdata(read_text(os.path.join(folder, "rail.txt")), RAIL)
     figure("ramp_dip_mv", 1e3 * ramp_dip(rail, vdd))
     figure("ones_pct", 100 * bits.ones_fraction(cell_bits))
+    resolved_vdd, resolved = parse_resolved(read_text(os.path.join(folder, "cells_resolved.txt")))
+    if not math.isclose(vdd, resolved_vdd, rel_tol=0.01):
+        raise ReadError(f"supplies of the two dumps differ: {vdd} and {resolved_vdd}")
+    changes, smallest = resolved_changes(vdd, resolved, cells)
+    figure("resolved_changes", changes)
+    figure("resolved_split_mv", 1e3 * smallest)
 
 
 def identity(folder):

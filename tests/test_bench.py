@@ -31,6 +31,22 @@ def outputs(states, vdd=1.8, low=0.0, high=None):
     return "\n".join(lines) + "\n"
 
 
+def resolved_dump(states, vdd=1.8, split=1.2, crossed=(), skip=()):
+    """Cells at the resolved moment, Q - QB at +-split and staying on its side unless crossed."""
+    lines = [f"vdd {vdd}"]
+    for index, state in enumerate(states):
+        row, column = divmod(index, bits.COLUMNS)
+        if (row, column) in skip:
+            continue
+        sign = 1 if state == "1" else -1
+        q, qb = (split, 0.0) if sign > 0 else (0.0, split)
+        low, high = sorted((sign * split, sign * vdd))
+        if (row, column) in crossed:
+            low, high = (-vdd, high) if sign > 0 else (low, vdd)
+        lines.append(f"{row} {column} {q} {qb} {low} {high}")
+    return "\n".join(lines) + "\n"
+
+
 # ---------------------------------------------------------------------------
 # Waveforms
 # ---------------------------------------------------------------------------
@@ -129,6 +145,78 @@ def test_output_dump_faults_fail():
 
 
 # ---------------------------------------------------------------------------
+# Changes after the array has resolved
+# ---------------------------------------------------------------------------
+
+def changes_between(resolved_text, settled_states):
+    vdd, resolved = bench.parse_resolved(resolved_text)
+    settled = bits.parse_cells(dump(settled_states))[1]
+    return bench.resolved_changes(vdd, resolved, settled)
+
+
+def test_steady_array_has_no_changes():
+    states = "1001" * 64
+    changes, smallest = changes_between(resolved_dump(states), states)
+    assert changes == 0
+    assert smallest == pytest.approx(1.2)
+
+
+def test_changed_bits_count_in_both_directions():
+    states = "1100" * 64
+    later = "0" + states[1:2] + "1" + states[3:]
+    assert changes_between(resolved_dump(states), later)[0] == 2
+    assert changes_between(resolved_dump(later), states)[0] == 2
+
+
+def test_crossing_and_return_counts_as_a_change():
+    states = "10" * 128
+    crossed = {(0, 0), (0, 1), (5, 3)}
+    changes, _ = changes_between(resolved_dump(states, crossed=crossed), states)
+    assert changes == 3
+
+
+def test_smallest_split_is_taken_over_the_array():
+    states = "1" * 256
+    text = resolved_dump(states).replace("3 4 1.2 0.0 1.2 1.8", "3 4 1.5 0.5 1.0 1.8")
+    assert changes_between(text, states) == (0, pytest.approx(1.0))
+
+
+def test_printed_rounding_of_the_bound_is_accepted():
+    states = "1" * 256
+    text = resolved_dump(states).replace("3 4 1.2 0.0 1.2 1.8", "3 4 1.20001 0.0 1.200015 1.8")
+    assert changes_between(text, states) == (0, pytest.approx(1.2))
+    with pytest.raises(ReadError, match="outside its own range"):
+        bench.parse_resolved(text.replace("1.200015 1.8", "1.201 1.8"))
+
+
+def test_unresolved_cell_at_the_moment_fails():
+    states = "1" * 256
+    text = resolved_dump(states).replace("2 2 1.2 0.0 1.2 1.8", "2 2 0.8 0.0 0.8 1.8")
+    with pytest.raises(ReadError, match="cell 2,2 has not resolved"):
+        changes_between(text, states)
+
+
+def test_resolved_dump_faults_fail():
+    states = "01" * 128
+    text = resolved_dump(states)
+    with pytest.raises(ReadError, match="lacks 1"):
+        bench.parse_resolved(resolved_dump(states, skip={(15, 15)}))
+    with pytest.raises(ReadError, match="line 2"):
+        bench.parse_resolved(text.replace("0 0 0.0 1.2", "0 0 zero 1.2"))
+    with pytest.raises(ReadError, match="expected"):
+        bench.parse_resolved(text.replace("0 0 0.0 1.2 -1.8 -1.2", "0 0 0.0 1.2"))
+    with pytest.raises(ReadError, match="outside its own range"):
+        bench.parse_resolved(text.replace("0 0 0.0 1.2 -1.8 -1.2", "0 0 0.0 1.2 -1.8 -1.5"))
+    with pytest.raises(ReadError, match="not finite"):
+        bench.parse_resolved(text.replace("0 0 0.0 1.2 -1.8 -1.2", "0 0 0.0 1.2 nan -1.2"))
+    vdd, resolved = bench.parse_resolved(text)
+    settled = bits.parse_cells(dump(states))[1]
+    del settled[4, 4]
+    with pytest.raises(ReadError, match="different cells"):
+        bench.resolved_changes(vdd, resolved, settled)
+
+
+# ---------------------------------------------------------------------------
 # Bench figures
 # ---------------------------------------------------------------------------
 
@@ -178,11 +266,26 @@ def test_readout_figures(tmp_path, capsys):
     (tmp_path / "cells.txt").write_text(dump(states))
     (tmp_path / "dout.txt").write_text(outputs("0" + states[1:]))
     (tmp_path / "rail.txt").write_text((CASES / "rail_dip.txt").read_text())
+    (tmp_path / "cells_resolved.txt").write_text(resolved_dump(states, crossed={(1, 2)}))
     assert bench.main(["readout", str(tmp_path)]) == 0
     values = figures(capsys.readouterr().out)
     assert values["bit_errors"] == [1.0]
     assert values["ramp_dip_mv"] == pytest.approx([12.0])
     assert values["ones_pct"] == pytest.approx([25.0])
+    assert values["resolved_changes"] == [1.0]
+    assert values["resolved_split_mv"] == pytest.approx([1200.0])
+
+
+def test_readout_without_resolved_dump_fails(tmp_path, capsys):
+    states = "1000" * 64
+    (tmp_path / "cells.txt").write_text(dump(states))
+    (tmp_path / "dout.txt").write_text(outputs(states))
+    (tmp_path / "rail.txt").write_text((CASES / "rail_dip.txt").read_text())
+    assert bench.main(["readout", str(tmp_path)]) == 1
+    assert "cells_resolved.txt" in capsys.readouterr().err
+    (tmp_path / "cells_resolved.txt").write_text(resolved_dump(states, vdd=1.62))
+    assert bench.main(["readout", str(tmp_path)]) == 1
+    assert "supplies" in capsys.readouterr().err
 
 
 def test_missing_dump_fails(tmp_path, capsys):
