@@ -605,16 +605,19 @@ Fix: the deck now also carries the turn-off rows and the second power-up,
 so the fixed costs are shared. PWR falls on the edge of 30 ns, stays low
 for the sequencer's least off time of 25 cycles (500 ns) and rises again,
 and the run stops at WAKE. The residual is read at the end of the off time,
-just before PWR rises, and the turn-off figures over the off time. A run at
-tt (seed 1) took 139 s, of which 18 s netlist, 16 s operating point and
-109 s transient (1,725 time points). The .ic operating point stays, because
-the powered checkerboard has no other start.
+just before PWR rises, and the turn-off figures over the off time. The
+checkerboard now sets only the high node of each cell, and the operating
+point pulls the other one low, so 262 nodes are set instead of 518. The
+operating point then took 8.7 s instead of 16.1 s in the same 44
+iterations, and every figure stayed the same to the digits printed. A run at
+tt (seed 1) took 134 s, of which 17 s netlist, 9 s operating point and
+111 s transient (1,725 time points, 1.1 us of it the ramp to WAKE).
 
 The figures before and after are from ``/usr/bin/time -v signoff sim
 signoff/hakpuf.toml discharge --corner tt --samples 2 -j 2`` (extracted
 core), before at commit 542e424 (the turn-off figures then from the readout
 bench of the same commit), after from the new deck with ``.option acct``
-added. The following table gives seeds 1 and 2.
+added and the checkerboard that sets one node a cell. The following table gives seeds 1 and 2.
 
 =====================  ===================  ===================
 Figure                 Before               After
@@ -626,11 +629,30 @@ hg_rise_ns             2.161, 2.090         2.167, 2.076
 hg_below_mv            131.4, 125.9         129.3, 118.5
 wake_low_ns            1.634, 1.660         1.646, 1.670
 wake2_vpuf_pct         97.74, 98.40         97.72, 98.40
-CPU, both runs         141 s                293 s
-wall time              1 min 13 s           2 min 33 s
+CPU, both runs         141 s                286 s
+wall time              1 min 13 s           2 min 31 s
 peak memory            3.11 GB              3.13 GB
 =====================  ===================  ===================
 
 The old discharge deck printed peak_off_mv as 0.905 and 0 over its own
 515 ns. The readout's second power-up followed an off time of 1 us, this
 deck's one of 500 ns.
+
+DIS-driver fault on a short bench
+---------------------------------
+
+Symptom: the planted DIS-driver fault (``tests/faults/dis_pullup_source.patch``)
+reran the discharge row at all ten corner and seed runs one at a time, about
+12 minutes of a sign-off, and the turn-off deck is now longer still.
+
+Fix: the fault is aimed at the row dis_hold of a short bench. The
+dis_driver deck holds the ramp driver, the core's header and MND as drawn,
+the 1,024 clamp gates on DIS and the 512 cell PMOS on VPUF each lumped into
+one device of their summed width, and the extracted wire loads of DIS and
+VPUF at tt. From the powered state it drops PWR and holds it low for the
+least off time of 500 ns. The row holds the lowest DIS from 20 ns after PWR
+falls to the end of the off time above 90 % of VDD at every corner. The
+deck runs without mismatch, five runs in 13 s of CPU (``signoff sim
+signoff/hakpuf.toml dis_driver --corner tt,ss,ff,sf,fs -j 2``). On the
+clean design DIS stays at 100 % of VDD at every corner and VPUF ends below
+0.5 uV.
