@@ -638,6 +638,13 @@ The old discharge deck printed peak_off_mv as 0.905 and 0 over its own
 515 ns. The readout's second power-up followed an off time of 1 us, this
 deck's one of 500 ns.
 
+At ff (``signoff sim signoff/hakpuf.toml discharge --corner ff --samples 2
+-j 2``, seeds 1 and 2, 375 s of CPU for both runs) every row of the deck
+held: residual_mv 0.0388 and 0.0397, peak_off_mv 0, hg_rise_ns 1.63 and
+1.58, hg_below_mv 169.0 and 161.7 (at most 200), wake_low_ns 1.13 and 1.14,
+wake2_vpuf_pct 97.3 and 97.9. The readout bench had given HG 183 to 185 mV
+below VSS at ff. The other three corners were not run on this deck.
+
 DIS-driver fault on a short bench
 ---------------------------------
 
@@ -656,3 +663,11 @@ deck runs without mismatch, five runs in 13 s of CPU (``signoff sim
 signoff/hakpuf.toml dis_driver --corner tt,ss,ff,sf,fs -j 2``). On the
 clean design DIS stays at 100 % of VDD at every corner and VPUF ends below
 0.5 uV.
+
+With the patch applied, ``signoff run signoff/hakpuf.toml --only faults``
+failed dis_hold at all five corners, DIS reaching only 23.9 to 51.4 % of
+VDD, with VPUF ending 0.8 to 282 mV above VSS. In the same run the other two
+planted faults failed their rows (model_ones_fraction at 87.9 and 88.3 %,
+sequencer_bench with 11). That check then runs the whole spec on the clean
+copy, an estimated two hours at two runs at once, and it was stopped there,
+so the faults check has no verdict.
