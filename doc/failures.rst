@@ -585,6 +585,18 @@ instead of about 1 us. The before figures of wake_lead_ns measure WAKE
 ahead of the fixed first read, and the after figures WAKE ahead of the edge
 that samples word 0.
 
+At ss (``signoff sim signoff/hakpuf.toml readout --corner ss --samples 2
+-j 2``, 691 s of CPU for both runs, 5 min 51 s) every row of the deck held
+for seeds 1 and 2: bit_errors 0 and 0, resolved_changes 0 and 0 (the array
+resolved 1307 and 1323 ns after PWR rose, at least 1148 mV apart),
+wake_lead_ns 206.1 and 208.7, vpuf_first_wl_pct 99.83 and 99.84, ramp_us
+1.355 and 1.456, ramp_dip_mv 0.52 and 0.85, turnon_kick_mv 8.6 and 8.9.
+
+The main job (``/usr/bin/time -v make run``, the same two runs at tt) took
+5 min 39 s of wall time and 667 s of CPU on the shared machine, with six
+other simulations beside it (load average about 4.7). It was not timed on
+an idle machine.
+
 Turn-off deck
 -------------
 
