@@ -593,9 +593,9 @@ wake_lead_ns 206.1 and 208.7, vpuf_first_wl_pct 99.83 and 99.84, ramp_us
 1.355 and 1.456, ramp_dip_mv 0.52 and 0.85, turnon_kick_mv 8.6 and 8.9.
 
 The main job (``/usr/bin/time -v make run``, the same two runs at tt) took
-5 min 39 s of wall time and 667 s of CPU on the shared machine, with six
-other simulations beside it (load average about 4.7). It was not timed on
-an idle machine.
+5 min 39 s of wall time and 667 s of CPU on the shared machine, with other
+simulations beside it (load average about 4.7). It was not timed on an idle
+machine.
 
 Turn-off deck
 -------------
