@@ -178,6 +178,8 @@ if $woke
   end
 
 * Reads and turn-off
+* delete all drops the WAKE stop, which would halt the run again at once,
+* and with it the save list, which the running analysis has already taken.
   delete all
   stop when time > $&tend
   resume
