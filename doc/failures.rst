@@ -592,6 +592,22 @@ resolved 1307 and 1323 ns after PWR rose, at least 1148 mV apart),
 wake_lead_ns 206.1 and 208.7, vpuf_first_wl_pct 99.83 and 99.84, ramp_us
 1.355 and 1.456, ramp_dip_mv 0.52 and 0.85, turnon_kick_mv 8.6 and 8.9.
 
+At ff, sf and fs (``signoff sim signoff/hakpuf.toml readout --corner
+ff,sf,fs --samples 2 -j 2``, 1,753 s of CPU for the six runs, about 292 s
+each) every row of the deck held as well. The next table gives seeds 1 and
+2.
+
+======  ==========  ================  ============  =================  ============
+Corner  bit_errors  resolved_changes  resolved_ns   resolved_split_mv  wake_lead_ns
+======  ==========  ================  ============  =================  ============
+ff      0, 0        0, 0              375.9, 409.0  991.4, 990.2       208.1, 219.0
+sf      0, 0        0, 0              787.5, 817.4  868.1, 868.4       212.6, 218.9
+fs      0, 0        0, 0              447.6, 462.7  1061.1, 1059.9     213.1, 214.2
+======  ==========  ================  ============  =================  ============
+
+The rail at the first word line was at least 99.69 % of VDD (sf) and the
+ramp took 0.708 to 1.270 us over these corners.
+
 The main job (``/usr/bin/time -v make run``, the same two runs at tt) took
 5 min 39 s of wall time and 667 s of CPU on the shared machine, with other
 simulations beside it (load average about 4.7). It was not timed on an idle
