@@ -532,11 +532,11 @@ that samples word 0 (at least 200 ns), since the first read no longer has
 a fixed time.
 
 The deck also prints the moment every cell has resolved, the first time
-point at which the smallest |Q - QB| of the array exceeds half the supply.
+point at which every cell's Q - QB exceeds half the supply in magnitude.
 The row resolved_changes counts the cells whose Q - QB reaches zero or the
 other sign between that moment and the last read, or whose bit differs at
 the last read. The moment is printed beside it as resolved_ns (from PWR
-rising) with the smallest |Q - QB| at it as resolved_split_mv.
+rising), with the smallest magnitude of Q - QB at it as resolved_split_mv.
 
 The first version started every scheduled source with a waveform whose
 next corner lay beyond the run (for example ``pwl(0 0 1 0)``). An ngspice
