@@ -1006,3 +1006,193 @@ readpath run with ``rusage`` after its measures gave 2,218 time points
 with 56 of its 73 s in device evaluation. Most devices are the read ports
 of the fourteen tied columns, which load the bitlines of the reads that the
 rows judge, so nothing was removed.
+
+Readout schedule from WAKE
+--------------------------
+
+Symptom: a readout run simulated about 4.7 us, of which about 1 us lay
+between WAKE and a fixed first read at 2.21 us and 1 us was an off time
+before a second power-up. Nothing was judged in either span, and every
+time point costs the whole array.
+
+Fix: the readout deck stops at WAKE, writes the sequencer's schedule into
+its sources and resumes. Word 0 is launched on the 10th rising CLK edge
+after WAKE (two synchroniser cycles and eight settling cycles), on the grid
+of 10 ns + k * 20 ns, with A and REN 0.5 ns after their edges, and PWR falls
+on the edge that samples word 15. CLK runs from 3 cycles before the first
+read to 2 after the last (22 cycles, now counted from the schedule). The
+run ends 50 ns after PWR falls, and at tt 500 ns after it for the energy
+window. The turn-off and second power-up rows (turn_off_overshoot,
+hg_pullup, hg_undershoot, wake_release, wake_second_ramp) moved to the
+turn-off deck. The row wake_lead now measures WAKE ahead of the CLK edge
+that samples word 0 (at least 200 ns), since the first read no longer has
+a fixed time.
+
+The deck also prints the moment every cell has resolved, the first time
+point at which every cell's Q - QB exceeds half the supply in magnitude.
+The row resolved_changes counts the cells whose Q - QB reaches zero or the
+other sign between that moment and the last read, or whose bit differs at
+the last read. The moment is printed beside it as resolved_ns (from PWR
+rising), with the smallest magnitude of Q - QB at it as resolved_split_mv.
+
+The first version started every scheduled source with a waveform whose
+next corner lay beyond the run (for example ``pwl(0 0 1 0)``). An ngspice
+source computes its next breakpoint only once the time passes the one it
+has pending, so the edges written at WAKE were not breakpoints. REN crossed
+half the supply 0.35 ns early at tt (seed 1), and 5 bits read wrong. Each
+scheduled source now starts as DC 0, PWR falls through a second source in
+series with its rising one, and the idle clock of the short runs has a
+source of its own. REN and PWR then cross at the scheduled times to the
+0.01 ns that the log shows, and the deck writes no dump unless both are within 0.2 ns.
+
+The figures before and after are from ``/usr/bin/time -v signoff sim
+signoff/hakpuf.toml readout --corner tt --samples 2 -j 2`` (extracted core),
+before at commit 542e424, with the other workers' simulations beside both
+runs. The following table gives seeds 1 and 2.
+
+=====================  ===================  ===================
+Figure                 Before               After
+=====================  ===================  ===================
+bit_errors             0, 0                 0, 0
+dout_margin_mv         900.0, 900.0         900.0, 900.0
+ones_pct               55.08, 48.44         55.08, 48.44
+energy_pj              87.912, 84.659       81.439, 78.879
+energy_run_pj          87.918, 84.666       81.443, 78.884
+energy_clock_pj        -0.0065, -0.0066     -0.0045, -0.0047
+clock_cycle_pj         -5.3e-5, -5.3e-5     -5.3e-5, -5.3e-5
+ramp_us                0.93928, 0.96996     0.93928, 0.96996
+wake_us                1.13759, 1.19050     1.13759, 1.19050
+wake_lead_ns           961.9, 909.0         202.0, 209.1
+ramp_dip_mv            0.426, 0             0.426, 0
+turnon_kick_mv         10.194, 10.529       10.194, 10.529
+vpuf_first_wl_pct      100.010, 100.011     99.831, 99.848
+resolved_changes                            0, 0
+resolved_ns                                 655.7, 634.9
+resolved_split_mv                           992.6, 923.5
+CPU, both runs         991 s                651 s
+wall time              8 min 19 s           5 min 28 s
+peak memory            3.14 GB              3.13 GB
+=====================  ===================  ===================
+
+The energy is lower because the window from PWR rising to 500 ns after PWR
+falls is 780 ns (seed 1) and 720 ns (seed 2) shorter, and the rail draws
+about 8 pJ a microsecond while it is up and idle. The rail at the first word
+line is lower because the first word line now rises about 0.2 us after WAKE
+instead of about 1 us. The before figures of wake_lead_ns measure WAKE
+ahead of the fixed first read, and the after figures WAKE ahead of the edge
+that samples word 0.
+
+At ss (``signoff sim signoff/hakpuf.toml readout --corner ss --samples 2
+-j 2``, 691 s of CPU for both runs, 5 min 51 s) every row of the deck held
+for seeds 1 and 2: bit_errors 0 and 0, resolved_changes 0 and 0 (the array
+resolved 1307 and 1323 ns after PWR rose, at least 1148 mV apart),
+wake_lead_ns 206.1 and 208.7, vpuf_first_wl_pct 99.83 and 99.84, ramp_us
+1.355 and 1.456, ramp_dip_mv 0.52 and 0.85, turnon_kick_mv 8.6 and 8.9.
+
+At ff, sf and fs (``signoff sim signoff/hakpuf.toml readout --corner
+ff,sf,fs --samples 2 -j 2``, 1,753 s of CPU for the six runs, about 292 s
+each) every row of the deck held as well. The next table gives seeds 1 and
+2.
+
+======  ==========  ================  ============  =================  ============
+Corner  bit_errors  resolved_changes  resolved_ns   resolved_split_mv  wake_lead_ns
+======  ==========  ================  ============  =================  ============
+ff      0, 0        0, 0              375.9, 409.0  991.4, 990.2       208.1, 219.0
+sf      0, 0        0, 0              787.5, 817.4  868.1, 868.4       212.6, 218.9
+fs      0, 0        0, 0              447.6, 462.7  1061.1, 1059.9     213.1, 214.2
+======  ==========  ================  ============  =================  ============
+
+The rail at the first word line was at least 99.69 % of VDD (sf) and the
+ramp took 0.708 to 1.270 us over these corners.
+
+The main job (``/usr/bin/time -v make run``, the same two runs at tt) took
+5 min 39 s of wall time and 667 s of CPU on the shared machine, with other
+simulations beside it (load average about 4.7). It was not timed on an idle
+machine.
+
+Turn-off deck
+-------------
+
+Symptom: the discharge deck cost about 80 s of CPU for 515 ns, nearly three
+times a power-up's cost per simulated nanosecond.
+
+Cause: with ``.option acct`` a run at tt (seed 1, 66 s) spent 21 s reading
+and expanding the netlist, 17 s in an operating point of only 44
+iterations, and 32 s in a transient of 551 time points (59 ms each, the
+same as a power-up's). Each operating point iteration took about 0.39 s
+against 13 ms for a transient one. Under ``.ic`` without ``uic``, ngspice
+clears the matrix row of every set node against every node of the circuit
+in each operating point iteration, and the checkerboard sets 518 nodes of a
+circuit of about 20,800 equations. The transient itself was at the 1 ns
+maximum step throughout.
+
+Fix: the deck now also carries the turn-off rows and the second power-up,
+so the fixed costs are shared. PWR falls on the edge of 30 ns, stays low
+for the sequencer's least off time of 25 cycles (500 ns) and rises again,
+and the run stops at WAKE. The residual is read at the end of the off time,
+just before PWR rises, and the turn-off figures over the off time. The
+checkerboard now sets only the high node of each cell, and the operating
+point pulls the other one low, so 262 nodes are set instead of 518. The
+operating point then took 8.7 s instead of 16.1 s in the same 44
+iterations, and every figure stayed the same to the digits printed. A run at
+tt (seed 1) took 134 s, of which 17 s netlist, 9 s operating point and
+111 s transient (1,725 time points, 1.1 us of it the ramp to WAKE).
+
+The figures before and after are from ``/usr/bin/time -v signoff sim
+signoff/hakpuf.toml discharge --corner tt --samples 2 -j 2`` (extracted
+core), before at commit 542e424 (the turn-off figures then from the readout
+bench of the same commit), after from the new deck with ``.option acct``
+added and the checkerboard that sets one node a cell. The following table gives seeds 1 and 2.
+
+=====================  ===================  ===================
+Figure                 Before               After
+=====================  ===================  ===================
+residual_mv            0.03977, 0.03160     0.03976, 0.03160
+start_pct              99.980, 99.977       99.979, 99.977
+peak_off_mv            0.469, 0             0.903, 0
+hg_rise_ns             2.161, 2.090         2.167, 2.076
+hg_below_mv            131.4, 125.9         129.3, 118.5
+wake_low_ns            1.634, 1.660         1.646, 1.670
+wake2_vpuf_pct         97.74, 98.40         97.72, 98.40
+CPU, both runs         141 s                286 s
+wall time              1 min 13 s           2 min 31 s
+peak memory            3.11 GB              3.13 GB
+=====================  ===================  ===================
+
+The old discharge deck printed peak_off_mv as 0.905 and 0 over its own
+515 ns. The readout's second power-up followed an off time of 1 us, this
+deck's one of 500 ns.
+
+At ff (``signoff sim signoff/hakpuf.toml discharge --corner ff --samples 2
+-j 2``, seeds 1 and 2, 375 s of CPU for both runs) every row of the deck
+held: residual_mv 0.0388 and 0.0397, peak_off_mv 0, hg_rise_ns 1.63 and
+1.58, hg_below_mv 169.0 and 161.7 (at most 200), wake_low_ns 1.13 and 1.14,
+wake2_vpuf_pct 97.3 and 97.9. The readout bench had given HG 183 to 185 mV
+below VSS at ff. The other three corners were not run on this deck.
+
+DIS-driver fault on a short bench
+---------------------------------
+
+Symptom: the planted DIS-driver fault (``tests/faults/dis_pullup_source.patch``)
+reran the discharge row at all ten corner and seed runs one at a time, about
+12 minutes of a sign-off, and the turn-off deck is now longer still.
+
+Fix: the fault is aimed at the row dis_hold of a short bench. The
+dis_driver deck holds the ramp driver, the core's header and MND as drawn,
+the 1,024 clamp gates on DIS and the 512 cell PMOS on VPUF each lumped into
+one device of their summed width, and the extracted wire loads of DIS and
+VPUF at tt. From the powered state it drops PWR and holds it low for the
+least off time of 500 ns. The row holds the lowest DIS from 20 ns after PWR
+falls to the end of the off time above 90 % of VDD at every corner. The
+deck runs without mismatch, five runs in 13 s of CPU (``signoff sim
+signoff/hakpuf.toml dis_driver --corner tt,ss,ff,sf,fs -j 2``). On the
+clean design DIS stays at 100 % of VDD at every corner and VPUF ends below
+0.5 uV.
+
+With the patch applied, ``signoff run signoff/hakpuf.toml --only faults``
+failed dis_hold at all five corners, DIS reaching only 23.9 to 51.4 % of
+VDD, with VPUF ending 0.8 to 282 mV above VSS. In the same run the other two
+planted faults failed their rows (model_ones_fraction at 87.9 and 88.3 %,
+sequencer_bench with 11). That check then runs the whole spec on the clean
+copy, an estimated two hours at two runs at once, and it was stopped there,
+so the faults check has no verdict.
