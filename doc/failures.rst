@@ -545,8 +545,12 @@ and let the rate go negative where the latch does not regenerate, so that
 the residue decays towards the passive balance. The integral of the rate
 never falls below -0.007, so little changes. The sign match at 25, -40
 and 85 C stays at 96.9 to 99.6 % in every attempt, 1 to 8 cells at a
-temperature, so the premise of the limit of 4 does not hold. The best figure is 5 at both seeds (attempt 3). The row is
-out of reach of the offset extraction and stands in ``signoff/pending``.
+temperature, so the premise of the limit of 4 does not hold. Of these
+attempts, the best figure is 5 at both seeds (attempt 3). Once the stepped
+tied ramp was matched to the other one by VPUF and the weighting started at
+the clamp release (entry "Tied ramps out of step" below), the bench
+itself gave 5 and 4, the best figure so far. The row is out of reach of the
+offset extraction after these attempts and stands in ``signoff/pending``.
 
 Every missed flip is also a late cell. Its |Q - QB| passes 50 mV at a rail
 of 0.74 to 1.14 V, against means of 0.54 to 0.78 V over the array, when
