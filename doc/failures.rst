@@ -666,12 +666,22 @@ The old discharge deck printed peak_off_mv as 0.905 and 0 over its own
 515 ns. The readout's second power-up followed an off time of 1 us, this
 deck's one of 500 ns.
 
-At ff (``signoff sim signoff/hakpuf.toml discharge --corner ff --samples 2
--j 2``, seeds 1 and 2, 375 s of CPU for both runs) every row of the deck
-held: residual_mv 0.0388 and 0.0397, peak_off_mv 0, hg_rise_ns 1.63 and
-1.58, hg_below_mv 169.0 and 161.7 (at most 200), wake_low_ns 1.13 and 1.14,
-wake2_vpuf_pct 97.3 and 97.9. The readout bench had given HG 183 to 185 mV
-below VSS at ff. The other three corners were not run on this deck.
+At the other corners (``signoff sim signoff/hakpuf.toml discharge --corner
+ff --samples 2 -j 2`` and the same with ``--corner ss,sf,fs``) every row of
+the deck held. Both seeds together took 375 s of CPU at ff, and the six runs
+at ss, sf and fs 862 s. The next table gives seeds 1 and 2.
+
+======  ==============  ===========  ==========  ============  ===========  ==============
+Corner  residual_mv     peak_off_mv  hg_rise_ns  hg_below_mv   wake_low_ns  wake2_vpuf_pct
+======  ==============  ===========  ==========  ============  ===========  ==============
+ss      0.0241, 0.0215  0, 0         3.61, 3.44  45.5, 38.8    2.70, 2.83   97.91, 98.61
+ff      0.0388, 0.0397  0, 0         1.63, 1.58  169.0, 161.7  1.13, 1.14   97.32, 97.92
+sf      0.0287, 0.0258  0, 0         2.71, 2.59  167.8, 158.2  1.97, 1.98   97.72, 98.40
+fs      0.0415, 0.0152  8.8, 9.7     1.78, 1.70  72.0, 69.8    1.39, 1.40   97.75, 98.38
+======  ==============  ===========  ==========  ============  ===========  ==============
+
+The readout bench had given HG 183 to 185 mV below VSS at ff, against
+the 200 mV of hg_undershoot.
 
 DIS-driver fault on a short bench
 ---------------------------------
