@@ -43,7 +43,7 @@ run: $(PYTHON) layout
 # ---------------------------------------------------------------------------
 
 CROSSINGS        := ss,ff_hot_low,ff_cold_high,ss_hot_low,sf_cold,sf,fs,fs_hot,ss_rc_low,ff_rc_high
-CROSSING_BENCHES := skew remanence keeper readpath ramp discharge cell_ramp
+CROSSING_BENCHES := skew remanence keeper readpath ramp_schedule dis_driver discharge cell_ramp
 
 .PHONY: readout-schematic crossings keeper-sweep klu-check model-repeat plots
 
@@ -86,14 +86,14 @@ readout-schematic: $(PYTHON)
 	signoff sim signoff/schematic/readout.toml readout_corners --schematic --corner ss,ff,sf,fs \
 	    --samples 2 -j $(JOBS) --out $(SCHEMATIC)/corners
 
-# ramp, discharge and cell_ramp draw mismatch, so they run with two samples.
+# ramp_schedule, discharge and cell_ramp draw mismatch, so they run with two samples.
 # With --samples the tool also draws samples for a bench whose rows have none,
 # so the others run without it. Each bench has its own folder. A discharge
 # run holds about 3.1 GB, so JOBS may need to be lower than the cores allow.
 crossings: $(PYTHON) layout
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do \
-	    case $$bench in ramp|discharge|cell_ramp) samples="--samples 2" ;; *) samples="" ;; esac; \
+	    case $$bench in ramp_schedule|discharge|cell_ramp) samples="--samples 2" ;; *) samples="" ;; esac; \
 	    signoff sim signoff/crossings/crossings.toml $$bench --corner $(CROSSINGS) $$samples \
 	        -j $(JOBS) --out build/crossings/$$bench || status=1; \
 	done; \
