@@ -41,8 +41,8 @@ marked open with that release.
      - WAKE comes from a header replica on VPUF with its gate on HG. HG is
        never forced low.
      - Project row first_read_rail (readout.vpuf_first_wl_pct, at least
-       95 %) at every corner; row wake_second_ramp (readout bench, second
-       power-up 1 us after the first).
+       95 %) at every corner; row wake_second_ramp (discharge bench, second
+       power-up after the least off time of 25 cycles).
    * - 3
      - Kind models runs no DRC, LVS or extraction, so a broken drawn core
        would pass.
@@ -94,8 +94,8 @@ marked open with that release.
        passed the header threshold still gave 70 to 470 mV of overshoot,
        because the header cannot hold the rail against CM within a
        nanosecond.
-     - Project row turn_off_overshoot (readout.peak_off_mv, at most 50 mV)
-       at every corner; discharge bench prints the same figure.
+     - Project row turn_off_overshoot (discharge.peak_off_mv, at most
+       50 mV) at every corner.
    * - 9
      - A registered REN would return word n-1 in place of word n.
      - medium
@@ -161,9 +161,10 @@ marked open with that release.
      - A whole sign-off took about 200 CPU-minutes before extraction, the
        model and the sequencer.
      - high
-     - KLU on every bench without .noise, identity benches ending at WAKE
-       plus 10 cycles, the readout ending 50 ns after PWR falls except at
-       tt, and CPU budgets per run and for the whole sign-off.
+     - KLU on every bench without .noise, identity benches ending once
+       every cell has resolved, the readout ending 50 ns after PWR falls
+       except at tt, and CPU budgets per run and for the whole sign-off
+       (finding 28).
      - CPU and memory table of ``README.md``.
    * - 17
      - With the core's layout key every readout runs on the extracted core,
@@ -177,11 +178,11 @@ marked open with that release.
      - The ramp bench's 10 ns step made the supply current ring and
        lengthened the ramp and WAKE times by up to 8 %.
      - low
-     - A 1 ns maximum step, and the bench stops 20 ns after the second
-       WAKE.
-     - Rows hg_pullup, turnon_kick, wake_release and wake_second_ramp
-       (readout bench, every corner) and ramp_bias_energy (ramp bench,
-       tt).
+     - A 1 ns maximum step. The ramp bench stops 20 ns after PWR falls,
+       which is all that its energy row needs.
+     - Rows hg_pullup, wake_release and wake_second_ramp (discharge bench,
+       every corner), turnon_kick (readout bench, every corner) and
+       ramp_bias_energy (ramp bench, tt).
    * - 19
      - The crossings were never run, and the identity benches powered the
        core with stand-ins for the decoder and the precharge devices.
@@ -228,8 +229,10 @@ marked open with that release.
        changes what the benches simulate.
      - high
      - The circuit fault moved to the DIS driver of hakpuf_ramp
-       (``tests/faults/dis_pullup_source.patch``), still aimed at the
-       discharge row.
+       (``tests/faults/dis_pullup_source.patch``). It is aimed at row
+       dis_hold of the short dis_driver bench, DIS held above 90 % of VDD
+       through the least off time at every corner, instead of rerunning the
+       discharge deck ten times.
      - The faults check of ``signoff/hakpuf.toml``.
    * - 25
      - The tied ramp matched the free bit in only 95.3 to 96.5 % of cells
@@ -239,10 +242,8 @@ marked open with that release.
        match is graded at every corner. The agreement bench compares the
        cells that the array flips with those the model flips.
      - Rows cell_sign_match at every corner, agreement_sign_match and
-       agreement_flips_missed at tt. The array flips only 3 and 4 cells
-       at tt, all within the sign-match error, so a model that predicts no
-       flip would also meet agreement_flips_missed; this stays listed in
-       ``signoff/pending`` (agreement_flips).
+       agreement_flips_missed at tt. Since the drawn cell was balanced the
+       array flips 10 and 7 cells, and the row is missed (finding 31).
    * - 26
      - d_cosim's default delays would launch A and REN 2.5 ns after the
        edge and hide both hold hazards of the read path.
@@ -299,7 +300,10 @@ marked open with that release.
      - medium
      - The model and agreement benches weight each cell's tied offset over
        its regeneration, as the core_skew bench does.
-     - Row agreement_flips_missed (agreement bench, tt, seeds 1 and 2).
+     - Row agreement_flips_missed (agreement bench, tt, seeds 1 and 2),
+       5 and 4 against at most 4 after the weighting. With three recorded
+       attempts (``doc/failures.rst``) the row is out of reach and stands
+       in ``signoff/pending``.
    * - 32
      - ``make readout-schematic`` last ran before the HG follower and NEUT,
        and exited 1 because the energy row had no figure away from tt.
@@ -372,16 +376,19 @@ marked open with that release.
      - Each weighting bench measures its own node capacitance and prints
        its weighted rail beside the rail where its free cells reach 50 mV
        of abs(Q - QB).
-     - The model, agreement and core_skew benches' printed node
-       capacitance and rails.
+     - The model, agreement and core_skew benches print node_cap_ff,
+       weighted_rail_v and deciding_rail_v. The weighted rail lies 44 to
+       55 mV below the 50 mV rail at tt, ss and ff, against the 20 mV that
+       the review expected, so no row holds it and it stands in
+       ``signoff/pending``.
    * - R1
      - After a read WAKE floated high, so a request 1 us later would read
        during the new ramp.
      - high
      - An NMOS gated by DIS clears the replica drain whenever the array is
        off.
-     - Readout bench, two power-ups 1 us apart: rows wake_release and
-       wake_second_ramp at every corner.
+     - Discharge bench, a second power-up after the least off time of 25
+       cycles: rows wake_release and wake_second_ramp at every corner.
    * - R2
      - The read-stack node kept the last read's charge through discharge
        and kicked Q by several mV at the next power-up.
