@@ -64,7 +64,7 @@ def power_sequence(readout, path):
     axes.plot([1e6 * time for time in times], values, label="WAKE", linestyle="--")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("voltage (V)")
-    axes.set_title("Power-up, readout and second power-up, tt, seed 1 (extracted core)")
+    axes.set_title("Power-up, readout and turn-off, tt, seed 1 (extracted core)")
     axes.legend(loc="upper right", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
