@@ -127,7 +127,7 @@ LVS. The system bench ran the sequencer's RTL through d_cosim with the
 whole macro at tt. Its 256 identity bits matched the settled cells for
 both seeds, the health flag stayed clear, and it used 78.2 to 81.3 pJ from
 PWR rising to 500 ns after PWR falls, against 84.7 to 87.9 pJ composed by
-the readout bench, whose fixed schedule keeps PWR high longer.
+the readout bench.
 
 The readout on the schematic core at every corner (`make readout-schematic
 JOBS=6`, seeds 1 and 2, 13 minutes on 8 cores) read every bit correctly at
@@ -333,9 +333,9 @@ at the PWR edge, and the run of seed 1 took 12 minutes of CPU against about
 ## 6 Model
 
 `hakpuf/model.py` predicts the identity's statistics from three inputs of
-the cell benches. The offset x of each cell is its tied-ramp offset at the
-deciding rail plus the release residue, over 64 cells at 25 C, with mean
-mu and spread sigma. The drift is the change of the same cells' offsets at
+the cell benches. The offset x of each cell is its tied-ramp offset,
+weighted over its regeneration, plus the release residue, over 64 cells at
+25 C, with mean mu and spread sigma. The drift is the change of the same cells' offsets at
 -40 and 85 C, with its mean mu_d, spread sigma_d and correlation rho with
 the offset. The noise sigma_n is the regeneration noise from .noise at the
 held point and the clamps' reset noise in quadrature, an estimate. A cell
@@ -350,6 +350,22 @@ sigma_n) is its chance of going against its offset.
 | noise-only distance | the same with no drift |
 | cells that ever flip in N power-ups | mean over x of 1 - (1 - w)^N - w^N |
 | error after a majority of 5 | mean over x of the chance of 3 or more of 5 against the offset |
+
+The tied offset is weighted where the cell decides. With Q - QB = v, the
+tie conductance g and the differential node capacitance Cd, a free cell
+follows dv/dt = a (v + x) with a = g / Cd where g is positive, so the sign
+of its bit is that of the release residue plus the integral of a x
+exp(-integral of a) from the clamp release on. Each instant of the tied
+ramp therefore counts by a exp(-integral of a), and the tie current over
+the conductance is averaged with that weight. Cd is measured in the same
+bench, from the tie current of a 1 mV triangle on every tie where the
+cells decide (2 ns long, 4 ns in core_skew), and printed as node_cap_ff (1.0 to 1.1 fF on the
+schematic cell of the model bench, 2.0 fF on the extracted cell of the
+agreement and core_skew benches). The stepped and plain tied ramps are
+compared at equal VPUF, because their time steps can drift apart by a
+nanosecond along the ramp (`doc/failures.rst`). The rail at the weights'
+centre, weighted_rail_v, lies 44 to 55 mV below the rail at which the free
+cells reach 50 mV of abs(Q - QB), deciding_rail_v, at tt, ss and ff.
 
 The means over x are taken over N(mu, sigma) by quadrature. mu, sigma and
 the drift leave out any cell more than three spreads (from the
