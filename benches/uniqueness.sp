@@ -8,8 +8,9 @@ hakpuf power-up of two macros
 * Supply
 VDD  vdd  0 {vdd}
 
-* Sequencer outputs, idle except PWR
-VPWR  pwrs 0 pwl 0 0 100n 0 100.2n {vdd}
+* Sequencer outputs, idle except PWR. The operating point is the idle
+* state, so PWR rises at 10 ns.
+VPWR  pwrs 0 pwl 0 0 10n 0 10.2n {vdd}
 RPWR1 pwrs pwr1 500
 RPWR2 pwrs pwr2 500
 RCLK1 clk1 0 500
