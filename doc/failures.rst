@@ -1210,3 +1210,19 @@ planted faults failed their rows (model_ones_fraction at 87.9 and 88.3 %,
 sequencer_bench with 11). That check then runs the whole spec on the clean
 copy, an estimated two hours at two runs at once, and it was stopped there,
 so the faults check has no verdict.
+
+Device bypass for the reads
+---------------------------
+
+Symptom: the reads of a readout run cost about 200 s of its 316 s at tt,
+although every cell has resolved long before them.
+
+Attempt: ``option bypass=1`` (and, in a second copy, also ``trtol=20``) was
+set in the readout deck's control block at WAKE, before ``resume``, so that
+the cells would decide without bypass and only the reads would use it.
+
+Result: no effect. Both copies gave every figure of the deck at tt (seeds
+1 and 2, extracted core) to the last printed digit, and 690 s and 709 s of
+user time for the two runs, against 651 s without the option. In ngspice
+45 an ``option`` given while a transient is stopped is taken up only by the
+next analysis, not by ``resume``. The deck was left as it was.
