@@ -14,8 +14,9 @@ hakpuf power-up and readout of the whole macro
 * A and REN change 0.5 ns after their edge, the earliest that a flop
 * launches, to test the macro's hold margins at their worst.
 *
-* CLK runs only from 3 cycles before the first read to 2 cycles after the
-* last, because every clock edge cuts the time step of the whole array. The
+* CLK runs only from 1 cycle before the first read to the edge that
+* samples the last word, because every clock edge cuts the time step of the
+* whole array, and REN holds the phase generator idle outside the reads. The
 * energy of the cycles outside that span is measured in a short run and
 * added. The run ends 50 ns after PWR falls, or at the end of the energy
 * window at the typical corner.
@@ -147,9 +148,9 @@ if $woke
 * Read schedule from the measured WAKE
   let first_edge = floor((twake - 10n) / tclk) + 1
   let tfirst = 10n + (first_edge + 9) * tclk
-  let tstart = tfirst - 3 * tclk
+  let tstart = tfirst - tclk
   let tlast = tfirst + 16 * tclk
-  let cycles = (tlast + 2 * tclk - tstart) / tclk + 1
+  let cycles = (tlast - tstart) / tclk + 1
   let toff = tlast + 0.5n
   let tenergy = tlast + 510n
   let tend = toff + 50n
@@ -228,9 +229,9 @@ if $woke and $on_schedule
   let turnon_kick_mv = -1e3 * vmin * (vmin lt 0)
   echo turnon_kick_mv = $&turnon_kick_mv
 
-* WAKE ahead of the edge that samples word 0, the 5th edge of the clock
+* WAKE ahead of the edge that samples word 0, the 3rd edge of the clock
   let tsample0 = 0
-  meas tran tsample0 when v(clk)=$&half rise=5 > /dev/null
+  meas tran tsample0 when v(clk)=$&half rise=3 > /dev/null
   let wake_lead_ns = (tsample0 - twake) * 1e9
   echo wake_lead_ns = $&wake_lead_ns
 
