@@ -49,7 +49,7 @@ CROSSING_BENCHES := skew remanence keeper readpath ramp_schedule dis_driver disc
 
 # Every deck at tt, seeds 1 and 2, with and without KLU, for the figures
 # before and after. The copies without KLU live under build/klu.
-KLU_BENCHES := powerup temperature uniqueness discharge readout ramp ramp_loop skew remanence readpath keeper
+KLU_BENCHES := powerup temperature uniqueness discharge readout ramp skew remanence readpath keeper
 
 klu-check: $(PYTHON) layout
 	mkdir -p build/klu/benches

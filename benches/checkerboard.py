@@ -7,9 +7,9 @@ Cell (row, column) holds Q high where row + column is even. The discharge
 benches start from this state instead of a power-up. Only the high node of
 each cell is set, and the operating point pulls the other one low, because
 every set node costs a pass over all nodes of the circuit in each operating
-point iteration. checkerboard.ic names the cells as the macro's extracted
-core does (xmacro.xcore.xr0c0_q), checkerboard_core.ic as the core
-configuration's bench does (xcore.xr0c0.q).
+point iteration. checkerboard.ic names the cells as the extracted core does
+(xcore.xr0c0_q), for the discharge bench, and checkerboard_core.ic as the
+schematic does (xcore.xr0c0.q), for the core configuration's bench.
 """
 
 import sys
@@ -18,7 +18,7 @@ from pathlib import Path
 ROWS = COLUMNS = 16
 
 TARGETS = {
-    "checkerboard.ic":      ("xmacro.xcore", "_"),
+    "checkerboard.ic":      ("xcore", "_"),
     "checkerboard_core.ic": ("xcore", "."),
 }
 
