@@ -66,9 +66,9 @@ II      0       hg      dc 0    ac 0
 * against every node of the loop.
 * In the transient each choke is shorted and cut off from its node by 1e15
 * ohm, which passes under 2 fA (choke_pa). A choke with the node's swing
-* across it adds its own truncation error, which cut the time steps and
-* moved the turn-off figures by up to 6 %. The set sources hold the powered
-* state of the .ic lines.
+* across it adds truncation error of its own, which cuts the time steps and
+* moves the turn-off figures. The set sources hold the powered state of the
+* .ic lines.
 RHG     hg      hgl     1e15
 LHG     hgl     hgset   1G
 RHGS    hgl     hgset   1m

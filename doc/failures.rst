@@ -1210,3 +1210,150 @@ planted faults failed their rows (model_ones_fraction at 87.9 and 88.3 %,
 sequencer_bench with 11). That check then runs the whole spec on the clean
 copy, an estimated two hours at two runs at once, and it was stopped there,
 so the faults check has no verdict.
+
+Readout clock from one cycle before the first read
+--------------------------------------------------
+
+Symptom: the readout deck runs CLK from 3 cycles before the first read.
+REN holds the phase generator idle in those cycles, and the short runs at
+tt give the idle clock -5.3e-5 pJ a cycle, so the two earliest cycles add
+time steps to the run and almost no energy.
+
+Cause: every clock edge cuts the time step of the whole array, and the
+energy is integrated over those steps. With CLK from 1 cycle before the
+first read (and the row wake_lead on the 3rd rising edge instead of the
+5th), the energy of the run rose by 0.148 pJ at seed 1 and 0.081 pJ at
+seed 2, far more than the two idle cycles that moved to the added part
+(about 1e-4 pJ). The change of the integration steps accounts for it.
+Every other figure stayed the same to the printed digits, and so did the
+256 cell bits of both seeds.
+
+Fix: none. The clock still starts 3 cycles before the first read,
+because the change did not leave every readout figure the same.
+
+The figures are from ``/usr/bin/time -v signoff sim signoff/hakpuf.toml
+readout --corner tt --samples 2 -j 2`` (extracted core), before from the
+run folders of the CI run of commit 2feb8c3 (the same decks and cells as
+6270dcb), after with the changed deck on 6270dcb. The following table
+gives seeds 1 and 2.
+
+=====================  ===================  ===================
+Figure                 Before               After (not taken)
+=====================  ===================  ===================
+energy_pj              81.4387, 78.8793     81.5867, 78.9605
+energy_run_pj          81.4432, 78.884      81.5913, 78.9653
+energy_clock_pj        -0.00449, -0.00471   -0.00460, -0.00481
+clock_cycle_pj         -5.257e-5, -5.320e-5 -5.257e-5, -5.320e-5
+bit_errors             0, 0                 0, 0
+ones_pct               55.0781, 48.4375     55.0781, 48.4375
+ramp_us                0.939278, 0.969964   0.939278, 0.969964
+wake_us                1.13759, 1.1905      1.13759, 1.1905
+wake_lead_ns           202.01, 209.098      202.01, 209.098
+vpuf_first_wl_pct      99.8313, 99.8478     99.8313, 99.8478
+resolved_changes       0, 0                 0, 0
+resolved_split_mv      992.593, 923.503     992.593, 923.503
+ramp_dip_mv            0.425745, 0          0.425745, 0
+turnon_kick_mv         10.194, 10.5287      10.194, 10.5287
+=====================  ===================  ===================
+
+The changed deck took 617 s of CPU for both runs (611 s user, 5.6 s
+system, 5 min 15 s, peak 3.13 GB) on the shared machine. The CI run's ngspice processes of the same two runs took 339 s
+and 341 s, four simulations at once. No run of the unchanged deck was made
+under the same load, so the saving, if any, is not measured.
+
+Ramp loop on the turn-off deck
+------------------------------
+
+Symptom: the ramp_loop bench (row ramp_phase_margin, ten runs) cost about
+90 s a run, 60 s of which in a transient of the ramp driver and the core up
+to three quarters of the rail, only to find its three AC points. The
+discharge bench already ramps the whole macro up to WAKE at every corner
+and seed.
+
+Fix: the loop is measured on the discharge deck's second ramp, and the
+ramp_loop deck and bench are removed. The deck instantiates the four
+blocks as ``cells/hakpuf.spice`` connects them, except that the core's HG
+input goes through the loop probe (VI and II, both zero in the
+transient). The ramp pauses with ``stop`` at VPUF of one, two and three
+quarters of VDD, runs on to WAKE, and then takes the three operating
+points and the AC sweeps of Middlebrook's double injection as before. The
+row ramp_phase_margin reads discharge.phase_margin_deg, and the cell
+probes are named ``xcore.xr0c0_q``, for which ``benches/checkerboard.py``
+now writes ``benches/checkerboard.ic``.
+
+The first version kept the 1 GH chokes on HG and VPUF through the
+transient, held at the powered state by their set sources. Their current
+stayed under 2 fA, but the turn-off figures moved (hg_rise_ns 2.16654 to
+2.14089, residual_mv 0.0397647 to 0.0375915 at seed 1), and the run took
+355 s of CPU for both seeds. A choke with the swing of its node across it
+adds a truncation error of its own, which cut the time steps during the
+edges. In the transient each choke is now shorted by 1 mohm and cut off
+from its node by 1e15 ohm, which pass under 2 fA (printed as choke_pa,
+0.0018 pA), and the two resistors swap their values before the AC runs.
+The transient then takes exactly the steps of the old deck.
+
+The figures before and after are from ``/usr/bin/time -v signoff sim
+signoff/hakpuf.toml discharge --corner tt --samples 2 -j 2`` (extracted
+core), before at commit 6270dcb (equal to the CI run of 2feb8c3, which has
+the same decks and cells), the margins before from the ramp_loop bench of
+that CI run. Every discharge figure is the same to the printed digits. The
+following table gives seeds 1 and 2.
+
+=================  ===================  ===================
+Figure             Before               After
+=================  ===================  ===================
+residual_mv        0.0397647, 0.0316037 0.0397647, 0.0316037
+start_pct          99.9794, 99.9767     99.9794, 99.9767
+peak_off_mv        0.903, 0             0.903, 0
+hg_rise_ns         2.16654, 2.07599     2.16654, 2.07599
+hg_below_mv        129.319, 118.534     129.319, 118.534
+wake_low_ns        1.64555, 1.67025     1.64555, 1.67025
+wake2_vpuf_pct     97.7247, 98.3999     97.7247, 98.3999
+phase_margin_deg   91.5675, 91.2207     91.5686, 91.2214
+unity_gain_mhz     6.25498, 3.83342     6.24107, 3.83282
+=================  ===================  ===================
+
+The margins before are those of the ramp_loop bench, on the first ramp
+from a discharged rail. The next table gives HG and the margin at each
+point of both ramps, where "under 1" marks a loop gain under 1 over the
+whole band.
+
+====  ======  =======  =========  =======  =========  =======  =========
+Seed  Ramp    HG 1/4   Margin     HG 1/2   Margin     HG 3/4   Margin
+====  ======  =======  =========  =======  =========  =======  =========
+1     first   0.8451   93.614     0.7943   91.5675    0.8221   under 1
+1     second  0.8489   93.762     0.7945   91.5686    0.8221   under 1
+2     first   0.8549   94.015     0.7961   91.5119    0.8251   91.2207
+2     second  0.8563   94.048     0.7962   91.5142    0.8251   91.2214
+====  ======  =======  =========  =======  =========  =======  =========
+
+HG is in volts and the margins in degrees. At the half and three quarter
+points HG differs by less than 0.2 mV and the margin by at most 0.003 deg.
+At the quarter point HG is up to 4 mV higher on the second ramp, and the
+unity-gain frequency there is 8.66 MHz against 9.16 MHz at seed 1, but
+that point is never the worst. The differences come from the history of
+the ramp (the rail and the cells start from the residual of the off time
+instead of a discharged array, PWR rises through 500 ohm without the
+0.3 pF of the ramp_loop deck, and the decoder and readout hold the word
+lines and bitlines in place of resistors) and from the pause, which lands
+on the first time point past each level (VPUF 0.4507 V on the first ramp
+and 0.4503 V on the second at seed 1).
+
+The next table gives the CPU time of each command at tt (user plus
+system, both seeds together, two runs at once) and its peak resident
+memory, before at commit 6270dcb. The ramp_loop command is the same
+``signoff sim`` call for that bench.
+
+==========================  ===========  ==========  ===========
+Bench                       Before       After       Peak memory
+==========================  ===========  ==========  ===========
+discharge                   242 s        270 s       3.13 GB
+ramp_loop                   142 s        removed     2.70 GB
+both                        384 s        270 s
+discharge, chokes in tran                355 s       3.13 GB
+==========================  ===========  ==========  ===========
+
+The loop points add about 14 s a run to the discharge deck and save the
+ramp_loop run of about 71 s, so the ten runs of the spec check should need
+about 570 s less CPU on an idle machine. This was not measured in a whole
+sign-off.
