@@ -1290,7 +1290,9 @@ adds a truncation error of its own, which cut the time steps during the
 edges. In the transient each choke is now shorted by 1 mohm and cut off
 from its node by 1e15 ohm, which pass under 2 fA (printed as choke_pa,
 0.0018 pA), and the two resistors swap their values before the AC runs.
-The transient then takes exactly the steps of the old deck.
+Up to the first pause the transient then takes the steps of the old deck.
+Resuming after a pause can change the later steps, which moved
+wake2_vpuf_pct in its fourth decimal at ss and fs (below).
 
 The figures before and after are from ``/usr/bin/time -v signoff sim
 signoff/hakpuf.toml discharge --corner tt --samples 2 -j 2`` (extracted
@@ -1357,3 +1359,28 @@ The loop points add about 14 s a run to the discharge deck and save the
 ramp_loop run of about 71 s, so the ten runs of the spec check should need
 about 570 s less CPU on an idle machine. This was not measured in a whole
 sign-off.
+
+At ss and fs (``signoff sim signoff/hakpuf.toml discharge --corner ss,fs
+--samples 2 -j 2``, 940 s of CPU for the four runs, 8 min 50 s) every row
+of the deck held. residual_mv, start_pct, peak_off_mv, hg_rise_ns,
+hg_below_mv and wake_low_ns were the same to the printed digits as in the
+CI run of 2feb8c3, and wake2_vpuf_pct differed after the pauses. The next
+table gives seeds 1 and 2, the margins before from that run's ramp_loop
+bench.
+
+======  ==================  ==================  ===================  ===================
+Corner  wake2 before        wake2 after         Margin before        Margin after
+======  ==================  ==================  ===================  ===================
+ss      97.9094, 98.6066    97.9067, 98.6057    90.713, 90.7085      100.689, 100.096
+fs      97.7477, 98.3789    97.7412, 98.3679    91.1374, 91.1117     91.1372, 91.1123
+======  ==================  ==================  ===================  ===================
+
+At ss the worst point of the first ramp is the quarter point, where the
+loop gain just reaches 1 (unity gain at 5.59 and 5.16 MHz, margin 90.71
+deg). On the second ramp HG there is 1.8 mV (seed 1) and 0.2 mV (seed 2)
+lower, the loop gain stays under 1 over the whole band, and the worst
+point becomes the three quarter point. At fs the quarter point goes the
+other way (gain under 1 on the first ramp, 91.88 and 92.08 deg on the
+second), and the worst point is the same on both ramps. The row therefore
+no longer sees the first ramp's quarter point at ss, whose margin was the
+lowest of the row in the CI run (90.709 deg).
