@@ -19,7 +19,13 @@ crossings with it (section 3.5). The low-threshold sense pull-up and the
 REN-gated read clock came later still, and the keeper and readpath benches
 were run again with them (sections 3.3 and 3.4). The drawn cell was also
 rebalanced for the core_skew row, and the ramp and discharge benches, which
-hold the drawn core, were not run at the crossings after that.
+hold the drawn core, were not run at the crossings after that. The benches
+named ramp and discharge below are those of that time. The two-power-up
+ramp deck is now ``benches/ramp_schedule.sp`` (the ramp bench of CI stops
+at PWR falling), and the discharge deck now carries the turn-off, the
+least off time of 25 cycles, the second ramp and the ramp loop's phase
+margin. ``make crossings`` runs the present decks, and they were not run at
+the crossings in their present form.
 
 1 Run
 -----
