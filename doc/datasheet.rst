@@ -135,29 +135,31 @@ after reset.
 .. image:: power_sequence.png
 
 The plot shows the readout bench at tt (seed 1, extracted core), which
-powers the macro up, reads it, holds it off for 1 us and powers it up again.
-The timing at typical is given in the next table (readout bench, tt, seeds
-1 and 2, extracted core, CI run of commit 2f66354).
+powers the macro up, reads it from WAKE plus 10 cycles and turns it off.
+The timing is given in the next table (seeds 1 and 2, extracted core, CI
+run of commit b5183b9). The turn-off and the second ramp come from the
+discharge bench, which starts from a powered array and holds PWR low for
+the sequencer's least off time of 25 cycles.
 
-============================== =============== ==========================
-event                          typical         over corners
-============================== =============== ==========================
-VPUF ramp, 10 to 90 %          0.94 to 0.97 us 0.71 to 1.46 us
-WAKE ahead of the first read   909 to 962 ns   349 to 1253 ns
-VPUF at the first word line    100.0 %         99.9 to 100.0 %
-16 reads                       320 ns          320 ns
-PWR falling to HG at 90 %      2.09 to 2.16 ns 1.62 to 3.66 ns
-PWR falling to WAKE falling    1.63 to 1.66 ns 1.16 to 2.83 ns
-VPUF at WAKE, 1 us off         97.7 to 98.4 %  97.3 to 98.6 %
-off time after PWR falls       500 ns          25 cycles of the sequencer
-============================== =============== ==========================
+================================== =============== ==========================
+event                              typical         over corners
+================================== =============== ==========================
+VPUF ramp, 10 to 90 %              0.94 to 0.97 us 0.71 to 1.46 us
+WAKE ahead of the sample of word 0 202 to 209 ns   202 to 219 ns
+VPUF at the first word line        99.8 %          99.7 to 99.9 %
+16 reads                           320 ns          320 ns
+PWR falling to HG at 90 %          2.08 to 2.17 ns 1.58 to 3.61 ns
+PWR falling to WAKE falling        1.65 to 1.67 ns 1.13 to 2.83 ns
+VPUF at WAKE, 25 cycles off        97.7 to 98.4 %  97.3 to 98.6 %
+off time after PWR falls           500 ns          25 cycles of the sequencer
+================================== =============== ==========================
 
 5 Electrical characteristics
 ============================
 
 The next table gives every row of the specification and of the project
 with its limit and its minimum and maximum over the corners and seeds that
-the row names, from the CI run of commit 2f66354 (``signoff run`` of
+the row names, from the CI run of commit b5183b9 (``signoff run`` of
 ``signoff/hakpuf.toml`` and ``signoff/hakpuf_core.toml``). The typical
 column gives the tt figures.
 
@@ -165,13 +167,13 @@ column gives the tt figures.
 row                          limit          unit min       typical           max       source
 ============================ ============== ==== ========= ================= ========= =========
 ones_fraction                min 40, max 60 %    47.66     48.44 to 55.08    55.08     extracted
-between_class                min 40, max 60 %    49.61     49.61 to 50.39    50.39     extracted
+between_class                min 40, max 60 %    49.22     49.22 to 50.39    50.39     extracted
 temperature_distance         max 8          %    1.172     1.172 to 2.734    2.734     extracted
 supply_distance              max 5          %    0         0 to 0.3906       1.172     extracted
-within_class_model           max 10         %    3.177     3.432 to 3.621    4.601     model
-model_agreement              max 4          pp   0.7812    0.7812 to 1.172   1.172     extracted
-discharge                    max 100        mV   0.01515   0.0316 to 0.03977 0.04147   extracted
-energy                       max 240        pJ   84.66     84.66 to 87.91    87.91     extracted
+within_class_model           max 10         %    3.514     3.807 to 4.13     4.578     model
+model_agreement              max 4          pp   0.3906    0.3906 to 0.7812  0.7812    extracted
+discharge                    max 100        mV   0.01515   0.0316 to 0.03976 0.04147   extracted
+energy                       max 240        pJ   78.96     78.96 to 81.59    81.59     extracted
 function_typical             max 0               0         0                 0         extracted
 function                     max 0               0         0                 0         extracted
 ramp_stability               max 20         mV   0         0 to 0.4257       0.8515    extracted
@@ -181,21 +183,22 @@ flow_setup_slack             min 0          ns   2.959     2.959             2.9
 flow_hold_slack              min 0          ns   0.1556    0.1556            0.1556    RTL
 flow_violations              max 0               0         0                 0         RTL
 temperature_distance_stretch max 5          %    1.172     1.172 to 2.734    2.734     extracted
-noise_distance_stretch       max 2          %    2.829     3.439 to 3.461    3.461     model
-first_read_rail              min 95         %    99.89     100 to 100        100       extracted
-turn_off_overshoot           max 50         mV   0         0 to 0.469        19.7      extracted
-ramp_time                    min 0.5, max 2 us   0.7083    0.9393 to 0.97    1.456     extracted
-wake_lead                    min 200        ns   348.6     909 to 961.9      1253      extracted
-cell_offset_to_noise         min 10              12.94     12.94 to 14.12    14.12     schematic
-cell_sign_match              min 95         %    95.31     100               100       schematic
+noise_distance_stretch       max 2          %    2.995     3.505 to 3.604    3.604     model
+first_read_rail              min 95         %    99.69     99.83 to 99.85    99.92     extracted
+turn_off_overshoot           max 50         mV   0         0 to 0.903        9.719     extracted
+resolved_changes             max 0               0         0                 0         extracted
+ramp_time                    min 0.5, max 2.0 us   0.7083    0.9393 to 0.97    1.456     extracted
+wake_lead                    min 200        ns   202       202 to 209.1      219       extracted
+cell_offset_to_noise         min 10              12.41     12.41 to 13.18    13.18     schematic
+cell_sign_match              min 95         %    98.44     100               100       schematic
 system_function              max 0               0         0                 0         extracted
 system_count                 max 0               0         0                 0         extracted
 system_health                max 0               0         0                 0         extracted
 system_energy                max 240        pJ   78.24     78.24 to 81.31    81.31     extracted
-agreement_sign_match         min 95         %    97.27     97.27 to 99.61    99.61     extracted
-agreement_flips_missed       max 4               5         5 to 6            6         extracted
+agreement_sign_match         min 95         %    97.27     97.27 to 98.83    98.83     extracted
+agreement_flips_missed       max 4               4         4 to 5            5         extracted
 cell_sign_match_array        min 95         %    96.88                       100       schematic
-model_ones_fraction          min 40, max 60 %    50.19     50.19 to 55.14    55.14     model
+model_ones_fraction          min 40, max 60 %    49.79     49.79 to 56.23    56.23     model
 cell_held_imbalance          max 1          mV   0         0                 0         schematic
 cell_skew                    max 1          mV   6.046e-06 0.0001213         0.002429  schematic
 remanence_kick               max 1          mV   2.519e-08 4.134e-08         2.995e-07 schematic
@@ -205,24 +208,28 @@ read_path_function           max 0               0         0                 0  
 keeper_droop                 max 100        mV   18.04                       18.42     schematic
 keeper_hold                  max 0               0                           0         schematic
 keeper_pull                  max 5          ns   0.3687    0.4953            0.7756    schematic
-hg_pullup                    max 5          ns   1.617     2.09 to 2.161     3.655     extracted
-hg_undershoot                max 200        mV   43.06     125.9 to 131.4    189.6     extracted
+hg_pullup                    max 5          ns   1.584     2.076 to 2.167    3.611     extracted
+hg_undershoot                max 200        mV   38.79     118.5 to 129.3    169       extracted
 turnon_kick                  max 50         mV   8.613     10.19 to 10.53    12.52     extracted
-wake_release                 max 20         ns   1.164     1.634 to 1.66     2.83      extracted
-wake_second_ramp             min 95         %    97.32     97.74 to 98.4     98.61     extracted
+wake_release                 max 20         ns   1.127     1.646 to 1.67     2.826     extracted
+wake_second_ramp             min 95         %    97.32     97.72 to 98.4     98.61     extracted
+dis_hold                     min 90         %    100       100               100       lumped
 ramp_bias_energy             max 20         pJ   8.592     8.592 to 9.205    9.205     extracted
-ramp_phase_margin            min 45         deg  90.71     91.22 to 91.57    92.78     extracted
+ramp_phase_margin            min 45         deg  91.11     91.22 to 91.57    102.8     extracted
 core_discharge               max 100        mV   0.01735   0.02807           0.02807   extracted
-core_skew                    max 1          mV   0.06191   0.1571            0.2262    extracted
+core_skew                    max 1          mV   0.06151   0.1572            0.2236    extracted
 ============================ ============== ==== ========= ================= ========= =========
 
 The source column says whether a figure comes from a bench that holds the
-extracted core, from schematics only, from the model or from the RTL.
-Rows core_discharge and core_skew are judged by ``signoff/hakpuf_core.toml``
-at tt, ss and ff. agreement_flips_missed misses its limit of 4 at tt and
-stands in ``signoff/pending``: the array flips 10 and 7 cells between
-temperatures (seeds 1 and 2) and the model's offsets find 4 and 2 of them.
-noise_distance_stretch is a stretch row, printed and not gating.
+extracted core, from schematics only, from the model or from the RTL. Row
+dis_hold runs the ramp driver with the core's header and discharge devices
+as drawn and the clamp gates and cell loads lumped. Rows core_discharge and
+core_skew are judged by ``signoff/hakpuf_core.toml`` at tt, ss and ff.
+agreement_flips_missed misses its limit of 4 at tt and stands in
+``signoff/pending`` as out of reach after three recorded attempts: the
+array flips 10 and 7 cells between temperatures (seeds 1 and 2), and the
+model's weighted offsets miss 5 and 4 of them. noise_distance_stretch is a
+stretch row, printed and not gating.
 
 6 PUF quality
 =============
@@ -238,9 +245,9 @@ range covers two seeds, against 192 chips in the reference.
 figure                      hakpuf                 buskeeper      SRAM
 =========================== ====================== ============== ============
 distance at -40 C           1.17 %                 8.0 to 11.0 %  7.0 to 8.0 %
-noise-only distance at 25 C 3.44 to 3.46 % (model) 3.0 to 4.5 %   5.0 to 6.0 %
+noise-only distance at 25 C 3.51 to 3.60 % (model) 3.0 to 4.5 %   5.0 to 6.0 %
 distance at 85 C            1.56 to 2.73 %         15.5 to 20.5 % 6.5 to 8.0 %
-between-class distance      49.6 to 50.4 %         49.1 %         49.7 %
+between-class distance      49.2 to 50.4 %         49.1 %         49.7 %
 =========================== ====================== ============== ============
 
 The array's temperature distance has no noise in it, because transient
@@ -260,24 +267,25 @@ and QB as DIS falls. Neither shows in a transient run. The regeneration
 noise comes from .noise at the held metastable point, integrated over the
 regeneration bandwidth that the ramp sets, and the reset noise is the
 square root of kT/C on each storage node. Both are estimates. At tt they
-were 1.9 to 2.0 mV and 2.1 mV, input-referred, against an offset spread of
-29 to 36 mV (model bench, commit 10c5318).
+were 1.99 mV and 2.08 mV, input-referred, against an offset spread of 36
+mV (model bench, seeds 1 and 2, CI run of commit b5183b9). The offsets are
+taken on the tied ramp and weighted over each cell's regeneration with the
+node capacitance that the bench measures (README section 6).
 
 The model (``hakpuf/model.py``) takes those inputs at each corner and
 predicts the distances of repeated power-ups. The next table gives its
-predictions over the five corners and both seeds. The first two lines come
-from the CI run of commit 2f66354, and the others from the model bench at
-commit 10c5318 and ``make model-repeat``, before the HG follower was added
-(README section 6).
+predictions over the five corners and both seeds from the CI run of commit
+b5183b9, and the flips in 10^5 power-ups from ``make model-repeat`` on the
+inputs of commit 10c5318, which was not run again.
 
 ==================================== ====================
 figure                               model, every corner
 ==================================== ====================
-noise-only distance at 25 C          2.8 to 3.5 %
-within-class distance, -40 and 85 C  3.2 to 4.6 %
-cells that flip in 1,000 power-ups   18.5 to 24.5 %
+noise-only distance at 25 C          3.0 to 3.6 %
+within-class distance, -40 and 85 C  3.5 to 4.6 %
+cells that flip in 1,000 power-ups   17.1 to 20.5 %
 cells that flip in 10^5 power-ups    24.8 to 32.7 %
-bit error after a majority of 5      1.2 to 1.6 %
+bit error after a majority of 5      1.1 to 1.4 %
 ==================================== ====================
 
 The noise-only distance misses the specification's 2 % stretch row. The
@@ -294,24 +302,24 @@ cells differ from the noise-free power-up (``doc/reset_noise.rst``).
 Energy is the charge drawn from VDD times VDD from PWR rising to 500 ns
 after PWR falls, with CLK running through the whole window. The read
 phase generator takes its clock only while REN is high, so an idle cycle
-costs no measurable energy. The readout bench runs its clock for the 22
-cycles around the reads and adds the idle clock's energy per cycle, from a
-short run of the same circuit, for every other cycle of the window. The
-next table gives the parts at tt (readout bench, seeds 1 and 2, extracted
-core, CI run of commit 2f66354).
+costs no measurable energy. The readout bench reads from WAKE plus 10
+cycles as the sequencer does, runs its clock for the 18 cycles from one
+cycle before the first read to the sample of the last word, and adds the
+idle clock's energy per cycle, from a short run of the same circuit, for
+every other cycle of the window. The next table gives the parts at tt
+(readout bench, seeds 1 and 2, extracted core, CI run of commit b5183b9).
 
 ========================================== =================
 part                                       energy
 ========================================== =================
-power-up, readout and discharge, own clock 84.7 to 87.9 pJ
-idle clock outside the 22 cycles           0.0 pJ
-total                                      84.7 to 87.9 pJ
+power-up, readout and discharge, own clock 79.0 to 81.6 pJ
+idle clock outside the 18 cycles           0.0 pJ
+total                                      79.0 to 81.6 pJ
 limit                                      240 pJ
 ========================================== =================
 
-The system bench, which runs the sequencer's RTL with the macro and keeps
-PWR high for 1.64 to 1.72 us, measured 78.2 to 81.3 pJ over the same
-window.
+The system bench, which runs the sequencer's RTL with the macro, measured
+78.2 to 81.3 pJ over the same window.
 
 9 Layout and area
 =================
@@ -336,9 +344,11 @@ models) runs every bench of the macro at the five corners (tt; ss at
 -40 C and 1.62 V; ff at 85 C and 1.98 V; sf at 85 C and 1.62 V; fs at
 -40 C and 1.98 V) with two mismatch seeds where a row asks for them.
 ``signoff/hakpuf_core.toml`` (kind analog) runs DRC, LVS and extraction of
-the core, and two rows on the core alone. In the CI run of commit 2f66354
+the core, and two rows on the core alone. In the CI run of commit b5183b9
 ``signoff/hakpuf.toml`` ended in SIGNOFF OPEN, with agreement_flips_missed
-open, and ``signoff/hakpuf_core.toml`` in SIGNOFF PASS. The open items,
+open as out of reach, and ``signoff/hakpuf_core.toml`` in SIGNOFF PASS. The
+whole run took 163.6 CPU-minutes and 42 min 38 s on 8 cores (README
+section 5). The open items,
 each with its reason, are in ``signoff/pending``.
 
 10.2 Planted faults
@@ -346,12 +356,12 @@ each with its reason, are in ``signoff/pending``.
 
 Each planted fault is a patch in ``tests/faults/`` that signoff applies to
 a copy of the project. The next table gives each one and the check that
-caught it in the CI run of commit 2f66354.
+caught it in the CI run of commit b5183b9.
 
 =========================== ================================ ==============
 patch                       slip                             caught by
 =========================== ================================ ==============
-dis_pullup_source.patch     DIS pull-up source on VPUF       discharge
+dis_pullup_source.patch     DIS pull-up source on VPUF       dis_hold
 keeper_width.patch          one keeper PMOS twice as wide    model_ones_fraction
 off_time_short.patch        off-time count one short         sequencer_bench
 dis_via.patch               via missing on a DIS strap       LVS

@@ -48,86 +48,104 @@ goal), with alternate columns mirrored and a ring of dummy keeper pairs.
 ## 2 Results
 
 The figures below come from one `.ci/run` (which runs `make test`) in a
-clean clone of commit 2f66354 on an 8-core machine, with two mismatch seeds
+clean clone of commit b5183b9 on an 8-core machine, with two mismatch seeds
 at each corner that a row names. Every bench that holds the core simulated
 its Magic extraction (capacitance only), and the other blocks their
 schematics. signoff labels the rows of the models configuration as met on
 the schematic, because the ramp driver, decoder and readout stay schematic.
 The source column says whether a figure's bench holds the extracted core,
-simulates schematics only, or comes from the model or the RTL.
+simulates schematics only, or comes from the model or the RTL. The last
+two rows are judged by `signoff/hakpuf_core.toml` at tt, ss and ff.
 
 | row | limit | tt | range | worst (where) | source | status |
 |---|---|---|---|---|---|---|
-| ones_fraction | at least 40, at most 60 % | 48.44 to 55.08 | 47.656 to 55.078 | 55.078 (tt temp=25 sample 1) | extracted core | met |
-| between_class | at least 40, at most 60 % | 49.61 to 50.39 | 49.609 to 50.391 | 50.391 (tt sample 1) | extracted core | met |
-| temperature_distance | at most 8 % | 1.172 to 2.734 | 1.1719 to 2.7344 | 2.7344 (tt vdd=1.8 sample 1) | extracted core | met |
-| supply_distance | at most 5 % | 0 to 0.3906 | 0 to 1.1719 | 1.1719 (fs temp=25 sample 2) | extracted core | met |
-| within_class_model | at most 10 % | 3.432 to 3.621 | 3.1768 to 4.6015 | 4.6015 (fs sample 1) | model | met |
-| model_agreement | at most 4 pp | 0.7812 to 1.172 | 0.78125 to 1.1719 | 1.1719 (tt vdd=1.8 sample 2) | extracted core | met |
-| discharge | at most 100 mV | 0.0316 to 0.03977 | 0.015151 to 0.041469 | 0.041469 (fs sample 1) | extracted core | met |
-| energy | at most 240 pJ | 84.66 to 87.91 | 84.659 to 87.912 | 87.912 (tt sample 1) | extracted core | met |
+| ones_fraction | at least 40, at most 60 % | 48.44 to 55.08 | 47.66 to 55.08 | 55.078 (tt temp=25 sample 1) | extracted core | met |
+| between_class | at least 40, at most 60 % | 49.22 to 50.39 | 49.22 to 50.39 | 49.219 (tt sample 2) | extracted core | met |
+| temperature_distance | at most 8 % | 1.172 to 2.734 | 1.172 to 2.734 | 2.7344 (tt vdd=1.8 sample 1) | extracted core | met |
+| supply_distance | at most 5 % | 0 to 0.3906 | 0 to 1.172 | 1.1719 (fs temp=25 sample 2) | extracted core | met |
+| within_class_model | at most 10 % | 3.807 to 4.13 | 3.514 to 4.578 | 4.5777 (fs sample 1) | model | met |
+| model_agreement | at most 4 pp | 0.3906 to 0.7812 | 0.3906 to 0.7812 | 0.78125 (tt vdd=1.8 sample 2) | extracted core | met |
+| discharge | at most 100 mV | 0.0316 to 0.03976 | 0.01515 to 0.04147 | 0.041467 (fs sample 1) | extracted core | met |
+| energy | at most 240 pJ | 78.96 to 81.59 | 78.96 to 81.59 | 81.586 (tt sample 1) | extracted core | met |
 | function_typical | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
 | function | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
-| ramp_stability | at most 20 mV | 0 to 0.4257 | 0 to 0.85154 | 0.85154 (ss sample 2) | extracted core | met |
+| ramp_stability | at most 20 mV | 0 to 0.4257 | 0 to 0.8515 | 0.85154 (ss sample 2) | extracted core | met |
 | sequencer_bench | at most 0 | 0 | 0 to 0 | 0 (tt) | RTL | met |
 | sequencer_reset | at most 0 | 0 | 0 to 0 | 0 (tt) | RTL | met |
-| flow_setup_slack | at least 0 ns | 2.959 | 2.9593 to 2.9593 | 2.9593 (tt) | RTL | met |
+| flow_setup_slack | at least 0 ns | 2.959 | 2.959 to 2.959 | 2.9593 (tt) | RTL | met |
 | flow_hold_slack | at least 0 ns | 0.1556 | 0.1556 to 0.1556 | 0.1556 (tt) | RTL | met |
 | flow_violations | at most 0 | 0 | 0 to 0 | 0 (tt) | RTL | met |
-| temperature_distance_stretch | at most 5 % | 1.172 to 2.734 | 1.1719 to 2.7344 | 2.7344 (tt vdd=1.8 sample 1) | extracted core | met |
-| noise_distance_stretch | at most 2 % | 3.439 to 3.461 | 2.829 to 3.4606 | 3.4606 (tt sample 2) | model | missed (stretch) |
-| first_read_rail | at least 95 % | 100 to 100 | 99.894 to 100.01 | 99.894 (sf sample 2) | extracted core | met |
-| turn_off_overshoot | at most 50 mV | 0 to 0.469 | 0 to 19.697 | 19.697 (fs sample 1) | extracted core | met |
-| ramp_time | at least 0.5, at most 2 us | 0.9393 to 0.97 | 0.7083 to 1.456 | 0.7083 (ff sample 1) | extracted core | met |
-| wake_lead | at least 200 ns | 909 to 961.9 | 348.56 to 1253 | 348.56 (ss sample 2) | extracted core | met |
-| cell_offset_to_noise | at least 10 | 12.94 to 14.12 | 12.936 to 14.125 | 12.936 (tt sample 1) | schematic | met |
-| cell_sign_match | at least 95 % | 100 | 95.312 to 100 | 95.312 (sf sample 1) | schematic | met |
-| system_function | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
-| system_count | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
-| system_health | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
-| system_energy | at most 240 pJ | 78.24 to 81.31 | 78.239 to 81.307 | 81.307 (tt sample 1) | extracted core | met |
-| agreement_sign_match | at least 95 % | 97.27 to 99.61 | 97.266 to 99.609 | 97.266 (tt vdd=1.8 sample 2) | extracted core | met |
-| agreement_flips_missed | at most 4 | 5 to 6 | 5 to 6 | 6 (tt vdd=1.8 sample 1) | extracted core | missed |
-| cell_sign_match_array | at least 95 % |  | 96.875 to 100 | 96.875 (sf sample 1) | schematic | met |
-| model_ones_fraction | at least 40, at most 60 % | 50.19 to 55.14 | 50.193 to 55.139 | 55.139 (tt sample 2) | model | met |
+| temperature_distance_stretch | at most 5 % | 1.172 to 2.734 | 1.172 to 2.734 | 2.7344 (tt vdd=1.8 sample 1) | extracted core | met (stretch) |
+| noise_distance_stretch | at most 2 % | 3.505 to 3.604 | 2.995 to 3.604 | 3.6035 (tt sample 1) | model | missed (stretch) |
+| first_read_rail | at least 95 % | 99.83 to 99.85 | 99.69 to 99.92 | 99.685 (sf sample 1) | extracted core | met |
+| turn_off_overshoot | at most 50 mV | 0 to 0.903 | 0 to 9.719 | 9.719 (fs sample 2) | extracted core | met |
+| resolved_changes | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
+| ramp_time | at least 0.5, at most 2.0 us | 0.9393 to 0.97 | 0.7083 to 1.456 | 0.7083 (ff sample 1) | extracted core | met |
+| wake_lead | at least 200 ns | 202 to 209.1 | 202 to 219 | 202.01 (tt sample 1) | extracted core | met |
+| cell_offset_to_noise | at least 10 | 12.41 to 13.18 | 12.41 to 13.18 | 12.406 (tt sample 1) | schematic | met |
+| cell_sign_match | at least 95 % | 100 | 98.44 to 100 | 98.438 (sf sample 2) | schematic | met |
+| system_function | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core and RTL | met |
+| system_count | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core and RTL | met |
+| system_health | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core and RTL | met |
+| system_energy | at most 240 pJ | 78.24 to 81.31 | 78.24 to 81.31 | 81.307 (tt sample 1) | extracted core and RTL | met |
+| agreement_sign_match | at least 95 % | 97.27 to 98.83 | 97.27 to 98.83 | 97.266 (tt vdd=1.8 sample 2) | extracted core | met |
+| agreement_flips_missed | at most 4 | 4 to 5 | 4 to 5 | 5 (tt vdd=1.8 sample 1) | extracted core | missed |
+| cell_sign_match_array | at least 95 % |  | 96.88 to 100 | 96.875 (sf sample 1) | schematic | met |
+| model_ones_fraction | at least 40, at most 60 % | 49.79 to 56.23 | 49.79 to 56.23 | 56.228 (tt sample 2) | model | met |
 | cell_held_imbalance | at most 1 mV | 0 | 0 to 0 | 0 (tt sample 1) | schematic | met |
-| cell_skew | at most 1 mV | 0.0001213 | 6.0462e-06 to 0.0024289 | 0.0024289 (sf) | schematic | met |
-| remanence_kick | at most 1 mV | 4.134e-08 | 2.5192e-08 to 2.9947e-07 | 2.9947e-07 (ss) | schematic | met |
+| cell_skew | at most 1 mV | 0.0001213 | 6.046e-06 to 0.002429 | 0.0024289 (sf) | schematic | met |
+| remanence_kick | at most 1 mV | 4.134e-08 | 2.519e-08 to 2.995e-07 | 2.9947e-07 (ss) | schematic | met |
 | read_phase_gap | at least 0.3 ns | 0.5674 | 0.3919 to 0.7781 | 0.3919 (fs) | schematic | met |
-| bitline_swing | at most 5 ns | 0.4534 | 0.35605 to 0.6682 | 0.6682 (ss) | schematic | met |
+| bitline_swing | at most 5 ns | 0.4534 | 0.356 to 0.6682 | 0.6682 (ss) | schematic | met |
 | read_path_function | at most 0 | 0 | 0 to 0 | 0 (tt) | schematic | met |
-| keeper_droop | at most 100 mV |  | 18.043 to 18.423 | 18.423 (ff temp=85) | schematic | met |
+| keeper_droop | at most 100 mV |  | 18.04 to 18.42 | 18.423 (ff temp=85) | schematic | met |
 | keeper_hold | at most 0 |  | 0 to 0 | 0 (ff temp=85) | schematic | met |
-| keeper_pull | at most 5 ns | 0.4953 | 0.36867 to 0.77557 | 0.77557 (ss) | schematic | met |
-| hg_pullup | at most 5 ns | 2.09 to 2.161 | 1.617 to 3.655 | 3.655 (ss sample 1) | extracted core | met |
-| hg_undershoot | at most 200 mV | 125.9 to 131.4 | 43.061 to 189.57 | 189.57 (ff sample 1) | extracted core | met |
-| turnon_kick | at most 50 mV | 10.19 to 10.53 | 8.6126 to 12.518 | 12.518 (fs sample 2) | extracted core | met |
-| wake_release | at most 20 ns | 1.634 to 1.66 | 1.164 to 2.83 | 2.83 (ss sample 2) | extracted core | met |
-| wake_second_ramp | at least 95 % | 97.74 to 98.4 | 97.322 to 98.608 | 97.322 (ff sample 1) | extracted core | met |
-| ramp_bias_energy | at most 20 pJ | 8.592 to 9.205 | 8.5922 to 9.2055 | 9.2055 (tt sample 2) | extracted core | met |
-| ramp_phase_margin | at least 45 deg | 91.22 to 91.57 | 90.709 to 92.779 | 90.709 (ss sample 2) | extracted core | met |
-| core_discharge (hakpuf_core) | at most 100 mV | 0.02807 | 0.017351 to 0.028068 | 0.028068 (tt) | extracted core | met |
-| core_skew (hakpuf_core) | at most 1 mV | 0.1571 | 0.061909 to 0.22617 | 0.22617 (ss) | extracted core | met |
+| keeper_pull | at most 5 ns | 0.4953 | 0.3687 to 0.7756 | 0.77557 (ss) | schematic | met |
+| hg_pullup | at most 5 ns | 2.076 to 2.167 | 1.584 to 3.611 | 3.6109 (ss sample 1) | extracted core | met |
+| hg_undershoot | at most 200 mV | 118.5 to 129.3 | 38.79 to 169 | 168.96 (ff sample 1) | extracted core | met |
+| turnon_kick | at most 50 mV | 10.19 to 10.53 | 8.613 to 12.52 | 12.518 (fs sample 2) | extracted core | met |
+| wake_release | at most 20 ns | 1.646 to 1.67 | 1.127 to 2.826 | 2.8257 (ss sample 2) | extracted core | met |
+| wake_second_ramp | at least 95 % | 97.72 to 98.4 | 97.32 to 98.61 | 97.322 (ff sample 1) | extracted core | met |
+| dis_hold | at least 90 % | 100 | 100 to 100 | 100 (fs) | schematic, lumped core loads | met |
+| ramp_bias_energy | at most 20 pJ | 8.592 to 9.205 | 8.592 to 9.205 | 9.2055 (tt sample 2) | extracted core | met |
+| ramp_phase_margin | at least 45 deg | 91.22 to 91.57 | 91.11 to 102.8 | 91.112 (fs sample 2) | extracted core | met |
+| core_discharge | at most 100 mV | 0.02807 | 0.01735 to 0.02807 | 0.028068 (tt) | extracted core | met |
+| core_skew | at most 1 mV | 0.1572 | 0.06151 to 0.2236 | 0.22356 (ss) | extracted core | met |
 
 That run ended in `SIGNOFF OPEN` for `signoff/hakpuf.toml` and in `SIGNOFF
 PASS` for `signoff/hakpuf_core.toml`, with exit 0. The one open row is
-agreement_flips_missed. Since the drawn cell was balanced, the array flips
-10 and 7 cells between temperatures (seeds 1 and 2) where it flipped 3 and
-4 before, and the model's tied-ramp offsets flip 4 and 2 of them, so 6 and
-5 flips are missed against a limit of 4 (`signoff/pending`). The locked
-agreement row, model_agreement, is met at 0.78 to 1.17 points against 4.
-core_skew, the drawn cell's systematic offset, is met at 0.16 mV at tt and
-0.23 mV at ss after the Q strap and the QB pad were resized
-(`doc/failures.rst`). The stretch row noise_distance_stretch is missed at
-every corner (2.8 to 3.5 % from the model against 2 %), and is printed
-without gating. The four planted faults were caught: the DIS-driver slip
-by the discharge row, the doubled keeper PMOS by model_ones_fraction, the
-off-time count one short by sequencer_bench, and the missing DIS via by
-LVS. The system bench ran the sequencer's RTL through d_cosim with the
-whole macro at tt. Its 256 identity bits matched the settled cells for
-both seeds, the health flag stayed clear, and it used 78.2 to 81.3 pJ from
-PWR rising to 500 ns after PWR falls, against 84.7 to 87.9 pJ composed by
-the readout bench.
+agreement_flips_missed. The model now takes each cell's tied offset
+weighted over its regeneration (section 6), and misses 5 and 4 of the 10
+and 7 cells that the extracted array flips between temperatures (seeds 1
+and 2) against a limit of 4. After three recorded attempts on the offset
+extraction (`doc/failures.rst`) the row is out of reach and stands in
+`signoff/pending` with that best figure. Every missed flip is a cell that
+decides late and whose offset plus release residue lies within about 2 mV
+of zero. The locked agreement row, model_agreement, is met at 0.39 to 0.78
+points against 4. The stretch row noise_distance_stretch is missed at every
+corner (3.0 to 3.6 % from the model against 2 %), and is printed without
+gating.
+
+The readout bench reads from WAKE plus 10 cycles, as the sequencer does,
+and ends 50 ns after PWR falls (500 ns at tt for the energy window). At
+every corner and seed no cell changed state between the moment every cell
+had resolved (abs(Q - QB) above half the supply) and the last read (row
+resolved_changes), so the powerup, temperature, uniqueness and agreement
+benches end their power-ups at that moment. The turn-off, the sequencer's
+least off time of 25 cycles, the second ramp and the Miller loop's phase
+margin run on the discharge deck. On its second ramp the first quarter
+point at ss no longer reaches unity loop gain, so the least margin there
+is 100.1 to 100.7 deg instead of the 90.7 deg of the first ramp, and the
+worst over the corners is 91.1 deg at fs (`doc/failures.rst`).
+
+The four planted faults were caught: the DIS-driver slip by row dis_hold
+of the short dis_driver bench, the doubled keeper PMOS of the cell's
+schematic by model_ones_fraction, the off-time count one short by
+sequencer_bench, and the missing DIS via by LVS. The system bench ran the
+sequencer's RTL through d_cosim with the whole macro at tt. Its 256
+identity bits matched the settled cells for both seeds, the health flag
+stayed clear, and it used 78.2 to 81.3 pJ from PWR rising to 500 ns after
+PWR falls, against 79.0 to 81.6 pJ composed by the readout bench.
 
 The readout on the schematic core at every corner (`make readout-schematic
 JOBS=6`, seeds 1 and 2, 13 minutes on 8 cores) read every bit correctly at
@@ -170,11 +188,12 @@ The two commands below do all the set-up on a fresh machine.
 
 `make` runs seeds 1 and 2 of the readout at tt side by side, because
 signoff draws mismatch two seeds at a time, and shows seed 1. At commit
-2f66354 it took 9 min 17 s of wall time and 1,080 s of CPU on 8 cores
-while the CI run of section 2 ran beside it, with a peak of 3.14 GB, and
-printed identity
+b5183b9, with its Python environment already in place and nothing else
+running on the 8-core machine, it took 4 min 28 s of wall time and 524 s of
+CPU, with a peak of 3.13 GB, against the 4-minute aim (listed in
+`signoff/pending`), and printed identity
 f324c2c3a77ec7407d519dfc4be4a6f7ee37b7ac5e1d043c26e4b102b7758ffe, ones
-fraction 55.1 % and energy 87.9 pJ.
+fraction 55.1 % and energy 81.6 pJ.
 
 Both create a Python environment in `build/venv` on first use. `.ci/run`
 installs the Debian packages that they need and runs `make test`. The runs
@@ -226,63 +245,75 @@ also chose the minimum size.
 
 ## 5 Simulation cost
 
-The CPU and memory figures below were measured with `/usr/bin/time -v`
-around `signoff sim signoff/hakpuf.toml BENCH --corner CORNER --samples 2
--j 2`, so two runs went at once, on an 8-core machine that also ran other
-simulations. The CPU figure is the user and system time of the whole
-command over the runs it made, so it includes the netlist extraction that
-each command makes once. Lines marked earlier were measured on another
-machine of the same kind before the last release's changes.
+The whole CI run of section 2 (`HOME=$(mktemp -d) /usr/bin/time -v bash
+.ci/run` in a clean clone of commit b5183b9, 8 cores, four simulations at
+once, nothing else running) took 42 min 38 s and 163.6 CPU-minutes
+(9,633 s user and 183 s system), against the 180 CPU-minute budget, and
+exited 0. The largest process held 6.21 GB (the two-macro uniqueness
+bench). The spec check of `signoff/hakpuf.toml` took 2,341 s, its faults
+59 s, and `signoff/hakpuf_core.toml` about 2.5 minutes. With two runs at
+once a 2-core machine needs about 82 minutes of simulation, within the
+120-minute CI limit. The release before took 211.5 CPU-minutes in a clean
+CI run of commit 2feb8c3, and 242 in one of commit 542e424.
 
-| run | budget | CPU per run | peak memory |
-|---|---|---|---|
-| one power-up of the extracted core, to WAKE plus 10 cycles, tt | 45 s | about 67 s (six power-ups in 404 s, commit a81015a) | 3.08 GB |
-| one power-up of the extracted core, to WAKE plus 10 cycles, ss | 70 s | not measured again (about 108 s earlier) | 3.07 GB |
-| one readout run, extracted core, tt | 450 s | about 535 s (two runs in 1,073 s, the main job of section 3 at commit 2f66354, with the CI run beside it) | 3.14 GB |
-| one readout run, extracted core, ss | 550 s | not measured again (about 430 s earlier, without the second power-up) | 3.11 GB |
-| system bench, sequencer RTL with the macro, tt | | about 425 s (two runs in 851 s, commit a81015a) | 3.15 GB |
-| cell_ratio, 64 tied cells beside 192 free ones, sf | | about 98 s (two runs in 197 s) | 2.48 GB |
-| ramp bench, two power-ups in one run, tt | | about 279 s earlier | 2.70 GB |
-| uniqueness, two macros, tt | | about 375 s earlier | 6.19 GB |
-| model bench, 64 cells at three temperatures and the noise deck, tt | | about 43 s earlier | 0.66 GB |
-| agreement bench, 256 cells free and tied at three temperatures, tt | | about 400 s earlier | 3.08 GB |
-| sequencer flow, synthesis to routing and timing | | 414 s earlier | 0.71 GB |
+The ledger below gives every bench of that run with its runs, the CPU of
+one run and the peak memory of its largest run, sampled every 3 s from the
+ngspice processes of the run folders, beside the run of commit 542e424
+(summed run times from its run folders). The model bench starts one more
+ngspice run for its noise deck, so it shows more processes than runs, and
+runs shorter than the sampling period are counted but not timed. The rest
+of the CPU is the flow (249 s of its own figure), pytest, the layout, the
+extractions, DRC and LVS, the package set-up and signoff itself.
 
-The power-up misses its budget. One power-up is about 1,400 time points
-at the 1 ns maximum step, at two to three and a half Newton iterations
-each, and every iteration evaluates the 3,330 BSIM4 devices of the core and
-those of the other blocks, whose kit models
-give each device internal body nodes (about 16,600 equations). The budget
-would need a coarser step, which flips late cells (`doc/failures.rst`), or
-a cheaper device model than the kit's. KLU is used (section 5.1). Device
-bypass (`option bypass=1`) cut the clocked parts of a readout run by a
-sixth to a third but not its ramp, and flipped one cell of 512, so it is
-not used (`doc/failures.rst`).
+| bench | runs | CPU per run (s) | CPU (min) | peak memory (GB) | 542e424: runs x s = min |
+|---|---|---|---|---|---|
+| readout | 10 | 242 | 40.4 | 2.98 | 10 x 452 = 75 |
+| discharge (turn-off, second ramp, ramp loop) | 10 | 195 | 32.4 | 2.99 | 10 x 79 = 13 |
+| powerup | 10 | 137 | 22.9 | 2.94 | 10 x 228 = 38 |
+| system | 2 | 390 | 13.0 | 3.00 | 2 x 548 = 18 |
+| agreement | 2 | 362 | 12.1 | 2.94 | 2 x 328 = 11 |
+| temperature | 2 | 170 | 5.7 | 3.01 | 2 x 294 = 10 |
+| model | 10 | 25 | 5.4 | 0.63 | 10 x 35 = 6 |
+| uniqueness | 2 | 158 | 5.3 | 5.92 | 2 x 240 = 8 |
+| readpath | 5 | 53 | 4.4 | 1.69 | 5 x 88 = 7 |
+| core_skew (`signoff/hakpuf_core.toml`) | 3 | 87 | 4.3 | 2.57 | |
+| cell_ratio | 2 | 82 | 2.7 | 2.37 | |
+| ramp | 2 | 78 | 2.6 | 2.58 | 2 x 236 = 8 |
+| core_discharge (`signoff/hakpuf_core.toml`) | 3 | 36 | 1.8 | 2.54 | |
+| keeper | 7 | 11 | 1.2 | 0.69 | |
+| fault keeper_width: model | 2 | 25 | 0.8 | 0.63 | |
+| skew, remanence, dis_driver, fault dis_pullup_source | 20 | under 4 | 0.3 | 0.16 | |
+| ramp_loop (now on the discharge deck) | 0 | | 0 | | 10 x 99 = 17 |
+| flow, its own figure | 1 | 249 | 4.2 | | |
+| rest (see above) | | | 4.0 | | |
+| total | | | 163.6 | | 242 |
+
+The cuts of this release, each recorded in `doc/failures.rst` with its
+figures before and after at tt:
+
+| change | CPU-minutes saved in CI, about |
+|---|---|
+| reads from WAKE plus 10 cycles, readout ending 50 ns after PWR falls (500 ns at tt), no second power-up | 35 |
+| identity and agreement power-ups ending once every cell has resolved, PWR rising at 10 ns (less the agreement's longer tied ramps) | 21 |
+| DIS-driver fault on the short dis_driver bench instead of ten discharge runs | 11 |
+| ramp loop's AC points on the discharge deck's second ramp | 10 |
+| ramp bench ending at PWR falling, system bench ending at 2.8 us | 10 |
+| readout clock only from one cycle before the first read to the last sample | 2 |
+| turn-off and second power-up on the discharge deck (added) | -13 |
+
+The per-run budgets of architecture section 4 (45 s for a power-up and
+450 s for a readout run at tt) are still missed for the power-up: one run
+of the powerup bench holds three power-ups at 25 C and took 109 to 175 s,
+about 40 to 55 s a power-up after the netlist is read, now ending when
+the array has resolved. The readout runs took 194 to 291 s against 450 s
+at tt and 550 s at ss. A release that adds a bench names the cut that pays
+for it against this ledger. Device bypass is not used: set for the whole
+run it flipped one cell of 512, and set at WAKE it has no effect in a
+resumed run (`doc/failures.rst`).
 
 `make test` runs as many simulations at once as the free memory allows for
 the two uniqueness runs and one macro for every other run (`JOBS` in the
-Makefile), which gives four on a 24 GB machine. Six at once ran out of
-memory in runs beside each other while the benches were being brought up.
-
-The whole CI run of section 2 (`HOME=$(mktemp -d) /usr/bin/time -v bash
-.ci/run` in a clean clone of 2f66354, 8 cores, four simulations at once)
-took 1 h 22 min 51 s and 276 CPU-minutes (16,330 s user and 254 s system),
-against the 240 CPU-minute budget and the 30-minute aim, and exited 0. For
-24 minutes of its 62-minute spec check and part of its faults, other
-simulations ran beside it (the keeper and readpath crossings and the main
-job), which slows runs through shared memory. The spec check of `signoff/hakpuf.toml` took 3,742 s, its
-faults 1,017 s and the whole of `signoff/hakpuf_core.toml` about 3 minutes.
-The largest run held 6.21 GB. Summed from the run folders' file times, the
-readout runs took 83 minutes, the power-ups 42, the system bench 20, the
-discharge and ramp_loop runs 18 each, and the planted DIS-driver fault,
-which reruns the discharge row at every corner one run at a time, about
-18. Two simulations at once on a 2-core machine would need about 138
-minutes, over the 120-minute CI limit. The CI run of commit 05d5689 on an
-earlier machine took 288 CPU-minutes. Since then the ramp bench's rows
-moved to the readout bench, which now also makes the second power-up, the
-read clock runs only around the reads and is gated by REN, and the
-cell_ramp deck stops its ramps once the cells have decided
-(`doc/failures.rst`). The missed budgets stand in `signoff/pending`.
+Makefile), which gives four on a 24 GB machine.
 
 ### 5.1 KLU
 
@@ -375,10 +406,11 @@ linear in the conductance, and its drift of tens of mV would set sigma_d
 alone. `within_cells_pct` takes the per-cell form over every cell instead,
 as a check.
 
-The CI run of section 2 (commit 2f66354, with the HG follower of
-`doc/failures.rst`) gave a within-class distance of 3.2 to 4.6 % and a
-noise-only distance of 2.8 to 3.5 % over the corners. The tables below
-were made before the HG follower was added.
+The CI run of section 2 (commit b5183b9, weighted offsets) gave a
+within-class distance of 3.5 to 4.6 % and a noise-only distance of 3.0 to
+3.6 % over the corners, against 3.2 to 4.6 % and 2.8 to 3.5 % with the
+single-rail offsets of the CI run of commit 2f66354. The tables below were
+made with single-rail offsets, before the HG follower was added.
 
 The `model` bench (`benches/model.sp`, 64 cells with rows 4 to 15 of the
 array lumped into one clamp device on DIS and 400 fF on VPUF) runs at every
