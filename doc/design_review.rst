@@ -276,9 +276,11 @@ marked open with that release.
        The turn-off and second power-up moved to the discharge deck. The
        identity benches end once every cell has resolved. The costly
        short benches were measured and cut.
-     - The CPU ledger of ``README.md`` from one clean-clone run under
-       180 CPU-minutes. Project row resolved_changes (readout bench, every
-       corner) holds the early end of the identity benches.
+     - The CPU ledger of ``README.md``, section 5, from one clean-clone
+       run: 163.6 CPU-minutes at commit b5183b9, against 211.5 at commit
+       2feb8c3 and 242 at commit 542e424. Project row resolved_changes
+       (readout bench, every corner) holds the early end of the identity
+       benches.
    * - 29
      - The noise-only distance is 2.8 to 3.5 % at every corner against the
        2 % stretch row, and the keeper sweep cannot find a better ratio.
@@ -323,7 +325,9 @@ marked open with that release.
      - The main job took 7 to 9 minutes, two readout runs of 4.7 us each.
      - low
      - The shorter readout schedule of finding 28.
-     - The timed ``make`` in ``README.md``, section 3.
+     - The timed ``make`` in ``README.md``, section 3: 4 min 28 s at
+       commit b5183b9, still over the aim and listed in
+       ``signoff/pending`` (main_job_time).
    * - 35
      - A mask from repeated power-ups at 25 C misses the bits that
        temperature moves, because their drift exceeds the noise.
