@@ -335,7 +335,7 @@ The uniqueness deck was run without KLU at commit 4fdb41e (the circuits of
 | readpath | energy_decoder_pj | 4.279 | 4.257 |
 | keeper | droop_10ns_mv (85 C), pull_ns | 27.203, 0.48512 | 27.203, 0.48512 |
 | discharge | peak_off_mv, seed 1 and 2 | 44.845, 44.059 | 44.856, 44.056 |
-| ramp_loop | phase_margin_deg, seed 1 | 91.1843 | 91.1843 |
+| ramp_loop (deck since merged into discharge) | phase_margin_deg, seed 1 | 91.1843 | 91.1843 |
 | powerup | ones_pct at 1.62, 1.80 and 1.98 V, seeds 1 and 2 | 48.05 to 54.69 | 48.05 to 54.69 |
 | powerup | supply_distance_pct | 0 to 0.39 | 0 to 0.39 |
 | temperature | distance_pct at -40 and 85 C, seeds 1 and 2 | 0.39 to 1.95 | 0.39 to 1.95 |
