@@ -147,25 +147,27 @@ identity bits matched the settled cells for both seeds, the health flag
 stayed clear, and it used 78.2 to 81.3 pJ from PWR rising to 500 ns after
 PWR falls, against 79.0 to 81.6 pJ composed by the readout bench.
 
-The readout on the schematic core at every corner (`make readout-schematic
-JOBS=6`, seeds 1 and 2, 13 minutes on 8 cores) read every bit correctly at
-all five corners. That run was made at commit 08cf47c, before the HG
-pull-up was buffered and NEUT added, and was not repeated. Its figures are
-given in the next table beside those of the extracted core from the CI
-run of commit 9c41d2e, also before the HG follower. signoff reports the energy row as unmeasured at
-the four corners where the bench prints no energy, so the target exits 1.
+The readout on the schematic core at every corner (`make
+readout-schematic`, seeds 1 and 2, run on commit 494da84, whose circuits
+and decks are those of b5183b9) read every bit correctly at all five
+corners and exited 0 in 9 min 35 s on 8 cores (1,814 s of CPU). It judges
+the energy at tt and the bits at every corner, on two benches of one
+renamed copy of the readout deck (`signoff/schematic/readout.toml`). Its
+figures are given in the next table beside those of the extracted core from
+the CI run of section 2.
 
 | figure | schematic core, every corner | extracted core, every corner |
 |---|---|---|
 | bit_errors | 0 | 0 |
-| energy_pj (tt) | 92.7 to 94.0 | 110.2 to 114.2 |
-| ramp_dip_mv | 0 to 1.39 | 0 to 0.63 |
-| vpuf_first_wl_pct | 99.90 to 100.00 | 99.87 to 100.02 |
-| peak_off_mv | 4.8 to 16.6 | 0 to 15.6 |
-| ramp_us | 0.69 to 1.44 | 0.72 to 1.50 |
-| wake_lead_ns | 394 to 1258 | 303 to 1234 |
+| resolved_changes | 0 | 0 |
+| energy_pj (tt) | 60.3 to 61.0 | 79.0 to 81.6 |
+| ramp_dip_mv | 0 to 0.60 | 0 to 0.85 |
+| vpuf_first_wl_pct | 99.69 to 99.89 | 99.69 to 99.92 |
+| ramp_us | 0.71 to 1.44 | 0.71 to 1.46 |
+| wake_lead_ns | 200.9 to 219.2 | 202.0 to 219.0 |
+| turnon_kick_mv | 8.5 to 12.5 | 8.6 to 12.5 |
 
-The drawn core adds about 18 pJ a power-up and readout at tt, most of it in
+The drawn core adds about 19 to 21 pJ a power-up and readout at tt, most of it in
 the 690 fF of DIS wiring and the VPUF wiring. Its 72 fF of DIS-to-VPUF
 coupling raised the turn-off overshoot to 63 mV until NEUT in hakpuf_ramp
 was added to cancel it (`doc/failures.rst`).
