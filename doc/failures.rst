@@ -1209,7 +1209,8 @@ VDD, with VPUF ending 0.8 to 282 mV above VSS. In the same run the other two
 planted faults failed their rows (model_ones_fraction at 87.9 and 88.3 %,
 sequencer_bench with 11). That check then runs the whole spec on the clean
 copy, an estimated two hours at two runs at once, and it was stopped there,
-so the faults check has no verdict.
+so the faults check has no verdict. The clean CI runs of commits 2feb8c3
+and b5183b9 then passed the faults check, 3 of 3, in 58 and 59 s.
 
 Device bypass for the reads
 ---------------------------
