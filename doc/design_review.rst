@@ -326,8 +326,11 @@ marked open with that release.
      - low
      - The shorter readout schedule of finding 28.
      - The timed ``make`` in ``README.md``, section 3: 4 min 28 s at
-       commit b5183b9, still over the aim and listed in
-       ``signoff/pending`` (main_job_time).
+       commit b5183b9 and 4 min 47 s at b88f530, over the aim; three
+       recorded attempts and the measured breakdown of a run in
+       ``doc/failures.rst`` ("Main job over four minutes") leave it out of
+       reach, listed in ``signoff/pending`` (main_job_time) with its best
+       figure.
    * - 35
      - A mask from repeated power-ups at 25 C misses the bits that
        temperature moves, because their drift exceeds the noise.

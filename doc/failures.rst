@@ -1397,3 +1397,71 @@ other way (gain under 1 on the first ramp, 91.88 and 92.08 deg on the
 second), and the worst point is the same on both ramps. The row therefore
 no longer sees the first ramp's quarter point at ss, whose margin was the
 lowest of the row in the CI run (90.709 deg).
+
+Main job over four minutes
+--------------------------
+
+Symptom: ``make`` (one readout run at tt for each of seeds 1 and 2, side by
+side) took 4 min 28 s of wall time at commit b5183b9 and 4 min 47 s (552 s
+of user time, peak 3.13 GB) at commit b88f530, whose circuits and decks are
+those of b5183b9, each on the idle 8-core machine with the Python
+environment in place, against the 4-minute aim of architecture section 4
+(design review finding 34).
+
+Cause: the reads. A copy of the seed 1 run folder of that ``make`` was run
+with ``ngspice -b`` and the same start-up file, with the wall clock and
+``rusage everything`` printed at each stop of the schedule. The following
+table gives where its 270 s went (extracted core, tt, seed 1).
+
+=====================================  ==========  ===========  ==========
+Span                                   Wall (s)    Time points  Iterations
+=====================================  ==========  ===========  ==========
+reading and expanding the netlist      10          \-           \-
+operating point                        0.7         \-           \-
+two idle-clock runs and ramp to WAKE   81.6        1,692        4,885
+WAKE to the first read (10 cycles)     8.6         201          495
+17 clocked cycles of the reads         151.1       1,899        8,886
+PWR falling and 50 ns after it         9.1         \-           \-
+the rest of the energy window          17.6        \-           \-
+dumps and measurements                 3.6         \-           \-
+=====================================  ==========  ===========  ==========
+
+The reads take 110 accepted and 20 rejected time points a cycle (345
+rejected in all), 4.7 Newton iterations a point against 2.5 between the
+reads. Within a cycle the rising edge takes about 50 points over 4.4 ns
+(steps of 5 to 150 ps after the breakpoints of CLK at 0 and 0.2 ns and of
+A at 0.5 and 0.7 ns, then the word line, bitlines and sense), the falling
+edge about 30 over 4 ns, and the rest 1 ns steps. Device evaluation is
+69 % of the analysis time (53 of 78 s to WAKE): each of the 20,801
+equations' 3,460 BSIM4 devices carries the kit's body-resistance network
+(rbodymod = 1), and the matrix factor is 15 %. The ramp is held to 1 ns
+steps and the reads to breakpoint edges (architecture section 4), so
+neither part can take longer steps.
+
+Attempts:
+
+1. The reads from WAKE plus 10 cycles and the clock only around them
+   (sections "Readout schedule from WAKE" and "Readout clock only around
+   the reads"): from 7 to 9 minutes to 4 min 28 s.
+2. Device bypass for the reads only, set at WAKE (section "Device bypass
+   for the reads"): no effect, since ngspice 45 takes an ``option`` given
+   while a transient is stopped only at the next analysis.
+3. ``.option klu itl4=40`` on the same copy, so that no time point is cut
+   for a Newton iteration limit: the same 15,723 iterations, 4,397 points
+   and 367 rejected points to the last digit, and the same figures; every
+   rejection is a truncation error rejection.
+4. A lean copy: PWR at 10.5 ns in place of 110.5 ns, no idle-clock runs,
+   and the run ended 50 ns after PWR falls as at the other corners, so
+   without the energy figure. The same cell bits, ramp (0.939 us), WAKE
+   (1.138 us) and resolved time (655.7 ns); 3,417 points and 226.7 s of
+   wall time for ngspice alone, with 137 s in the reads. In the timed
+   ``make`` ngspice started 6.5 s after ``make`` (the core's extraction
+   and the run folders), and the seed 2 run ended 11 s after that of
+   seed 1 (280 s against 270 s). At the same ratio the lean copy would
+   give ``make`` about 242 s, at the aim within the 5 to 7 % by which the
+   same run's time varied between repeats here (78.0 and 72.9 s to WAKE),
+   and it gives up the energy figure that the main job prints.
+
+Result: not mended. The main job keeps the readout bench of the sign-off
+unchanged; the figure stands in ``signoff/pending`` (main_job_time) with
+its best measurement, 4 min 28 s at commit b5183b9.

@@ -240,12 +240,17 @@ def resolved_changes(vdd, resolved, settled):
     return changes, smallest
 
 
+def same_supply(vdd, other):
+    """Two dumps of one run must give the same supply, within 1 %."""
+    if not math.isclose(vdd, other, rel_tol=0.01):
+        raise ReadError(f"supplies of the two dumps differ: {vdd} and {other}")
+
+
 def readout(folder):
     vdd, cells = bits.read_cells_file(os.path.join(folder, "cells.txt"))
     cell_bits = bits.bit_string(vdd, cells)
     out_vdd, samples = parse_outputs(read_text(os.path.join(folder, "dout.txt")))
-    if not math.isclose(vdd, out_vdd, rel_tol=0.01):
-        raise ReadError(f"supplies of the two dumps differ: {vdd} and {out_vdd}")
+    same_supply(vdd, out_vdd)
     errors, margin = bit_errors(cell_bits, vdd, samples)
     figure("bit_errors", errors)
     figure("dout_margin_mv", 1e3 * margin)
@@ -253,8 +258,7 @@ def readout(folder):
     figure("ramp_dip_mv", 1e3 * ramp_dip(rail, vdd))
     figure("ones_pct", 100 * bits.ones_fraction(cell_bits))
     resolved_vdd, resolved = parse_resolved(read_text(os.path.join(folder, "cells_resolved.txt")))
-    if not math.isclose(vdd, resolved_vdd, rel_tol=0.01):
-        raise ReadError(f"supplies of the two dumps differ: {vdd} and {resolved_vdd}")
+    same_supply(vdd, resolved_vdd)
     changes, smallest = resolved_changes(vdd, resolved, cells)
     figure("resolved_changes", changes)
     figure("resolved_split_mv", 1e3 * smallest)

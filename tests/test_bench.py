@@ -288,6 +288,24 @@ def test_readout_without_resolved_dump_fails(tmp_path, capsys):
     assert "supplies" in capsys.readouterr().err
 
 
+def test_same_supply_within_one_percent_in_both_orders():
+    bench.same_supply(1.8, 1.81)
+    bench.same_supply(1.81, 1.8)
+    for first, second in ((1.8, 1.62), (1.62, 1.8), (1.8, -1.8)):
+        with pytest.raises(ReadError, match="supplies"):
+            bench.same_supply(first, second)
+
+
+def test_readout_with_other_supply_at_dout_fails(tmp_path, capsys):
+    states = "1000" * 64
+    (tmp_path / "cells.txt").write_text(dump(states))
+    (tmp_path / "dout.txt").write_text(outputs(states, vdd=1.98, high=1.98))
+    (tmp_path / "rail.txt").write_text((CASES / "rail_dip.txt").read_text())
+    (tmp_path / "cells_resolved.txt").write_text(resolved_dump(states))
+    assert bench.main(["readout", str(tmp_path)]) == 1
+    assert "supplies" in capsys.readouterr().err
+
+
 def test_missing_dump_fails(tmp_path, capsys):
     (tmp_path / "cells_1.80.txt").write_text(dump("1" * 256))
     assert bench.main(["powerup", str(tmp_path)]) == 1

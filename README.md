@@ -192,8 +192,11 @@ The two commands below do all the set-up on a fresh machine.
 signoff draws mismatch two seeds at a time, and shows seed 1. At commit
 b5183b9, with its Python environment already in place and nothing else
 running on the 8-core machine, it took 4 min 28 s of wall time and 524 s of
-CPU, with a peak of 3.13 GB, against the 4-minute aim (listed in
-`signoff/pending`), and printed identity
+CPU, with a peak of 3.13 GB, and at commit b88f530 (the same circuits and
+decks) 4 min 47 s and 559 s, against the 4-minute aim. The reads take
+about half of each run; `doc/failures.rst` ("Main job over four minutes")
+gives the measured breakdown and the attempts, and the figure stays in
+`signoff/pending` as out of reach. Both runs printed identity
 f324c2c3a77ec7407d519dfc4be4a6f7ee37b7ac5e1d043c26e4b102b7758ffe, ones
 fraction 55.1 % and energy 81.6 pJ.
 
