@@ -259,16 +259,22 @@ bench). The spec check of `signoff/hakpuf.toml` took 2,341 s, its faults
 59 s, and `signoff/hakpuf_core.toml` about 2.5 minutes. With two runs at
 once a 2-core machine needs about 82 minutes of simulation, within the
 120-minute CI limit. The release before took 211.5 CPU-minutes in a clean
-CI run of commit 2feb8c3, and 242 in one of commit 542e424.
+CI run of commit 2feb8c3, and 242 in one of commit 542e424. A later clean
+CI run of commit 06eef4c, whose circuits and decks are those of b5183b9,
+took 41 min 14 s and 157.6 CPU-minutes (9,272 s user and 182 s system),
+peak 6.21 GB, with the same verdicts (spec 47 of 48 with only
+agreement_flips_missed open, faults 3 of 3, `signoff/hakpuf_core.toml`
+SIGNOFF PASS) and 273 Python tests passed.
 
-The ledger below gives every bench of that run with its runs, the CPU of
-one run and the peak memory of its largest run, sampled every 3 s from the
-ngspice processes of the run folders, beside the run of commit 542e424
-(summed run times from its run folders). The model bench starts one more
-ngspice run for its noise deck, so it shows more processes than runs, and
-runs shorter than the sampling period are counted but not timed. The rest
-of the CPU is the flow (249 s of its own figure), pytest, the layout, the
-extractions, DRC and LVS, the package set-up and signoff itself.
+The ledger below gives every bench of the run of b5183b9 with its runs,
+the CPU of one run and the peak memory of its largest run, sampled every
+3 s from the ngspice processes of the run folders, beside the run of
+commit 542e424 (summed run times from its run folders). The model bench
+starts one more ngspice run for its noise deck, so it shows more processes
+than runs, and runs shorter than the sampling period are counted but not
+timed. The rest of the CPU is the flow (249 s of its own figure), pytest,
+the layout, the extractions, DRC and LVS, the package set-up and signoff
+itself.
 
 | bench | runs | CPU per run (s) | CPU (min) | peak memory (GB) | 542e424: runs x s = min |
 |---|---|---|---|---|---|
