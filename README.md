@@ -329,48 +329,43 @@ Makefile), which gives four on a 24 GB machine.
 ### 5.1 KLU
 
 Every deck without .noise runs with `option klu`. The figures of the decks
-run both ways at tt are compared below, from `signoff sim` of the copies
-without KLU that `make klu-check` writes, against the same decks with KLU
-(for powerup, temperature and ramp, an earlier sign-off run). These runs
-predate the changes of the last release (drawn-cell balance, gated read
-clock, readout schedule), except the readout lines, which were run both
-ways with `signoff sim` at commit f7bb675, before the read clock was gated.
-The uniqueness deck was run without KLU at commit 4fdb41e (the circuits of
-2f66354) against the CI run of section 2.
+run both ways at tt are compared below: the copies without KLU that
+`make klu-check` writes, run by `signoff sim ... --corner tt --samples 2`
+at commit 691bb33 (the circuits and decks of b5183b9, extracted core; their
+logs say "Using SPARSE 1.3"), against the tt runs of the clean CI run of
+commit 06eef4c with KLU (section 5). Both seeds of every deck that draws
+mismatch were run; for skew, remanence, readpath and keeper the table
+gives the run at tt without mismatch, which CI also made.
 
 | deck | figure | without KLU | with KLU |
 |---|---|---|---|
-| skew | skew_mv | 1.2135e-4 | 1.2135e-4 |
-| remanence | kick_mv | 5.4e-8 | 4.1e-8 |
-| readpath | phase_gap_ns, rbl_swing_ns, bit_errors | 0.5678, 0.42153, 0 | 0.5678, 0.42153, 0 |
-| readpath | energy_decoder_pj | 4.279 | 4.257 |
-| keeper | droop_10ns_mv (85 C), pull_ns | 27.203, 0.48512 | 27.203, 0.48512 |
-| discharge | peak_off_mv, seed 1 and 2 | 44.845, 44.059 | 44.856, 44.056 |
-| ramp_loop (deck since merged into discharge) | phase_margin_deg, seed 1 | 91.1843 | 91.1843 |
-| powerup | ones_pct at 1.62, 1.80 and 1.98 V, seeds 1 and 2 | 48.05 to 54.69 | 48.05 to 54.69 |
-| powerup | supply_distance_pct | 0 to 0.39 | 0 to 0.39 |
-| temperature | distance_pct at -40 and 85 C, seeds 1 and 2 | 0.39 to 1.95 | 0.39 to 1.95 |
-| ramp | hg_rise_ns, seeds 1 and 2 | 3.167, 2.993 | 3.167, 2.993 |
-| ramp | turnon_kick_mv | 10.158, 10.508 | 10.158, 10.508 |
-| ramp | bias_pj | 8.799, 8.687 | 8.802, 8.692 |
-| readout | bits that differ, seeds 1 and 2 | 1 of 256, 0 | |
-| readout | ones_pct, seeds 1 and 2 | 54.69, 48.44 | 55.08, 48.44 |
-| readout | ramp_us, seeds 1 and 2 | 0.9224, 0.9700 | 0.9393, 0.9700 |
-| readout | energy_pj, seeds 1 and 2 | 113.683, 109.685 | 113.392, 109.687 |
-| readout | bit_errors, seeds 1 and 2 | 0, 0 | 0, 0 |
-| uniqueness | bits that differ, both dies, seeds 1 and 2 | 0, 0 | |
-| uniqueness | between_pct, seeds 1 and 2 | 50.39, 49.61 | 50.39, 49.61 |
-| uniqueness | CPU of both runs | 1,402 s | about 512 s |
+| powerup | ones_pct at 1.62, 1.80 and 1.98 V, seeds 1 and 2 | 48.44 to 55.08 | 48.44 to 55.08 |
+| powerup | supply_distance_pct, seeds 1 and 2 | 0.39, 0 | 0.39, 0 |
+| temperature | every figure, seeds 1 and 2 | | the same to the printed digit |
+| uniqueness | between_pct, seeds 1 and 2 | 50.39, 49.61 | 50.39, 49.22 |
+| uniqueness | ones_pct of die 2, seed 2 | 44.92 | 45.31 |
+| uniqueness | bits that differ, both dies, seeds 1 and 2 | 0, 1 | |
+| discharge | every figure, seeds 1 and 2 (residual, overshoot, HG, WAKE, second ramp, phase margin) | | the same to the printed digit |
+| readout | bits, bit_errors, ramp_us, resolved_ns, seeds 1 and 2 | | the same |
+| readout | energy_pj, seeds 1 and 2 | 81.5801, 78.9636 | 81.5858, 78.9596 |
+| ramp | bias_pj, seeds 1 and 2 | 8.5926, 9.1983 | 8.5922, 9.2055 |
+| ramp | every other figure, seeds 1 and 2 | | the same to the printed digit |
+| skew | skew_mv | 1.21351e-4 | 1.21350e-4 |
+| remanence | kick_mv | 5.44e-8 | 4.13e-8 |
+| readpath, keeper | every figure | | the same to the printed digit |
+| all of the above | CPU | 4,757 s | about 2,030 s |
 
-Every judged figure of the earlier decks agrees to four digits. In the
-readout of seed 1 one cell powers up the other way without KLU, and the
-ramp and WAKE times are 1.8 % shorter, a difference of the size that the
-ramp bench showed for the same seed between two of its schedules
-(`doc/failures.rst`, ramp bench cost). Seed 2 agrees to four digits. The remanence kick differs below
-1e-7 mV, where both are numerical noise, and the decoder energy by 0.5 %.
-Without KLU the ramp_loop run of seed 2 stopped with a time step too small
-at the PWR edge, and the run of seed 1 took 12 minutes of CPU against about
-80 s with KLU.
+Every judged figure agrees to at least four digits but one: in the
+uniqueness bench of seed 2 the cell of row 9, column 2 of die 2, whose
+|Q - QB| is 1.14 V in both runs, powers up the other way (QB high without
+KLU, Q high with it), which moves between_pct by one cell. The energy
+figures differ by less than 1e-4 and the ramp bias energy by 0.08 %, the
+remanence kick below 1e-7 mV, where both are numerical noise. The CPU with
+KLU sums the sampled tt runs of the CI run (1,855 s) and the readpath,
+keeper, skew and remanence runs with mismatch, which CI does not make,
+estimated at the CPU of its runs without mismatch. Earlier comparisons
+(commits f7bb675 and 4fdb41e) had also found one readout cell of seed 1
+flipped and the ramp_loop run of seed 2 stopped without KLU.
 
 ## 6 Model
 
