@@ -70,7 +70,10 @@ marked open with that release.
        planted clamp fault reruns only the discharge bench.
      - CPU times and the CI time in ``README.md``. One core power-up took
        about 136 s at ss against 90 s, and one readout run 855 s at ss
-       against 250 s; both misses are listed in ``signoff/pending``.
+       against 250 s, when the finding was made. With the budgets of
+       finding 22 a power-up took at most 39.3 s at tt and 54.6 s at ss,
+       timed alone at commit dedc9ce, and a readout run at most 291 s in
+       the CI run of b5183b9 (``README.md``, section 5).
    * - 6
      - Small mV figures under 3 % of their limit are taken as misprinted
        units.
@@ -216,7 +219,8 @@ marked open with that release.
      - Budgets set from measured costs (45 s and 70 s per extracted core
        power-up, 450 s and 550 s per readout, 240 CPU-minutes in all).
        Dummies carry only the keeper pair.
-     - CPU table of ``README.md``; misses stand in ``signoff/pending``.
+     - CPU table of ``README.md``: both per-run budgets are met, the
+       power-up timed alone at commit dedc9ce.
    * - 23
      - Six runs at once of the whole-macro benches could need 29 GB on a
        24 GB machine.

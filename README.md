@@ -312,12 +312,18 @@ figures before and after at tt:
 | readout clock only from one cycle before the first read to the last sample | 2 |
 | turn-off and second power-up on the discharge deck (added) | -13 |
 
-The per-run budgets of architecture section 4 (45 s for a power-up and
-450 s for a readout run at tt) are still missed for the power-up: one run
-of the powerup bench holds three power-ups at 25 C and took 109 to 175 s,
-about 40 to 55 s a power-up after the netlist is read, now ending when
-the array has resolved. The readout runs took 194 to 291 s against 450 s
-at tt and 550 s at ss. A release that adds a bench names the cut that pays
+The per-run budgets of architecture section 4 (a power-up under 45 s at
+tt and 70 s at ss, a readout run under 450 s and 550 s) are met. One run
+of the powerup bench holds three power-ups at 25 C, each ending once the
+array has resolved rather than at WAKE plus 10 cycles. Timed alone at
+commit dedc9ce (`signoff sim signoff/hakpuf.toml powerup --corner tt,ss
+--samples 2 -j 2`, two runs at once on the otherwise idle 8-core machine,
+CPU sampled every second from each ngspice process), a run took 117.0 and
+118.0 s at tt and 163.7 and 155.2 s at ss (seeds 1 and 2), so a power-up
+took at most 39.3 s at tt and 54.6 s at ss with the reading of the
+netlist counted in. In the four-at-once CI run of commit 06eef4c the same
+runs took 125 to 128 s at tt and 159 s at ss. The readout runs took 194
+to 291 s over the corners in the CI run of b5183b9. A release that adds a bench names the cut that pays
 for it against this ledger. Device bypass is not used: set for the whole
 run it flipped one cell of 512, and set at WAKE it has no effect in a
 resumed run (`doc/failures.rst`).
