@@ -120,6 +120,13 @@ let tcap = trise + 256 * tclk
 let level = 0.25 * rail
 stop when time > $&trise when v(vpuf) > $&level
 tran 1n $&tcap
+
+* Each analysis makes a new plot, so the points for the AC runs below are
+* kept in control lists, one entry a quarter.
+set points = ( )
+set gates = ( )
+set reached_list = ( )
+set awake_list = ( )
 foreach quarter 1 2 3
   let level = $quarter * rail / 4
 
@@ -136,24 +143,10 @@ foreach quarter 1 2 3
   let gate = v(hg)[last]
   let reached = (time[last] gt trise) and (point ge level)
   let awake = v(wake)[last] gt half
-  if $quarter = 1
-    set point_1 = "$&point"
-    set gate_1 = "$&gate"
-    set reached_1 = "$&reached"
-    set awake_1 = "$&awake"
-  end
-  if $quarter = 2
-    set point_2 = "$&point"
-    set gate_2 = "$&gate"
-    set reached_2 = "$&reached"
-    set awake_2 = "$&awake"
-  end
-  if $quarter = 3
-    set point_3 = "$&point"
-    set gate_3 = "$&gate"
-    set reached_3 = "$&reached"
-    set awake_3 = "$&awake"
-  end
+  set points = ( $points "$&point" )
+  set gates = ( $gates "$&gate" )
+  set reached_list = ( $reached_list "$&reached" )
+  set awake_list = ( $awake_list "$&awake" )
 end
 let last = length(time) - 1
 let paused = time[last] lt (tcap - 1n)
@@ -237,27 +230,10 @@ set worst = 360
 set worst_hz = 0
 set failed = 0
 foreach quarter 1 2 3
-
-* A control variable's name can't be built from another, so each point is
-* copied by hand
-  if $quarter = 1
-    set point = $point_1
-    set gate = $gate_1
-    set reached = $reached_1
-    set awake = $awake_1
-  end
-  if $quarter = 2
-    set point = $point_2
-    set gate = $gate_2
-    set reached = $reached_2
-    set awake = $awake_2
-  end
-  if $quarter = 3
-    set point = $point_3
-    set gate = $gate_3
-    set reached = $reached_3
-    set awake = $awake_3
-  end
+  set point = $points[$quarter]
+  set gate = $gates[$quarter]
+  set reached = $reached_list[$quarter]
+  set awake = $awake_list[$quarter]
   if $reached = 0
     echo VPUF did not reach $quarter quarters of VDD on the second ramp
     set failed = 1
