@@ -109,6 +109,19 @@ def test_macro_top_connects_the_blocks():
     assert top["hakpuf_readout"] == known["hakpuf_readout"]
 
 
+def test_discharge_deck_connects_the_blocks_as_the_macro_top():
+    """The turn-off deck instances the four blocks itself to break HG for its loop probe."""
+    known = subcircuits(CELLS)
+    top = {name: nets for _, name, nets, _ in instances(ROOT / "cells/hakpuf.spice", known)}
+    deck = {name: nets for _, name, nets, _ in instances(ROOT / "benches/discharge.sp", known)}
+    assert set(deck) == set(top)
+    for name, nets in top.items():
+        expected = ["0" if net == "vss" else net for net in nets]
+        if name == "hakpuf_core":
+            expected = ["hgh" if net == "hg" else net for net in expected]
+        assert deck[name] == expected, name
+
+
 @pytest.mark.parametrize("block, part", [("hakpuf_decoder", "hakpuf_decoder_word"),
                                          ("hakpuf_readout", "hakpuf_readout_column")])
 def test_blocks_repeat_one_part_sixteen_times(block, part):
