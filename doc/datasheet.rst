@@ -348,8 +348,9 @@ the core, and two rows on the core alone. In the CI run of commit b5183b9
 ``signoff/hakpuf.toml`` ended in SIGNOFF OPEN, with agreement_flips_missed
 open as out of reach, and ``signoff/hakpuf_core.toml`` in SIGNOFF PASS. The
 whole run took 163.6 CPU-minutes and 42 min 38 s on 8 cores (README
-section 5). A later clean CI run of commit 06eef4c, with the same circuits
-and decks, gave the same verdicts in 157.6 CPU-minutes and 41 min 14 s.
+section 5). Later clean CI runs with the same circuits gave the same
+verdicts: commit 06eef4c in 157.6 CPU-minutes and 41 min 14 s, and commit
+23a994b in 163.4 CPU-minutes and 42 min 30 s.
 The open items, each with its reason, are in ``signoff/pending``.
 
 10.2 Planted faults

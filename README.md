@@ -250,54 +250,56 @@ also chose the minimum size.
 
 ## 5 Simulation cost
 
-The whole CI run of section 2 (`HOME=$(mktemp -d) /usr/bin/time -v bash
-.ci/run` in a clean clone of commit b5183b9, 8 cores, four simulations at
-once, nothing else running) took 42 min 38 s and 163.6 CPU-minutes
-(9,633 s user and 183 s system), against the 180 CPU-minute budget, and
-exited 0. The largest process held 6.21 GB (the two-macro uniqueness
-bench). The spec check of `signoff/hakpuf.toml` took 2,341 s, its faults
-59 s, and `signoff/hakpuf_core.toml` about 2.5 minutes. With two runs at
-once a 2-core machine needs about 82 minutes of simulation, within the
-120-minute CI limit. The release before took 211.5 CPU-minutes in a clean
-CI run of commit 2feb8c3, and 242 in one of commit 542e424. A later clean
-CI run of commit 06eef4c, whose circuits and decks are those of b5183b9,
-took 41 min 14 s and 157.6 CPU-minutes (9,272 s user and 182 s system),
-peak 6.21 GB, with the same verdicts (spec 47 of 48 with only
-agreement_flips_missed open, faults 3 of 3, `signoff/hakpuf_core.toml`
-SIGNOFF PASS) and 273 Python tests passed.
+The last clean CI run (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`
+in a clean clone of commit 23a994b beside a copy of the shared documents,
+8 cores, four simulations at once, nothing else running) took 42 min 30 s
+and 163.4 CPU-minutes (9,636 s user and 171 s system), against the 180
+CPU-minute budget, and exited 0. The largest process held 6.21 GB (the
+two-macro uniqueness bench). `signoff/hakpuf.toml` ended in SIGNOFF OPEN
+with spec 47 of 48 (only agreement_flips_missed open, as out of reach) in
+2,341 s and faults 3 of 3 in 58 s, `signoff/hakpuf_core.toml` in SIGNOFF
+PASS (its spec 124 s), and 274 Python tests passed. Its circuits and decks
+are those of commit b5183b9, whose figures section 2 gives, except that
+the discharge deck keeps its loop points in control lists (the same
+figures at tt, both seeds). With two runs at once a 2-core machine needs
+about 82 minutes of simulation, within the 120-minute CI limit. Earlier
+clean CI runs took 163.6 CPU-minutes (42 min 38 s) at commit b5183b9,
+157.6 (41 min 14 s) at 06eef4c with the same circuits and decks, 211.5 at
+2feb8c3 and 242 at 542e424; the spread between the three runs of the same
+decks is the machine's.
 
-The ledger below gives every bench of the run of b5183b9 with its runs,
+The ledger below gives every bench of the run of 23a994b with its runs,
 the CPU of one run and the peak memory of its largest run, sampled every
-3 s from the ngspice processes of the run folders, beside the run of
-commit 542e424 (summed run times from its run folders). The model bench
-starts one more ngspice run for its noise deck, so it shows more processes
-than runs, and runs shorter than the sampling period are counted but not
-timed. The rest of the CPU is the flow (249 s of its own figure), pytest,
+3 s from the ngspice processes of the run folders, beside the CPU of the
+run of b5183b9 and the run of commit 542e424 (summed run times from its
+run folders). The model bench starts one more ngspice run for its noise
+deck, so it shows more processes than runs, and runs shorter than the
+sampling period are counted but not timed. The rest of the CPU is pytest,
 the layout, the extractions, DRC and LVS, the package set-up and signoff
 itself.
 
-| bench | runs | CPU per run (s) | CPU (min) | peak memory (GB) | 542e424: runs x s = min |
-|---|---|---|---|---|---|
-| readout | 10 | 242 | 40.4 | 2.98 | 10 x 452 = 75 |
-| discharge (turn-off, second ramp, ramp loop) | 10 | 195 | 32.4 | 2.99 | 10 x 79 = 13 |
-| powerup | 10 | 137 | 22.9 | 2.94 | 10 x 228 = 38 |
-| system | 2 | 390 | 13.0 | 3.00 | 2 x 548 = 18 |
-| agreement | 2 | 362 | 12.1 | 2.94 | 2 x 328 = 11 |
-| temperature | 2 | 170 | 5.7 | 3.01 | 2 x 294 = 10 |
-| model | 10 | 25 | 5.4 | 0.63 | 10 x 35 = 6 |
-| uniqueness | 2 | 158 | 5.3 | 5.92 | 2 x 240 = 8 |
-| readpath | 5 | 53 | 4.4 | 1.69 | 5 x 88 = 7 |
-| core_skew (`signoff/hakpuf_core.toml`) | 3 | 87 | 4.3 | 2.57 | |
-| cell_ratio | 2 | 82 | 2.7 | 2.37 | |
-| ramp | 2 | 78 | 2.6 | 2.58 | 2 x 236 = 8 |
-| core_discharge (`signoff/hakpuf_core.toml`) | 3 | 36 | 1.8 | 2.54 | |
-| keeper | 7 | 11 | 1.2 | 0.69 | |
-| fault keeper_width: model | 2 | 25 | 0.8 | 0.63 | |
-| skew, remanence, dis_driver, fault dis_pullup_source | 20 | under 4 | 0.3 | 0.16 | |
-| ramp_loop (now on the discharge deck) | 0 | | 0 | | 10 x 99 = 17 |
-| flow, its own figure | 1 | 249 | 4.2 | | |
-| rest (see above) | | | 4.0 | | |
-| total | | | 163.6 | | 242 |
+| bench | runs | CPU per run (s) | CPU (min) | peak memory (GB) | b5183b9: CPU (min) | 542e424: runs x s = min |
+|---|---|---|---|---|---|---|
+| readout | 10 | 255 | 42.5 | 2.98 | 40.4 | 10 x 452 = 75 |
+| discharge (turn-off, second ramp, ramp loop) | 10 | 190 | 31.7 | 2.99 | 32.4 | 10 x 79 = 13 |
+| powerup | 10 | 130 | 21.6 | 2.94 | 22.9 | 10 x 228 = 38 |
+| system | 2 | 416 | 13.9 | 3.00 | 13.0 | 2 x 548 = 18 |
+| agreement | 2 | 348 | 11.6 | 2.94 | 12.1 | 2 x 328 = 11 |
+| readpath | 5 | 65 | 5.4 | 1.69 | 4.4 | 5 x 88 = 7 |
+| temperature | 2 | 149 | 5.0 | 3.01 | 5.7 | 2 x 294 = 10 |
+| model | 10 | 28 | 4.7 | 0.63 | 5.4 | 10 x 35 = 6 |
+| uniqueness | 2 | 136 | 4.5 | 5.92 | 5.3 | 2 x 240 = 8 |
+| core_skew (`signoff/hakpuf_core.toml`) | 3 | 87 | 4.3 | 2.57 | 4.3 | |
+| ramp | 2 | 95 | 3.2 | 2.57 | 2.6 | 2 x 236 = 8 |
+| cell_ratio | 3 | 56 | 2.8 | 2.37 | 2.7 | |
+| core_discharge (`signoff/hakpuf_core.toml`) | 3 | 35 | 1.7 | 2.54 | 1.8 | |
+| keeper | 7 | 13 | 1.5 | 0.69 | 1.2 | |
+| fault keeper_width: model | 2 | 25 | 0.8 | 0.63 | 0.8 | |
+| skew, remanence, dis_driver, fault dis_pullup_source | 11 | under 4 | 0.2 | 0.16 | 0.3 | |
+| ramp_loop (now on the discharge deck) | 0 | | 0 | | 0 | 10 x 99 = 17 |
+| flow, its own figure | 1 | 238 | 4.0 | | 4.2 | |
+| rest (see above) | | | 3.9 | | 4.0 | |
+| total | | | 163.4 | | 163.6 | 242 |
 
 The cuts of this release, each recorded in `doc/failures.rst` with its
 figures before and after at tt:
@@ -322,9 +324,9 @@ CPU sampled every second from each ngspice process), a run took 117.0 and
 118.0 s at tt and 163.7 and 155.2 s at ss (seeds 1 and 2), so a power-up
 took at most 39.3 s at tt and 54.6 s at ss with the reading of the
 netlist counted in. In the four-at-once CI run of commit 06eef4c the same
-runs took 125 to 128 s at tt and 159 s at ss. The readout runs took 194
-to 291 s over the corners in the CI run of b5183b9. A release that adds a bench names the cut that pays
-for it against this ledger. Device bypass is not used: set for the whole
+runs took 125 to 128 s at tt and 159 s at ss. The readout runs took 219
+to 291 s over the corners in the CI run of 23a994b. A release that adds a
+bench names the cut that pays for it against this ledger. Device bypass is not used: set for the whole
 run it flipped one cell of 512, and set at WAKE it has no effect in a
 resumed run (`doc/failures.rst`).
 
