@@ -162,11 +162,29 @@ def temperature_distances(folder):
                    for name in ("-40", "85")}
 
 
+def read_release(path):
+    """VPUF and the largest |Q - QB| of any cell, in volts, before the clamps let go."""
+    words = read_text(path).split()
+    if len(words) != 3 or words[0] != "release":
+        raise ReadError(f"{path} must hold one line 'release VPUF SPLIT'")
+    try:
+        vpuf, split = float(words[1]), float(words[2])
+    except ValueError:
+        raise ReadError(f"{path}: not a number: {' '.join(words[1:])!r}") from None
+    if not (math.isfinite(vpuf) and math.isfinite(split) and split >= 0):
+        raise ReadError(f"{path}: VPUF {vpuf} and split {split} are not a rail and a magnitude")
+    return vpuf, split
+
+
 def temperature(folder):
     reads, distances = temperature_distances(folder)
     for name in ("-40", "85"):
         figure("distance_pct", distances[name])
     figure("split_mv", 1e3 * bits.mean_split(reads["25"][1]))
+    for name in TEMPERATURES:
+        vpuf, split = read_release(os.path.join(folder, f"release_{name}.txt"))
+        figure("release_vpuf_mv", 1e3 * vpuf)
+        figure("release_split_mv", 1e3 * split)
 
 
 def uniqueness(folder):

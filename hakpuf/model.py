@@ -360,7 +360,7 @@ def bench_figures(folder, noise_log, cells=CELLS):
     return [held] + model_figures(runs, regeneration, reset)
 
 
-def bench(folder, root="."):
+def simulate(folder, root="."):
     """Tied ramps at three temperatures, then the noise cell held at the 25 C deciding rail."""
     cell.simulate(folder, "model", os.path.join(root, "benches", "model.sp"))
     vdd = cell.read_supply(os.path.join(folder, "supply.txt"))
@@ -369,7 +369,11 @@ def bench(folder, root="."):
                "window": f"{1e9 * reference['window']:.3f}n"}
     log = cell.simulate(folder, "noise", os.path.join(root, "benches", "cell_noise.sp"), replace,
                         celsius=REFERENCE)
-    for name, value in bench_figures(folder, log):
+    return bench_figures(folder, log)
+
+
+def bench(folder, root="."):
+    for name, value in simulate(folder, root):
         figure(name, value)
 
 

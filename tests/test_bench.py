@@ -238,9 +238,36 @@ def test_temperature_figures(tmp_path, capsys):
     (tmp_path / "cells_25.txt").write_text(dump(reference))
     (tmp_path / "cells_-40.txt").write_text(dump("01" + reference[2:]))
     (tmp_path / "cells_85.txt").write_text(dump(reference[:-1] + "1"))
+    for name, vpuf, split in (("-40", 0.002, 0.0001), ("25", 0.004, 0.0003), ("85", 0.45, 0.07)):
+        (tmp_path / f"release_{name}.txt").write_text(f"release {vpuf} {split}\n")
     assert bench.main(["temperature", str(tmp_path)]) == 0
     values = figures(capsys.readouterr().out)
     assert values["distance_pct"] == pytest.approx([100 * 2 / 256, 100 * 1 / 256])
+    assert values["release_vpuf_mv"] == pytest.approx([2.0, 4.0, 450.0])
+    assert values["release_split_mv"] == pytest.approx([0.1, 0.3, 70.0])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("release 0.1\n", "one line"),
+    ("rail 0.1 0.002\n", "one line"),
+    ("release 0.1 fast\n", "not a number"),
+    ("release nan 0.002\n", "magnitude"),
+    ("release 0.1 -0.002\n", "magnitude"),
+])
+def test_garbled_release_fails(tmp_path, text, message):
+    path = tmp_path / "release_25.txt"
+    path.write_text(text)
+    with pytest.raises(ReadError, match=message):
+        bench.read_release(path)
+
+
+def test_missing_release_fails(tmp_path, capsys):
+    reference = "10" * 128
+    for name in ("25", "-40", "85"):
+        (tmp_path / f"cells_{name}.txt").write_text(dump(reference))
+    (tmp_path / "release_25.txt").write_text("release 0.01 0.001\n")
+    assert bench.main(["temperature", str(tmp_path)]) == 1
+    assert "release_-40.txt" in capsys.readouterr().err
 
 
 def test_uniqueness_figures(tmp_path, capsys):
