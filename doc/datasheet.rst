@@ -282,11 +282,18 @@ inputs of commit 10c5318, which was not run again.
 figure                               model, every corner
 ==================================== ====================
 noise-only distance at 25 C          3.0 to 3.6 %
-within-class distance, -40 and 85 C  3.5 to 4.6 %
 cells that flip in 1,000 power-ups   17.1 to 20.5 %
 cells that flip in 10^5 power-ups    24.8 to 32.7 %
 bit error after a majority of 5      1.1 to 1.4 %
 ==================================== ====================
+
+The model's within-class distance at -40 and 85 C is 3.8 to 4.1 % at tt.
+At ff and fs it is not a bound on the array. The extracted array's own
+distance at 85 C against 25 C there was 5.5 to 6.6 % without noise, against
+3.9 to 4.6 % from the model (row within_model_array, ``signoff sim`` of the
+within_array bench on the circuits of commit 417e74e, seeds 1 and 2),
+because cells with fast NMOS start to decide while the storage clamps still
+let go.
 
 The noise-only distance misses the specification's 2 % stretch row. The
 identity is therefore meant to be used with a majority vote or with the

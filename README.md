@@ -421,9 +421,14 @@ alone. `within_cells_pct` takes the per-cell form over every cell instead,
 as a check.
 
 The CI run of section 2 (commit b5183b9, weighted offsets) gave a
-within-class distance of 3.5 to 4.6 % and a noise-only distance of 3.0 to
-3.6 % over the corners, against 3.2 to 4.6 % and 2.8 to 3.5 % with the
-single-rail offsets of the CI run of commit 2f66354. The tables below were
+noise-only distance of 3.0 to 3.6 % over the corners, against 2.8 to 3.5 %
+with the single-rail offsets of the CI run of commit 2f66354. Its
+within-class figure, 3.8 to 4.1 % at tt, is not the array's within-class
+distance at ff and fs. There the extracted array's own distance at 85 C
+against 25 C was 5.5 to 6.6 % without noise, against 3.9 to 4.6 % from the
+model (row within_model_array, `signoff sim` of the within_array bench on
+the circuits of commit 417e74e, seeds 1 and 2), because cells with fast
+NMOS start to decide while the storage clamps still let go. The tables below were
 made with single-rail offsets, before the HG follower was added.
 
 The `model` bench (`benches/model.sp`, 64 cells with rows 4 to 15 of the
