@@ -6,7 +6,8 @@ Design review
 =============
 
 The architecture was reviewed against the specification before design work,
-and a second reading of the plan added five cases (R1 to R5). Findings 14 to 21
+and a second reading of the plan added five cases (R1 to R5). R6 came from
+the array's temperature distance at the fast corners. Findings 14 to 21
 come from a review of the first cut, by reading its netlists and running its
 short benches, and findings 22 to 27 from a reading of the changed plan.
 Findings 28 to 35 come from a review of release 0.3 by a clean-clone CI run
@@ -52,7 +53,7 @@ marked open with that release.
        extraction.
      - ``signoff run signoff/hakpuf_core.toml``: Magic and KLayout DRC,
        netgen LVS and the core_discharge row. The planted missing via
-       (``tests/faults/dis_via.patch``) is caught by LVS.
+       (``tests/faults/clr_via.patch``) is caught by LVS.
    * - 4
      - Model agreement against a separate mismatch run misses 4 points by
        chance about 17 % of the time.
@@ -434,3 +435,9 @@ marked open with that release.
        core.
      - Rows function and function_typical (readout bench, zero bit errors)
        at every corner on the extracted core.
+   * - R6
+     - Fast NMOS cells decided while the slow DIS still released the
+       clamps: 5.5 to 6.6 % at 85 C, model 3.9 to 4.6 %.
+     - medium
+     - Clamps on CLR, released as PWR rises while MND holds VPUF.
+     - Rows within_model_array, clamp_release and clamp_release_hot.

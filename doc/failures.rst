@@ -1465,3 +1465,71 @@ Attempts:
 Result: not mended. The main job keeps the readout bench of the sign-off
 unchanged; the figure stands in ``signoff/pending`` (main_job_time) with
 its best measurement, 4 min 28 s at commit b5183b9.
+
+Clamps letting go while fast cells decide
+-----------------------------------------
+
+Symptom: on the within_array bench (``signoff sim signoff/hakpuf.toml
+within_array --corner ff,fs --samples 2``, circuits of commit 417e74e,
+extracted core) the array's own distance at 85 C against 25 C was 5.5 to
+6.6 % at ff and fs, against a within-class distance of 3.9 to 4.6 % from
+the model for the same corner and seed, so row within_model_array was
+missed by 1.0 to 2.7 points. When DIS fell through 5 % of the supply,
+VPUF was already at 429 to 505 mV and the largest abs(Q - QB) of any cell
+was 108 to 449 mV at 85 C (13 to 19 mV at -40 C).
+
+Cause: DIS gated MND and every clamp, and fell slowly so that MND hands
+VPUF over to the header gradually. With fast NMOS the cells reach their
+deciding rail sooner, and at 85 C DIS falls later still, so many cells
+regenerated while their storage clamps were still letting go. Their bits
+then followed the clamps' mismatch and the timing of the release, which
+move with temperature and which the model, built on the keeper offset,
+does not carry.
+
+Attempts, each on a new gate CLR for the storage and read-node clamps,
+with MND kept on DIS:
+
+1. CLR = DIS and not PWR, with a 1 ns falling edge as PWR rises. The
+   release kicks every storage node about 80 mV below ground with VPUF
+   still at ground. The powerup bench at tt (seeds 1 and 2) gave a supply
+   distance of 10.2 and 10.9 % at 1.62 V against 1.80 V (limit 5 %), and
+   the release left up to 58 mV between Q and QB. A copy of the seed 1
+   power-up at 1.62 V showed 19 mV on cell r0c13 with the 0.5 ns step and
+   9 mV with a 20 ps step, so the edge was neither resolved by the
+   benches' 1 ns step nor free of a clamp-set residue.
+2. CLR following DIS through an inverter that trips near 0.5 V, a 1 ns
+   release with VPUF near 0.2 V at tt. The model bench at tt gave a
+   within-class distance of 6.2 to 7.5 % and a noise-only distance of 4.0
+   to 4.4 % (3.5 to 3.6 % before), a listed miss worsened by over a
+   tenth, because the release point moves with temperature. Left out.
+3. CLR = DIS and not PWR, falling over about 20 ns through a W 1 um, L 1
+   um pull-down as PWR rises, while MND still holds VPUF, with DIS now
+   falling at one mirrored sink unit since it no longer drives the clamp
+   gates. The model bench at tt gave 3.8 to 4.0 % within-class and 3.5 to
+   3.6 % noise-only, the powerup bench a supply distance of at most
+   0.39 % at every process corner, and the within_array bench an array
+   distance at 85 C of 0.8 to 2.3 % at ff and 0 to 0.8 % at fs against
+   3.6 to 4.8 % from the model, with VPUF 5 to 20 mV at the release. The
+   sign-off run of that commit (``make test`` at 68455f2, stopped after
+   the discharge bench) then showed two faults. VPUF overshot VDD at
+   turn-off by 118 to 181 mV (row turn_off_overshoot, at most 50 mV),
+   because DIS, light and fast now, fired the HG pull-up and the follower
+   before the clamps pulled the rail down through the keepers of every
+   high node. The agreement bench at seed 1 gave error_pp 8.6 (row
+   model_agreement, at most 4), its plain and stepped tied ramps at 85 C
+   reaching 0.5 V 20 ns apart against 0.2 ns elsewhere, with DIS on a
+   sink of 0.75 uA into about 40 fF and so pushed about by MND's drain.
+4. Attempt 3 with DIS kept as it was (XMSP W 8 um, XMSN W 0.42 um and
+   L 2 um) and a 1.4 pF MIM capacitor on DIS in place of the clamp gates,
+   the HG pull-up NAND on CLR instead of DIS, and a CLR driver of W 16 um.
+   On copies of the discharge deck (seed 1, extracted core) the turn-off
+   overshoot was 22.6 mV at tt, 11.5 mV at ss and 29.2 mV at fs, HG
+   reached 90 % 2.5, 4.7 and 2.0 ns after PWR fell, and HG stayed within
+   7 mV of VSS. Without the larger driver HG took 5.2 ns at ss; with the
+   follower also on CLR HG fell 239 to 287 mV below VSS.
+
+Fix: attempt 4. The core's clamp lines feed a CLR strap, and MND's gate a
+short DIS strap. NEUT is driven from the CLR chain. Rows clamp_release
+(powerup bench, every process corner, 1.62 to 1.98 V) and clamp_release_hot
+(within_array bench, ff and fs, -40 to 85 C) hold abs(VPUF) at the release
+at most 100 mV.
