@@ -306,7 +306,7 @@ helper-data error correction of a later release.
 A seeded transient on the extracted array, with kT/C charges placed on
 every storage node at the clamp release, saw 0.8 % (tt) to 1.6 % (sf) of
 cells differ from the noise-free power-up with the clamps released by DIS
-(commit 417e74e), and 1.7 % at tt and 1.2 % at sf with the clamps released
+(commit ed55b8e), and 1.7 % at tt and 1.2 % at sf with the clamps released
 on CLR (commit 68455f2, ``doc/reset_noise.rst``).
 
 8 Energy

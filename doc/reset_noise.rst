@@ -19,11 +19,11 @@ Transient devices are silent in ngspice, so the power-up benches of the
 sign-off never show this noise. The figures below are an estimate made by
 placing seeded charges of that size on the extracted core in a transient.
 
-The tables of sections 4 and 5 come from the core of commit 417e74e,
-whose clamps still let go as DIS fell with VPUF stepping up from ground.
-Section 6 gives the runs made with the clamps on CLR. The estimate was not
-run again on the present ramp driver, whose DIS falls as in commit 417e74e
-(section 6).
+The tables of sections 4 and 5 come from commit ed55b8e, whose clamps
+still let go as DIS fell with VPUF stepping up from ground. The cell's
+balance pads and the HG follower came after it and were not run with the
+estimate. Section 6 gives the runs made with the clamps on CLR. The
+estimate was not run again on the present ramp driver.
 
 2 Method
 --------
@@ -45,7 +45,7 @@ Two power-up decks then run at once. Each holds hakpuf_ramp and the
 extracted core, with the word lines at VSS and every bitline held at VDD
 through 2 kohm in place of the decoder and readout, and a voltage-controlled current source on each of the 512
 storage nodes. A short first run finds the release, where CLR falls through
-5 % of VDD (DIS in the runs of commit 417e74e). The charge source then pulses for 1.1 ns from that time, and
+5 % of VDD (DIS in the runs of commit ed55b8e). The charge source then pulses for 1.1 ns from that time, and
 each power-up runs to WAKE and 200 ns on, as the powerup bench does. Each
 deck starts with a noise-free power-up, and both of them must give the same
 bits, or the run fails. Each noisy power-up gives every node a charge of

@@ -453,7 +453,7 @@ leaves 3 to 4 % of cells close enough to zero to follow the noise, and the
 keeper sweep (section 4) found no size with a larger ratio. The seeded
 transient of `doc/reset_noise.rst`, which carries the reset noise alone,
 saw 0.8 to 1.6 % of cells differ from the noise-free power-up on the
-extracted array of commit 417e74e, and 1.7 % at tt and 1.2 % at sf with
+extracted array of commit ed55b8e, and 1.7 % at tt and 1.2 % at sf with
 the clamps released on CLR (commit 68455f2).
 
 `make model-repeat` draws eight dies of 256 cells for each recorded input
