@@ -53,7 +53,7 @@ marked open with that release.
        extraction.
      - ``signoff run signoff/hakpuf_core.toml``: Magic and KLayout DRC,
        netgen LVS and the core_discharge row. The planted missing via
-       (``tests/faults/clr_via.patch``) is caught by LVS.
+       (``tests/faults/dis_via.patch``) is caught by LVS.
    * - 4
      - Model agreement against a separate mismatch run misses 4 points by
        chance about 17 % of the time.
@@ -436,8 +436,9 @@ marked open with that release.
      - Rows function and function_typical (readout bench, zero bit errors)
        at every corner on the extracted core.
    * - R6
-     - Fast NMOS cells decided while the slow DIS still released the
+     - Fast NMOS cells decide while the slow DIS still releases the
        clamps: 5.5 to 6.6 % at 85 C, model 3.9 to 4.6 %.
      - medium
-     - Clamps on CLR, released as PWR rises while MND holds VPUF.
-     - Rows within_model_array, clamp_release and clamp_release_hot.
+     - Open. Four releases on a clamp gate of their own each broke another
+       row (``doc/failures.rst``).
+     - Row within_model_array, pending.

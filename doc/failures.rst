@@ -1528,8 +1528,20 @@ with MND kept on DIS:
    7 mV of VSS. Without the larger driver HG took 5.2 ns at ss; with the
    follower also on CLR HG fell 239 to 287 mV below VSS.
 
-Fix: attempt 4. The core's clamp lines feed a CLR strap, and MND's gate a
-short DIS strap. NEUT is driven from the CLR chain. Rows clamp_release
-(powerup bench, every process corner, 1.62 to 1.98 V) and clamp_release_hot
-(within_array bench, ff and fs, -40 to 85 C) hold abs(VPUF) at the release
-at most 100 mV.
+The sign-off run of attempt 4 (a clean-clone ``.ci/run`` of commit
+846fbbf, stopped after the agreement, discharge, model, powerup,
+temperature and uniqueness benches) met every row that those benches
+judged, with turn-off overshoot of 16 to 21 mV at tt, a supply distance of
+at most 0.39 % at every process corner, |VPUF| of at most 18.6 mV at the
+release and model_agreement at 1.56 and 0.39 points. But
+agreement_flips_missed, a listed miss, rose from 5 to 7 at seed 1 (3 at
+seed 2, against 4), which worsens its figure by over a tenth.
+
+Result: not mended. Attempts 2 and 4 worsen a listed miss by over a
+tenth, and attempts 1 and 3 miss rows that the present circuit meets, so
+the circuit keeps its clamps on DIS and row within_model_array stands in
+``signoff/pending`` with the present circuit's figure. Attempts 3 and 4
+are kept in the history (commits 68455f2 and 846fbbf) and reverted. The
+release on CLR as PWR rises does remove the fault at ff and fs; what it
+still needs is an offset extraction whose flips follow the array's at tt
+with the clamps released before the ramp.
