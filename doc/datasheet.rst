@@ -228,7 +228,12 @@ core_skew are judged by ``signoff/hakpuf_core.toml`` at tt, ss and ff.
 agreement_flips_missed misses its limit of 4 at tt and stands in
 ``signoff/pending`` as out of reach after three recorded attempts: the
 array flips 10 and 7 cells between temperatures (seeds 1 and 2), and the
-model's weighted offsets miss 5 and 4 of them. noise_distance_stretch is a
+model's weighted offsets miss 5 and 4 of them. within_model_array (the
+model's within-class distance less the array's own distance at -40 and
+85 C, at least 0 at ff and fs) came after that run. ``signoff sim`` of its
+bench on the same circuits gave -2.75 to 4.27 points, missed at 85 C at
+both corners and seeds, and it stands in ``signoff/pending`` as out of
+reach after four recorded attempts (``doc/failures.rst``). noise_distance_stretch is a
 stretch row, printed and not gating.
 
 6 PUF quality

@@ -111,10 +111,20 @@ two rows are judged by `signoff/hakpuf_core.toml` at tt, ss and ff.
 | ramp_phase_margin | at least 45 deg | 91.22 to 91.57 | 91.11 to 102.8 | 91.112 (fs sample 2) | extracted core | met |
 | core_discharge | at most 100 mV | 0.02807 | 0.01735 to 0.02807 | 0.028068 (tt) | extracted core | met |
 | core_skew | at most 1 mV | 0.1572 | 0.06151 to 0.2236 | 0.22356 (ss) | extracted core | met |
+| within_model_array | at least 0 pp |  | -2.745 to 4.269 | -2.7452 (fs sample 2) | model and extracted core | missed |
+
+Row within_model_array came after that run. Its figures come from
+`signoff sim signoff/hakpuf.toml within_array --corner ff,fs --samples 2`
+on the same circuits (commit 417e74e), and the model's within-class
+distance there lies up to 2.7 points below the array's own distance at
+85 C. With fast NMOS the storage clamps still let go while the cells
+decide. Four releases of the clamps on a gate of their own each met this
+row but broke another (`doc/failures.rst`), so the row stands in
+`signoff/pending` as out of reach with that figure.
 
 That run ended in `SIGNOFF OPEN` for `signoff/hakpuf.toml` and in `SIGNOFF
-PASS` for `signoff/hakpuf_core.toml`, with exit 0. The one open row is
-agreement_flips_missed. The model now takes each cell's tied offset
+PASS` for `signoff/hakpuf_core.toml`, with exit 0. The one open row of that
+run is agreement_flips_missed. The model now takes each cell's tied offset
 weighted over its regeneration (section 6), and misses 5 and 4 of the 10
 and 7 cells that the extracted array flips between temperatures (seeds 1
 and 2) against a limit of 4. After three recorded attempts on the offset
@@ -329,6 +339,19 @@ to 291 s over the corners in the CI run of 23a994b. A release that adds a
 bench names the cut that pays for it against this ledger. Device bypass is not used: set for the whole
 run it flipped one cell of 512, and set at WAKE it has no effect in a
 resumed run (`doc/failures.rst`).
+
+The within_array bench came after the run of 23a994b. It runs the model
+bench's decks and the temperature bench's three power-ups of the macro in
+one run, at ff and fs with two seeds, so from the ledger above its four
+runs should cost about 4 x (149 + 28) s, some 12 CPU-minutes, and bring a
+sign-off to about 175 CPU-minutes. No cut pays for it yet. Every bench of
+the ledger holds a row at its corners and samples, and the two parts of
+within_array cannot share the runs of the model and temperature benches.
+The clean CI run started for this commit was not finished when this was
+written, and in it every finished bench took about twice the CPU of the
+ledger (powerup 251 s a run against 130 s, temperature 295 s against
+149 s), with four simulations at once and nothing else running, so its
+sum will not be comparable with the ledger.
 
 `make test` runs as many simulations at once as the free memory allows for
 the two uniqueness runs and one macro for every other run (`JOBS` in the
