@@ -176,13 +176,17 @@ def read_release(path):
     return vpuf, split
 
 
+def temperature_releases(folder):
+    """VPUF and the largest |Q - QB| at the clamp release of each temperature's power-up."""
+    return {name: read_release(os.path.join(folder, f"release_{name}.txt")) for name in TEMPERATURES}
+
+
 def temperature(folder):
     reads, distances = temperature_distances(folder)
     for name in ("-40", "85"):
         figure("distance_pct", distances[name])
     figure("split_mv", 1e3 * bits.mean_split(reads["25"][1]))
-    for name in TEMPERATURES:
-        vpuf, split = read_release(os.path.join(folder, f"release_{name}.txt"))
+    for vpuf, split in temperature_releases(folder).values():
         figure("release_vpuf_mv", 1e3 * vpuf)
         figure("release_split_mv", 1e3 * split)
 

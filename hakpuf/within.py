@@ -44,9 +44,7 @@ def simulate(folder, root="."):
     predicted = model_within(model.simulate(folder, root))
     cell.simulate(folder, "temperature", os.path.join(root, "benches", "temperature.sp"))
     _, measured = bench.temperature_distances(folder)
-    release = {name: bench.read_release(os.path.join(folder, f"release_{name}.txt"))
-               for name in bench.TEMPERATURES}
-    return figures(predicted, measured, release)
+    return figures(predicted, measured, bench.temperature_releases(folder))
 
 
 def show(folder):
