@@ -347,11 +347,11 @@ runs should cost about 4 x (149 + 28) s, some 12 CPU-minutes, and bring a
 sign-off to about 175 CPU-minutes. No cut pays for it yet. Every bench of
 the ledger holds a row at its corners and samples, and the two parts of
 within_array cannot share the runs of the model and temperature benches.
-The clean CI run started for this commit was not finished when this was
-written, and in it every finished bench took about twice the CPU of the
-ledger (powerup 251 s a run against 130 s, temperature 295 s against
-149 s), with four simulations at once and nothing else running, so its
-sum will not be comparable with the ledger.
+In a clean CI run of commit bd0e218 on the same machine, with four
+simulations at once and nothing else running, every bench took about
+twice the CPU of this ledger (powerup 251 s a run against 130 s,
+temperature 295 s against 149 s), so that run's sum is not comparable
+with it.
 
 `make test` runs as many simulations at once as the free memory allows for
 the two uniqueness runs and one macro for every other run (`JOBS` in the
