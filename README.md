@@ -118,9 +118,10 @@ Row within_model_array came after that run. Its figures come from
 on the same circuits (commit 417e74e), and the model's within-class
 distance there lies up to 2.7 points below the array's own distance at
 85 C. With fast NMOS the storage clamps still let go while the cells
-decide. Four releases of the clamps on a gate of their own each met this
-row but broke another (`doc/failures.rst`), so the row stands in
-`signoff/pending` as out of reach with that figure.
+decide. Four releases of the clamps on a gate of their own were tried.
+The two run on this bench met the row, and each of the four missed
+another row or worsened a listed miss (`doc/failures.rst`), so the row
+stands in `signoff/pending` as out of reach with that figure.
 
 That run ended in `SIGNOFF OPEN` for `signoff/hakpuf.toml` and in `SIGNOFF
 PASS` for `signoff/hakpuf_core.toml`, with exit 0. The one open row of that
