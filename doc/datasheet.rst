@@ -298,7 +298,13 @@ distance at 85 C against 25 C there was 5.5 to 6.6 % without noise, against
 3.9 to 4.6 % from the model (row within_model_array, ``signoff sim`` of the
 within_array bench on the circuits of commit 417e74e, seeds 1 and 2),
 because cells with fast NMOS start to decide while the storage clamps still
-let go.
+let go. The model's figure at ff and fs rests on a DIS load of 99.8 fF in
+the model bench, a sixth of the drawn core's 619 fF. With 619 fF the
+model's own cells at ff and fs, 85 C, decide before the clamps let go; its
+free cells flip 15.6 to 18.8 % against 25 C, and its within-class figure
+is 11.2 % at ff seed 2, over the 10 % limit, and cannot be formed at ff
+seed 1 or at fs (``signoff sim`` of a copy of the model bench, schematic
+cell).
 
 The noise-only distance misses the specification's 2 % stretch row. The
 identity is therefore meant to be used with a majority vote or with the

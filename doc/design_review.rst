@@ -436,9 +436,9 @@ marked open with that release.
      - Rows function and function_typical (readout bench, zero bit errors)
        at every corner on the extracted core.
    * - R6
-     - Fast NMOS cells decide while the slow DIS still releases the
-       clamps: 5.5 to 6.6 % at 85 C, model 3.9 to 4.6 %.
-     - medium
-     - Open. Four releases on a clamp gate of their own each broke another
-       row (``doc/failures.rst``).
-     - Row within_model_array, pending.
+     - Fast NMOS cells decide as the clamps let go: array 6.6 %, model
+       4.6 % at 85 C.
+     - high
+     - Open: four clamp releases broke other rows; on the core's DIS load
+       the model reaches 11.2 %.
+     - within_model_array, model_dis_load (pending).

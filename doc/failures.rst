@@ -1537,9 +1537,47 @@ release and model_agreement at 1.56 and 0.39 points. But
 agreement_flips_missed, a listed miss, rose from 5 to 7 at seed 1 (3 at
 seed 2, against 4), which worsens its figure by over a tenth.
 
+Attempt 5, on the model side, with the circuit as it is: the model bench
+took the DIS wiring of the extracted core. Magic's extraction of the drawn
+core gives DIS 347.5 fF to VSS, 125.2 fF to VDD, 102.7 fF to the storage
+nodes, 30.5 fF to the bitlines, 13.3 fF to the read nodes and word lines,
+619 fF in all, besides 72.8 fF to VPUF. The model bench had 99.8 fF, so its
+clamps let go too early. On a copy of ``benches/model.sp`` with 619 fF
+(``signoff sim`` of the model bench at tt and ff and of the within_array
+bench at fs, seeds 1 and 2, beside the same benches at commit b06e8c0):
+
+- At tt, seed 1, VPUF at the release rose from 256, 321 and 353 mV (-40,
+  25 and 85 C) to 326, 410 and 451 mV, against 345, 418 and 459 mV on the
+  extracted array (temperature bench, clean CI run of commit b06e8c0). The
+  model's within-class distance went from 3.8 to 4.1 % to 3.9 to 4.5 %,
+  the noise-only distance from 3.5 to 3.6 % to 3.4 to 3.5 %.
+- At fs, seed 1, VPUF at the release went from 314, 384 and 423 mV to
+  403, 489 and 550 mV, against 431, 474 and 505 mV on the array. 60 and 50
+  of the 64 cells (seeds 1 and 2) were past 50 mV of abs(Q - QB) at the
+  release at 85 C, against 201 and 169 of 256 on the array.
+- The free cells of the model bench then flipped 17.2 % (ff) and 15.6 to
+  18.8 % (fs) at 85 C against 25 C, both seeds, against 1.6 to 6.2 %
+  before. At ff, seed 2, the model's within-class distance at 85 C came to
+  11.2 % (16.3 % per cell), over the 10 % limit of within_class_model. At
+  ff seed 1 and at fs the model gave no figure at all, because VPUF passed
+  the deciding rail before the clamps let go, where the tied offset,
+  weighted from the release, and the noise window from the release to the
+  deciding rail have no meaning.
+
+The same happens on the extracted array itself. A copy of the agreement
+bench at fs, 1.98 V (``signoff sim signoff/hakpuf.toml agreement --corner
+fs --at vdd=1.98 --samples 2``) put the array's deciding rail at 85 C at
+476 and 460 mV, below VPUF at the release (506 and 464 mV), so no tied
+offset could be formed there either. So a model built on the keeper offset
+at the tie cannot follow the array at ff and fs while the cells decide
+before the clamps let go; the model bench keeps its 99.8 fF, and its
+within-class figure at ff and fs rests on that lighter load (project row
+model_dis_load in ``signoff/pending``).
+
 Result: not mended. Attempts 2 and 4 worsen a listed miss by over a
 tenth, and attempts 1 and 3 miss rows that the present circuit meets, so
-the circuit keeps its clamps on DIS and row within_model_array stands in
+the circuit keeps its clamps on DIS, attempt 5 leaves the model without a
+figure at ff and fs, and row within_model_array stands in
 ``signoff/pending`` with the present circuit's figure. Attempts 3 and 4
 are kept in the history (commits 68455f2 and 846fbbf) and reverted. The
 release on CLR as PWR rises does remove the fault at ff and fs; what it

@@ -122,6 +122,14 @@ decide. Four releases of the clamps on a gate of their own were tried.
 The two run on this bench met the row, and each of the four missed
 another row or worsened a listed miss (`doc/failures.rst`), so the row
 stands in `signoff/pending` as out of reach with that figure.
+within_class_model is met at ff and fs only on the model bench's DIS load
+of 99.8 fF, a sixth of the 619 fF that the extraction of the drawn core
+gives. With 619 fF on a copy of the bench, the model's cells at ff and
+fs, 85 C, decide before the clamps let go, as the array's do; its free
+cells then flip 15.6 to 18.8 % against 25 C, and its within-class figure
+is 11.2 % at ff seed 2 and cannot be formed at ff seed 1 or at fs
+(`signoff sim` of the model and within_array benches, schematic cell;
+project row model_dis_load in `signoff/pending`).
 
 That run ended in `SIGNOFF OPEN` for `signoff/hakpuf.toml` and in `SIGNOFF
 PASS` for `signoff/hakpuf_core.toml`, with exit 0. The one open row of that
