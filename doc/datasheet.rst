@@ -368,7 +368,11 @@ open as out of reach, and ``signoff/hakpuf_core.toml`` in SIGNOFF PASS. The
 whole run took 163.6 CPU-minutes and 42 min 38 s on 8 cores (README
 section 5). Later clean CI runs with the same circuits gave the same
 verdicts: commit 06eef4c in 157.6 CPU-minutes and 41 min 14 s, and commit
-23a994b in 163.4 CPU-minutes and 42 min 30 s.
+23a994b in 163.4 CPU-minutes and 42 min 30 s. The clean CI run of commit
+2242185, which adds the within_array bench, gave the same verdicts with
+within_model_array open as well, in 254.6 CPU-minutes and 1 h 06 min 37 s
+on an 8-core machine where every simulation bench ran 1.3 to 1.9 times
+slower, over the 180 CPU-minute budget (row cpu_budget).
 The open items, each with its reason, are in ``signoff/pending``.
 
 10.2 Planted faults

@@ -283,7 +283,8 @@ marked open with that release.
        short benches were measured and cut.
      - The CPU ledger of ``README.md``, section 5, from one clean-clone
        run: 163.6 CPU-minutes at commit b5183b9, against 211.5 at commit
-       2feb8c3 and 242 at commit 542e424. Project row resolved_changes
+       2feb8c3 and 242 at commit 542e424; 254.6 at commit 2242185 on a
+       slower machine (row cpu_budget, pending). Project row resolved_changes
        (readout bench, every corner) holds the early end of the identity
        benches.
    * - 29

@@ -55,7 +55,9 @@ schematics. signoff labels the rows of the models configuration as met on
 the schematic, because the ramp driver, decoder and readout stay schematic.
 The source column says whether a figure's bench holds the extracted core,
 simulates schematics only, or comes from the model or the RTL. The last
-two rows are judged by `signoff/hakpuf_core.toml` at tt, ss and ff.
+two rows are judged by `signoff/hakpuf_core.toml` at tt, ss and ff. The
+clean CI run of commit 2242185 (section 5) gave the same figures for every
+row, and for within_model_array those given below.
 
 | row | limit | tt | range | worst (where) | source | status |
 |---|---|---|---|---|---|---|
@@ -115,7 +117,8 @@ two rows are judged by `signoff/hakpuf_core.toml` at tt, ss and ff.
 
 Row within_model_array came after that run. Its figures come from
 `signoff sim signoff/hakpuf.toml within_array --corner ff,fs --samples 2`
-on the same circuits (commit 417e74e), and the model's within-class
+on the same circuits (commit 417e74e), the same in the CI run of commit
+2242185, and the model's within-class
 distance there lies up to 2.7 points below the array's own distance at
 85 C. With fast NMOS the storage clamps still let go while the cells
 decide. Four releases of the clamps on a gate of their own were tried.
@@ -270,55 +273,62 @@ also chose the minimum size.
 ## 5 Simulation cost
 
 The last clean CI run (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`
-in a clean clone of commit 23a994b beside a copy of the shared documents,
-8 cores, four simulations at once, nothing else running) took 42 min 30 s
-and 163.4 CPU-minutes (9,636 s user and 171 s system), against the 180
-CPU-minute budget, and exited 0. The largest process held 6.21 GB (the
-two-macro uniqueness bench). `signoff/hakpuf.toml` ended in SIGNOFF OPEN
-with spec 47 of 48 (only agreement_flips_missed open, as out of reach) in
-2,341 s and faults 3 of 3 in 58 s, `signoff/hakpuf_core.toml` in SIGNOFF
-PASS (its spec 124 s), and 274 Python tests passed. Its circuits and decks
-are those of commit b5183b9, whose figures section 2 gives, except that
-the discharge deck keeps its loop points in control lists (the same
-figures at tt, both seeds). With two runs at once a 2-core machine needs
-about 82 minutes of simulation, within the 120-minute CI limit. Earlier
-clean CI runs took 163.6 CPU-minutes (42 min 38 s) at commit b5183b9,
-157.6 (41 min 14 s) at 06eef4c with the same circuits and decks, 211.5 at
-2feb8c3 and 242 at 542e424; the spread between the three runs of the same
-decks is the machine's.
+in a clean clone of commit 2242185 beside a copy of the shared documents,
+8 cores, four simulations at once, nothing else running) exited 0 in
+1 h 06 min 37 s and took 254.6 CPU-minutes (15,009 s user and 266 s
+system), over the 180 CPU-minute budget (row cpu_budget in
+`signoff/pending`). The largest process held 6.21 GB (the two-macro
+uniqueness bench). `signoff/hakpuf.toml` ended in SIGNOFF OPEN with spec
+47 of 49 in 3,682 s (agreement_flips_missed and within_model_array open,
+both as out of reach) and faults 3 of 3 in 79 s, `signoff/hakpuf_core.toml`
+in SIGNOFF PASS, and 287 Python tests passed. Every row gave the figures
+of section 2: those that the clean CI run of commit 23a994b judged came
+out the same, as its circuits and decks are the same but for the
+within_array bench. That run, on an 8-core machine of this workplace, took 42 min 30 s and 163.4
+CPU-minutes; on the machine of the run of 2242185 the simulation benches
+took 1.3 to 1.9 times their CPU there (keeper 2.2 times, the flow 0.8
+times), and the within_array bench added 13.4
+CPU-minutes. A 2-core machine as fast as the latter would need about 127
+minutes with two runs at once, over the 120-minute CI limit.
 
-The ledger below gives every bench of the run of 23a994b with its runs,
-the CPU of one run and the peak memory of its largest run, sampled every
-3 s from the ngspice processes of the run folders, beside the CPU of the
-run of b5183b9 and the run of commit 542e424 (summed run times from its
-run folders). The model bench starts one more ngspice run for its noise
-deck, so it shows more processes than runs, and runs shorter than the
-sampling period are counted but not timed. The rest of the CPU is pytest,
-the layout, the extractions, DRC and LVS, the package set-up and signoff
-itself.
+The ledger gives every bench of the run of 2242185 with its runs and the
+time of one run, taken from each run folder as the time from its command
+file to its last written file. Each ngspice run is single-threaded and
+four ran on eight cores, so this time is the run's CPU; where the runs
+were also sampled from their processes, the two agree within 4 % for
+every run over 100 s (system, within_array, readpath, ramp, cell_ratio,
+core_skew), while the folder time of the short keeper, core_discharge and
+fault runs exceeds their CPU by up to 12 % and, for one fault run, 75 %.
+The
+peak memory is that of the largest run of the bench, sampled every 3 s in
+the run of 23a994b (within_array in the run of 2242185), and the last
+column gives that run's CPU. The model bench starts one more ngspice run
+for its noise deck, which takes under a second. The rest, what remains
+of the total net of that excess, is pytest, the layout, the extractions, DRC and LVS, the package set-up and
+signoff itself.
 
-| bench | runs | CPU per run (s) | CPU (min) | peak memory (GB) | b5183b9: CPU (min) | 542e424: runs x s = min |
-|---|---|---|---|---|---|---|
-| readout | 10 | 255 | 42.5 | 2.98 | 40.4 | 10 x 452 = 75 |
-| discharge (turn-off, second ramp, ramp loop) | 10 | 190 | 31.7 | 2.99 | 32.4 | 10 x 79 = 13 |
-| powerup | 10 | 130 | 21.6 | 2.94 | 22.9 | 10 x 228 = 38 |
-| system | 2 | 416 | 13.9 | 3.00 | 13.0 | 2 x 548 = 18 |
-| agreement | 2 | 348 | 11.6 | 2.94 | 12.1 | 2 x 328 = 11 |
-| readpath | 5 | 65 | 5.4 | 1.69 | 4.4 | 5 x 88 = 7 |
-| temperature | 2 | 149 | 5.0 | 3.01 | 5.7 | 2 x 294 = 10 |
-| model | 10 | 28 | 4.7 | 0.63 | 5.4 | 10 x 35 = 6 |
-| uniqueness | 2 | 136 | 4.5 | 5.92 | 5.3 | 2 x 240 = 8 |
-| core_skew (`signoff/hakpuf_core.toml`) | 3 | 87 | 4.3 | 2.57 | 4.3 | |
-| ramp | 2 | 95 | 3.2 | 2.57 | 2.6 | 2 x 236 = 8 |
-| cell_ratio | 3 | 56 | 2.8 | 2.37 | 2.7 | |
-| core_discharge (`signoff/hakpuf_core.toml`) | 3 | 35 | 1.7 | 2.54 | 1.8 | |
-| keeper | 7 | 13 | 1.5 | 0.69 | 1.2 | |
-| fault keeper_width: model | 2 | 25 | 0.8 | 0.63 | 0.8 | |
-| skew, remanence, dis_driver, fault dis_pullup_source | 11 | under 4 | 0.2 | 0.16 | 0.3 | |
-| ramp_loop (now on the discharge deck) | 0 | | 0 | | 0 | 10 x 99 = 17 |
-| flow, its own figure | 1 | 238 | 4.0 | | 4.2 | |
-| rest (see above) | | | 3.9 | | 4.0 | |
-| total | | | 163.4 | | 163.6 | 242 |
+| bench | runs | CPU per run (s) | CPU (min) | peak memory (GB) | 23a994b: CPU (min) |
+|---|---|---|---|---|---|
+| readout | 10 | 355 | 59.1 | 2.98 | 42.5 |
+| discharge (turn-off, second ramp, ramp loop) | 10 | 330 | 55.1 | 2.99 | 31.7 |
+| powerup | 10 | 178 | 29.7 | 2.94 | 21.6 |
+| system | 2 | 614 | 20.5 | 3.00 | 13.9 |
+| agreement | 2 | 486 | 16.2 | 2.94 | 11.6 |
+| within_array (model decks and the temperature deck at ff and fs) | 4 | 200 | 13.4 | 3.16 | |
+| readpath | 5 | 107 | 9.0 | 1.69 | 5.4 |
+| model | 10 | 53 | 8.9 | 0.63 | 4.7 |
+| temperature | 2 | 208 | 6.9 | 3.01 | 5.0 |
+| core_skew (`signoff/hakpuf_core.toml`) | 3 | 135 | 6.8 | 2.57 | 4.3 |
+| uniqueness | 2 | 193 | 6.4 | 5.92 | 4.5 |
+| ramp | 2 | 129 | 4.3 | 2.57 | 3.2 |
+| cell_ratio | 2 | 129 | 4.3 | 2.37 | 2.8 |
+| keeper | 7 | 28 | 3.3 | 0.69 | 1.5 |
+| core_discharge (`signoff/hakpuf_core.toml`) | 3 | 59 | 3.0 | 2.54 | 1.7 |
+| flow, its own figure | 1 | 188 | 3.1 | | 4.0 |
+| fault keeper_width: model | 2 | 54 | 1.8 | 0.63 | 0.8 |
+| skew, remanence, dis_driver, fault dis_pullup_source | 20 | under 6 | 0.8 | 0.16 | 0.2 |
+| rest (see above) | | | 2.0 | | 3.9 |
+| total | | | 254.6 | | 163.4 |
 
 The cuts of this release, each recorded in `doc/failures.rst` with its
 figures before and after at tt:
@@ -349,18 +359,10 @@ bench names the cut that pays for it against this ledger. Device bypass is not u
 run it flipped one cell of 512, and set at WAKE it has no effect in a
 resumed run (`doc/failures.rst`).
 
-The within_array bench came after the run of 23a994b. It runs the model
-bench's decks and the temperature bench's three power-ups of the macro in
-one run, at ff and fs with two seeds, so from the ledger above its four
-runs should cost about 4 x (149 + 28) s, some 12 CPU-minutes, and bring a
-sign-off to about 175 CPU-minutes. No cut pays for it yet. Every bench of
+The within_array bench came with row within_model_array. Every bench of
 the ledger holds a row at its corners and samples, and the two parts of
-within_array cannot share the runs of the model and temperature benches.
-In a clean CI run of commit bd0e218 on the same machine, with four
-simulations at once and nothing else running, every bench took about
-twice the CPU of this ledger (powerup 251 s a run against 130 s,
-temperature 295 s against 149 s), so that run's sum is not comparable
-with it.
+within_array cannot share the runs of the model and temperature benches,
+so no cut pays for it yet.
 
 `make test` runs as many simulations at once as the free memory allows for
 the two uniqueness runs and one macro for every other run (`JOBS` in the
