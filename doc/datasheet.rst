@@ -371,7 +371,7 @@ verdicts: commit 06eef4c in 157.6 CPU-minutes and 41 min 14 s, and commit
 23a994b in 163.4 CPU-minutes and 42 min 30 s. The clean CI run of commit
 2242185, which adds the within_array bench, gave the same verdicts with
 within_model_array open as well, in 254.6 CPU-minutes and 1 h 06 min 37 s
-on an 8-core machine where every simulation bench ran 1.3 to 1.9 times
+on an 8-core machine where most simulation benches ran 1.3 to 1.9 times
 slower, over the 180 CPU-minute budget (row cpu_budget).
 The open items, each with its reason, are in ``signoff/pending``.
 

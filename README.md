@@ -284,10 +284,10 @@ both as out of reach) and faults 3 of 3 in 79 s, `signoff/hakpuf_core.toml`
 in SIGNOFF PASS, and 287 Python tests passed. Every row gave the figures
 of section 2: those that the clean CI run of commit 23a994b judged came
 out the same, as its circuits and decks are the same but for the
-within_array bench. That run, on an 8-core machine of this workplace, took 42 min 30 s and 163.4
-CPU-minutes; on the machine of the run of 2242185 the simulation benches
-took 1.3 to 1.9 times their CPU there (keeper 2.2 times, the flow 0.8
-times), and the within_array bench added 13.4
+within_array bench. That run, on an 8-core machine of this workplace, took
+42 min 30 s and 163.4 CPU-minutes; on the machine of the run of 2242185
+the simulation benches took 1.3 to 1.9 times their CPU there (keeper 2.2
+times, the flow 0.8 times), and the within_array bench added 13.4
 CPU-minutes. A 2-core machine as fast as the latter would need about 127
 minutes with two runs at once, over the 120-minute CI limit.
 
@@ -295,17 +295,16 @@ The ledger gives every bench of the run of 2242185 with its runs and the
 time of one run, taken from each run folder as the time from its command
 file to its last written file. Each ngspice run is single-threaded and
 four ran on eight cores, so this time is the run's CPU; where the runs
-were also sampled from their processes, the two agree within 4 % for
-every run over 100 s (system, within_array, readpath, ramp, cell_ratio,
+were also sampled from their processes, the two agree within 4 % for every
+run over 100 s (system, within_array, readpath, ramp, cell_ratio,
 core_skew), while the folder time of the short keeper, core_discharge and
 fault runs exceeds their CPU by up to 12 % and, for one fault run, 75 %.
-The
-peak memory is that of the largest run of the bench, sampled every 3 s in
-the run of 23a994b (within_array in the run of 2242185), and the last
+The peak memory is that of the largest run of the bench, sampled every 3 s
+in the run of 23a994b (within_array in the run of 2242185), and the last
 column gives that run's CPU. The model bench starts one more ngspice run
-for its noise deck, which takes under a second. The rest, what remains
-of the total net of that excess, is pytest, the layout, the extractions, DRC and LVS, the package set-up and
-signoff itself.
+for its noise deck, which takes under a second. The rest, what remains of
+the total net of that excess, is pytest, the layout, the extractions, DRC
+and LVS, the package set-up and signoff itself.
 
 | bench | runs | CPU per run (s) | CPU (min) | peak memory (GB) | 23a994b: CPU (min) |
 |---|---|---|---|---|---|
