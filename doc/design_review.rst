@@ -11,8 +11,10 @@ the array's temperature distance at the fast corners. Findings 14 to 21
 come from a review of the first cut, by reading its netlists and running its
 short benches, and findings 22 to 27 from a reading of the changed plan.
 Findings 28 to 35 come from a review of release 0.3 by a clean-clone CI run
-and short runs of its benches, and findings 36 to 40 from a reading of the
-plan for the releases after it. The table gives each failing case in short,
+and short runs of its benches, findings 36 to 40 from a reading of the
+plan for the releases after it, and findings 41 to 43 from short decks of
+the idle macro, the readout's supply current and the powerup deck with
+supply noise. The table gives each failing case in short,
 its severity, the fix or the reason for none, and the test or run that
 covers it. A case that is covered only in part stands in
 ``signoff/pending``, and a finding whose fix belongs to a later release is
@@ -394,6 +396,29 @@ marked open with that release.
        55 mV below the 50 mV rail at tt, ss and ff, against the 20 mV that
        the review expected, so no row holds it and it stands in
        ``signoff/pending``.
+   * - 41
+     - Idle, the macro draws 15.8 uA at ff, 1.98 V and 85 C (142 nA at
+       tt), mostly read and dummy stacks standing off precharged
+       bitlines, too much for an always-on domain.
+     - medium
+     - Open, release 0.5: bitlines resting at VSS while REN is low, and a
+       standby budget that counts the decoder and ramp driver.
+     - A standby bench of release 0.5; none yet.
+   * - 42
+     - A word's read energy follows its ones count (135 to 183 fJ for each
+       1), so supply traces give each word's Hamming weight.
+     - medium
+     - Open, a release after the node capacitors: a complementary read
+       onto a second bitline RBLB with a differential sense.
+     - A readout figure of word-energy spread against ones count, of that
+       release; none yet.
+   * - 43
+     - Supply noise becomes cell offset: 20 mV rms on VDD moved 2.3 to
+       5.9 % of bits, about a fifth of the noise as input offset.
+     - high
+     - Open: a seeded supply-noise bench that finds the dominant path,
+       then its mend against at most 1 % of bits for 10 mV rms at tt.
+     - The supply-noise runs of that bench; none yet.
    * - R1
      - After a read WAKE floated high, so a request 1 us later would read
        during the new ramp.
