@@ -163,62 +163,62 @@ the row names, from the CI run of commit b5183b9 (``signoff run`` of
 ``signoff/hakpuf.toml`` and ``signoff/hakpuf_core.toml``). The typical
 column gives the tt figures.
 
-============================ ============== ==== ========= ================= ========= =========
-row                          limit          unit min       typical           max       source
-============================ ============== ==== ========= ================= ========= =========
-ones_fraction                min 40, max 60 %    47.66     48.44 to 55.08    55.08     extracted
-between_class                min 40, max 60 %    49.22     49.22 to 50.39    50.39     extracted
-temperature_distance         max 8          %    1.172     1.172 to 2.734    2.734     extracted
-supply_distance              max 5          %    0         0 to 0.3906       1.172     extracted
-within_class_model           max 10         %    3.514     3.807 to 4.13     4.578     model
-model_agreement              max 4          pp   0.3906    0.3906 to 0.7812  0.7812    extracted
-discharge                    max 100        mV   0.01515   0.0316 to 0.03976 0.04147   extracted
-energy                       max 240        pJ   78.96     78.96 to 81.59    81.59     extracted
-function_typical             max 0               0         0                 0         extracted
-function                     max 0               0         0                 0         extracted
-ramp_stability               max 20         mV   0         0 to 0.4257       0.8515    extracted
-sequencer_bench              max 0               0         0                 0         RTL
-sequencer_reset              max 0               0         0                 0         RTL
-flow_setup_slack             min 0          ns   2.959     2.959             2.959     RTL
-flow_hold_slack              min 0          ns   0.1556    0.1556            0.1556    RTL
-flow_violations              max 0               0         0                 0         RTL
-temperature_distance_stretch max 5          %    1.172     1.172 to 2.734    2.734     extracted
-noise_distance_stretch       max 2          %    2.995     3.505 to 3.604    3.604     model
-first_read_rail              min 95         %    99.69     99.83 to 99.85    99.92     extracted
-turn_off_overshoot           max 50         mV   0         0 to 0.903        9.719     extracted
-resolved_changes             max 0               0         0                 0         extracted
+============================ ================ ==== ========= ================= ========= =========
+row                          limit            unit min       typical           max       source
+============================ ================ ==== ========= ================= ========= =========
+ones_fraction                min 40, max 60   %    47.66     48.44 to 55.08    55.08     extracted
+between_class                min 40, max 60   %    49.22     49.22 to 50.39    50.39     extracted
+temperature_distance         max 8            %    1.172     1.172 to 2.734    2.734     extracted
+supply_distance              max 5            %    0         0 to 0.3906       1.172     extracted
+within_class_model           max 10           %    3.514     3.807 to 4.13     4.578     model
+model_agreement              max 4            pp   0.3906    0.3906 to 0.7812  0.7812    extracted
+discharge                    max 100          mV   0.01515   0.0316 to 0.03976 0.04147   extracted
+energy                       max 240          pJ   78.96     78.96 to 81.59    81.59     extracted
+function_typical             max 0                 0         0                 0         extracted
+function                     max 0                 0         0                 0         extracted
+ramp_stability               max 20           mV   0         0 to 0.4257       0.8515    extracted
+sequencer_bench              max 0                 0         0                 0         RTL
+sequencer_reset              max 0                 0         0                 0         RTL
+flow_setup_slack             min 0            ns   2.959     2.959             2.959     RTL
+flow_hold_slack              min 0            ns   0.1556    0.1556            0.1556    RTL
+flow_violations              max 0                 0         0                 0         RTL
+temperature_distance_stretch max 5            %    1.172     1.172 to 2.734    2.734     extracted
+noise_distance_stretch       max 2            %    2.995     3.505 to 3.604    3.604     model
+first_read_rail              min 95           %    99.69     99.83 to 99.85    99.92     extracted
+turn_off_overshoot           max 50           mV   0         0 to 0.903        9.719     extracted
+resolved_changes             max 0                 0         0                 0         extracted
 ramp_time                    min 0.5, max 2.0 us   0.7083    0.9393 to 0.97    1.456     extracted
-wake_lead                    min 200        ns   202       202 to 209.1      219       extracted
-cell_offset_to_noise         min 10              12.41     12.41 to 13.18    13.18     schematic
-cell_sign_match              min 95         %    98.44     100               100       schematic
-system_function              max 0               0         0                 0         extracted
-system_count                 max 0               0         0                 0         extracted
-system_health                max 0               0         0                 0         extracted
-system_energy                max 240        pJ   78.24     78.24 to 81.31    81.31     extracted
-agreement_sign_match         min 95         %    97.27     97.27 to 98.83    98.83     extracted
-agreement_flips_missed       max 4               4         4 to 5            5         extracted
-cell_sign_match_array        min 95         %    96.88                       100       schematic
-model_ones_fraction          min 40, max 60 %    49.79     49.79 to 56.23    56.23     model
-cell_held_imbalance          max 1          mV   0         0                 0         schematic
-cell_skew                    max 1          mV   6.046e-06 0.0001213         0.002429  schematic
-remanence_kick               max 1          mV   2.519e-08 4.134e-08         2.995e-07 schematic
-read_phase_gap               min 0.3        ns   0.3919    0.5674            0.7781    schematic
-bitline_swing                max 5          ns   0.356     0.4534            0.6682    schematic
-read_path_function           max 0               0         0                 0         schematic
-keeper_droop                 max 100        mV   18.04                       18.42     schematic
-keeper_hold                  max 0               0                           0         schematic
-keeper_pull                  max 5          ns   0.3687    0.4953            0.7756    schematic
-hg_pullup                    max 5          ns   1.584     2.076 to 2.167    3.611     extracted
-hg_undershoot                max 200        mV   38.79     118.5 to 129.3    169       extracted
-turnon_kick                  max 50         mV   8.613     10.19 to 10.53    12.52     extracted
-wake_release                 max 20         ns   1.127     1.646 to 1.67     2.826     extracted
-wake_second_ramp             min 95         %    97.32     97.72 to 98.4     98.61     extracted
-dis_hold                     min 90         %    100       100               100       lumped
-ramp_bias_energy             max 20         pJ   8.592     8.592 to 9.205    9.205     extracted
-ramp_phase_margin            min 45         deg  91.11     91.22 to 91.57    102.8     extracted
-core_discharge               max 100        mV   0.01735   0.02807           0.02807   extracted
-core_skew                    max 1          mV   0.06151   0.1572            0.2236    extracted
-============================ ============== ==== ========= ================= ========= =========
+wake_lead                    min 200          ns   202       202 to 209.1      219       extracted
+cell_offset_to_noise         min 10                12.41     12.41 to 13.18    13.18     schematic
+cell_sign_match              min 95           %    98.44     100               100       schematic
+system_function              max 0                 0         0                 0         extracted
+system_count                 max 0                 0         0                 0         extracted
+system_health                max 0                 0         0                 0         extracted
+system_energy                max 240          pJ   78.24     78.24 to 81.31    81.31     extracted
+agreement_sign_match         min 95           %    97.27     97.27 to 98.83    98.83     extracted
+agreement_flips_missed       max 4                 4         4 to 5            5         extracted
+cell_sign_match_array        min 95           %    96.88                       100       schematic
+model_ones_fraction          min 40, max 60   %    49.79     49.79 to 56.23    56.23     model
+cell_held_imbalance          max 1            mV   0         0                 0         schematic
+cell_skew                    max 1            mV   6.046e-06 0.0001213         0.002429  schematic
+remanence_kick               max 1            mV   2.519e-08 4.134e-08         2.995e-07 schematic
+read_phase_gap               min 0.3          ns   0.3919    0.5674            0.7781    schematic
+bitline_swing                max 5            ns   0.356     0.4534            0.6682    schematic
+read_path_function           max 0                 0         0                 0         schematic
+keeper_droop                 max 100          mV   18.04                       18.42     schematic
+keeper_hold                  max 0                 0                           0         schematic
+keeper_pull                  max 5            ns   0.3687    0.4953            0.7756    schematic
+hg_pullup                    max 5            ns   1.584     2.076 to 2.167    3.611     extracted
+hg_undershoot                max 200          mV   38.79     118.5 to 129.3    169       extracted
+turnon_kick                  max 50           mV   8.613     10.19 to 10.53    12.52     extracted
+wake_release                 max 20           ns   1.127     1.646 to 1.67     2.826     extracted
+wake_second_ramp             min 95           %    97.32     97.72 to 98.4     98.61     extracted
+dis_hold                     min 90           %    100       100               100       lumped
+ramp_bias_energy             max 20           pJ   8.592     8.592 to 9.205    9.205     extracted
+ramp_phase_margin            min 45           deg  91.11     91.22 to 91.57    102.8     extracted
+core_discharge               max 100          mV   0.01735   0.02807           0.02807   extracted
+core_skew                    max 1            mV   0.06151   0.1572            0.2236    extracted
+============================ ================ ==== ========= ================= ========= =========
 
 The source column says whether a figure comes from a bench that holds the
 extracted core, from schematics only, from the model or from the RTL. Row

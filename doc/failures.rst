@@ -224,9 +224,9 @@ Tied-ramp offsets at the slow corners
 
    Still missed: sf seed 2, where four cells decide against their offset
    plus residue, two of them late (VPUF at 0.76 and 0.87 V as their
-   |Q - QB| reaches 50 mV, against the mean 0.57 V). Taken from the saved
+   abs(Q - QB) reaches 50 mV, against the mean 0.57 V). Taken from the saved
    tables of the ten runs above, offsets at each cell's own deciding rail
-   (|Q - QB| at 20, 50, 100 or 200 mV) gave 95.3 to 100 % at sf seed 2 but
+   (abs(Q - QB) at 20, 50, 100 or 200 mV) gave 95.3 to 100 % at sf seed 2 but
    85.9 % at sf seed 1 at the 50 mV level; offsets averaged over rails up to
    0.1 V below or above the deciding rail gave 92.2 to 95.3 % there. Neither
    was kept.
@@ -396,7 +396,7 @@ power-up stops once WAKE is past 90 % of the supply (1.59 to 1.69 us at sf,
 1.24 to 1.32 us at tt), because settle_lead_ns needs the WAKE edge and the
 settled bits need nothing later. The free table is written on the
 simulator's own time points. The tied ramps end 11 ns after the last cell's
-|Q - QB| reaches 50 mV in the free run (0.68 to 0.69 us at sf, 0.65 to
+abs(Q - QB) reaches 50 mV in the free run (0.68 to 0.69 us at sf, 0.65 to
 0.67 us at tt), where their VPUF is past the rail of that decision, and
 keep the 1 ns grid of linearize. Each run now saves only the vectors it
 writes, because ``reset`` had dropped the save list and the tied ramps had
@@ -552,7 +552,7 @@ the clamp release (entry "Tied ramps out of step" below), the bench
 itself gave 5 and 4, the best figure so far. The row is out of reach of the
 offset extraction after these attempts and stands in ``signoff/pending``.
 
-Every missed flip is also a late cell. Its |Q - QB| passes 50 mV at a rail
+Every missed flip is also a late cell. Its abs(Q - QB) passes 50 mV at a rail
 of 0.74 to 1.14 V, against means of 0.54 to 0.78 V over the array, when
 most of the array has already decided and draws on the shared lines. The
 tied ramps, in which no cell regenerates, do not see that, which may leave
@@ -562,7 +562,7 @@ Offsets weighted over the regeneration
 --------------------------------------
 
 The model and agreement benches took each cell's tied-ramp offset where
-VPUF crosses one deciding rail, where the free cells' |Q - QB| reaches
+VPUF crosses one deciding rail, where the free cells' abs(Q - QB) reaches
 50 mV on average. core_skew already weighted its offset over the
 regeneration, but with the Q-QB capacitance Cd fixed at 2 fF, which the
 node capacitors of a later release would change several-fold.
@@ -849,7 +849,7 @@ WAKE), where the sequencer reads. At tt every cell has resolved 0.6 to
 that.
 
 Fix: each power-up now ends at the first time point at which every cell
-has resolved, that is, |Q - QB| exceeds half the supply, the test by which
+has resolved, that is, abs(Q - QB) exceeds half the supply, the test by which
 ``hakpuf/bits.py`` reads a bit. A B-source written by
 ``benches/resolved.py`` counts the resolved cells (``resolved.inc`` for
 one macro, ``resolved_dies.inc`` for the 512 cells of the uniqueness
@@ -880,7 +880,7 @@ The figures before (commit 542e424) and after at tt, seeds 1 and 2, from
 ``signoff sim signoff/hakpuf.toml BENCH --corner tt --samples 2`` with
 ``-j 2`` (``-j 1`` for uniqueness), are given in the next table. They come
 from the extracted core. Every bit string of every dump is identical
-before and after, compared cell by cell. split_mv, the mean |Q - QB|, is
+before and after, compared cell by cell. split_mv, the mean abs(Q - QB), is
 smaller because the dump is taken as the last cell passes half the supply.
 
 ===========  ============================  ====================  ====================
@@ -1314,19 +1314,19 @@ the same decks and cells), the margins before from the ramp_loop bench of
 that CI run. Every discharge figure is the same to the printed digits. The
 following table gives seeds 1 and 2.
 
-=================  ===================  ===================
-Figure             Before               After
-=================  ===================  ===================
-residual_mv        0.0397647, 0.0316037 0.0397647, 0.0316037
-start_pct          99.9794, 99.9767     99.9794, 99.9767
-peak_off_mv        0.903, 0             0.903, 0
-hg_rise_ns         2.16654, 2.07599     2.16654, 2.07599
-hg_below_mv        129.319, 118.534     129.319, 118.534
-wake_low_ns        1.64555, 1.67025     1.64555, 1.67025
-wake2_vpuf_pct     97.7247, 98.3999     97.7247, 98.3999
-phase_margin_deg   91.5675, 91.2207     91.5686, 91.2214
-unity_gain_mhz     6.25498, 3.83342     6.24107, 3.83282
-=================  ===================  ===================
+=================  ====================  ====================
+Figure             Before                After
+=================  ====================  ====================
+residual_mv        0.0397647, 0.0316037  0.0397647, 0.0316037
+start_pct          99.9794, 99.9767      99.9794, 99.9767
+peak_off_mv        0.903, 0              0.903, 0
+hg_rise_ns         2.16654, 2.07599      2.16654, 2.07599
+hg_below_mv        129.319, 118.534      129.319, 118.534
+wake_low_ns        1.64555, 1.67025      1.64555, 1.67025
+wake2_vpuf_pct     97.7247, 98.3999      97.7247, 98.3999
+phase_margin_deg   91.5675, 91.2207      91.5686, 91.2214
+unity_gain_mhz     6.25498, 3.83342      6.24107, 3.83282
+=================  ====================  ====================
 
 The margins before are those of the ramp_loop bench, on the first ramp
 from a discharged rail. The next table gives HG and the margin at each
@@ -1532,7 +1532,7 @@ The sign-off run of attempt 4 (a clean-clone ``.ci/run`` of commit
 846fbbf, stopped after the agreement, discharge, model, powerup,
 temperature and uniqueness benches) met every row that those benches
 judged, with turn-off overshoot of 16 to 21 mV at tt, a supply distance of
-at most 0.39 % at every process corner, |VPUF| of at most 18.6 mV at the
+at most 0.39 % at every process corner, abs(VPUF) of at most 18.6 mV at the
 release and model_agreement at 1.56 and 0.39 points. But
 agreement_flips_missed, a listed miss, rose from 5 to 7 at seed 1 (3 at
 seed 2, against 4), which worsens its figure by over a tenth.
