@@ -1565,8 +1565,8 @@ bench at fs, seeds 1 and 2, beside the same benches at commit b06e8c0):
   weighted from the release, and the noise window from the release to the
   deciding rail have no meaning.
 
-The same happens on the extracted array itself. A copy of the agreement
-bench at fs, 1.98 V (``signoff sim signoff/hakpuf.toml agreement --corner
+The same happens on the extracted array itself. The agreement bench run
+at fs, 1.98 V (``signoff sim signoff/hakpuf.toml agreement --corner
 fs --at vdd=1.98 --samples 2``) put the array's deciding rail at 85 C at
 476 and 460 mV, below VPUF at the release (506 and 464 mV), so no tied
 offset could be formed there either. So a model built on the keeper offset
