@@ -113,7 +113,7 @@ row, and for within_model_array those given below.
 | ramp_phase_margin | at least 45 deg | 91.22 to 91.57 | 91.11 to 102.8 | 91.112 (fs sample 2) | extracted core | met |
 | core_discharge | at most 100 mV | 0.02807 | 0.01735 to 0.02807 | 0.028068 (tt) | extracted core | met |
 | core_skew | at most 1 mV | 0.1572 | 0.06151 to 0.2236 | 0.22356 (ss) | extracted core | met |
-| within_model_array | at least 0 pp |  | -2.745 to 4.269 | -2.7452 (fs sample 2) | model and extracted core | missed |
+| within_model_array | at least 0 pp |  | -2.745 to 4.268 | -2.7452 (fs sample 2) | model and extracted core | missed |
 
 Row within_model_array came after that run. Its figures come from
 `signoff sim signoff/hakpuf.toml within_array --corner ff,fs --samples 2`
@@ -289,7 +289,10 @@ within_array bench. That run, on an 8-core machine of this workplace, took
 the simulation benches took 1.3 to 1.9 times their CPU there (keeper 2.2
 times, the flow 0.8 times), and the within_array bench added 13.4
 CPU-minutes. A 2-core machine as fast as the latter would need about 127
-minutes with two runs at once, over the 120-minute CI limit.
+minutes with two runs at once, over the 120-minute CI limit. A second
+clean CI run on the same machine, of commit 3d87fb6 (documents changed
+only), exited 0 in 1 h 09 min 42 s and 265.8 CPU-minutes (15,683 s user
+and 262 s system) with the same verdicts and figures.
 
 The ledger gives every bench of the run of 2242185 with its runs and the
 time of one run, taken from each run folder as the time from its command
