@@ -1548,8 +1548,8 @@ bench at fs, seeds 1 and 2, beside the same benches at commit b06e8c0):
 
 - At tt, seed 1, VPUF at the release rose from 256, 321 and 353 mV (-40,
   25 and 85 C) to 326, 410 and 451 mV, against 345, 418 and 459 mV on the
-  extracted array (temperature bench, clean CI run of commit 2242185). The
-  model's within-class distance went from 3.8 to 4.1 % to 3.9 to 4.5 %,
+  extracted array (temperature bench, clean CI run of commit 2242185). Over
+  seeds 1 and 2, the model's within-class distance went from 3.8 to 4.1 % to 3.9 to 4.5 %,
   the noise-only distance from 3.5 to 3.6 % to 3.4 to 3.5 %.
 - At fs, seed 1, VPUF at the release went from 314, 384 and 423 mV to
   403, 489 and 550 mV, against 431, 474 and 505 mV on the array. 60 and 50
