@@ -273,28 +273,28 @@ also chose the minimum size.
 ## 5 Simulation cost
 
 The last clean CI run (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`
-in a clean clone of commit 2242185 beside a copy of the shared documents,
+in a clean clone of commit c7dab7e beside a copy of the shared documents,
 8 cores, four simulations at once, nothing else running) exited 0 in
-1 h 06 min 37 s and took 254.6 CPU-minutes (15,009 s user and 266 s
+1 h 13 min 00 s and took 280.5 CPU-minutes (16,548 s user and 281 s
 system), over the 180 CPU-minute budget (row cpu_budget in
 `signoff/pending`). The largest process held 6.21 GB (the two-macro
 uniqueness bench). `signoff/hakpuf.toml` ended in SIGNOFF OPEN with spec
-47 of 49 in 3,682 s (agreement_flips_missed and within_model_array open,
-both as out of reach) and faults 3 of 3 in 79 s, `signoff/hakpuf_core.toml`
+47 of 49 in 4,070 s (agreement_flips_missed and within_model_array open,
+both as out of reach) and faults 3 of 3 in 88 s, `signoff/hakpuf_core.toml`
 in SIGNOFF PASS, and 287 Python tests passed. Every row gave the figures
 of section 2: those that the clean CI run of commit 23a994b judged came
 out the same, as its circuits and decks are the same but for the
 within_array bench. That run, on an 8-core machine of this workplace, took
-42 min 30 s and 163.4 CPU-minutes; on the machine of the run of 2242185
-the simulation benches took 1.3 to 1.9 times their CPU there (keeper 2.2
-times, the flow 0.8 times), and the within_array bench added 13.4
-CPU-minutes. A 2-core machine as fast as the latter would need about 127
-minutes with two runs at once, over the 120-minute CI limit. A second
-clean CI run on the same machine, of commit 3d87fb6 (documents changed
-only), exited 0 in 1 h 09 min 42 s and 265.8 CPU-minutes (15,683 s user
-and 262 s system) with the same verdicts and figures.
+42 min 30 s and 163.4 CPU-minutes; on the machine of the later runs the
+simulation benches took about 1.3 to 1.9 times their CPU there, and the
+within_array bench added 12.3 CPU-minutes. A 2-core machine as fast as
+the latter would need about 140 minutes with two runs at once, over the
+120-minute CI limit. Earlier clean CI runs on the same machine, with the
+same circuits and decks, exited 0 with the same verdicts and figures:
+commit 2242185 in 1 h 06 min 37 s and 254.6 CPU-minutes, commit 3d87fb6
+in 1 h 09 min 42 s and 265.8 CPU-minutes.
 
-The ledger gives every bench of the run of 2242185 with its runs and the
+The ledger gives every bench of the run of c7dab7e with its runs and the
 time of one run, taken from each run folder as the time from its command
 file to its last written file. Each ngspice run is single-threaded and
 four ran on eight cores, so this time is the run's CPU; where the runs
@@ -304,33 +304,33 @@ core_skew), while the folder time of the short keeper, core_discharge and
 fault runs exceeds their CPU by up to 12 % and, for one fault run, 75 %.
 The peak memory is that of the largest run of the bench, sampled every 3 s
 in the run of 23a994b (within_array in the run of 2242185), and the last
-column gives that run's CPU. The model bench starts one more ngspice run
+two columns give the CPU of the runs of 2242185 and 23a994b. The model bench starts one more ngspice run
 for its noise deck, which takes under a second. The rest, what remains of
 the total net of that excess, is pytest, the layout, the extractions, DRC
 and LVS, the package set-up and signoff itself.
 
-| bench | runs | CPU per run (s) | CPU (min) | peak memory (GB) | 23a994b: CPU (min) |
-|---|---|---|---|---|---|
-| readout | 10 | 355 | 59.1 | 2.98 | 42.5 |
-| discharge (turn-off, second ramp, ramp loop) | 10 | 330 | 55.1 | 2.99 | 31.7 |
-| powerup | 10 | 178 | 29.7 | 2.94 | 21.6 |
-| system | 2 | 614 | 20.5 | 3.00 | 13.9 |
-| agreement | 2 | 486 | 16.2 | 2.94 | 11.6 |
-| within_array (model decks and the temperature deck at ff and fs) | 4 | 200 | 13.4 | 3.16 | |
-| readpath | 5 | 107 | 9.0 | 1.69 | 5.4 |
-| model | 10 | 53 | 8.9 | 0.63 | 4.7 |
-| temperature | 2 | 208 | 6.9 | 3.01 | 5.0 |
-| core_skew (`signoff/hakpuf_core.toml`) | 3 | 135 | 6.8 | 2.57 | 4.3 |
-| uniqueness | 2 | 193 | 6.4 | 5.92 | 4.5 |
-| ramp | 2 | 129 | 4.3 | 2.57 | 3.2 |
-| cell_ratio | 2 | 129 | 4.3 | 2.37 | 2.8 |
-| keeper | 7 | 28 | 3.3 | 0.69 | 1.5 |
-| core_discharge (`signoff/hakpuf_core.toml`) | 3 | 59 | 3.0 | 2.54 | 1.7 |
-| flow, its own figure | 1 | 188 | 3.1 | | 4.0 |
-| fault keeper_width: model | 2 | 54 | 1.8 | 0.63 | 0.8 |
-| skew, remanence, dis_driver, fault dis_pullup_source | 20 | under 6 | 0.8 | 0.16 | 0.2 |
-| rest (see above) | | | 2.0 | | 3.9 |
-| total | | | 254.6 | | 163.4 |
+| bench | runs | CPU per run (s) | CPU (min) | peak memory (GB) | 2242185: CPU (min) | 23a994b: CPU (min) |
+|---|---|---|---|---|---|---|
+| readout | 10 | 379 | 63.1 | 2.98 | 59.1 | 42.5 |
+| discharge (turn-off, second ramp, ramp loop) | 10 | 408 | 68.0 | 2.99 | 55.1 | 31.7 |
+| powerup | 10 | 219 | 36.5 | 2.94 | 29.7 | 21.6 |
+| system | 2 | 585 | 19.5 | 3.00 | 20.5 | 13.9 |
+| agreement | 2 | 549 | 18.3 | 2.94 | 16.2 | 11.6 |
+| within_array (model decks and the temperature deck at ff and fs) | 4 | 185 | 12.3 | 3.16 | 13.4 |  |
+| readpath | 5 | 99 | 8.3 | 1.69 | 9.0 | 5.4 |
+| model | 10 | 56 | 9.4 | 0.63 | 8.9 | 4.7 |
+| temperature | 2 | 255 | 8.5 | 3.01 | 6.9 | 5.0 |
+| core_skew (`signoff/hakpuf_core.toml`) | 3 | 128 | 6.4 | 2.57 | 6.8 | 4.3 |
+| uniqueness | 2 | 262 | 8.7 | 5.92 | 6.4 | 4.5 |
+| ramp | 2 | 126 | 4.2 | 2.57 | 4.3 | 3.2 |
+| cell_ratio | 2 | 125 | 4.2 | 2.37 | 4.3 | 2.8 |
+| keeper | 7 | 26 | 3.0 | 0.69 | 3.3 | 1.5 |
+| core_discharge (`signoff/hakpuf_core.toml`) | 3 | 57 | 2.8 | 2.54 | 3.0 | 1.7 |
+| flow, its own figure | 1 | 175 | 2.9 |  | 3.1 | 4.0 |
+| fault keeper_width: model | 2 | 64 | 2.1 | 0.63 | 1.8 | 0.8 |
+| skew, remanence, dis_driver, fault dis_pullup_source | 20 | under 6 | 0.8 | 0.16 | 0.8 | 0.2 |
+| rest (see above) | | | 1.3 | | 2.0 | 3.9 |
+| total | | | 280.5 | | 254.6 | 163.4 |
 
 The cuts of this release, each recorded in `doc/failures.rst` with its
 figures before and after at tt:
