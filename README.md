@@ -286,7 +286,7 @@ of section 2: those that the clean CI run of commit 23a994b judged came
 out the same, as its circuits and decks are the same but for the
 within_array bench. That run, on an 8-core machine of this workplace, took
 42 min 30 s and 163.4 CPU-minutes; on the machine of the later runs the
-simulation benches took about 1.3 to 1.9 times their CPU there, and the
+simulation benches took about 1.3 to 2.1 times their CPU there, and the
 within_array bench added 12.3 CPU-minutes. A 2-core machine as fast as
 the latter would need about 140 minutes with two runs at once, over the
 120-minute CI limit. Earlier clean CI runs on the same machine, with the
