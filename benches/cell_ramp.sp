@@ -13,6 +13,8 @@ RPWR  pwrs pwr 500
 xramp vdd 0 pwr hg vpuf dis wake hakpuf_ramp
 XMPH  vpuf hg  vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMND  vpuf dis 0   0   sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* Wire loads estimated before the core was drawn; the model bench takes the
+* extracted core's instead.
 CWVPUF vpuf 0 107.5f
 CWDIS  dis  0 99.8f
 CWDV   dis  vpuf 72f   $ DIS to VPUF coupling of the drawn core, which NEUT in hakpuf_ramp cancels

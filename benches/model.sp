@@ -13,9 +13,15 @@ RPWR  pwrs pwr 500
 xramp vdd 0 pwr hg vpuf dis wake hakpuf_ramp
 XMPH  vpuf hg  vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMND  vpuf dis 0   0   sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-CWVPUF vpuf 0 107.5f
-CWDIS  dis  0 99.8f
-CWDV   dis  vpuf 72f   $ DIS to VPUF coupling of the drawn core, which NEUT in hakpuf_ramp cancels
+* Wiring of the drawn core: hakpuf.model sets these from the extracted
+* hakpuf_core in the netlist that signoff gives; a run without them fails.
+* Each net's capacitance to the other nets is lumped to ground.
+.param wire_dis = unset
+.param wire_vpuf = unset
+.param wire_dis_vpuf = unset
+CWVPUF vpuf 0 {wire_vpuf}
+CWDIS  dis  0 {wire_dis}
+CWDV   dis  vpuf {wire_dis_vpuf}   $ DIS to VPUF, which NEUT in hakpuf_ramp cancels
 CWAKE  wake 0 5f
 
 * Word lines held low by idle drivers, bitlines by idle precharge devices

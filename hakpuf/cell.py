@@ -470,6 +470,111 @@ def one_figure(values, name):
     return found[0]
 
 
+# ---------------------------------------------------------------------------
+# Wiring loads of the drawn core
+# ---------------------------------------------------------------------------
+
+# ngspice's scale suffixes, longest first so that "meg" is not read as "m"
+SCALES = (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3),
+          ("k", 1e3), ("g", 1e9), ("t", 1e12))
+
+
+def spice_value(word):
+    """A SPICE number such as 4.883e-17, 72.8f or 1.2p, in SI units."""
+    text = word.lower()
+    for suffix, scale in SCALES:
+        if text.endswith(suffix):
+            text, factor = text[:-len(suffix)], scale
+            break
+    else:
+        factor = 1.0
+    try:
+        value = float(text) * factor
+    except ValueError:
+        raise ReadError(f"{word!r} is not a SPICE number") from None
+    if not math.isfinite(value):
+        raise ReadError(f"{word!r} is not finite")
+    return value
+
+
+def subckt_lines(text, name):
+    """Lines of one .subckt of a netlist, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    body, inside = [], False
+    for line in joined:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            if inside or body:
+                raise ReadError(f"the netlist defines {name} twice")
+            inside = True
+        elif keyword == ".ends" and inside:
+            inside = False
+            if not body:
+                raise ReadError(f"{name} is empty")
+        elif inside:
+            body.append(words)
+    if inside:
+        raise ReadError(f"{name} has no .ends")
+    if not body:
+        raise ReadError(f"the netlist has no subcircuit {name}")
+    return body
+
+
+def wiring_loads(text, nets, cell="hakpuf_core"):
+    """Extracted wiring capacitance of some nets of a cell, in F.
+
+    Gives, for each net, its capacitance to every net outside the list (to
+    be lumped to ground), and, for each pair of listed nets, the coupling
+    between them, keyed (first, second) in the order of the list. Device
+    capacitance stays with the devices. A net with no wiring capacitor
+    fails: the netlist is then not an extraction of the drawn cell.
+    """
+    wanted = [net.lower() for net in nets]
+    if len(set(wanted)) != len(wanted):
+        raise ReadError("a net is listed twice")
+    loads = {net: 0.0 for net in wanted}
+    loads.update({(a, b): 0.0 for i, a in enumerate(wanted) for b in wanted[i + 1:]})
+    counted = {net: 0 for net in wanted}
+    for words in subckt_lines(text, cell):
+        if not words[0].lower().startswith("c"):
+            continue
+        if len(words) < 4:
+            raise ReadError(f"capacitor line {' '.join(words)!r} has no value")
+        first, second = words[1].lower(), words[2].lower()
+        value = spice_value(words[3])
+        if value < 0:
+            raise ReadError(f"capacitor {words[0]} is negative")
+        if first == second:
+            continue
+        for net, other in ((first, second), (second, first)):
+            if net in loads:
+                counted[net] += 1
+                if other not in loads:
+                    loads[net] += value
+        if first in loads and second in loads:
+            pair = (first, second) if wanted.index(first) < wanted.index(second) else (second, first)
+            loads[pair] += value
+    missing = [net for net in wanted if not counted[net]]
+    if missing:
+        raise ReadError(f"{cell} has no wiring capacitance on {', '.join(missing)}")
+    return loads
+
+
+def wiring_params(path, nets, cell="hakpuf_core"):
+    """'.param wire_NET' and 'wire_NET_OTHER' values for a deck, from an extracted netlist."""
+    loads = wiring_loads(read_text(path), nets, cell)
+    return {"wire_" + (key if isinstance(key, str) else "_".join(key)): f"{1e15 * value:.4f}f"
+            for key, value in loads.items()}
+
+
 def deck_text(path, replace=None):
     """Title line and body of a deck, with '.param NAME = ...' lines replaced."""
     lines = read_text(path).splitlines()

@@ -360,9 +360,21 @@ def bench_figures(folder, noise_log, cells=CELLS):
     return [held] + model_figures(runs, regeneration, reset)
 
 
+# Nets whose wiring the model deck takes from the extracted core
+WIRED_NETS = ("dis", "vpuf")
+
+
 def simulate(folder, root="."):
-    """Tied ramps at three temperatures, then the noise cell held at the 25 C deciding rail."""
-    cell.simulate(folder, "model", os.path.join(root, "benches", "model.sp"))
+    """Tied ramps at three temperatures, then the noise cell held at the 25 C deciding rail.
+
+    The deck's wiring loads on the clamp gate line and on VPUF are those of
+    the extracted core in the netlist that signoff gives.
+    """
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not os.environ.get("SIGNOFF_HEADER"):
+        raise ReadError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    wires = cell.wiring_params(netlist, WIRED_NETS)
+    cell.simulate(folder, "model", os.path.join(root, "benches", "model.sp"), wires)
     vdd = cell.read_supply(os.path.join(folder, "supply.txt"))
     reference = temperature_run(folder, REFERENCE, vdd)
     replace = {"decide": f"{reference['rail']:.6f}",

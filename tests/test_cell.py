@@ -419,3 +419,73 @@ def test_simulation_without_signoff_environment_fails(tmp_path, monkeypatch):
     deck.write_text("title\nR1 a 0 1\n")
     with pytest.raises(ReadError, match="SIGNOFF_HEADER"):
         cell.simulate(str(tmp_path), "run", str(deck))
+
+
+# ---------------------------------------------------------------------------
+# Wiring loads of the drawn core
+# ---------------------------------------------------------------------------
+
+CORE = """* extracted
+.subckt other DIS VPUF
+C0 DIS VSS 9p
+.ends
+.subckt hakpuf_core VDD VSS VPUF DIS
++ WL0
+X0 VSS DIS q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Cw0 DIS VSS 300f
+Cw1 VSS DIS 4.5e-14
+Cw2 DIS VPUF 7f
+Cw3 VPUF VDD 0.1p
+Cw4 q DIS 2f
+Cw5 VPUF q 1e-15
+.ends
+"""
+
+
+def test_wiring_loads_known_answer():
+    loads = cell.wiring_loads(CORE, ("dis", "vpuf"))
+    assert loads["dis"] == pytest.approx(347e-15, rel=1e-12)
+    assert loads["vpuf"] == pytest.approx(101e-15, rel=1e-12)
+    assert loads[("dis", "vpuf")] == pytest.approx(7e-15, rel=1e-12)
+
+
+def test_wiring_loads_in_either_order():
+    loads = cell.wiring_loads(CORE, ("vpuf", "dis"))
+    assert loads["dis"] == pytest.approx(347e-15, rel=1e-12)
+    assert loads["vpuf"] == pytest.approx(101e-15, rel=1e-12)
+    assert loads[("vpuf", "dis")] == pytest.approx(7e-15, rel=1e-12)
+    assert ("dis", "vpuf") not in loads
+
+
+def test_wiring_params_for_the_deck(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(CORE)
+    assert cell.wiring_params(str(path), ("dis", "vpuf")) == {
+        "wire_dis": "347.0000f", "wire_vpuf": "101.0000f", "wire_dis_vpuf": "7.0000f"}
+
+
+@pytest.mark.parametrize("word, value", [("72.8f", 72.8e-15), ("1.2P", 1.2e-12), ("2meg", 2e6),
+                                         ("3m", 3e-3), ("4.883e-17", 4.883e-17)])
+def test_spice_values(word, value):
+    assert cell.spice_value(word) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no subcircuit"),
+    (CORE.replace("hakpuf_core", "hakpuf_cell"), "no subcircuit"),
+    (CORE.replace("Cw2 DIS VPUF 7f", "Cw2 DIS VPUF 7x"), "not a SPICE number"),
+    (CORE.replace("Cw2 DIS VPUF 7f", "Cw2 DIS VPUF"), "no value"),
+    (CORE.replace("Cw2 DIS VPUF 7f", "Cw2 DIS VPUF -7f"), "negative"),
+    (CORE.replace("Cw3 VPUF VDD 0.1p", "").replace("Cw2 DIS VPUF 7f", "").replace("Cw5 VPUF q 1e-15", ""),
+     "no wiring capacitance on vpuf"),
+    (CORE.replace(".ends\n", "", 2), "no .ends"),
+    (CORE + CORE[CORE.index(".subckt hakpuf_core"):], "twice"),
+])
+def test_wiring_loads_garbled_or_missing(text, message):
+    with pytest.raises(ReadError, match=message):
+        cell.wiring_loads(text, ("dis", "vpuf"))
+
+
+def test_wiring_params_of_a_missing_netlist(tmp_path):
+    with pytest.raises(ReadError, match="can't read"):
+        cell.wiring_params(str(tmp_path / "none.spice"), ("dis",))
