@@ -100,8 +100,7 @@ crossings: $(PYTHON) layout
 	exit $$status
 
 # Clamp reset noise on the extracted core, an estimate from seeded charges,
-# at every corner and with the early clamp release at typical. Each run holds
-# two power-up decks at once.
+# at every corner. Each run holds two power-up decks at once.
 RESET_NOISE_CORNERS := tt ss ff sf fs
 
 .PHONY: reset-noise
@@ -110,7 +109,6 @@ reset-noise: $(PYTHON) layout
 	for corner in $(RESET_NOISE_CORNERS); do \
 	    $(PYTHON) benches/reset_noise.py --corner $$corner || exit 1; \
 	done
-	$(PYTHON) benches/reset_noise.py --corner tt --lever --out build/cell/reset_noise_lever
 
 # ---------------------------------------------------------------------------
 # Sequencer

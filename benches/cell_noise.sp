@@ -15,12 +15,12 @@ VRAIL vpuf  0 {decide} ac 1
 VWIN  win   0 {window}
 BTEMP kelvin 0 V = temper + 273.15
 
-* Idle word line, bitline and DIS driver
+* Idle word line, bitline and clamp driver
 RWL   wl    0   1k
 CWWL  wl    0   12.5f
 RRBL  rbl   vdd 2k
 CWRBL rbl   0   8.6f
-RDIS  dis   0   1k
+RCLR  clr   0   1k
 
 * ---------------------------------------------------------------------------
 * Held cell
@@ -28,7 +28,7 @@ RDIS  dis   0   1k
 
 * LT shorts Q to QB at DC only, so the operating point is the metastable one
 * and .noise sees the latch linearised there, with its regeneration pole.
-xn    rbl wl dis vpuf vdd 0 hakpuf_cell
+xn    rbl wl clr vpuf vdd 0 hakpuf_cell
 LT    xn.q xn.qb 1e6
 
 * ---------------------------------------------------------------------------
@@ -36,10 +36,10 @@ LT    xn.q xn.qb 1e6
 * ---------------------------------------------------------------------------
 
 * Rail at ground and clamps released at 1 ns, as the storage nodes are left
-* when DIS falls. 50 aC goes into Q at 2 ns and into QB at 12 ns, each over 1 ns.
-VDISC disc  0 pwl(0 {vdd} 0.5n {vdd} 1n 0)
-RDISC disc  disk 1k
-xc    rbl wl disk 0 vdd 0 hakpuf_cell
+* when CLR falls. 50 aC goes into Q at 2 ns and into QB at 12 ns, each over 1 ns.
+VCLRC clrc  0 pwl(0 {vdd} 0.5n {vdd} 1n 0)
+RCLRC clrc  clrk 1k
+xc    rbl wl clrk 0 vdd 0 hakpuf_cell
 IQ    0 xc.q  pwl(0 0 2n 0 2.01n 50n 3.01n 50n 3.02n 0)
 IQB   0 xc.qb pwl(0 0 12n 0 12.01n 50n 13.01n 50n 13.02n 0)
 

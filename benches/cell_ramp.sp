@@ -10,14 +10,14 @@ VPWR  pwrs 0 pwl 0 0 100n 0 100.2n {vdd}
 RPWR  pwrs pwr 500
 
 * Ramp driver, header and rail discharge as in hakpuf_core
-xramp vdd 0 pwr hg vpuf dis wake hakpuf_ramp
+xramp vdd 0 pwr hg vpuf dis clr wake hakpuf_ramp
 XMPH  vpuf hg  vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMND  vpuf dis 0   0   sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 * Wire loads estimated before the core was drawn; the model bench takes the
 * extracted core's instead.
 CWVPUF vpuf 0 107.5f
-CWDIS  dis  0 99.8f
-CWDV   dis  vpuf 72f   $ DIS to VPUF coupling of the drawn core, which NEUT in hakpuf_ramp cancels
+CWCLR  clr  0 99.8f
+CWCV   clr  vpuf 72f   $ CLR to VPUF coupling of the drawn core, which NEUT in hakpuf_ramp cancels
 CWAKE  wake 0 5f
 
 * Level of WAKE that ends the free power-up
@@ -96,70 +96,70 @@ CWRBL15 rbl15 0 8.6f
 * Each tie is a zero-volt probe in series with RT, 1 ohm when tied. The control
 * block raises every RT to 1 Tohm for the free power-up, so the same instances
 * keep their mismatch draw in all three runs.
-xc0  rbl0  wl0 dis vpuf vdd 0 hakpuf_cell
-xc1  rbl1  wl0 dis vpuf vdd 0 hakpuf_cell
-xc2  rbl2  wl0 dis vpuf vdd 0 hakpuf_cell
-xc3  rbl3  wl0 dis vpuf vdd 0 hakpuf_cell
-xc4  rbl4  wl0 dis vpuf vdd 0 hakpuf_cell
-xc5  rbl5  wl0 dis vpuf vdd 0 hakpuf_cell
-xc6  rbl6  wl0 dis vpuf vdd 0 hakpuf_cell
-xc7  rbl7  wl0 dis vpuf vdd 0 hakpuf_cell
-xc8  rbl8  wl0 dis vpuf vdd 0 hakpuf_cell
-xc9  rbl9  wl0 dis vpuf vdd 0 hakpuf_cell
-xc10 rbl10 wl0 dis vpuf vdd 0 hakpuf_cell
-xc11 rbl11 wl0 dis vpuf vdd 0 hakpuf_cell
-xc12 rbl12 wl0 dis vpuf vdd 0 hakpuf_cell
-xc13 rbl13 wl0 dis vpuf vdd 0 hakpuf_cell
-xc14 rbl14 wl0 dis vpuf vdd 0 hakpuf_cell
-xc15 rbl15 wl0 dis vpuf vdd 0 hakpuf_cell
-xc16 rbl0  wl1 dis vpuf vdd 0 hakpuf_cell
-xc17 rbl1  wl1 dis vpuf vdd 0 hakpuf_cell
-xc18 rbl2  wl1 dis vpuf vdd 0 hakpuf_cell
-xc19 rbl3  wl1 dis vpuf vdd 0 hakpuf_cell
-xc20 rbl4  wl1 dis vpuf vdd 0 hakpuf_cell
-xc21 rbl5  wl1 dis vpuf vdd 0 hakpuf_cell
-xc22 rbl6  wl1 dis vpuf vdd 0 hakpuf_cell
-xc23 rbl7  wl1 dis vpuf vdd 0 hakpuf_cell
-xc24 rbl8  wl1 dis vpuf vdd 0 hakpuf_cell
-xc25 rbl9  wl1 dis vpuf vdd 0 hakpuf_cell
-xc26 rbl10 wl1 dis vpuf vdd 0 hakpuf_cell
-xc27 rbl11 wl1 dis vpuf vdd 0 hakpuf_cell
-xc28 rbl12 wl1 dis vpuf vdd 0 hakpuf_cell
-xc29 rbl13 wl1 dis vpuf vdd 0 hakpuf_cell
-xc30 rbl14 wl1 dis vpuf vdd 0 hakpuf_cell
-xc31 rbl15 wl1 dis vpuf vdd 0 hakpuf_cell
-xc32 rbl0  wl2 dis vpuf vdd 0 hakpuf_cell
-xc33 rbl1  wl2 dis vpuf vdd 0 hakpuf_cell
-xc34 rbl2  wl2 dis vpuf vdd 0 hakpuf_cell
-xc35 rbl3  wl2 dis vpuf vdd 0 hakpuf_cell
-xc36 rbl4  wl2 dis vpuf vdd 0 hakpuf_cell
-xc37 rbl5  wl2 dis vpuf vdd 0 hakpuf_cell
-xc38 rbl6  wl2 dis vpuf vdd 0 hakpuf_cell
-xc39 rbl7  wl2 dis vpuf vdd 0 hakpuf_cell
-xc40 rbl8  wl2 dis vpuf vdd 0 hakpuf_cell
-xc41 rbl9  wl2 dis vpuf vdd 0 hakpuf_cell
-xc42 rbl10 wl2 dis vpuf vdd 0 hakpuf_cell
-xc43 rbl11 wl2 dis vpuf vdd 0 hakpuf_cell
-xc44 rbl12 wl2 dis vpuf vdd 0 hakpuf_cell
-xc45 rbl13 wl2 dis vpuf vdd 0 hakpuf_cell
-xc46 rbl14 wl2 dis vpuf vdd 0 hakpuf_cell
-xc47 rbl15 wl2 dis vpuf vdd 0 hakpuf_cell
-xc48 rbl0  wl3 dis vpuf vdd 0 hakpuf_cell
-xc49 rbl1  wl3 dis vpuf vdd 0 hakpuf_cell
-xc50 rbl2  wl3 dis vpuf vdd 0 hakpuf_cell
-xc51 rbl3  wl3 dis vpuf vdd 0 hakpuf_cell
-xc52 rbl4  wl3 dis vpuf vdd 0 hakpuf_cell
-xc53 rbl5  wl3 dis vpuf vdd 0 hakpuf_cell
-xc54 rbl6  wl3 dis vpuf vdd 0 hakpuf_cell
-xc55 rbl7  wl3 dis vpuf vdd 0 hakpuf_cell
-xc56 rbl8  wl3 dis vpuf vdd 0 hakpuf_cell
-xc57 rbl9  wl3 dis vpuf vdd 0 hakpuf_cell
-xc58 rbl10 wl3 dis vpuf vdd 0 hakpuf_cell
-xc59 rbl11 wl3 dis vpuf vdd 0 hakpuf_cell
-xc60 rbl12 wl3 dis vpuf vdd 0 hakpuf_cell
-xc61 rbl13 wl3 dis vpuf vdd 0 hakpuf_cell
-xc62 rbl14 wl3 dis vpuf vdd 0 hakpuf_cell
-xc63 rbl15 wl3 dis vpuf vdd 0 hakpuf_cell
+xc0  rbl0  wl0 clr vpuf vdd 0 hakpuf_cell
+xc1  rbl1  wl0 clr vpuf vdd 0 hakpuf_cell
+xc2  rbl2  wl0 clr vpuf vdd 0 hakpuf_cell
+xc3  rbl3  wl0 clr vpuf vdd 0 hakpuf_cell
+xc4  rbl4  wl0 clr vpuf vdd 0 hakpuf_cell
+xc5  rbl5  wl0 clr vpuf vdd 0 hakpuf_cell
+xc6  rbl6  wl0 clr vpuf vdd 0 hakpuf_cell
+xc7  rbl7  wl0 clr vpuf vdd 0 hakpuf_cell
+xc8  rbl8  wl0 clr vpuf vdd 0 hakpuf_cell
+xc9  rbl9  wl0 clr vpuf vdd 0 hakpuf_cell
+xc10 rbl10 wl0 clr vpuf vdd 0 hakpuf_cell
+xc11 rbl11 wl0 clr vpuf vdd 0 hakpuf_cell
+xc12 rbl12 wl0 clr vpuf vdd 0 hakpuf_cell
+xc13 rbl13 wl0 clr vpuf vdd 0 hakpuf_cell
+xc14 rbl14 wl0 clr vpuf vdd 0 hakpuf_cell
+xc15 rbl15 wl0 clr vpuf vdd 0 hakpuf_cell
+xc16 rbl0  wl1 clr vpuf vdd 0 hakpuf_cell
+xc17 rbl1  wl1 clr vpuf vdd 0 hakpuf_cell
+xc18 rbl2  wl1 clr vpuf vdd 0 hakpuf_cell
+xc19 rbl3  wl1 clr vpuf vdd 0 hakpuf_cell
+xc20 rbl4  wl1 clr vpuf vdd 0 hakpuf_cell
+xc21 rbl5  wl1 clr vpuf vdd 0 hakpuf_cell
+xc22 rbl6  wl1 clr vpuf vdd 0 hakpuf_cell
+xc23 rbl7  wl1 clr vpuf vdd 0 hakpuf_cell
+xc24 rbl8  wl1 clr vpuf vdd 0 hakpuf_cell
+xc25 rbl9  wl1 clr vpuf vdd 0 hakpuf_cell
+xc26 rbl10 wl1 clr vpuf vdd 0 hakpuf_cell
+xc27 rbl11 wl1 clr vpuf vdd 0 hakpuf_cell
+xc28 rbl12 wl1 clr vpuf vdd 0 hakpuf_cell
+xc29 rbl13 wl1 clr vpuf vdd 0 hakpuf_cell
+xc30 rbl14 wl1 clr vpuf vdd 0 hakpuf_cell
+xc31 rbl15 wl1 clr vpuf vdd 0 hakpuf_cell
+xc32 rbl0  wl2 clr vpuf vdd 0 hakpuf_cell
+xc33 rbl1  wl2 clr vpuf vdd 0 hakpuf_cell
+xc34 rbl2  wl2 clr vpuf vdd 0 hakpuf_cell
+xc35 rbl3  wl2 clr vpuf vdd 0 hakpuf_cell
+xc36 rbl4  wl2 clr vpuf vdd 0 hakpuf_cell
+xc37 rbl5  wl2 clr vpuf vdd 0 hakpuf_cell
+xc38 rbl6  wl2 clr vpuf vdd 0 hakpuf_cell
+xc39 rbl7  wl2 clr vpuf vdd 0 hakpuf_cell
+xc40 rbl8  wl2 clr vpuf vdd 0 hakpuf_cell
+xc41 rbl9  wl2 clr vpuf vdd 0 hakpuf_cell
+xc42 rbl10 wl2 clr vpuf vdd 0 hakpuf_cell
+xc43 rbl11 wl2 clr vpuf vdd 0 hakpuf_cell
+xc44 rbl12 wl2 clr vpuf vdd 0 hakpuf_cell
+xc45 rbl13 wl2 clr vpuf vdd 0 hakpuf_cell
+xc46 rbl14 wl2 clr vpuf vdd 0 hakpuf_cell
+xc47 rbl15 wl2 clr vpuf vdd 0 hakpuf_cell
+xc48 rbl0  wl3 clr vpuf vdd 0 hakpuf_cell
+xc49 rbl1  wl3 clr vpuf vdd 0 hakpuf_cell
+xc50 rbl2  wl3 clr vpuf vdd 0 hakpuf_cell
+xc51 rbl3  wl3 clr vpuf vdd 0 hakpuf_cell
+xc52 rbl4  wl3 clr vpuf vdd 0 hakpuf_cell
+xc53 rbl5  wl3 clr vpuf vdd 0 hakpuf_cell
+xc54 rbl6  wl3 clr vpuf vdd 0 hakpuf_cell
+xc55 rbl7  wl3 clr vpuf vdd 0 hakpuf_cell
+xc56 rbl8  wl3 clr vpuf vdd 0 hakpuf_cell
+xc57 rbl9  wl3 clr vpuf vdd 0 hakpuf_cell
+xc58 rbl10 wl3 clr vpuf vdd 0 hakpuf_cell
+xc59 rbl11 wl3 clr vpuf vdd 0 hakpuf_cell
+xc60 rbl12 wl3 clr vpuf vdd 0 hakpuf_cell
+xc61 rbl13 wl3 clr vpuf vdd 0 hakpuf_cell
+xc62 rbl14 wl3 clr vpuf vdd 0 hakpuf_cell
+xc63 rbl15 wl3 clr vpuf vdd 0 hakpuf_cell
 
 VT0  xc0.q  t0  0
 VT1  xc1.q  t1  0
@@ -296,49 +296,49 @@ RT63 t63 xc63.qb 1
 * ---------------------------------------------------------------------------
 
 .subckt cell_row rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11
-+ rbl12 rbl13 rbl14 rbl15 wl dis vpuf vnw vss
-x0  rbl0  wl dis vpuf vnw vss hakpuf_cell
-x1  rbl1  wl dis vpuf vnw vss hakpuf_cell
-x2  rbl2  wl dis vpuf vnw vss hakpuf_cell
-x3  rbl3  wl dis vpuf vnw vss hakpuf_cell
-x4  rbl4  wl dis vpuf vnw vss hakpuf_cell
-x5  rbl5  wl dis vpuf vnw vss hakpuf_cell
-x6  rbl6  wl dis vpuf vnw vss hakpuf_cell
-x7  rbl7  wl dis vpuf vnw vss hakpuf_cell
-x8  rbl8  wl dis vpuf vnw vss hakpuf_cell
-x9  rbl9  wl dis vpuf vnw vss hakpuf_cell
-x10 rbl10 wl dis vpuf vnw vss hakpuf_cell
-x11 rbl11 wl dis vpuf vnw vss hakpuf_cell
-x12 rbl12 wl dis vpuf vnw vss hakpuf_cell
-x13 rbl13 wl dis vpuf vnw vss hakpuf_cell
-x14 rbl14 wl dis vpuf vnw vss hakpuf_cell
-x15 rbl15 wl dis vpuf vnw vss hakpuf_cell
++ rbl12 rbl13 rbl14 rbl15 wl clr vpuf vnw vss
+x0  rbl0  wl clr vpuf vnw vss hakpuf_cell
+x1  rbl1  wl clr vpuf vnw vss hakpuf_cell
+x2  rbl2  wl clr vpuf vnw vss hakpuf_cell
+x3  rbl3  wl clr vpuf vnw vss hakpuf_cell
+x4  rbl4  wl clr vpuf vnw vss hakpuf_cell
+x5  rbl5  wl clr vpuf vnw vss hakpuf_cell
+x6  rbl6  wl clr vpuf vnw vss hakpuf_cell
+x7  rbl7  wl clr vpuf vnw vss hakpuf_cell
+x8  rbl8  wl clr vpuf vnw vss hakpuf_cell
+x9  rbl9  wl clr vpuf vnw vss hakpuf_cell
+x10 rbl10 wl clr vpuf vnw vss hakpuf_cell
+x11 rbl11 wl clr vpuf vnw vss hakpuf_cell
+x12 rbl12 wl clr vpuf vnw vss hakpuf_cell
+x13 rbl13 wl clr vpuf vnw vss hakpuf_cell
+x14 rbl14 wl clr vpuf vnw vss hakpuf_cell
+x15 rbl15 wl clr vpuf vnw vss hakpuf_cell
 .ends cell_row
 
 xrow4  rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ wl4 dis vpuf vdd 0 cell_row
++ wl4 clr vpuf vdd 0 cell_row
 xrow5  rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ wl5 dis vpuf vdd 0 cell_row
++ wl5 clr vpuf vdd 0 cell_row
 xrow6  rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ wl6 dis vpuf vdd 0 cell_row
++ wl6 clr vpuf vdd 0 cell_row
 xrow7  rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ wl7 dis vpuf vdd 0 cell_row
++ wl7 clr vpuf vdd 0 cell_row
 xrow8  rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ wl8 dis vpuf vdd 0 cell_row
++ wl8 clr vpuf vdd 0 cell_row
 xrow9  rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ wl9 dis vpuf vdd 0 cell_row
++ wl9 clr vpuf vdd 0 cell_row
 xrow10 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ wl10 dis vpuf vdd 0 cell_row
++ wl10 clr vpuf vdd 0 cell_row
 xrow11 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ wl11 dis vpuf vdd 0 cell_row
++ wl11 clr vpuf vdd 0 cell_row
 xrow12 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ wl12 dis vpuf vdd 0 cell_row
++ wl12 clr vpuf vdd 0 cell_row
 xrow13 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ wl13 dis vpuf vdd 0 cell_row
++ wl13 clr vpuf vdd 0 cell_row
 xrow14 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ wl14 dis vpuf vdd 0 cell_row
++ wl14 clr vpuf vdd 0 cell_row
 xrow15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+ wl15 dis vpuf vdd 0 cell_row
++ wl15 clr vpuf vdd 0 cell_row
 
 * Gear integration: the conductance is a 9 to 24 pA change of the tie
 * current for 1 mV, and trapezoidal ringing of the node currents swung it by
@@ -367,7 +367,7 @@ set wake_stop = $&wake_stop
 foreach k $cells
   alter rt{$k} = 1e12
 end
-save vdd vpuf dis wake
+save vdd vpuf clr wake
 foreach k $cells
   save v(xc{$k}.q) v(xc{$k}.qb)
 end
@@ -376,7 +376,7 @@ tran 1n 2u 0 1n
 foreach k $cells
   let d{$k} = v(xc{$k}.q) - v(xc{$k}.qb)
 end
-wrdata free.txt v(vpuf) v(dis) v(wake) $imbalance
+wrdata free.txt v(vpuf) v(clr) v(wake) $imbalance
 let supply = v(vdd)[0]
 echo vdd = $&supply > supply.txt
 

@@ -1,20 +1,21 @@
 hakpuf_core discharge from a powered core
 * ---------------------------------------------------------------------------
-* core_discharge.sp    rail and storage nodes 500 ns after DIS rises
+* core_discharge.sp    rail and storage nodes 500 ns after DIS and CLR rise
 * ---------------------------------------------------------------------------
 
 * Powered core: rail at VDD, header on, cells in a checkerboard
-.ic v(vpuf)={vdd} v(hg)=0 v(dis)=0
+.ic v(vpuf)={vdd} v(hg)=0 v(dis)=0 v(clr)=0
 .include benches/checkerboard_core.ic
 
 * Supply
 VDD vdd 0 {vdd}
 
-* Header off at 10 ns, then DIS up at 15 ns, both through 500 ohm with 1 ns edges
+* Header off at 10 ns, then DIS and CLR up at 15 ns, each through 500 ohm with 1 ns edges
 VHG  hgs  0 pwl 0 0 10n 0 11n {vdd}
 RHG  hgs  hg  500
 VDIS diss 0 pwl 0 0 15n 0 16n {vdd}
 RDIS diss dis 500
+RCLR diss clr 500
 
 * Word lines held low, bitlines held at VDD as by the precharge devices
 RWL0  wl0  0   500
@@ -50,7 +51,7 @@ RRBL13 rbl13 vdd 2k
 RRBL14 rbl14 vdd 2k
 RRBL15 rbl15 vdd 2k
 
-xcore vdd 0 vpuf hg dis
+xcore vdd 0 vpuf hg dis clr
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
 + wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7
@@ -60,7 +61,7 @@ xcore vdd 0 vpuf hg dis
 .option klu
 
 .control
-save vdd vpuf dis
+save vdd vpuf dis clr
 
 * Cell nets as the extracted core names them. The tool maps the schematic
 * names of the .ic lines (xr0c0.q) but not names built in a loop.
@@ -72,9 +73,11 @@ end
 tran 1n 516n
 let last = length(time) - 1
 
-* DIS reached VDD
+* DIS and CLR reached VDD
 let dis_pct = 100 * v(dis)[last] / v(vdd)[last]
 echo dis_pct = $&dis_pct
+let clr_pct = 100 * v(clr)[last] / v(vdd)[last]
+echo clr_pct = $&clr_pct
 
 * Largest residual of the rail and the storage nodes
 let worst = abs(v(vpuf)[last])

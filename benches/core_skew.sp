@@ -11,11 +11,11 @@ VPWR  pwrs 0 pwl 0 0 100n 0 100.2n {vdd}
 RPWR  pwrs pwr 500
 
 * Ramp driver, loaded by WAKE's sequencer input
-xramp vdd 0 pwr hg vpuf dis wake hakpuf_ramp
+xramp vdd 0 pwr hg vpuf dis clr wake hakpuf_ramp
 CWAKE wake 0 5f
 
 * Word lines held low, bitlines held at VDD as by the precharge devices
-xcore vdd 0 vpuf hg dis
+xcore vdd 0 vpuf hg dis clr
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7
 + rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
@@ -48,7 +48,7 @@ RT    t xcore.xr5c5.qb 1
 .option klu method=gear
 
 .control
-save vpuf dis i(vt) v(xcore.xr3c5.q) v(xcore.xr3c5.qb) v(xcore.xr5c5.q) v(t)
+save vpuf clr i(vt) v(xcore.xr3c5.q) v(xcore.xr3c5.qb) v(xcore.xr5c5.q) v(t)
 let supply = @vdd[dc]
 
 * Tied ramp
@@ -99,10 +99,10 @@ let squared = moved * moved / 1n
 let cdiff = -mean(pushed) / mean(squared)
 let node_cap_ff = 1e15 * cdiff
 
-* Release residue as DIS falls through 5 % of VDD
+* Release residue as CLR falls through 5 % of VDD
 let level = 0.05 * supply
 let split = {$first}.v(xcore.xr3c5.q) - {$first}.v(xcore.xr3c5.qb)
-meas tran trel when v(dis)=$&level fall=1 > /dev/null
+meas tran trel when v(clr)=$&level fall=1 > /dev/null
 meas tran residue find split at=$&trel > /dev/null
 
 * Offset weighted over the regeneration. With Q - QB = v and a regeneration

@@ -3,9 +3,9 @@ hakpuf turn-off and second power-up from a powered checkerboard
 * discharge.sp    turn-off, least off time, ramp to WAKE and ramp loop
 * ---------------------------------------------------------------------------
 
-* Powered state: header fully on, HON latched, DIS low, WAKE high.
+* Powered state: header fully on, HON latched, DIS and CLR low, WAKE high.
 .include benches/checkerboard.ic
-.ic v(vpuf)={vdd} v(hg)=0 v(dis)=0
+.ic v(vpuf)={vdd} v(hg)=0 v(dis)=0 v(clr)=0
 .ic v(xramp.hon)={vdd} v(xramp.honb)=0 v(xramp.rep)={vdd}
 
 * Schedule
@@ -38,9 +38,9 @@ RA3  a3   0   500
 * The blocks are connected as in cells/hakpuf.spice, except that the core's
 * HG input goes through the loop probe.
 
-xramp vdd 0 pwr hg vpuf dis wake hakpuf_ramp
+xramp vdd 0 pwr hg vpuf dis clr wake hakpuf_ramp
 
-xcore vdd 0 vpuf hgh dis
+xcore vdd 0 vpuf hgh dis clr
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 + hakpuf_core

@@ -77,9 +77,9 @@ def probes():
     out += [""]
     out += [f"RT{index} t{index} {net(index, 'qb')} 1" for index in range(CELLS)]
     out += ["",
-            "* Copies of the gated rail and DIS under the names the tables carry",
+            "* Copies of the gated rail and the clamp gate under the names the tables carry",
             "EVPUF vpuf 0 xmacro.vpuf 0 1",
-            "EDIS  dis  0 xmacro.dis  0 1",
+            "ECLR  clr  0 xmacro.clr  0 1",
             "",
             "* Cells past 0.5 VDD, which ends the free power-up once every cell has resolved"]
     out += counter("BSET", "settled", "{settle}")
@@ -100,7 +100,7 @@ def free_powerup():
            "    alter rt{$k} = 1e12",
            "  end",
            "  delete all",
-           "  save vdd vpuf dis settled"]
+           "  save vdd vpuf clr settled"]
     out += [f"  save v({net(index, 'q')}) v({net(index, 'qb')})" for index in range(CELLS)]
     out += [f"  stop when v(settled) > {last}",
             "  tran 1n 5u",
@@ -110,7 +110,7 @@ def free_powerup():
             "    quit",
             "  end"]
     out += [f"  let d{index} = v({net(index, 'q')}) - v({net(index, 'qb')})" for index in range(CELLS)]
-    out += ["  wrdata free_{$celsius}.txt v(vpuf) v(dis) $imbalance",
+    out += ["  wrdata free_{$celsius}.txt v(vpuf) v(clr) $imbalance",
             "  let supply = v(vdd)[0]",
             "  echo vdd = $&supply > supply.txt",
             "",

@@ -10,18 +10,24 @@ VPWR  pwrs 0 pwl 0 0 20n 0 20.2n {vdd}
 RPWR  pwrs pwr 500
 
 * Ramp driver, header and rail discharge as in hakpuf_core
-xramp vdd 0 pwr hg vpuf dis wake hakpuf_ramp
+xramp vdd 0 pwr hg vpuf dis clr wake hakpuf_ramp
 XMPH  vpuf hg  vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMND  vpuf dis 0   0   sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 * Wiring of the drawn core: hakpuf.model sets these from the extracted
 * hakpuf_core in the netlist that signoff gives; a run without them fails.
-* Each net's capacitance to the other nets is lumped to ground.
+* Each net's capacitance to the nets not named here is lumped to ground.
+.param wire_clr = unset
 .param wire_dis = unset
 .param wire_vpuf = unset
+.param wire_clr_dis = unset
+.param wire_clr_vpuf = unset
 .param wire_dis_vpuf = unset
-CWVPUF vpuf 0 {wire_vpuf}
+CWCLR  clr  0 {wire_clr}
 CWDIS  dis  0 {wire_dis}
-CWDV   dis  vpuf {wire_dis_vpuf}   $ DIS to VPUF, which NEUT in hakpuf_ramp cancels
+CWVPUF vpuf 0 {wire_vpuf}
+CWCD   clr  dis  {wire_clr_dis}
+CWCV   clr  vpuf {wire_clr_vpuf}   $ CLR to VPUF, which NEUT in hakpuf_ramp cancels
+CWDV   dis  vpuf {wire_dis_vpuf}
 CWAKE  wake 0 5f
 
 * Word lines held low by idle drivers, bitlines by idle precharge devices
@@ -73,70 +79,70 @@ CWRBL15 rbl15 0 8.6f
 * Each tie is a zero-volt probe in series with RT, 1 ohm when tied. The control
 * block raises every RT to 1 Tohm for the free power-up, so the same instances
 * keep their mismatch draw in all three runs.
-xc0  rbl0  wl0 dis vpuf vdd 0 hakpuf_cell
-xc1  rbl1  wl0 dis vpuf vdd 0 hakpuf_cell
-xc2  rbl2  wl0 dis vpuf vdd 0 hakpuf_cell
-xc3  rbl3  wl0 dis vpuf vdd 0 hakpuf_cell
-xc4  rbl4  wl0 dis vpuf vdd 0 hakpuf_cell
-xc5  rbl5  wl0 dis vpuf vdd 0 hakpuf_cell
-xc6  rbl6  wl0 dis vpuf vdd 0 hakpuf_cell
-xc7  rbl7  wl0 dis vpuf vdd 0 hakpuf_cell
-xc8  rbl8  wl0 dis vpuf vdd 0 hakpuf_cell
-xc9  rbl9  wl0 dis vpuf vdd 0 hakpuf_cell
-xc10 rbl10 wl0 dis vpuf vdd 0 hakpuf_cell
-xc11 rbl11 wl0 dis vpuf vdd 0 hakpuf_cell
-xc12 rbl12 wl0 dis vpuf vdd 0 hakpuf_cell
-xc13 rbl13 wl0 dis vpuf vdd 0 hakpuf_cell
-xc14 rbl14 wl0 dis vpuf vdd 0 hakpuf_cell
-xc15 rbl15 wl0 dis vpuf vdd 0 hakpuf_cell
-xc16 rbl0  wl1 dis vpuf vdd 0 hakpuf_cell
-xc17 rbl1  wl1 dis vpuf vdd 0 hakpuf_cell
-xc18 rbl2  wl1 dis vpuf vdd 0 hakpuf_cell
-xc19 rbl3  wl1 dis vpuf vdd 0 hakpuf_cell
-xc20 rbl4  wl1 dis vpuf vdd 0 hakpuf_cell
-xc21 rbl5  wl1 dis vpuf vdd 0 hakpuf_cell
-xc22 rbl6  wl1 dis vpuf vdd 0 hakpuf_cell
-xc23 rbl7  wl1 dis vpuf vdd 0 hakpuf_cell
-xc24 rbl8  wl1 dis vpuf vdd 0 hakpuf_cell
-xc25 rbl9  wl1 dis vpuf vdd 0 hakpuf_cell
-xc26 rbl10 wl1 dis vpuf vdd 0 hakpuf_cell
-xc27 rbl11 wl1 dis vpuf vdd 0 hakpuf_cell
-xc28 rbl12 wl1 dis vpuf vdd 0 hakpuf_cell
-xc29 rbl13 wl1 dis vpuf vdd 0 hakpuf_cell
-xc30 rbl14 wl1 dis vpuf vdd 0 hakpuf_cell
-xc31 rbl15 wl1 dis vpuf vdd 0 hakpuf_cell
-xc32 rbl0  wl2 dis vpuf vdd 0 hakpuf_cell
-xc33 rbl1  wl2 dis vpuf vdd 0 hakpuf_cell
-xc34 rbl2  wl2 dis vpuf vdd 0 hakpuf_cell
-xc35 rbl3  wl2 dis vpuf vdd 0 hakpuf_cell
-xc36 rbl4  wl2 dis vpuf vdd 0 hakpuf_cell
-xc37 rbl5  wl2 dis vpuf vdd 0 hakpuf_cell
-xc38 rbl6  wl2 dis vpuf vdd 0 hakpuf_cell
-xc39 rbl7  wl2 dis vpuf vdd 0 hakpuf_cell
-xc40 rbl8  wl2 dis vpuf vdd 0 hakpuf_cell
-xc41 rbl9  wl2 dis vpuf vdd 0 hakpuf_cell
-xc42 rbl10 wl2 dis vpuf vdd 0 hakpuf_cell
-xc43 rbl11 wl2 dis vpuf vdd 0 hakpuf_cell
-xc44 rbl12 wl2 dis vpuf vdd 0 hakpuf_cell
-xc45 rbl13 wl2 dis vpuf vdd 0 hakpuf_cell
-xc46 rbl14 wl2 dis vpuf vdd 0 hakpuf_cell
-xc47 rbl15 wl2 dis vpuf vdd 0 hakpuf_cell
-xc48 rbl0  wl3 dis vpuf vdd 0 hakpuf_cell
-xc49 rbl1  wl3 dis vpuf vdd 0 hakpuf_cell
-xc50 rbl2  wl3 dis vpuf vdd 0 hakpuf_cell
-xc51 rbl3  wl3 dis vpuf vdd 0 hakpuf_cell
-xc52 rbl4  wl3 dis vpuf vdd 0 hakpuf_cell
-xc53 rbl5  wl3 dis vpuf vdd 0 hakpuf_cell
-xc54 rbl6  wl3 dis vpuf vdd 0 hakpuf_cell
-xc55 rbl7  wl3 dis vpuf vdd 0 hakpuf_cell
-xc56 rbl8  wl3 dis vpuf vdd 0 hakpuf_cell
-xc57 rbl9  wl3 dis vpuf vdd 0 hakpuf_cell
-xc58 rbl10 wl3 dis vpuf vdd 0 hakpuf_cell
-xc59 rbl11 wl3 dis vpuf vdd 0 hakpuf_cell
-xc60 rbl12 wl3 dis vpuf vdd 0 hakpuf_cell
-xc61 rbl13 wl3 dis vpuf vdd 0 hakpuf_cell
-xc62 rbl14 wl3 dis vpuf vdd 0 hakpuf_cell
-xc63 rbl15 wl3 dis vpuf vdd 0 hakpuf_cell
+xc0  rbl0  wl0 clr vpuf vdd 0 hakpuf_cell
+xc1  rbl1  wl0 clr vpuf vdd 0 hakpuf_cell
+xc2  rbl2  wl0 clr vpuf vdd 0 hakpuf_cell
+xc3  rbl3  wl0 clr vpuf vdd 0 hakpuf_cell
+xc4  rbl4  wl0 clr vpuf vdd 0 hakpuf_cell
+xc5  rbl5  wl0 clr vpuf vdd 0 hakpuf_cell
+xc6  rbl6  wl0 clr vpuf vdd 0 hakpuf_cell
+xc7  rbl7  wl0 clr vpuf vdd 0 hakpuf_cell
+xc8  rbl8  wl0 clr vpuf vdd 0 hakpuf_cell
+xc9  rbl9  wl0 clr vpuf vdd 0 hakpuf_cell
+xc10 rbl10 wl0 clr vpuf vdd 0 hakpuf_cell
+xc11 rbl11 wl0 clr vpuf vdd 0 hakpuf_cell
+xc12 rbl12 wl0 clr vpuf vdd 0 hakpuf_cell
+xc13 rbl13 wl0 clr vpuf vdd 0 hakpuf_cell
+xc14 rbl14 wl0 clr vpuf vdd 0 hakpuf_cell
+xc15 rbl15 wl0 clr vpuf vdd 0 hakpuf_cell
+xc16 rbl0  wl1 clr vpuf vdd 0 hakpuf_cell
+xc17 rbl1  wl1 clr vpuf vdd 0 hakpuf_cell
+xc18 rbl2  wl1 clr vpuf vdd 0 hakpuf_cell
+xc19 rbl3  wl1 clr vpuf vdd 0 hakpuf_cell
+xc20 rbl4  wl1 clr vpuf vdd 0 hakpuf_cell
+xc21 rbl5  wl1 clr vpuf vdd 0 hakpuf_cell
+xc22 rbl6  wl1 clr vpuf vdd 0 hakpuf_cell
+xc23 rbl7  wl1 clr vpuf vdd 0 hakpuf_cell
+xc24 rbl8  wl1 clr vpuf vdd 0 hakpuf_cell
+xc25 rbl9  wl1 clr vpuf vdd 0 hakpuf_cell
+xc26 rbl10 wl1 clr vpuf vdd 0 hakpuf_cell
+xc27 rbl11 wl1 clr vpuf vdd 0 hakpuf_cell
+xc28 rbl12 wl1 clr vpuf vdd 0 hakpuf_cell
+xc29 rbl13 wl1 clr vpuf vdd 0 hakpuf_cell
+xc30 rbl14 wl1 clr vpuf vdd 0 hakpuf_cell
+xc31 rbl15 wl1 clr vpuf vdd 0 hakpuf_cell
+xc32 rbl0  wl2 clr vpuf vdd 0 hakpuf_cell
+xc33 rbl1  wl2 clr vpuf vdd 0 hakpuf_cell
+xc34 rbl2  wl2 clr vpuf vdd 0 hakpuf_cell
+xc35 rbl3  wl2 clr vpuf vdd 0 hakpuf_cell
+xc36 rbl4  wl2 clr vpuf vdd 0 hakpuf_cell
+xc37 rbl5  wl2 clr vpuf vdd 0 hakpuf_cell
+xc38 rbl6  wl2 clr vpuf vdd 0 hakpuf_cell
+xc39 rbl7  wl2 clr vpuf vdd 0 hakpuf_cell
+xc40 rbl8  wl2 clr vpuf vdd 0 hakpuf_cell
+xc41 rbl9  wl2 clr vpuf vdd 0 hakpuf_cell
+xc42 rbl10 wl2 clr vpuf vdd 0 hakpuf_cell
+xc43 rbl11 wl2 clr vpuf vdd 0 hakpuf_cell
+xc44 rbl12 wl2 clr vpuf vdd 0 hakpuf_cell
+xc45 rbl13 wl2 clr vpuf vdd 0 hakpuf_cell
+xc46 rbl14 wl2 clr vpuf vdd 0 hakpuf_cell
+xc47 rbl15 wl2 clr vpuf vdd 0 hakpuf_cell
+xc48 rbl0  wl3 clr vpuf vdd 0 hakpuf_cell
+xc49 rbl1  wl3 clr vpuf vdd 0 hakpuf_cell
+xc50 rbl2  wl3 clr vpuf vdd 0 hakpuf_cell
+xc51 rbl3  wl3 clr vpuf vdd 0 hakpuf_cell
+xc52 rbl4  wl3 clr vpuf vdd 0 hakpuf_cell
+xc53 rbl5  wl3 clr vpuf vdd 0 hakpuf_cell
+xc54 rbl6  wl3 clr vpuf vdd 0 hakpuf_cell
+xc55 rbl7  wl3 clr vpuf vdd 0 hakpuf_cell
+xc56 rbl8  wl3 clr vpuf vdd 0 hakpuf_cell
+xc57 rbl9  wl3 clr vpuf vdd 0 hakpuf_cell
+xc58 rbl10 wl3 clr vpuf vdd 0 hakpuf_cell
+xc59 rbl11 wl3 clr vpuf vdd 0 hakpuf_cell
+xc60 rbl12 wl3 clr vpuf vdd 0 hakpuf_cell
+xc61 rbl13 wl3 clr vpuf vdd 0 hakpuf_cell
+xc62 rbl14 wl3 clr vpuf vdd 0 hakpuf_cell
+xc63 rbl15 wl3 clr vpuf vdd 0 hakpuf_cell
 
 VT0  xc0.q  t0  0
 VT1  xc1.q  t1  0
@@ -272,12 +278,12 @@ RT63 t63 xc63.qb 1
 * Rest of the array, rows 4 to 15
 * ---------------------------------------------------------------------------
 
-* The 768 clamp gates of rows 4 to 15 on DIS, as one device with a finger
-* for each, so that DIS falls through the clamps' threshold as in the whole
+* The 768 clamp gates of rows 4 to 15 on CLR, as one device with a finger
+* for each, so that CLR falls through the clamps' threshold as in the whole
 * array. Their keeper sources and storage nodes load VPUF as a capacitor,
 * sized so that the VPUF step and the deciding rail follow those of the whole
 * array in cell_ramp at tt.
-XMLD  0    dis  0 0 sky130_fd_pr__nfet_01v8 W=322.56 L=0.15 nf=768
+XMLD  0    clr  0 0 sky130_fd_pr__nfet_01v8 W=322.56 L=0.15 nf=768
 CLVPUF vpuf 0 400f
 
 * Count of cells past 100 mV of |Q - QB|, a monitor on its own node that
@@ -344,7 +350,7 @@ foreach celsius 25 -40 85
     alter rt{$k} = 1e12
   end
   delete all
-  save vdd vpuf dis decided
+  save vdd vpuf clr decided
   foreach k $cells
     save v(xc{$k}.q) v(xc{$k}.qb)
   end
@@ -364,7 +370,7 @@ foreach celsius 25 -40 85
   foreach k $cells
     let d{$k} = v(xc{$k}.q) - v(xc{$k}.qb)
   end
-  wrdata free_{$celsius}.txt v(vpuf) v(dis) $imbalance
+  wrdata free_{$celsius}.txt v(vpuf) v(clr) $imbalance
   let top = v(vpuf)[length(v(vpuf)) - 1]
   set top = $&top
   let supply = v(vdd)[0]

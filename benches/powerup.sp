@@ -65,7 +65,7 @@ foreach supply 1.62 1.80 1.98
       save v(xmacro.xcore.xr{$row}c{$column}_q) v(xmacro.xcore.xr{$row}c{$column}_qb)
     end
   end
-  save vdd wake resolved
+  save vdd wake resolved xmacro.clr xmacro.vpuf
 
 * Run until every cell has resolved (|Q - QB| past half the supply), or else
 * to WAKE and 10 cycles on, where the sequencer reads. The counter is taken
@@ -136,6 +136,24 @@ foreach supply 1.62 1.80 1.98
   else
     echo no WAKE by 5 us at vdd = $supply
   end
+
+* Clamp release
+* VPUF and the largest |Q - QB| of any cell at the first point with CLR at or
+* below 5 % of the supply. The run ends before PWR falls, so CLR falls once
+* and the points before the release are a prefix of the run.
+  let holding = v(xmacro.clr) gt 0.05 * v(vdd)
+  let moment = mean(holding) * length(holding)
+  let vrelease = v(xmacro.vpuf)[moment]
+  let split = 0
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let cell = abs(v(xmacro.xcore.xr{$row}c{$column}_q)[moment] - v(xmacro.xcore.xr{$row}c{$column}_qb)[moment])
+      if cell gt split
+        let split = cell
+      end
+    end
+  end
+  echo release $&vrelease $&split > release_{$supply}.txt
 end
 .endc
 

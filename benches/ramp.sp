@@ -38,10 +38,10 @@ AOUT     [offd againd]   [off again]  bridge
 * Ramp driver and array
 * ---------------------------------------------------------------------------
 
-xramp    vddr 0 pwr hg vpuf dis wake hakpuf_ramp
+xramp    vddr 0 pwr hg vpuf dis clr wake hakpuf_ramp
 
 * Word lines low, bitlines held high as by an idle precharge PMOS
-xcore    vdd 0 vpuf hg dis
+xcore    vdd 0 vpuf hg dis clr
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 + hakpuf_core

@@ -72,7 +72,7 @@ CD15     dout15  vss     10f
 * Array columns
 * ---------------------------------------------------------------------------
 
-* Columns 0 and 1 hold real cells on a steady rail, with DIS low. The other
+* Columns 0 and 1 hold real cells on a steady rail, with CLR low. The other
 * columns hold each cell's read port and its dummy, with the MR1 and MD1 gates
 * tied to the pattern and its complement, so that every word line and
 * bitline carries its full load.

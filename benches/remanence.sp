@@ -8,8 +8,8 @@ hakpuf cell remanence kick after a read
 VDD   vdd   0 {vdd}
 VRAMP vpufs 0 PWL(0 0 100n 0 1.1u {vdd} 1.3u {vdd} 1.35u 0 1.8u 0 2.8u {vdd} 3.1u {vdd} 3.15u 0 3.6u 0 4.6u {vdd} 4.8u {vdd})
 RPUF  vpufs vpuf 100
-VDIS  diss  0 PWL(0 {vdd} 95n {vdd} 100n 0 1.3u 0 1.305u {vdd} 1.795u {vdd} 1.8u 0 3.1u 0 3.105u {vdd} 3.595u {vdd} 3.6u 0)
-RDIS  diss  dis 1k
+VCLR  clrs  0 PWL(0 {vdd} 95n {vdd} 100n 0 1.3u 0 1.305u {vdd} 1.795u {vdd} 1.8u 0 3.1u 0 3.105u {vdd} 3.595u {vdd} 3.6u 0)
+RCLR  clrs  clr 1k
 VWL   wls   0 PWL(0 0 2.95u 0 2.955u {vdd} 3.05u {vdd} 3.055u 0)
 RWL   wls   wl 1k
 
@@ -23,7 +23,7 @@ CWRBL rbl   0 8.6f
 * at 1.8 us, which gives the conductance per mV. Its current over that conductance is the
 * input-referred imbalance, and the third power-up minus the first is the kick of the read.
 * The probe swings to -VDD for the read so that Q = 0 and RN charges from RBL.
-xcell rbl wl dis vpuf vdd 0 hakpuf_cell
+xcell rbl wl clr vpuf vdd 0 hakpuf_cell
 VX    vx    0 PWL(0 0 1.8u 0 1.81u 1m 2.85u 1m 2.9u {-vdd} 3.1u {-vdd} 3.15u 0)
 EP    ep    xcell.qb vx 0 1
 VP    xcell.q ep 0

@@ -54,11 +54,10 @@ def net(row, column, node):
     return f"xcore.xr{row}c{column}_{node}"
 
 
-def core_line(lever, storage_gate):
+def core_line():
     rails = " ".join(["0"] * bits.ROWS)
     bitlines = " ".join(f"rbl{column}" for column in range(bits.COLUMNS))
-    gates = f"dis {storage_gate}" if lever else "dis"
-    return [f"xcore vdd 0 vpuf hg {gates} {rails} {bitlines} hakpuf_core",
+    return [f"xcore vdd 0 vpuf hg dis clr {rails} {bitlines} hakpuf_core",
             *[f"RP{column} rbl{column} vdd 2k" for column in range(bits.COLUMNS)]]
 
 
@@ -76,7 +75,7 @@ def banner(name, about):
 # Capacitance deck
 # ---------------------------------------------------------------------------
 
-def capacitance_deck(lever):
+def capacitance_deck():
     """Core with the rail at ground and the clamps off, 50 aC into every node."""
     gain = PROBE_CHARGE / PULSE
     lines = ["hakpuf core storage node capacitance",
@@ -87,8 +86,9 @@ def capacitance_deck(lever):
              "VRAIL vpuf 0 0",
              "VHG   hg   vdd 0",
              "VDIS  dis  0 pwl 0 {vdd} 0.5n {vdd} 1n 0",
+             "RCLR  dis  clr 1",
              "BTEMP kelvin 0 V = temper + 273.15",
-             *core_line(lever, "dis"),
+             *core_line(),
              "",
              "* Charge into every Q at 2 ns and every QB at 12 ns, each over 1.1 ns",
              ".param qstart = 2n qbstart = 12n",
@@ -146,26 +146,21 @@ def read_capacitances(path):
 # Power-up deck
 # ---------------------------------------------------------------------------
 
-def powerup_deck(name, lever, plan):
+def powerup_deck(name, plan):
     """Ramp and core, one kick source per storage node, power-ups of a plan {index: gains}.
 
     A gains list of None is a noise-free power-up with the kick source in place.
     """
-    gate = "disc" if lever else "dis"
+    gate = "clr"
     lines = ["hakpuf array power-ups with seeded clamp reset noise",
              *banner(name, "power-ups of the core with seeded reset charges"),
              "",
              "VDD   vdd  0 {vdd}",
              "VPWR  pwrs 0 pwl 0 0 100n 0 100.2n {vdd}",
              "RPWR  pwrs pwr 500",
-             "xramp vdd 0 pwr hg vpuf dis wake hakpuf_ramp",
+             "xramp vdd 0 pwr hg vpuf dis clr wake hakpuf_ramp",
              "CWAKE wake 0 5f"]
-    if lever:
-        lines += ["",
-                  "* Storage and read-node clamps let go with the rail still held by MND",
-                  "VDISC discs 0 pwl 0 {vdd} 90n {vdd} 95n 0",
-                  "RDISC discs disc 1k"]
-    lines += [*core_line(lever, "disc"),
+    lines += [*core_line(),
               "",
               "* Reset charges, placed as the storage clamps let go",
               ".param kick = 10u",
@@ -175,7 +170,7 @@ def powerup_deck(name, lever, plan):
     lines += [".option klu", "", ".control", *SEED_GATE]
 
     # Release time
-    lines += ["* Release time, DIS or DISC falling through 5 % of VDD",
+    lines += ["* Release time, CLR falling through 5 % of VDD",
               "save v(vdd)",
               "tran 0.1n 1n",
               "let half = 0.5 * v(vdd)[0]",
@@ -258,40 +253,6 @@ def plans(draws, decks):
 # ---------------------------------------------------------------------------
 # Netlists and configurations
 # ---------------------------------------------------------------------------
-
-def lever_core(text):
-    """Extracted core with every array clamp gate on its own port, DISC.
-
-    MND keeps DIS. The rest of the DIS net, the clamp gates and the strap's
-    coupling capacitors, moves to DISC, since that strap would carry DISC.
-    """
-    lines = text.splitlines()
-    moved = kept = 0
-    result = []
-    for line in lines:
-        words = line.split()
-        if words[:2] == [".subckt", "hakpuf_core"]:
-            if "DIS" not in words:
-                raise SystemExit("extracted core: no DIS port")
-            words.insert(words.index("DIS") + 1, "DISC")
-            result.append(" ".join(words))
-            continue
-        if not words or words[0].startswith(("*", ".")) or "DIS" not in words[1:]:
-            result.append(line)
-            continue
-        device = words[0][0].upper() == "X" and len(words) > 5
-        if device and words[2] == "DIS" and "VPUF" in (words[1], words[3]):
-            kept += 1
-            result.append(line)
-            continue
-        if device and words[2] == "DIS" and "nfet" in words[5]:
-            moved += 1
-        result.append(" ".join(["DISC" if word == "DIS" else word for word in words]))
-    if kept == 0 or moved != 4 * bits.CELLS:
-        raise SystemExit(f"extracted core: {moved} clamp gates moved and {kept} MND devices kept, "
-                         f"expected {4 * bits.CELLS} and at least one")
-    return "\n".join(result) + "\n"
-
 
 def configuration(out, name, decks, core=None):
     """Copy of the sign-off configuration with the decks as benches.
@@ -391,8 +352,6 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1, help="seed of the charge draws")
     parser.add_argument("--scale", type=float, default=1.0,
                         help="charge in units of sqrt(k T C); a small scale checks the time steps")
-    parser.add_argument("--lever", action="store_true",
-                        help="release the storage and read-node clamps before the rail leaves ground")
     parser.add_argument("--out", default="build/cell/reset_noise")
     arguments = parser.parse_args(argv)
     if arguments.draws < 2 or arguments.jobs < 1:
@@ -404,7 +363,7 @@ def main(argv=None):
     # Node capacitance on the extracted core
     # The netlist that signoff extracts here is kept and simulated by every
     # power-up deck, so that a layout rebuilt meanwhile cannot split the runs.
-    (out / "capacitance.sp").write_text(capacitance_deck(False))
+    (out / "capacitance.sp").write_text(capacitance_deck())
     config = configuration(out, "extracted.toml", ["capacitance"])
     folder, (run,) = simulate(config, ["capacitance"], arguments.corner, out, 1)
     kelvin, capacitances = read_capacitances(run / "capacitance.txt")
@@ -412,8 +371,7 @@ def main(argv=None):
     if not extracted.exists():
         raise SystemExit(f"{extracted} is missing; the core was not extracted")
     core = out / "hakpuf_core.spice"
-    text = extracted.read_text()
-    core.write_text(lever_core(text) if arguments.lever else text)
+    core.write_text(extracted.read_text())
 
     # Power-ups
     names = [f"powerup{deck}" for deck in range(arguments.jobs)]
@@ -422,7 +380,7 @@ def main(argv=None):
     schedule = plans(arguments.draws, arguments.jobs)
     for name, plan in zip(names, schedule):
         plan = {index: None if draw == "quiet" else gains[draw] for index, draw in plan.items()}
-        (out / f"{name}.sp").write_text(powerup_deck(f"{name}.sp", arguments.lever, plan))
+        (out / f"{name}.sp").write_text(powerup_deck(f"{name}.sp", plan))
     config = configuration(out, "frozen.toml", names, core)
     _, runs = simulate(config, names, arguments.corner, out, arguments.jobs)
 
@@ -441,7 +399,6 @@ def main(argv=None):
         "Estimate from seeded reset charges; transient devices are silent",
         f"corner {arguments.corner}, extracted core, mismatch seed 1, charge seed {arguments.seed}, "
         f"{arguments.draws} noisy power-ups"
-        + (", clamps released before the ramp" if arguments.lever else "")
         + (f", charges scaled by {arguments.scale:g}" if arguments.scale != 1.0 else ""),
         f"node_cap_ff_mean = {1e15 * sum(values) / len(values):.3f}",
         f"node_cap_ff_min = {1e15 * values[0]:.3f}",

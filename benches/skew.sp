@@ -8,8 +8,8 @@ hakpuf cell systematic skew with array loads
 VDD   vdd   0 {vdd}
 VRAMP vpufs 0 PWL(0 0 100n 0 1.1u {vdd} 1.3u {vdd} 1.35u 0 1.8u 0 2.8u {vdd} 3u {vdd})
 RPUF  vpufs vpuf 100
-VDIS  diss  0 PWL(0 {vdd} 95n {vdd} 100n 0 1.3u 0 1.305u {vdd} 1.795u {vdd} 1.8u 0)
-RDIS  diss  dis 1k
+VCLR  clrs  0 PWL(0 {vdd} 95n {vdd} 100n 0 1.3u 0 1.305u {vdd} 1.795u {vdd} 1.8u 0)
+RCLR  clrs  clr 1k
 RWL   wl    0 1k
 
 * Bitline precharged through the precharge device resistance
@@ -21,25 +21,25 @@ CWWL  wl    0 12.5f
 * Cell under test, probe and the rest of its column
 * The probe holds Q - QB at 0 in the first power-up and at 1 mV in the second. The first
 * probe current over the difference of the two is the skew in mV along the ramp.
-xcell rbl wl dis vpuf vdd 0 hakpuf_cell
+xcell rbl wl clr vpuf vdd 0 hakpuf_cell
 VX    vx    0 PWL(0 0 1.8u 0 1.81u 1m)
 EP    ep    xcell.qb vx 0 1
 VP    xcell.q ep 0
-x1  rbl wl dis vpuf vdd 0 hakpuf_cell
-x2  rbl wl dis vpuf vdd 0 hakpuf_cell
-x3  rbl wl dis vpuf vdd 0 hakpuf_cell
-x4  rbl wl dis vpuf vdd 0 hakpuf_cell
-x5  rbl wl dis vpuf vdd 0 hakpuf_cell
-x6  rbl wl dis vpuf vdd 0 hakpuf_cell
-x7  rbl wl dis vpuf vdd 0 hakpuf_cell
-x8  rbl wl dis vpuf vdd 0 hakpuf_cell
-x9  rbl wl dis vpuf vdd 0 hakpuf_cell
-x10 rbl wl dis vpuf vdd 0 hakpuf_cell
-x11 rbl wl dis vpuf vdd 0 hakpuf_cell
-x12 rbl wl dis vpuf vdd 0 hakpuf_cell
-x13 rbl wl dis vpuf vdd 0 hakpuf_cell
-x14 rbl wl dis vpuf vdd 0 hakpuf_cell
-x15 rbl wl dis vpuf vdd 0 hakpuf_cell
+x1  rbl wl clr vpuf vdd 0 hakpuf_cell
+x2  rbl wl clr vpuf vdd 0 hakpuf_cell
+x3  rbl wl clr vpuf vdd 0 hakpuf_cell
+x4  rbl wl clr vpuf vdd 0 hakpuf_cell
+x5  rbl wl clr vpuf vdd 0 hakpuf_cell
+x6  rbl wl clr vpuf vdd 0 hakpuf_cell
+x7  rbl wl clr vpuf vdd 0 hakpuf_cell
+x8  rbl wl clr vpuf vdd 0 hakpuf_cell
+x9  rbl wl clr vpuf vdd 0 hakpuf_cell
+x10 rbl wl clr vpuf vdd 0 hakpuf_cell
+x11 rbl wl clr vpuf vdd 0 hakpuf_cell
+x12 rbl wl clr vpuf vdd 0 hakpuf_cell
+x13 rbl wl clr vpuf vdd 0 hakpuf_cell
+x14 rbl wl clr vpuf vdd 0 hakpuf_cell
+x15 rbl wl clr vpuf vdd 0 hakpuf_cell
 
 .option klu
 

@@ -66,7 +66,7 @@ foreach celsius 25 -40 85
       save v(xmacro.xcore.xr{$row}c{$column}_q) v(xmacro.xcore.xr{$row}c{$column}_qb)
     end
   end
-  save vdd wake resolved xmacro.dis xmacro.vpuf
+  save vdd wake resolved xmacro.clr xmacro.vpuf
 
 * Run until every cell has resolved (|Q - QB| past half the supply), or else
 * to WAKE and 10 cycles on, where the sequencer reads. The counter is taken
@@ -139,15 +139,16 @@ foreach celsius 25 -40 85
   end
 
 * Clamp release
-* Each cell's largest |Q - QB| and VPUF's highest value while the clamp gate
-* is still above 5 % of the supply. The run ends before PWR falls, so the gate
-* falls once and its mask covers the time up to the release.
-  let holding = v(xmacro.dis) gt 0.05 * v(vdd)
-  let vrelease = vecmax(v(xmacro.vpuf) * holding)
+* VPUF and the largest |Q - QB| of any cell at the first point with CLR at or
+* below 5 % of the supply. The run ends before PWR falls, so CLR falls once
+* and the points before the release are a prefix of the run.
+  let holding = v(xmacro.clr) gt 0.05 * v(vdd)
+  let moment = mean(holding) * length(holding)
+  let vrelease = v(xmacro.vpuf)[moment]
   let split = 0
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      let cell = vecmax(abs(v(xmacro.xcore.xr{$row}c{$column}_q) - v(xmacro.xcore.xr{$row}c{$column}_qb)) * holding)
+      let cell = abs(v(xmacro.xcore.xr{$row}c{$column}_q)[moment] - v(xmacro.xcore.xr{$row}c{$column}_qb)[moment])
       if cell gt split
         let split = cell
       end

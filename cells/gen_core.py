@@ -45,7 +45,7 @@ def rule():
 
 
 def ports():
-    words = ["VDD", "VSS", "VPUF", "HG", "DIS"]
+    words = ["VDD", "VSS", "VPUF", "HG", "DIS", "CLR"]
     words += [f"WL{row}" for row in range(ROWS)]
     words += [f"RBL{col}" for col in range(COLUMNS)]
     return words
@@ -85,7 +85,7 @@ def netlist():
     for row in range(ROWS):
         for col in range(COLUMNS):
             out.append(
-                f"Xr{row}c{col} RBL{col} WL{row} DIS VPUF VDD VSS hakpuf_cell"
+                f"Xr{row}c{col} RBL{col} WL{row} CLR VPUF VDD VSS hakpuf_cell"
             )
     out += [
         "",

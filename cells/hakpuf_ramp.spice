@@ -2,7 +2,7 @@
 * hakpuf_ramp.spice    header gate ramp driver, HON and WAKE
 * ---------------------------------------------------------------------------
 
-.subckt hakpuf_ramp VDD VSS PWR HG VPUF DIS WAKE
+.subckt hakpuf_ramp VDD VSS PWR HG VPUF DIS CLR WAKE
 
 * ---------------------------------------------------------------------------
 * PWR buffers
@@ -43,15 +43,16 @@ XMNN2    PDN     HON     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 
 XMPD     HG      PDN     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 20 ns to the threshold
 
-* Pull-up gate, low while PWR is low and DIS is high. DIS must lead HG at
+* Pull-up gate, low while PWR is low and CLR is high. CLR must lead HG at
 * turn-off: the header's on-resistance cannot hold VPUF against CM within a
-* nanosecond, so MND has to be on before HG moves. The weak NMOS stack puts
-* the NAND's trip near 0.7 VDD; two inverters after it give the pull-up's
-* wide gate a full, sharp edge.
+* nanosecond, so MND and the clamps, which pull the rail down through the
+* keepers of every high node, have to be on before HG moves. The weak NMOS
+* stack puts the NAND's trip near 0.7 VDD; two inverters after it give the
+* pull-up's wide gate a full, sharp edge.
 XMGP1    PUGN    PWRB    VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMGP2    PUGN    DIS     VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMGP2    PUGN    CLR     VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMGN1    PUGN    PWRB    GATM    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ skewed high
-XMGN2    GATM    DIS     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGN2    GATM    CLR     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMGP3    PUGB    PUGN    VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ light load on the NAND
 XMGN3    PUGB    PUGN    VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMGP4    PUG     PUGB    VDD     VDD  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -88,9 +89,31 @@ XMLN3    LATN    HON     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XMHP     HON     HONB    VDD     VDD  sky130_fd_pr__pfet_01v8 W=2    L=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ drives the DIS inverter
 XMHN     HON     HONB    VSS     VSS  sky130_fd_pr__nfet_01v8 W=1    L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* DIS driver
-XMSP     DIS     HON     VDD     VDD  sky130_fd_pr__pfet_01v8 W=8    L=0.15 nf=2 ad=2.32   as=2.32   pd=16.58 ps=16.58 $ 1.1 pF of clamp gates in about 1 ns
+* DIS driver. XCD stands in for the clamp gates that DIS no longer drives,
+* so that DIS keeps its slow fall and stays stiff against MND's drain.
+XMSP     DIS     HON     VDD     VDD  sky130_fd_pr__pfet_01v8 W=8    L=0.15 nf=2 ad=2.32   as=2.32   pd=16.58 ps=16.58 $ 1.4 pF in about 1 ns
 XMSN     DIS     HON     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=2    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ slow fall, MND lets go as the header takes over
+XCD      DIS     VSS                  sky130_fd_pr__cap_mim_m3_1 w=26 l=26                                             $ 1.4 pF, sets the fall
+
+* ---------------------------------------------------------------------------
+* Clamp driver
+* ---------------------------------------------------------------------------
+
+* CLR = DIS and not PWR. The storage and read-node clamps let go as PWR rises,
+* while MND still holds VPUF at ground, so no cell can start to decide against
+* a clamp that is still letting go. CLR falls over about 20 ns, so that the
+* clamps let go quasi-statically and a 1 ns time step resolves the edge. At
+* turn-off CLR follows DIS up.
+XMCP1    CLRN    PWRB    VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMCP2    CLRN    DIS     VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMCN1    CLRN    PWRB    CLRM    VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMCN2    CLRM    DIS     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMCP3    CLRP    CLRN    VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ light load on the NAND
+XMCN3    CLRP    CLRN    VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCP4    CLRB    CLRP    VDD     VDD  sky130_fd_pr__pfet_01v8 W=2    L=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58   $ taper to the clamp driver
+XMCN4    CLRB    CLRP    VSS     VSS  sky130_fd_pr__nfet_01v8 W=2    L=0.15 nf=2 ad=0.29   as=0.58   pd=2.58 ps=5.16
+XMCP5    CLR     CLRB    VDD     VDD  sky130_fd_pr__pfet_01v8 W=16   L=0.15 nf=4 ad=3.48   as=5.8    pd=24.87 ps=41.45 $ 1.1 pF of clamp gates in about 0.5 ns
+XMCN5    CLR     CLRB    VSS     VSS  sky130_fd_pr__nfet_01v8 W=1    L=1    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58   $ 1.1 pF down over about 20 ns
 
 * ---------------------------------------------------------------------------
 * WAKE replica
@@ -106,17 +129,18 @@ XMWN1    WAKEB   REP     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XMWP2    WAKE    WAKEB   VDD     VDD  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ output to the sequencer
 XMWN2    WAKE    WAKEB   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Neutralisation of the DIS coupling. The drawn core couples 72 fF from DIS
-* into VPUF, which lifted VPUF up to 60 mV above VDD at turn-off (fs). NEUT
-* falls with HON, just before DIS rises, and draws the same charge back
-* through an equal capacitor; at turn-on it rises while MND still holds VPUF.
-XMTP     NEUT    HONB    VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 72 fF in about 0.3 ns
-XMTN     NEUT    HONB    VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCN      NEUT    VPUF                 sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                               $ 72 fF, the extracted DIS to VPUF coupling
+* Neutralisation of the CLR coupling. The drawn core couples 72 fF from its
+* clamp line into VPUF, which lifted VPUF up to 60 mV above VDD at turn-off
+* (fs). NEUT falls a stage before CLR rises and draws the same charge back
+* through an equal capacitor; at turn-on it rises while MND holds VPUF.
+XMTP     NEUT    CLRP    VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 72 fF in about 0.3 ns
+XMTN     NEUT    CLRP    VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCN      NEUT    VPUF                 sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                               $ 72 fF, the extracted CLR to VPUF coupling
 
 * Estimated wire loads
 CWHG     HG      VSS  20f   $ wire load, HG across the header
 CWDIS    DIS     VSS  10f   $ wire load, DIS to the core edge
+CWCLR    CLR     VSS  10f   $ wire load, CLR to the core edge
 CWWAKE   WAKE    VSS  10f   $ wire load, WAKE to the macro edge
 
 .ends hakpuf_ramp

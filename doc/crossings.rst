@@ -336,6 +336,36 @@ ss_rc_low     0.02572 / 0.02824  pass
 ff_rc_high    0.03753 / 0.03956  pass
 ============  =================  ==========
 
+3.8 DIS and CLR drivers
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The dis_driver bench turns the ramp driver off into lumped core loads and
+takes the lower of DIS and CLR from 20 ns after PWR falls to the end of the
+least off time of 25 cycles (row dis_hold). The figures come from the ramp
+driver with the CLR clamp driver, run with ``signoff sim
+signoff/crossings/crossings.toml dis_driver -j 4`` (run folder
+``build/crossings/dis_driver``). The bench draws no mismatch.
+
+============  ===============  ===========  ======
+Crossing      dis_low_pct      vpuf_end_mv  Result
+              at least 90 %
+============  ===============  ===========  ======
+ss            100              -0.00005     pass
+ff_hot_low    100              0.00005      pass
+ff_cold_high  100              0.000001     pass
+ss_hot_low    100              -0.00001     pass
+sf_cold       100              0.00007      pass
+sf            100              0.00006      pass
+fs            100              0.00032      pass
+fs_hot        100              0.00021      pass
+ss_rc_low     100              -0.00008     pass
+ff_rc_high    100              0.00007      pass
+============  ===============  ===========  ======
+
+The ramp, cell_ramp and discharge figures above come from the ramp driver
+before the CLR clamp driver was added, and those benches were not run at
+the crossings with it.
+
 4 Misses and other findings
 ---------------------------
 

@@ -41,7 +41,8 @@ below.
 
     PWR --> hakpuf_ramp --HG--> +---------------- hakpuf_core ----------------+
             (Miller ramp,  DIS->| header MPH, rail discharge MND              |
-             HON, WAKE) <-VPUF--| 16 x 16 hakpuf_cell, ring of keeper dummies |
+             HON, clamp    CLR->| clamps of every cell                        |
+             driver, WAKE)<-VPUF| 16 x 16 hakpuf_cell, ring of keeper dummies |
                                 +---------------------------------------------+
     A[3:0] --> hakpuf_decoder --WL[15:0]-->       | RBL[15:0]
                  ^ WLEN                           v
@@ -54,13 +55,14 @@ The blocks are listed in the next table.
 block           contents
 =============== ============================================================
 hakpuf_cell     keeper pair at minimum size (W 0.42 um, L 0.15 um), clamps
-                on Q and QB gated by DIS, read port on Q with a matched
+                on Q and QB gated by CLR, read port on Q with a matched
                 dummy stack on QB, read-node clamps
 hakpuf_core     256 cells, header MPH (W 8 um, L 0.5 um), rail discharge MND,
                 ring of dummy keeper pairs
 hakpuf_ramp     0.5 pF MIM Miller capacitor, resistor-referenced ramp sink,
-                HG pull-down and pull-up, HON latch, DIS driver, WAKE
-                replica of the header, DIS coupling neutraliser
+                HG pull-down and pull-up, HON latch, DIS driver, CLR
+                clamp driver, WAKE replica of the header, CLR coupling
+                neutraliser
 hakpuf_decoder  two 2-to-4 predecoders, 16 NAND3 with WLEN, word-line
                 drivers
 hakpuf_readout  phase generator (PCHB, WLEN, LE), clocked only while REN
@@ -121,15 +123,17 @@ puf_dout[15:0]   input     macro DOUT
 4 Power sequence and read timing
 ================================
 
-A request raises PWR. The ramp driver pulls the header's gate HG to its
-threshold, releases DIS as the header starts to conduct, and then lets HG
-fall at the rate that the ramp sink sets through the Miller capacitor, so
-VPUF rises in about 1 us. WAKE rises when VPUF is within the header's
+A request raises PWR. CLR falls over about 20 ns at once and releases the
+clamps of every cell while MND still holds VPUF at ground, so every cell
+starts from its release before the rail moves. The ramp driver pulls the
+header's gate HG to its threshold, releases DIS as the header starts to
+conduct, and then lets HG fall at the rate that the ramp sink sets through
+the Miller capacitor, so VPUF rises in about 1 us. WAKE rises when VPUF is within the header's
 overdrive of VDD. The sequencer sees WAKE two cycles later, waits 8 cycles
 and reads the 16 words, one a cycle. A and REN are launched on a rising
 edge, and DOUT is sampled on the next. PWR falls after the last word, DIS
-rises at once, and the HG pull-up waits for DIS, so MND already holds VPUF
-when HG swings. PWR stays low for at least 25 cycles after every fall and
+and CLR rise at once, and the HG pull-up waits for CLR, so MND and the
+clamps already pull VPUF down when HG swings. PWR stays low for at least 25 cycles after every fall and
 after reset.
 
 .. image:: power_sequence.png
@@ -268,7 +272,7 @@ estimate (section 7).
 
 The noise that decides a bit has two parts, the thermal noise of the
 devices during regeneration and the reset noise that the clamps leave on Q
-and QB as DIS falls. Neither shows in a transient run. The regeneration
+and QB as CLR falls. Neither shows in a transient run. The regeneration
 noise comes from .noise at the held metastable point, integrated over the
 regeneration bandwidth that the ramp sets, and the reset noise is the
 square root of kT/C on each storage node. Both are estimates. At tt they
@@ -312,7 +316,9 @@ helper-data error correction of a later release.
 
 A seeded transient on the extracted array, with kT/C charges placed on
 every storage node at the clamp release, saw 0.8 % (tt) to 1.6 % (sf) of
-cells differ from the noise-free power-up (``doc/reset_noise.rst``).
+cells differ from the noise-free power-up with the clamps released by DIS
+(commit ed55b8e), and 1.7 % at tt and 1.2 % at sf with the clamps released
+on CLR (commit 68455f2, ``doc/reset_noise.rst``).
 
 8 Energy
 ========
@@ -345,8 +351,8 @@ The system bench, which runs the sequencer's RTL with the macro, measured
 The core is drawn by ``layout/hakpuf_core.tcl`` from the kit's device
 generators. The cell is drawn once and arrayed 16 by 16 with alternate
 columns mirrored, inside a ring of dummy keeper pairs. Header MPH and
-discharge MND sit beside the array with the VPUF and DIS straps. The core
-is 76.4 um by 104.6 um (7,993 um2). It is clean in Magic's DRC and the
+discharge MND sit beside the array with the CLR, DIS and VPUF straps. The core
+is 77.5 um by 104.6 um (8,108 um2). It is clean in Magic's DRC and the
 kit's KLayout deck, and matches its schematic in netgen.
 
 .. image:: hakpuf_core.png
@@ -388,7 +394,7 @@ patch                       slip                             caught by
 dis_pullup_source.patch     DIS pull-up source on VPUF       dis_hold
 keeper_width.patch          one keeper PMOS twice as wide    model_ones_fraction
 off_time_short.patch        off-time count one short         sequencer_bench
-dis_via.patch               via missing on a DIS strap       LVS
+clr_via.patch               via missing on a CLR line        LVS
 =========================== ================================ ==============
 
 10.3 Crossings

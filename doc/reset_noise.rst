@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. reset_noise.rst    clamp reset noise estimate and early clamp release
+.. reset_noise.rst    clamp reset noise estimate
 .. ---------------------------------------------------------------------------
 
 Clamp reset noise
@@ -9,18 +9,21 @@ Clamp reset noise
 ---------------
 
 Between reads the clamps MC1 and MC2 hold Q and QB of every cell at VSS,
-and MC3 and MC4 hold the two read-stack nodes. They let go as DIS falls,
-while VPUF steps up from ground, and each storage node keeps the thermal
-noise of its clamp's channel, a charge of sqrt(kTC) on a node of
-capacitance C. The offset then drags Q - QB for 50 to 90 ns before the cell
-regenerates, so a cell with a small offset can power up in either state.
+and MC3 and MC4 hold the two read-stack nodes. They let go as CLR falls,
+over about 20 ns after PWR rises, while MND still holds VPUF at ground,
+and each storage node keeps the thermal noise of its clamp's channel, a
+charge of sqrt(kTC) on a node of capacitance C. The offset then drags
+Q - QB until the cell regenerates on the ramp, so a cell with a small
+offset can power up in either state.
 Transient devices are silent in ngspice, so the power-up benches of the
 sign-off never show this noise. The figures below are an estimate made by
 placing seeded charges of that size on the extracted core in a transient.
 
-Every corner was run on the present layout and ramp driver (with the
-buffered HG pull-up and NEUT). Earlier runs, made while the balance pads
-were being sized, are compared in section 7.
+The tables of sections 4 and 5 come from commit ed55b8e, whose clamps
+still let go as DIS fell with VPUF stepping up from ground. The cell's
+balance pads and the HG follower came after it and were not run with the
+estimate. Section 6 gives the runs made with the clamps on CLR. The
+estimate was not run again on the present ramp driver.
 
 2 Method
 --------
@@ -32,7 +35,7 @@ seed 1. ``signoff sim`` draws two mismatch samples at least, so each deck
 stops at once for sample 2 and writes ``skipped.txt`` there.
 
 A first deck holds the extracted core alone, with VPUF at ground, the header
-off and DIS low. It places 50 aC into every Q at 2 ns and into every QB at
+off and DIS and CLR low. It places 50 aC into every Q at 2 ns and into every QB at
 12 ns and takes each node's capacitance from its voltage step, as the
 cell_noise bench does for one schematic cell. The core netlist that this run
 extracts is kept and simulated by every power-up deck of the run, so a
@@ -41,8 +44,8 @@ layout rebuilt in the meantime cannot split the comparison.
 Two power-up decks then run at once. Each holds hakpuf_ramp and the
 extracted core, with the word lines at VSS and every bitline held at VDD
 through 2 kohm in place of the decoder and readout, and a voltage-controlled current source on each of the 512
-storage nodes. A short first run finds the release, where DIS falls through
-5 % of VDD. The charge source then pulses for 1.1 ns from that time, and
+storage nodes. A short first run finds the release, where CLR falls through
+5 % of VDD (DIS in the runs of commit ed55b8e). The charge source then pulses for 1.1 ns from that time, and
 each power-up runs to WAKE and 200 ns on, as the powerup bench does. Each
 deck starts with a noise-free power-up, and both of them must give the same
 bits, or the run fails. Each noisy power-up gives every node a charge of
@@ -70,11 +73,9 @@ machine.
    * - Command
      - Result
    * - ``make reset-noise``
-     - every corner, then the early clamp release at tt
+     - every corner
    * - ``build/venv/bin/python benches/reset_noise.py --corner ss``
      - one corner, in ``build/cell/reset_noise/ss``
-   * - ``build/venv/bin/python benches/reset_noise.py --corner tt --lever --out build/cell/reset_noise_lever``
-     - the early clamp release at tt (section 6)
 
 The options are listed in the next table.
 
@@ -86,7 +87,6 @@ Option     Default                  Meaning
 --jobs     2                        power-up decks run at once
 --seed     1                        seed of the charge draws
 --scale    1                        charge in units of sqrt(kTC)
---lever    off                      storage and read-node clamps on their own gate
 --out      build/cell/reset_noise   output folder, one subfolder per corner
 ========== ======================== ==============================================
 
@@ -145,57 +145,44 @@ cell in 2 draws (``--draws 2 --scale 0.001``, run folder
 sources add do not flip cells by themselves. That run extracted a later
 revision of the layout (section 7).
 
-6 Early clamp release
----------------------
+6 Release before the ramp
+------------------------
 
-A clamp could instead let go while the rail is still at ground, before MND
-releases VPUF. The bench weighs this on copies only. With ``--lever`` the
-kept core netlist is rewritten so that the gates of MC1 to MC4 in all 256
-cells, with the coupling capacitors of the strap that joins them, sit on a
-new port DISC. MND keeps DIS. The deck drives DISC from VDD to VSS between
-90 and 95 ns through 1 kohm, before PWR rises at 100 ns, and the charges
-are placed as DISC falls through 5 % of VDD. Nothing else changes, and the
-draws are those of the plain run.
+The clamps now let go on CLR before the rail leaves ground. The estimate was
+run that way at tt and sf on the circuit of commit 68455f2, whose clamp
+release is the present one but whose DIS fell at one mirrored sink unit, so
+that MND let go of VPUF earlier than it does now (run folders
+``build/cell/reset_noise/tt`` and ``build/cell/reset_noise/sf``, extracted
+core, mismatch seed 1, charge seed 1, 12 draws). The next table sets those
+runs beside the release by DIS of section 5.
 
-The table compares the two schemes at tt over the same 12 draws. Both runs
-extracted the same core netlist, and the early run rewrote its own copy.
+=========================== ================= ================= ================= =================
+Figure                      tt, DIS release   tt, CLR release   sf, DIS release   sf, CLR release
+=========================== ================= ================= ================= =================
+Node capacitance, mean (fF) 3.487             3.530             3.310             3.353
+Release (ns)                233.8             123.8             286.4             131.5
+Ones, noise-free (%)        47.7              45.3              48.8              47.3
+Cells that differ, mean (%) 0.78              1.66              1.60              1.20
+Least to most (%)           0.00 to 1.56      0.78 to 2.73      0.00 to 3.12      0.78 to 1.95
+Between noisy power-ups (%) 1.15              2.15              2.18              1.76
+=========================== ================= ================= ================= =================
 
-=========================== ====================== ======================
-Figure at tt                DIS releases clamps    DISC releases clamps
-                            (plain)                (early)
-=========================== ====================== ======================
-Release (ns)                233.8                  96.6
-Ones, noise-free (%)        47.7                   49.2
-Cells that differ, mean (%) 0.78                   1.01
-Least to most (%)           0.00 to 1.56           0.00 to 1.56
-Between noisy power-ups (%) 1.15                   1.51
-Run folder                  ``reset_noise/tt``     ``reset_noise_lever/tt``
-=========================== ====================== ======================
-
-The run folders are under ``build/cell``. Per draw, the early release
-changed the count of differing cells by +0.58 cells on average (+0.23
-percentage points), with a standard error of 0.24 points for that paired
-difference. The early release also changed noise-free bits of this draw
-and raised their ones fraction from 47.7 to 49.2 %, so it moves the
-identity itself.
-
-Neither scheme is better by a margin that this estimate can resolve. The
-early release gives 0.23 points more differing cells and 0.36 points more
-distance between noisy power-ups, both within about one standard error.
-The same comparison on an earlier revision of the layout gave +0.03 and
--0.26 points. The charge each clamp leaves is sqrt(kTC) whenever it lets
-go, and the early release keeps the same nodes at the same capacitance, so
-it cannot remove that charge. On this estimate the plain release by DIS is
-the better choice. The early release gains nothing measurable, moves the
-noise-free bits, and would need a second gate line across the array and a
-change to the DIS driver.
+The release times count from the start of the deck, and PWR rises at 100
+ns. With the clamps on CLR the reset noise moved more cells at tt (1.66
+against 0.78 %) and fewer at sf (1.20 against 1.60 %). Each figure comes
+from one mismatch draw, and the change at either corner is a few cells.
+Both stay below the noise-only distance that the model predicts at those
+corners (3.2 to 3.6 %, model bench in the sign-off run of commit 68455f2).
+Runs at ss, ff and fs, and on the present ramp driver, were started and
+stopped unfinished, and are not reported.
 
 7 Limits of the estimate
 ------------------------
 
 The charges are placed as one lump at the release, each node
-independently. The estimate does not model the clamp's channel letting go
-while the cell already has some gain, nor any correlation between Q and QB.
+independently, and the estimate does not model any correlation between Q
+and QB. In the runs of section 5 the clamps let go while the cells already
+had some gain, which the lump does not model either.
 Every figure comes from one mismatch draw, and 12 draws give the share of
 differing cells to about 0.2 percentage points (standard error of the mean
 at tt).
@@ -203,9 +190,9 @@ at tt).
 Earlier runs, on revisions of the layout made while the balance pads were
 being sized and before the ramp driver's HG pull-up and NEUT were changed,
 gave 2.25 % at tt, 0.42 % at ss, 0.36 % at ff, 0.98 % at sf and 0.75 % at
-fs. The spread between those runs and the present ones, for one mismatch
+fs. The spread between those runs and those of section 5, for one mismatch
 draw each, is of the size that the wiring and the ramp's shape can move a
 handful of marginal cells.
 
-The early release was run at tt only, not at sf, where the plain release
-is worst. No second mismatch draw and no schematic run were made.
+The release by CLR was run at tt and sf only. No second mismatch draw and
+no schematic run were made.

@@ -151,6 +151,7 @@ def powerup(folder):
     for name in ("1.62", "1.98"):
         figure("supply_distance_pct", 100 * bits.fractional_distance(strings[name], strings["1.80"]))
     figure("split_mv", 1e3 * bits.mean_split(reads["1.80"][1]))
+    release_figures(folder, SUPPLIES)
 
 
 def temperature_distances(folder):
@@ -186,8 +187,14 @@ def temperature(folder):
     for name in ("-40", "85"):
         figure("distance_pct", distances[name])
     figure("split_mv", 1e3 * bits.mean_split(reads["25"][1]))
-    for vpuf, split in temperature_releases(folder).values():
-        figure("release_vpuf_mv", 1e3 * vpuf)
+    release_figures(folder, TEMPERATURES)
+
+
+def release_figures(folder, names):
+    """|VPUF| and the largest |Q - QB| at the clamp release of each power-up, in mV."""
+    for name in names:
+        vpuf, split = read_release(os.path.join(folder, f"release_{name}.txt"))
+        figure("release_vpuf_mv", 1e3 * abs(vpuf))
         figure("release_split_mv", 1e3 * split)
 
 

@@ -119,15 +119,15 @@ def resolved(offsets):
     return found
 
 
-def release_residues(times, dis, imbalances, vdd, share=RELEASE_SHARE):
-    """Q - QB of each free cell as DIS falls through a share of the supply."""
-    when = first_crossing(times, dis, share * vdd, rising=False)
+def release_residues(times, clamp, imbalances, vdd, share=RELEASE_SHARE):
+    """Q - QB of each free cell as the clamp gate falls through a share of the supply."""
+    when = first_crossing(times, clamp, share * vdd, rising=False)
     return [value_at(times, split, when) for split in imbalances]
 
 
-def decision_window(times, dis, vpuf, rail, vdd, share=RELEASE_SHARE):
+def decision_window(times, clamp, vpuf, rail, vdd, share=RELEASE_SHARE):
     """Time from the clamp release to VPUF rising through the deciding rail."""
-    release = first_crossing(times, dis, share * vdd, rising=False)
+    release = first_crossing(times, clamp, share * vdd, rising=False)
     window = first_crossing(times, vpuf, rail, after=release) - release
     if not window > 0:
         raise ReadError("VPUF reaches the deciding rail before the clamps release")
@@ -176,7 +176,7 @@ def read_supply(path):
     return vdd
 
 
-def read_ramps(folder, free_name, tied_names, cells, free_vectors=("v(vpuf)", "v(dis)"),
+def read_ramps(folder, free_name, tied_names, cells, free_vectors=("v(vpuf)", "v(clr)"),
                pulsed=False):
     """The free power-up table and the tied-ramp tables of a run folder.
 
@@ -197,11 +197,13 @@ def free_decisions(free, cells, vdd):
     times = free["time"]
     imbalances = [free[f"d{index}"] for index in range(cells)]
     rail = deciding_rail(times, free["v(vpuf)"], imbalances)
+    release = first_crossing(times, free["v(clr)"], RELEASE_SHARE * vdd, rising=False)
     return {
         "imbalances": imbalances,
         "rail": rail,
-        "window": decision_window(times, free["v(dis)"], free["v(vpuf)"], rail, vdd),
-        "residues": release_residues(times, free["v(dis)"], imbalances, vdd),
+        "release_vpuf": value_at(times, free["v(vpuf)"], release),
+        "window": decision_window(times, free["v(clr)"], free["v(vpuf)"], rail, vdd),
+        "residues": release_residues(times, free["v(clr)"], imbalances, vdd),
     }
 
 
@@ -367,9 +369,9 @@ def weighted_decisions(free, tied, cells, vdd, step=TIE_STEP):
 
     # The weighting starts where the free cells' clamps release, because the
     # release residue stands for everything before it. The tie currents swing
-    # fast as DIS falls, so even a fraction of a nanosecond between the tied
+    # fast as CLR falls, so even a fraction of a nanosecond between the tied
     # ramps there reads as a large false conductance.
-    release = first_crossing(free["time"], free["v(dis)"], RELEASE_SHARE * vdd, rising=False)
+    release = first_crossing(free["time"], free["v(clr)"], RELEASE_SHARE * vdd, rising=False)
     begin = first_crossing(list(times), list(vpuf), value_at(free["time"], free["v(vpuf)"], release))
     currents = [stepped[f"i(vt{index})"] for index in range(cells)]
     capacitances = node_capacitances(stepped["time"], stepped["tie"], currents)
@@ -401,7 +403,7 @@ def ramp_figures(folder, cells=64):
     """Figures of the tied-ramp bench from its three tables."""
     vdd = read_supply(os.path.join(folder, "supply.txt"))
     free, tied = read_ramps(folder, "free.txt", ("tied.txt", "tied_1mv.txt"), cells,
-                            ("v(vpuf)", "v(dis)", "v(wake)"))
+                            ("v(vpuf)", "v(clr)", "v(wake)"))
     run = decisions(free, tied, cells, vdd)
     offsets, residues, conductances = run["offsets"], run["residues"], run["conductances"]
     cell_bits = settled_bits(run["imbalances"], vdd)

@@ -268,6 +268,18 @@ def rail_figures(runs):
     return values
 
 
+def release_figures(runs):
+    """|VPUF| and the largest |Q - QB| of the free cells as CLR lets go, at each temperature, in mV."""
+    values = []
+    for celsius in TEMPERATURES:
+        run = runs.get(celsius, {})
+        if "release_vpuf" not in run or not run.get("residues"):
+            raise ReadError(f"no clamp release at {celsius} C")
+        values += [("release_vpuf_mv", 1e3 * abs(run["release_vpuf"])),
+                   ("release_split_mv", 1e3 * max(abs(value) for value in run["residues"]))]
+    return values
+
+
 def cell_offsets(run, key="offsets"):
     """Tied offset plus release residue of each cell, None where the tie found no conductance."""
     return [None if offset is None else offset + residue
@@ -334,6 +346,7 @@ def model_figures(runs, regeneration, reset):
     values += [("regen_noise_mv", 1e3 * regeneration), ("reset_noise_mv", 1e3 * reset),
                ("noise_mv", 1e3 * noise)]
     values += rail_figures(runs)
+    values += release_figures(runs)
     values += [("decision_window_ns", 1e9 * runs[REFERENCE]["window"]),
                ("unresolved_cells", len(offsets[REFERENCE]) - len(resolved)),
                ("outlier_cells", len(resolved) - len(kept)),
@@ -361,13 +374,13 @@ def bench_figures(folder, noise_log, cells=CELLS):
 
 
 # Nets whose wiring the model deck takes from the extracted core
-WIRED_NETS = ("dis", "vpuf")
+WIRED_NETS = ("clr", "dis", "vpuf")
 
 
 def simulate(folder, root="."):
     """Tied ramps at three temperatures, then the noise cell held at the 25 C deciding rail.
 
-    The deck's wiring loads on the clamp gate line and on VPUF are those of
+    The deck's wiring loads on CLR, DIS and VPUF are those of
     the extracted core in the netlist that signoff gives.
     """
     netlist = os.environ.get("SIGNOFF_NETLIST")

@@ -35,7 +35,7 @@ def figures(predicted, measured, release):
         values += [("array_pct", measured[name]), ("model_pct", predicted[name])]
     values += [("within_margin_pp", margin) for margin in margins(predicted, measured).values()]
     for vpuf, split in release.values():
-        values += [("release_vpuf_mv", 1e3 * vpuf), ("release_split_mv", 1e3 * split)]
+        values += [("release_vpuf_mv", 1e3 * abs(vpuf)), ("release_split_mv", 1e3 * split)]
     return values
 
 

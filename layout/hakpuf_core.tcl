@@ -116,12 +116,12 @@ set cx        [expr {$cell_w / 2}]
 
 # Rows, from the cell bottom
 set wide      [expr {$kw > 0.42 ? $kw : 0.42}]
-set y_dis_low 0.275
+set y_clr_low 0.275
 set y_c       0.76
 set y_b       [expr {$y_c + 0.21 + 0.47 + 0.21}]
 set y_wl      [expr {$y_b + 0.21 + 0.275}]
 set y_a       [expr {$y_b + 0.21 + ($kw / 2 + 0.78 > 0.99 ? $kw / 2 + 0.78 : 0.99)}]
-set y_dis_top [expr {$y_a + 0.21 + 0.275}]
+set y_clr_top [expr {$y_a + 0.21 + 0.275}]
 set y_gate_qb [expr {$y_a + $kw / 2 + 0.275}]
 set p_bottom  [expr {$y_a + $kw / 2 + 1.0}]
 set y_gate_q  [expr {$p_bottom - 0.32}]
@@ -218,8 +218,8 @@ rect m3 [expr {$cx - 0.2}] 0 [expr {$cx + 0.2}] $cell_h
 via1 [expr {$cx + $x_read}] $y_wl
 line $y_wl
 
-# DIS
-foreach y [list $y_dis_top $y_dis_low] {
+# CLR
+foreach y [list $y_clr_top $y_clr_low] {
     via1 [expr {$cx + $x_outer}] $y
     via1 [expr {$cx - $x_outer}] $y
     line $y
@@ -232,17 +232,17 @@ line $y_p
 
 # Balance stubs
 # The Q crossing runs beside the PMOS and the QB crossing beside the NMOS, so
-# Q couples more to VPUF and QB more to DIS, and both the ramp and the DIS
+# Q couples more to VPUF and QB more to CLR, and both the ramp and the clamp
 # release pushed every cell of the extracted core towards 1 (9.6 mV at tt).
 # A QB pad under a locally widened VPUF line and a Q pad on its clamp strap
-# under the DIS line balance those couplings. The Q drain strap runs on under
+# under the CLR line balance those couplings. The Q drain strap runs on under
 # the VDD line to carry QB's static load, and the taller QB pad matches the
 # VPUF coupling that the strap adds. Q and QB then differ by under 4 aF in
-# their loads to VPUF, to DIS and to static nets.
+# their loads to VPUF, to CLR and to static nets.
 set x_qb [expr {$cx - $x_q}]
 rect m1 [expr {$x_qb + 0.115}] [expr {$y_p - 0.3}] [expr {$x_qb + 0.715}] [expr {$y_p + 0.3}]
 rect m2 [expr {$x_qb - 0.115}] [expr {$y_p - 0.3}] [expr {$x_qb + 0.715}] [expr {$y_p + 0.3}]
-rect m1 [expr {$cx + $x_q - 0.48}] [expr {$y_a + 0.21}] [expr {$cx + $x_q - 0.115}] [expr {$y_dis_top + 0.2}]
+rect m1 [expr {$cx + $x_q - 0.48}] [expr {$y_a + 0.21}] [expr {$cx + $x_q - 0.115}] [expr {$y_clr_top + 0.2}]
 rect m1 [expr {$cx + $x_q - 0.115}] [expr {$y_p + $kw / 2}] [expr {$cx + $x_q + 0.115}] [expr {$y_tap}]
 
 # ---------------------------------------------------------------------------
@@ -313,11 +313,11 @@ set array_w [expr {($columns + 2) * $cell_w}]
 set array_h [expr {($rows + 2) * $cell_h}]
 
 # ---------------------------------------------------------------------------
-# Straps on the right: DIS, VPUF, VSS, VDD
+# Straps on the right: CLR, DIS, VPUF, VSS, VDD
 # ---------------------------------------------------------------------------
 
 set strap_w 0.6
-foreach net {DIS VPUF VSS VDD} k {0 1 2 3} {
+foreach net {CLR DIS VPUF VSS VDD} k {0 1 2 3 4} {
     set strap($net) [expr {$array_w + 0.8 + $k * 1.1}]
 }
 set device_x [expr {$array_w - 4.0}]
@@ -325,8 +325,10 @@ set header_y -3.2
 set discharge_y -7.0
 set strap_low [expr {$discharge_y - 1.5}]
 
-foreach net {DIS VPUF VSS VDD} {
-    rect m3 [expr {$strap($net) - $strap_w / 2}] $strap_low [expr {$strap($net) + $strap_w / 2}] $array_h
+# DIS reaches MND alone, so its strap stops above the device
+foreach net {CLR DIS VPUF VSS VDD} {
+    set top [expr {$net eq "DIS" ? $discharge_y + 1.0 : $array_h}]
+    rect m3 [expr {$strap($net) - $strap_w / 2}] $strap_low [expr {$strap($net) + $strap_w / 2}] $top
     note $net m3 $strap($net) [expr {$strap_low + 0.2}]
 }
 
@@ -343,8 +345,8 @@ for {set row -1} {$row <= $rows} {incr row} {
     feed VSS [expr {$base + $y_c}]   [expr {$array_w - $cell_w}]
     feed VDD [expr {$base + $y_tap}] [expr {$array_w - $cell_w}]
     if {$row < 0 || $row == $rows} continue
-    feed DIS  [expr {$base + $y_dis_low}] [expr {$array_w - $cell_w}]
-    feed DIS  [expr {$base + $y_dis_top}] [expr {$array_w - $cell_w}]
+    feed CLR  [expr {$base + $y_clr_low}] [expr {$array_w - $cell_w}]
+    feed CLR  [expr {$base + $y_clr_top}] [expr {$array_w - $cell_w}]
     feed VPUF [expr {$base + $y_p}]       [expr {$array_w - $cell_w}]
 
     # Word line out to the left edge

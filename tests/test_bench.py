@@ -226,11 +226,15 @@ def test_powerup_figures(tmp_path, capsys):
     high = reference[:-8] + "1" * 8
     for name, states in (("1.62", low), ("1.80", reference), ("1.98", high)):
         (tmp_path / f"cells_{name}.txt").write_text(dump(states))
+    for name, vpuf, split in (("1.62", 0.012, 0.00002), ("1.80", -0.01, 0.00004), ("1.98", 0.3, 0.08)):
+        (tmp_path / f"release_{name}.txt").write_text(f"release {vpuf} {split}\n")
     assert bench.main(["powerup", str(tmp_path)]) == 0
     values = figures(capsys.readouterr().out)
     assert values["ones_pct"] == pytest.approx([100 * 120 / 256, 50.0, 100 * 132 / 256])
     assert values["supply_distance_pct"] == pytest.approx([100 * 8 / 256, 100 * 4 / 256])
     assert values["split_mv"] == pytest.approx([1800.0])
+    assert values["release_vpuf_mv"] == pytest.approx([12.0, 10.0, 300.0])
+    assert values["release_split_mv"] == pytest.approx([0.02, 0.04, 80.0])
 
 
 def test_temperature_figures(tmp_path, capsys):

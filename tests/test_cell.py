@@ -137,15 +137,15 @@ def test_spread_is_sample_sigma():
 def ramp_folder(path, vdd=1.8, points=201):
     times = [index * 1e-8 for index in range(points)]
     vpuf = [min(vdd, max(0.0, (time - 1e-7) * 1.8e6)) for time in times]
-    dis = [vdd if time < 1e-7 else max(0.0, vdd - (time - 1e-7) * 1e8) for time in times]
+    clamp = [vdd if time < 1e-7 else max(0.0, vdd - (time - 1e-7) * 1e8) for time in times]
     wake = [vdd if time >= 1.6e-6 else 0.0 for time in times]
 
     def regenerate(sign, start):
         return [sign * min(vdd, 1e-3 * math.exp(max(0.0, time - start) / 5e-8)) for time in times]
 
     free = [regenerate(1, 3e-7), regenerate(-1, 4e-7)]
-    rows = [(t, v, d, w, a, b) for t, v, d, w, a, b in zip(times, vpuf, dis, wake, *free)]
-    (path / "free.txt").write_text(table(["v(vpuf)", "v(dis)", "v(wake)", "d0", "d1"], rows))
+    rows = [(t, v, d, w, a, b) for t, v, d, w, a, b in zip(times, vpuf, clamp, wake, *free)]
+    (path / "free.txt").write_text(table(["v(vpuf)", "v(clr)", "v(wake)", "d0", "d1"], rows))
     for name, step in (("tied.txt", 0.0), ("tied_1mv.txt", 1e-3)):
         rows = [(t, v, 3e-9 + 1e-8 * step, -1e-9 + 1e-8 * step) for t, v in zip(times, vpuf)]
         (path / name).write_text(table(["v(vpuf)", "i(vt0)", "i(vt1)"], rows))
@@ -344,7 +344,7 @@ def shifted_ramps(offsets, delay, vdd=1.8, capacitance=2e-15, pulse=600e-9):
         return 1e-3 * (1 + max(0.0, 1 - abs(time - pulse - 1e-9) / 1e-9))
 
     free = {"time": times, "v(vpuf)": [rail(time) for time in times],
-            "v(dis)": [vdd if time < 1e-7 else max(0.0, vdd - (time - 1e-7) * 1e8) for time in times]}
+            "v(clr)": [vdd if time < 1e-7 else max(0.0, vdd - (time - 1e-7) * 1e8) for time in times]}
     base = {"time": times, "v(vpuf)": free["v(vpuf)"]}
     stepped = {"time": times, "v(vpuf)": [rail(time - delay) for time in times],
                "tie": [tie(time) for time in times]}

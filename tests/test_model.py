@@ -197,15 +197,15 @@ def model_folder(path, offsets=OFFSETS, vdd=1.8, flat=()):
         return min(vdd, max(0.0, (time - 1e-7) * 1.8e6))
 
     vpuf = [rail(time) for time in times]
-    dis = [vdd if time < 1e-7 else max(0.0, vdd - (time - 1e-7) * 1e8) for time in times]
+    clamp = [vdd if time < 1e-7 else max(0.0, vdd - (time - 1e-7) * 1e8) for time in times]
     tie = [tie_voltage(time) for time in stepped]
     for celsius, cells in offsets.items():
         free = []
         for offset in cells:
             sign = 1 if offset > 0 else -1
             free.append([sign * (math.exp(max(0.0, time - 3e-7) / 5e-8) - 1) * 1e-3 for time in times])
-        names = ["v(vpuf)", "v(dis)"] + [f"d{index}" for index in range(len(cells))]
-        (path / f"free_{celsius}.txt").write_text(table(names, zip(times, vpuf, dis, *free)))
+        names = ["v(vpuf)", "v(clr)"] + [f"d{index}" for index in range(len(cells))]
+        (path / f"free_{celsius}.txt").write_text(table(names, zip(times, vpuf, clamp, *free)))
         ties = [f"i(vt{index})" for index in range(len(cells))]
         rows = [(time, rail, *(CONDUCTANCE * offset for offset in cells))
                 for time, rail in zip(times, vpuf)]
@@ -248,7 +248,7 @@ def test_bench_figures_from_tables(tmp_path):
 
 def test_node_capacitance_and_weighted_rail_from_tables(tmp_path):
     # a = g / Cd = 5e6 /s on a rail rising at 1.8 V/us from t0 = 100 ns. The
-    # clamps release at tr = 118.875 ns, where the tabled DIS falls through
+    # clamps release at tr = 118.875 ns, where the tabled CLR falls through
     # 5 % of 1.8 V, and the ramps end at T = 1 us. With s = T - tr the rail is
     # k (tr - t0 + (1 / a - exp(-a s) (s + 1 / a)) / (1 - exp(-a s))).
     model_folder(tmp_path)
@@ -412,3 +412,32 @@ def test_repeat_prints_a_line_for_each_row(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 3 and lines[1].split()[:2] == ["tt", "1"]
     assert model.main(["repeat", str(tmp_path / "none.csv")]) == 1
+
+
+# ---------------------------------------------------------------------------
+# Clamp release
+# ---------------------------------------------------------------------------
+
+def release_runs(vpuf_mv, residues_mv):
+    return {celsius: {"release_vpuf": 1e-3 * vpuf, "residues": [1e-3 * value for value in residues]}
+            for celsius, vpuf, residues in zip(model.TEMPERATURES, vpuf_mv, residues_mv)}
+
+
+def test_release_figures_known_answer():
+    runs = release_runs((12.0, -3.5, 40.0), ((1.0, -14.0, 2.0), (6.0, 5.0), (-0.5, 0.25)))
+    values = model.release_figures(runs)
+    assert [name for name, _ in values] == ["release_vpuf_mv", "release_split_mv"] * 3
+    assert [value for _, value in values] == pytest.approx([12.0, 14.0, 3.5, 6.0, 40.0, 0.5])
+
+
+@pytest.mark.parametrize("change", ["no release", "no residues", "no temperature"])
+def test_release_figures_missing_input_fails(change):
+    runs = release_runs((1.0, 2.0, 3.0), ((1.0,), (2.0,), (3.0,)))
+    if change == "no release":
+        del runs[85]["release_vpuf"]
+    elif change == "no residues":
+        runs[-40]["residues"] = []
+    else:
+        del runs[25]
+    with pytest.raises(ReadError, match="no clamp release"):
+        model.release_figures(runs)

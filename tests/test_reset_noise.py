@@ -14,21 +14,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import reset_noise  # noqa: E402
 from hakpuf import bits  # noqa: E402
 
-CORE = """* hakpuf_core, extracted by Magic
-.subckt hakpuf_core VDD VSS VPUF HG DIS WL0 RBL0
-X0 VSS DIS xr0c0_q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-X1 VPUF DIS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-X2 VPUF xr0c0_q xr0c0_qb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-Cw0 DIS xr0c0_q 1.7e-16
-.ends
-"""
-
-
-def clamp_lines(count):
-    return "".join(f"X{100 + i} xr0c{i}_rn DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
-                   for i in range(count))
-
-
 # ---------------------------------------------------------------------------
 # Draws
 # ---------------------------------------------------------------------------
@@ -55,20 +40,6 @@ def test_plans_hold_every_draw_once_after_a_quiet_power_up():
 # ---------------------------------------------------------------------------
 # Netlists
 # ---------------------------------------------------------------------------
-
-def test_lever_moves_clamps_and_keeps_discharge():
-    text = CORE.replace(".ends", clamp_lines(4 * bits.CELLS - 1) + ".ends")
-    lever = reset_noise.lever_core(text).splitlines()
-    assert lever[1].startswith(".subckt hakpuf_core VDD VSS VPUF HG DIS DISC ")
-    assert lever[2].split()[2] == "DISC"
-    assert lever[3].split()[2] == "DIS"
-    assert lever[5].split()[1] == "DISC"
-
-
-def test_lever_with_a_clamp_missing_fails():
-    with pytest.raises(SystemExit, match="clamp gates"):
-        reset_noise.lever_core(CORE)
-
 
 def test_frozen_configuration_drops_the_layout(tmp_path, monkeypatch):
     (tmp_path / "signoff").mkdir()

@@ -34,9 +34,10 @@ def test_margin_needs_both_temperatures():
 
 def test_figures_carry_release_in_millivolts():
     values = within.figures({"-40": 4.2, "85": 3.9}, {"-40": 1.2, "85": 9.8},
-                            {"-40": (0.002, 0.0001), "25": (0.004, 0.0003), "85": (0.45, 0.07)})
+                            {"-40": (0.002, 0.0001), "25": (-0.004, 0.0003), "85": (0.45, 0.07)})
     names = [name for name, _ in values]
     assert names.count("within_margin_pp") == 2
     assert dict(values)["array_pct"] == 9.8
     assert [value for name, value in values if name == "within_margin_pp"] == pytest.approx([3.0, -5.9])
     assert [value for name, value in values if name == "release_split_mv"] == pytest.approx([0.1, 0.3, 70.0])
+    assert [value for name, value in values if name == "release_vpuf_mv"] == pytest.approx([2.0, 4.0, 450.0])

@@ -6,17 +6,18 @@
 * (5, 7), whose dump disagrees with what the stub reads out.
 
 * Rail
-.subckt hakpuf_ramp VDD VSS PWR HG VPUF DIS WAKE
+.subckt hakpuf_ramp VDD VSS PWR HG VPUF DIS CLR WAKE
 RW   PWR n 1MEG
 CW   n VSS 1.2p
 BW   WAKE VSS V = v(n) > 0.63 * v(VDD) ? v(VDD) : 0
 RHG  HG VSS 1k
 RPUF VPUF VSS 1k
 RDIS DIS VSS 1k
+RCLR CLR VSS 1k
 .ends
 
 * Array
-.subckt hakpuf_core VDD VSS VPUF HG DIS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
+.subckt hakpuf_core VDD VSS VPUF HG DIS CLR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
 VQ0_0 xr0c0_q VSS 0.0
 VQB0_0 xr0c0_qb VSS 1.8

@@ -21,7 +21,8 @@ The macro is built from four blocks around the keeper cell, as shown below.
 ```
  PWR --> hakpuf_ramp --HG--> +---------------- hakpuf_core ----------------+
          (Miller ramp,  DIS->| header MPH, rail discharge MND              |
-          HON, WAKE) <-VPUF--| 16 x 16 hakpuf_cell, ring of keeper dummies |
+          HON, clamp    CLR->| clamps of every cell                        |
+          driver, WAKE)<-VPUF| 16 x 16 hakpuf_cell, ring of keeper dummies |
                              +---------------------------------------------+
  A[3:0] --> hakpuf_decoder --WL[15:0]-->       | RBL[15:0]
               ^ WLEN                           v
@@ -33,14 +34,14 @@ The blocks and their files are listed in the next table.
 
 | block | file | contents |
 |---|---|---|
-| hakpuf_cell | `cells/hakpuf_cell.spice` | keeper pair, DIS clamps on Q and QB, read port MR1/MR2 with read-node clamp, matched dummy stack on QB |
+| hakpuf_cell | `cells/hakpuf_cell.spice` | keeper pair, CLR clamps on Q and QB, read port MR1/MR2 with read-node clamp, matched dummy stack on QB |
 | hakpuf_core | `cells/hakpuf_core.spice`, `layout/hakpuf_core.tcl` | 256 cells, header MPH, rail discharge MND, 64 dummy keeper pairs (netlist written by `cells/gen_core.py`, layout drawn by the Magic script) |
-| hakpuf_ramp | `cells/hakpuf_ramp.spice` | 0.5 pF MIM Miller capacitor, res_high_po-referenced ramp sink, HG pull-down and pull-up, HON latch, DIS driver, WAKE replica |
+| hakpuf_ramp | `cells/hakpuf_ramp.spice` | 0.5 pF MIM Miller capacitor, res_high_po-referenced ramp sink, HG pull-down and pull-up, HON latch, DIS driver, CLR clamp driver, WAKE replica |
 | hakpuf_decoder | `cells/hakpuf_decoder.spice` | address hold delay, two 2-to-4 predecoders, and one word-line subcircuit (NAND3 with WLEN and driver) instanced 16 times |
 | hakpuf_readout | `cells/hakpuf_readout.spice` | phase generator (PCHB, WLEN, LE) whose clock REN gates, and one column subcircuit (precharge, half-keeper, sense inverter with a low-threshold pull-up tripping at 0.71 VDD at tt in a DC sweep (`doc/failures.rst`), latch and output buffer) instanced 16 times |
 | hakpuf | `cells/hakpuf.spice` | top level, connects the blocks |
 
-The drawn core is 76.4 um by 104.6 um (7,993 um2 against a 15,000 um2
+The drawn core is 77.5 um by 104.6 um (8,108 um2 against a 15,000 um2
 goal), with alternate columns mirrored and a ring of dummy keeper pairs.
 
 ![hakpuf_core layout](doc/hakpuf_core.png)
@@ -163,7 +164,7 @@ worst over the corners is 91.1 deg at fs (`doc/failures.rst`).
 The four planted faults were caught: the DIS-driver slip by row dis_hold
 of the short dis_driver bench, the doubled keeper PMOS of the cell's
 schematic by model_ones_fraction, the off-time count one short by
-sequencer_bench, and the missing DIS via by LVS. The system bench ran the
+sequencer_bench, and the missing CLR via by LVS. The system bench ran the
 sequencer's RTL through d_cosim with the whole macro at tt. Its 256
 identity bits matched the settled cells for both seeds, the health flag
 stayed clear, and it used 78.2 to 81.3 pJ from PWR rising to 500 ns after
@@ -468,7 +469,7 @@ NMOS start to decide while the storage clamps still let go. The tables below wer
 made with single-rail offsets, before the HG follower was added.
 
 The `model` bench (`benches/model.sp`, 64 cells with rows 4 to 15 of the
-array lumped into one clamp device on DIS and 400 fF on VPUF) runs at every
+array lumped into one clamp device on CLR and 400 fF on VPUF) runs at every
 corner with both seeds in about 45 s of CPU a run. The next table gives its
 figures from `signoff sim signoff/hakpuf.toml model --corner CORNER
 --samples 2` at commit 10c5318 (schematic cell, model).
@@ -488,7 +489,8 @@ leaves 3 to 4 % of cells close enough to zero to follow the noise, and the
 keeper sweep (section 4) found no size with a larger ratio. The seeded
 transient of `doc/reset_noise.rst`, which carries the reset noise alone,
 saw 0.8 to 1.6 % of cells differ from the noise-free power-up on the
-extracted array.
+extracted array of commit ed55b8e, and 1.7 % at tt and 1.2 % at sf with
+the clamps released on CLR (commit 68455f2).
 
 `make model-repeat` draws eight dies of 256 cells for each recorded input
 (`benches/model_inputs.csv`, from the runs above) and powers each up 10^5
