@@ -398,6 +398,20 @@ if vecmax(decided) gt 63.5
   set tied_end = $&tied_end
 end
 
+* Start of the tie pulse: the last point before half the free cells pass
+* 100 mV of |Q - QB|
+let half = 0 * time
+foreach k $cells
+  let half = half + (abs(d{$k}) ge 0.1)
+end
+let before = time * (half lt 32)
+let middle = vecmax(before)
+let rise = middle + 1n
+let fall = middle + 2n
+set middle = $&middle
+set rise = $&rise
+set fall = $&fall
+
 * Tied ramp
 reset
 save vpuf
@@ -408,18 +422,22 @@ tran 1n $tied_end 0 1n
 linearize
 wrdata tied.txt v(vpuf) $ties
 
-* Tied ramp with 1 mV across each tie
+* Tied ramp with 1 mV across each tie. A 1 mV triangle on every tie, 2 ns
+* long from the start of the pulse, measures each cell's node capacitance
+* where it decides. The run is written without linearize, which would smear
+* the triangle; the post script matches it to the plain ramp by VPUF.
 reset
 foreach k $cells
   alter vt{$k} dc = 1m
+  alter @vt{$k}[pwl] = [ 0 1m $middle 1m $rise 2m $fall 1m ]
 end
-save vpuf
+save vpuf xc0.q t0
 foreach k $cells
   save i(vt{$k})
 end
 tran 1n $tied_end 0 1n
-linearize
-wrdata tied_1mv.txt v(vpuf) $ties
+let tie = v(xc0.q) - v(t0)
+wrdata tied_1mv.txt v(vpuf) tie $ties
 .endc
 
 .end

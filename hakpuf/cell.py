@@ -84,12 +84,6 @@ def deciding_rail(times, vpuf, imbalances, level=DECIDE_LEVEL):
     return sum(rails) / len(rails)
 
 
-def tie_currents_at(times, vpuf, currents, rail):
-    """Tie currents where VPUF first rises through the rail."""
-    when = first_crossing(times, vpuf, rail)
-    return [value_at(times, current, when) for current in currents]
-
-
 def tie_conductances(first, second, step=TIE_STEP):
     """Tie conductance of each cell from tie currents with 0 and step across the tie."""
     if len(first) != len(second):
@@ -205,16 +199,6 @@ def free_decisions(free, cells, vdd):
         "window": decision_window(times, free["v(clr)"], free["v(vpuf)"], rail, vdd),
         "residues": release_residues(times, free["v(clr)"], imbalances, vdd),
     }
-
-
-def decisions(free, tied, cells, vdd):
-    """Free decisions, with tie conductances and offsets at the deciding rail."""
-    run = free_decisions(free, cells, vdd)
-    currents = [tie_currents_at(table["time"], table["v(vpuf)"],
-                                [table[f"i(vt{index})"] for index in range(cells)], run["rail"])
-                for table in tied]
-    run.update(conductances=tie_conductances(*currents), offsets=tied_offsets(*currents))
-    return run
 
 
 # ---------------------------------------------------------------------------
@@ -403,8 +387,8 @@ def ramp_figures(folder, cells=64):
     """Figures of the tied-ramp bench from its three tables."""
     vdd = read_supply(os.path.join(folder, "supply.txt"))
     free, tied = read_ramps(folder, "free.txt", ("tied.txt", "tied_1mv.txt"), cells,
-                            ("v(vpuf)", "v(clr)", "v(wake)"))
-    run = decisions(free, tied, cells, vdd)
+                            ("v(vpuf)", "v(clr)", "v(wake)"), pulsed=True)
+    run = weighted_decisions(free, tied, cells, vdd)
     offsets, residues, conductances = run["offsets"], run["residues"], run["conductances"]
     cell_bits = settled_bits(run["imbalances"], vdd)
 
@@ -412,6 +396,7 @@ def ramp_figures(folder, cells=64):
     _, residue_sigma = mean_sigma(residues)
     return {
         "sign_match_pct": 100 * sign_match(offsets, residues, cell_bits),
+        "rail_sign_match_pct": 100 * sign_match(run["rail_offsets"], residues, cell_bits),
         "tied_sign_match_pct": 100 * sign_match(offsets, [0.0] * len(offsets), cell_bits),
         "offset_sigma_mv": 1e3 * sigma,
         "offset_mean_mv": 1e3 * mean,

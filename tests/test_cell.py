@@ -146,9 +146,18 @@ def ramp_folder(path, vdd=1.8, points=201):
     free = [regenerate(1, 3e-7), regenerate(-1, 4e-7)]
     rows = [(t, v, d, w, a, b) for t, v, d, w, a, b in zip(times, vpuf, clamp, wake, *free)]
     (path / "free.txt").write_text(table(["v(vpuf)", "v(clr)", "v(wake)", "d0", "d1"], rows))
-    for name, step in (("tied.txt", 0.0), ("tied_1mv.txt", 1e-3)):
-        rows = [(t, v, 3e-9 + 1e-8 * step, -1e-9 + 1e-8 * step) for t, v in zip(times, vpuf)]
-        (path / name).write_text(table(["v(vpuf)", "i(vt0)", "i(vt1)"], rows))
+    rows = [(t, v, 3e-9, -1e-9) for t, v in zip(times, vpuf)]
+    (path / "tied.txt").write_text(table(["v(vpuf)", "i(vt0)", "i(vt1)"], rows))
+    # The stepped ramp: 1 mV on each tie with a 1 mV triangle at 500 ns, and
+    # the tie current I0 + g u - Cd du/dt, g = 10 nS and Cd = 2 fF
+    stepped, tie, _ = pulse_run(start=500e-9)
+    stepped = [time for time in stepped if time <= times[-1]]
+    rows = []
+    for index, time in enumerate(stepped):
+        slope = 0.0 if index == 0 else (tie[index] - tie[index - 1]) / (time - stepped[index - 1])
+        currents = [current + 1e-8 * tie[index] - 2e-15 * slope for current in (3e-9, -1e-9)]
+        rows.append((time, min(vdd, max(0.0, (time - 1e-7) * 1.8e6)), tie[index], *currents))
+    (path / "tied_1mv.txt").write_text(table(["v(vpuf)", "tie", "i(vt0)", "i(vt1)"], rows))
     (path / "supply.txt").write_text(f"vdd = {vdd}\n")
 
 
@@ -156,6 +165,7 @@ def test_ramp_figures_from_dumps(tmp_path):
     ramp_folder(tmp_path)
     values = cell.ramp_figures(tmp_path, cells=2)
     assert values["sign_match_pct"] == 100
+    assert values["rail_sign_match_pct"] == 100
     assert values["ones_pct"] == 50
     assert values["offset_mean_mv"] == pytest.approx(100)
     assert values["offset_sigma_mv"] == pytest.approx(400 / math.sqrt(2))
@@ -489,3 +499,14 @@ def test_wiring_loads_garbled_or_missing(text, message):
 def test_wiring_params_of_a_missing_netlist(tmp_path):
     with pytest.raises(ReadError, match="can't read"):
         cell.wiring_params(str(tmp_path / "none.spice"), ("dis",))
+
+
+def test_ramp_figures_without_tie_pulse_fail(tmp_path):
+    ramp_folder(tmp_path)
+    path = tmp_path / "tied_1mv.txt"
+    lines = path.read_text().splitlines()
+    flat = [lines[0]] + [" ".join([row.split()[0], row.split()[1], f"{1e-3:.9e}", *row.split()[3:]])
+                         for row in lines[1:]]
+    path.write_text("\n".join(flat) + "\n")
+    with pytest.raises(ReadError, match="never pulsed"):
+        cell.ramp_figures(tmp_path, cells=2)
