@@ -138,23 +138,24 @@ after reset.
 
 .. image:: power_sequence.png
 
-The plot shows the readout bench at tt (seed 1, extracted core), which
-powers the macro up, reads it from WAKE plus 10 cycles and turns it off.
+The plot shows the readout bench at tt (seed 1, extracted core, ``make``
+at commit b89916d), which powers the macro up, reads it from WAKE plus 10
+cycles and turns it off.
 The timing is given in the next table (seeds 1 and 2, extracted core, CI
-run of commit b5183b9). The turn-off and the second ramp come from the
+run of commit b89916d). The turn-off and the second ramp come from the
 discharge bench, which starts from a powered array and holds PWR low for
 the sequencer's least off time of 25 cycles.
 
 ================================== =============== ==========================
 event                              typical         over corners
 ================================== =============== ==========================
-VPUF ramp, 10 to 90 %              0.94 to 0.97 us 0.71 to 1.46 us
-WAKE ahead of the sample of word 0 202 to 209 ns   202 to 219 ns
+VPUF ramp, 10 to 90 %              0.93 to 0.98 us 0.71 to 1.45 us
+WAKE ahead of the sample of word 0 212 to 217 ns   201 to 219 ns
 VPUF at the first word line        99.8 %          99.7 to 99.9 %
 16 reads                           320 ns          320 ns
-PWR falling to HG at 90 %          2.08 to 2.17 ns 1.58 to 3.61 ns
-PWR falling to WAKE falling        1.65 to 1.67 ns 1.13 to 2.83 ns
-VPUF at WAKE, 25 cycles off        97.7 to 98.4 %  97.3 to 98.6 %
+PWR falling to HG at 90 %          2.61 to 2.81 ns 1.98 to 4.75 ns
+PWR falling to WAKE falling        1.73 to 1.84 ns 1.18 to 3.47 ns
+VPUF at WAKE, 25 cycles off        97.7 to 97.8 %  97.3 to 97.9 %
 off time after PWR falls           500 ns          25 cycles of the sequencer
 ================================== =============== ==========================
 
@@ -163,66 +164,70 @@ off time after PWR falls           500 ns          25 cycles of the sequencer
 
 The next table gives every row of the specification and of the project
 with its limit and its minimum and maximum over the corners and seeds that
-the row names, from the CI run of commit b5183b9 (``signoff run`` of
+the row names, from the CI run of commit b89916d (``signoff run`` of
 ``signoff/hakpuf.toml`` and ``signoff/hakpuf_core.toml``). The typical
 column gives the tt figures.
 
-============================ ================ ==== ========= ================= ========= =========
-row                          limit            unit min       typical           max       source
-============================ ================ ==== ========= ================= ========= =========
-ones_fraction                min 40, max 60   %    47.66     48.44 to 55.08    55.08     extracted
-between_class                min 40, max 60   %    49.22     49.22 to 50.39    50.39     extracted
-temperature_distance         max 8            %    1.172     1.172 to 2.734    2.734     extracted
-supply_distance              max 5            %    0         0 to 0.3906       1.172     extracted
-within_class_model           max 10           %    3.514     3.807 to 4.13     4.578     model
-model_agreement              max 4            pp   0.3906    0.3906 to 0.7812  0.7812    extracted
-discharge                    max 100          mV   0.01515   0.0316 to 0.03976 0.04147   extracted
-energy                       max 240          pJ   78.96     78.96 to 81.59    81.59     extracted
-function_typical             max 0                 0         0                 0         extracted
-function                     max 0                 0         0                 0         extracted
-ramp_stability               max 20           mV   0         0 to 0.4257       0.8515    extracted
-sequencer_bench              max 0                 0         0                 0         RTL
-sequencer_reset              max 0                 0         0                 0         RTL
-flow_setup_slack             min 0            ns   2.959     2.959             2.959     RTL
-flow_hold_slack              min 0            ns   0.1556    0.1556            0.1556    RTL
-flow_violations              max 0                 0         0                 0         RTL
-temperature_distance_stretch max 5            %    1.172     1.172 to 2.734    2.734     extracted
-noise_distance_stretch       max 2            %    2.995     3.505 to 3.604    3.604     model
-first_read_rail              min 95           %    99.69     99.83 to 99.85    99.92     extracted
-turn_off_overshoot           max 50           mV   0         0 to 0.903        9.719     extracted
-resolved_changes             max 0                 0         0                 0         extracted
-ramp_time                    min 0.5, max 2.0 us   0.7083    0.9393 to 0.97    1.456     extracted
-wake_lead                    min 200          ns   202       202 to 209.1      219       extracted
-cell_offset_to_noise         min 10                12.41     12.41 to 13.18    13.18     schematic
-cell_sign_match              min 95           %    98.44     100               100       schematic
-system_function              max 0                 0         0                 0         extracted
-system_count                 max 0                 0         0                 0         extracted
-system_health                max 0                 0         0                 0         extracted
-system_energy                max 240          pJ   78.24     78.24 to 81.31    81.31     extracted
-agreement_sign_match         min 95           %    97.27     97.27 to 98.83    98.83     extracted
-agreement_flips_missed       max 4                 4         4 to 5            5         extracted
-cell_sign_match_array        min 95           %    96.88                       100       schematic
-model_ones_fraction          min 40, max 60   %    49.79     49.79 to 56.23    56.23     model
-cell_held_imbalance          max 1            mV   0         0                 0         schematic
-cell_skew                    max 1            mV   6.046e-06 0.0001213         0.002429  schematic
-remanence_kick               max 1            mV   2.519e-08 4.134e-08         2.995e-07 schematic
-read_phase_gap               min 0.3          ns   0.3919    0.5674            0.7781    schematic
-bitline_swing                max 5            ns   0.356     0.4534            0.6682    schematic
-read_path_function           max 0                 0         0                 0         schematic
-keeper_droop                 max 100          mV   18.04                       18.42     schematic
-keeper_hold                  max 0                 0                           0         schematic
-keeper_pull                  max 5            ns   0.3687    0.4953            0.7756    schematic
-hg_pullup                    max 5            ns   1.584     2.076 to 2.167    3.611     extracted
-hg_undershoot                max 200          mV   38.79     118.5 to 129.3    169       extracted
-turnon_kick                  max 50           mV   8.613     10.19 to 10.53    12.52     extracted
-wake_release                 max 20           ns   1.127     1.646 to 1.67     2.826     extracted
-wake_second_ramp             min 95           %    97.32     97.72 to 98.4     98.61     extracted
-dis_hold                     min 90           %    100       100               100       lumped
-ramp_bias_energy             max 20           pJ   8.592     8.592 to 9.205    9.205     extracted
-ramp_phase_margin            min 45           deg  91.11     91.22 to 91.57    102.8     extracted
-core_discharge               max 100          mV   0.01735   0.02807           0.02807   extracted
-core_skew                    max 1            mV   0.06151   0.1572            0.2236    extracted
-============================ ================ ==== ========= ================= ========= =========
+============================ ============== ==== ========= ================== ========= ================
+row                          limit          unit min       typical            max       source
+============================ ============== ==== ========= ================== ========= ================
+ones_fraction                min 40, max 60 %    44.53     45.31 to 49.61     50        extracted
+between_class                min 40, max 60 %    48.05     48.05 to 51.95     51.95     extracted
+temperature_distance         max 8          %    0.3906    0.3906 to 2.734    2.734     extracted
+supply_distance              max 5          %    0         0                  0.3906    extracted
+within_class_model           max 10         %    3.455     3.701 to 4.002     4.607     model
+model_agreement              max 4          pp   0.3906    0.3906 to 1.562    1.562     extracted
+discharge                    max 100        mV   0.02983   0.04944 to 0.05456 0.08486   extracted
+energy                       max 240        pJ   80.89     80.89 to 85.27     85.27     extracted
+function_typical             max 0               0         0                  0         extracted
+function                     max 0               0         0                  0         extracted
+ramp_stability               max 20         mV   0         0                  0.7416    extracted
+sequencer_bench              max 0               0         0                  0         RTL
+sequencer_reset              max 0               0         0                  0         RTL
+flow_setup_slack             min 0          ns   2.959     2.959              2.959     RTL
+flow_hold_slack              min 0          ns   0.1556    0.1556             0.1556    RTL
+flow_violations              max 0               0         0                  0         RTL
+temperature_distance_stretch max 5          %    0.3906    0.3906 to 2.734    2.734     extracted
+noise_distance_stretch       max 2          %    3.238     3.465 to 3.609     3.664     model
+first_read_rail              min 95         %    99.66     99.83              99.92     extracted
+turn_off_overshoot           max 50         mV   7.08      16.34 to 21.09     33.96     extracted
+resolved_changes             max 0               0         0                  0         extracted
+ramp_time                    min 0.5, max 2 us   0.7058    0.9272 to 0.9775   1.454     extracted
+wake_lead                    min 200        ns   201.4     212.4 to 216.5     218.8     extracted
+cell_offset_to_noise         min 10              11.87     11.87 to 13.66     13.66     schematic
+cell_sign_match              min 95         %    98.44     100                100       schematic
+system_function              max 0               0         0                  0         extracted
+system_count                 max 0               0         0                  0         extracted
+system_health                max 0               0         0                  0         extracted
+system_energy                max 240        pJ   80.54     80.54 to 84.27     84.27     extracted
+agreement_sign_match         min 95         %    97.66     97.66 to 98.44     98.44     extracted
+agreement_flips_missed       max 4               3         3 to 7             7         extracted
+cell_sign_match_array        min 95         %    95.31                        98.44     schematic
+model_ones_fraction          min 40, max 60 %    49.17     49.17 to 56.31     56.31     model
+cell_held_imbalance          max 1          mV   0         0                  0         schematic
+cell_skew                    max 1          mV   6.046e-06 0.0001213          0.002429  schematic
+remanence_kick               max 1          mV   2.519e-08 4.134e-08          2.995e-07 schematic
+read_phase_gap               min 0.3        ns   0.3919    0.5674             0.7781    schematic
+bitline_swing                max 5          ns   0.356     0.4534             0.6682    schematic
+read_path_function           max 0               0         0                  0         schematic
+keeper_droop                 max 100        mV   18.04                        18.42     schematic
+keeper_hold                  max 0               0                            0         schematic
+keeper_pull                  max 5          ns   0.3687    0.4953             0.7756    schematic
+hg_pullup                    max 5          ns   1.977     2.614 to 2.806     4.745     extracted
+hg_undershoot                max 200        mV   0         5.846 to 5.991     6.863     extracted
+turnon_kick                  max 50         mV   10.7      13.43 to 13.94     15.6      extracted
+wake_release                 max 20         ns   1.183     1.731 to 1.837     3.467     extracted
+wake_second_ramp             min 95         %    97.34     97.73 to 97.77     97.9      extracted
+dis_hold                     min 90         %    100       100                100       lumped
+ramp_bias_energy             max 20         pJ   8.659     8.659 to 9.065     9.065     extracted
+ramp_phase_margin            min 45         deg  90.47     91.29 to 91.51     101.4     extracted
+clamp_release                max 100        mV   0.3379    0.5077 to 12.94    18.59     extracted
+clamp_release_hot            max 100        mV   7.366                        21.07     extracted
+clamp_release_model          max 100        mV   1.614     1.614 to 11.58     16.5      schematic
+within_model_array           min 0          pp   1.937                        3.904     model, extracted
+core_discharge               max 100        mV   0.006746  0.006746           0.03187   extracted
+core_skew                    max 1          mV   0.1674    0.2201             0.3175    extracted
+============================ ============== ==== ========= ================== ========= ================
 
 The source column says whether a figure comes from a bench that holds the
 extracted core, from schematics only, from the model or from the RTL. Row
@@ -231,14 +236,13 @@ as drawn and the clamp gates and cell loads lumped. Rows core_discharge and
 core_skew are judged by ``signoff/hakpuf_core.toml`` at tt, ss and ff.
 agreement_flips_missed misses its limit of 4 at tt and stands in
 ``signoff/pending`` as out of reach after three recorded attempts: the
-array flips 10 and 7 cells between temperatures (seeds 1 and 2), and the
-model's weighted offsets miss 5 and 4 of them. within_model_array (the
-model's within-class distance less the array's own distance at -40 and
-85 C, at least 0 at ff and fs) came after that run. ``signoff sim`` of its
-bench on the same circuits gave -2.75 to 4.27 points, missed at 85 C at
-both corners and seeds, and it stands in ``signoff/pending`` as out of
-reach after four recorded attempts (``doc/failures.rst``). noise_distance_stretch is a
-stretch row, printed and not gating.
+array flips 9 and 3 cells between temperatures (seeds 1 and 2), and the
+model's weighted offsets miss 7 and 3 of them. The rows clamp_release,
+clamp_release_hot and clamp_release_model hold VPUF near ground where CLR
+lets the clamps go, on the powerup, within_array and model benches.
+within_model_array holds the model's within-class distance above the
+extracted array's own distance at -40 and 85 C against 25 C at ff and fs.
+noise_distance_stretch is a stretch row, printed and not gating.
 
 6 PUF quality
 =============
@@ -253,15 +257,17 @@ range covers two seeds, against 192 chips in the reference.
 =========================== ====================== ============== ============
 figure                      hakpuf                 buskeeper      SRAM
 =========================== ====================== ============== ============
-distance at -40 C           1.17 %                 8.0 to 11.0 %  7.0 to 8.0 %
-noise-only distance at 25 C 3.51 to 3.60 % (model) 3.0 to 4.5 %   5.0 to 6.0 %
-distance at 85 C            1.56 to 2.73 %         15.5 to 20.5 % 6.5 to 8.0 %
-between-class distance      49.2 to 50.4 %         49.1 %         49.7 %
+distance at -40 C           0.39 to 0.78 %         8.0 to 11.0 %  7.0 to 8.0 %
+noise-only distance at 25 C 3.47 to 3.61 % (model) 3.0 to 4.5 %   5.0 to 6.0 %
+distance at 85 C            0.78 to 2.73 %         15.5 to 20.5 % 6.5 to 8.0 %
+between-class distance      48.0 to 52.0 %         49.1 %         49.7 %
 =========================== ====================== ============== ============
 
 The array's temperature distance has no noise in it, because transient
 devices are silent in ngspice. The noise-only distance is the model's
-estimate (section 7).
+estimate (section 7). The two plots come from ``make test`` at commit
+7845ba5, whose figures are those of the CI run of commit b89916d but for
+the cell_ratio bench, which they do not show.
 
 .. image:: corners.png
 
@@ -276,39 +282,33 @@ and QB as CLR falls. Neither shows in a transient run. The regeneration
 noise comes from .noise at the held metastable point, integrated over the
 regeneration bandwidth that the ramp sets, and the reset noise is the
 square root of kT/C on each storage node. Both are estimates. At tt they
-were 1.99 mV and 2.08 mV, input-referred, against an offset spread of 36
-mV (model bench, seeds 1 and 2, CI run of commit b5183b9). The offsets are
+were 1.91 to 1.94 mV and 2.08 mV, input-referred, against an offset spread
+of 35 to 37 mV (model bench, seeds 1 and 2, CI run of commit b89916d). The offsets are
 taken on the tied ramp and weighted over each cell's regeneration with the
 node capacitance that the bench measures (README section 6).
 
 The model (``hakpuf/model.py``) takes those inputs at each corner and
 predicts the distances of repeated power-ups. The next table gives its
 predictions over the five corners and both seeds from the CI run of commit
-b5183b9, and the flips in 10^5 power-ups from ``make model-repeat`` on the
-inputs of commit 10c5318, which was not run again.
+b89916d, and the flips in 10^5 power-ups from ``make model-repeat`` on the
+inputs of that run.
 
 ==================================== ====================
 figure                               model, every corner
 ==================================== ====================
-noise-only distance at 25 C          3.0 to 3.6 %
-cells that flip in 1,000 power-ups   17.1 to 20.5 %
-cells that flip in 10^5 power-ups    24.8 to 32.7 %
-bit error after a majority of 5      1.1 to 1.4 %
+noise-only distance at 25 C          3.2 to 3.7 %
+cells that flip in 1,000 power-ups   18.5 to 20.9 %
+cells that flip in 10^5 power-ups    24.8 to 27.9 %
+bit error after a majority of 5      1.2 to 1.4 %
 ==================================== ====================
 
-The model's within-class distance at -40 and 85 C is 3.8 to 4.1 % at tt.
-At ff and fs it is not a bound on the array. The extracted array's own
-distance at 85 C against 25 C there was 5.5 to 6.6 % without noise, against
-3.9 to 4.6 % from the model (row within_model_array, ``signoff sim`` of the
-within_array bench on the circuits of commit 417e74e, seeds 1 and 2),
-because cells with fast NMOS start to decide while the storage clamps still
-let go. The model's figure at ff and fs rests on a DIS load of 99.8 fF in
-the model bench, a sixth of the drawn core's 619 fF. With 619 fF the
-model's own cells at ff and fs, 85 C, decide before the clamps let go; its
-free cells flip 15.6 to 18.8 % against 25 C, and its within-class figure
-is 11.2 % at ff seed 2, over the 10 % limit, and cannot be formed at ff
-seed 1 or at fs (``signoff sim`` of a copy of the model bench, schematic
-cell).
+The model's within-class distance at -40 and 85 C is 3.5 to 4.6 % over
+the corners, on the model bench with the extracted core's wiring on CLR,
+DIS and VPUF. At ff and fs the extracted array's own distance at -40 and
+85 C against 25 C was 0 to 2.3 % without noise, below the model's figure
+for the same corner and seed (row within_model_array, CI run of commit
+b89916d). The clamps let go on CLR before the rail leaves ground, so no
+cell decides while its clamps let go.
 
 The noise-only distance misses the specification's 2 % stretch row. The
 identity is therefore meant to be used with a majority vote or with the
@@ -331,19 +331,19 @@ cycles as the sequencer does, runs its clock for the 18 cycles from one
 cycle before the first read to the sample of the last word, and adds the
 idle clock's energy per cycle, from a short run of the same circuit, for
 every other cycle of the window. The next table gives the parts at tt
-(readout bench, seeds 1 and 2, extracted core, CI run of commit b5183b9).
+(readout bench, seeds 1 and 2, extracted core, CI run of commit b89916d).
 
 ========================================== =================
 part                                       energy
 ========================================== =================
-power-up, readout and discharge, own clock 79.0 to 81.6 pJ
+power-up, readout and discharge, own clock 80.9 to 85.3 pJ
 idle clock outside the 18 cycles           0.0 pJ
-total                                      79.0 to 81.6 pJ
+total                                      80.9 to 85.3 pJ
 limit                                      240 pJ
 ========================================== =================
 
 The system bench, which runs the sequencer's RTL with the macro, measured
-78.2 to 81.3 pJ over the same window.
+80.5 to 84.3 pJ over the same window.
 
 9 Layout and area
 =================
@@ -368,17 +368,11 @@ models) runs every bench of the macro at the five corners (tt; ss at
 -40 C and 1.62 V; ff at 85 C and 1.98 V; sf at 85 C and 1.62 V; fs at
 -40 C and 1.98 V) with two mismatch seeds where a row asks for them.
 ``signoff/hakpuf_core.toml`` (kind analog) runs DRC, LVS and extraction of
-the core, and two rows on the core alone. In the CI run of commit b5183b9
+the core, and two rows on the core alone. In the CI run of commit b89916d
 ``signoff/hakpuf.toml`` ended in SIGNOFF OPEN, with agreement_flips_missed
 open as out of reach, and ``signoff/hakpuf_core.toml`` in SIGNOFF PASS. The
-whole run took 163.6 CPU-minutes and 42 min 38 s on 8 cores (README
-section 5). Later clean CI runs with the same circuits gave the same
-verdicts: commit 06eef4c in 157.6 CPU-minutes and 41 min 14 s, and commit
-23a994b in 163.4 CPU-minutes and 42 min 30 s. The clean CI run of commit
-2242185, which adds the within_array bench, gave the same verdicts with
-within_model_array open as well, in 254.6 CPU-minutes and 1 h 06 min 37 s
-on an 8-core machine where most simulation benches ran 1.3 to 1.9 times
-slower, over the 180 CPU-minute budget (row cpu_budget).
+whole run took 323.4 CPU-minutes and 1 h 25 min 18 s on 8 cores, over the
+180 CPU-minute budget (row cpu_budget, README section 5).
 The open items, each with its reason, are in ``signoff/pending``.
 
 10.2 Planted faults
@@ -386,7 +380,7 @@ The open items, each with its reason, are in ``signoff/pending``.
 
 Each planted fault is a patch in ``tests/faults/`` that signoff applies to
 a copy of the project. The next table gives each one and the check that
-caught it in the CI run of commit b5183b9.
+caught it in the CI run of commit b89916d.
 
 =========================== ================================ ==============
 patch                       slip                             caught by

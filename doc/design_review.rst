@@ -55,7 +55,7 @@ marked open with that release.
        extraction.
      - ``signoff run signoff/hakpuf_core.toml``: Magic and KLayout DRC,
        netgen LVS and the core_discharge row. The planted missing via
-       (``tests/faults/dis_via.patch``) is caught by LVS.
+       (``tests/faults/clr_via.patch``) is caught by LVS.
    * - 4
      - Model agreement against a separate mismatch run misses 4 points by
        chance about 17 % of the time.
@@ -462,9 +462,9 @@ marked open with that release.
      - Rows function and function_typical (readout bench, zero bit errors)
        at every corner on the extracted core.
    * - R6
-     - Fast NMOS cells decide as the clamps let go: array 6.6 %, model
-       4.6 % at 85 C.
+     - Fast NMOS cells decided as DIS clamps let go; on drawn loads the
+       model gave 8.6 % or none.
      - high
-     - Open: four clamp releases broke other rows; on the core's DIS load
-       the model reaches 11.2 %.
-     - within_model_array, model_dis_load (pending).
+     - Clamps on CLR, let go as PWR rises while MND holds VPUF; model on
+       extracted wiring.
+     - within_class_model, within_model_array, clamp_release rows.

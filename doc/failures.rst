@@ -1537,7 +1537,7 @@ release and model_agreement at 1.56 and 0.39 points. But
 agreement_flips_missed, a listed miss, rose from 5 to 7 at seed 1 (3 at
 seed 2, against 4), which worsens its figure by over a tenth.
 
-Attempt 5, on the model side, with the circuit as it is: the model bench
+Attempt 5, on the model side, with the clamps still on DIS: the model bench
 took the DIS wiring of the extracted core. Magic's extraction of the drawn
 core gives DIS 347.5 fF to VSS, 125.2 fF to VDD, 102.7 fF to the storage
 nodes, 30.5 fF to the bitlines, 13.3 fF to the read nodes and word lines,
@@ -1571,16 +1571,56 @@ fs --at vdd=1.98 --samples 2``) put the array's deciding rail at 85 C at
 476 and 460 mV, below VPUF at the release (506 and 464 mV), so no tied
 offset could be formed there either. So a model built on the keeper offset
 at the tie cannot follow the array at ff and fs while the cells decide
-before the clamps let go; the model bench keeps its 99.8 fF, and its
-within-class figure at ff and fs rests on that lighter load (project row
-model_dis_load in ``signoff/pending``).
+before the clamps let go. This attempt was not landed: the model bench
+kept its 99.8 fF, on which its within-class figure at ff and fs was no
+bound on the array.
 
-Result: not mended. Attempts 2 and 4 worsen a listed miss by over a
-tenth, and attempts 1 and 3 miss rows that the present circuit meets, so
-the circuit keeps its clamps on DIS, attempt 5 leaves the model without a
-figure at ff and fs, and row within_model_array stands in
-``signoff/pending`` with the present circuit's figure. Attempts 3 and 4
-are kept in the history (commits 68455f2 and 846fbbf) and reverted. The
-release on CLR as PWR rises does remove the fault at ff and fs; what it
-still needs is an offset extraction whose flips follow the array's at tt
-with the clamps released before the ramp.
+Fix: the release of attempt 4, judged on a model bench that carries the
+drawn loads.
+
+1. The model bench now reads the wiring of the extracted core from the
+   netlist that signoff gives: each net's capacitance to the other nets,
+   lumped to ground, and the couplings between CLR, DIS and VPUF. With the
+   clamps still on DIS (commit 77d7c04: 619.2 fF on DIS, 255.6 fF on VPUF,
+   72.8 fF between them) the bench showed the fault itself. ``signoff sim``
+   of the model bench at tt, ff and fs, seeds 1 and 2, gave a within-class
+   distance of 3.86 to 4.43 % at tt, 8.57 % at ff seed 2 (85 C), and no
+   figure at ff seed 1 or at fs, where VPUF never rose through the
+   deciding rail after the release.
+2. The clamps went back on CLR as in attempt 4 (commit 7845ba5). The drawn
+   core gives CLR 618.8 fF, DIS 1.6 fF, VPUF 258.8 fF and 67.4 fF from CLR
+   to VPUF. ``make test`` at that commit (whole sign-off, nothing else
+   running) gave a within-class distance of 3.46 to 4.61 % at every
+   corner, within_model_array met by 1.94 to 3.90 points at ff and fs, and
+   abs(VPUF) at the release of 0.3 to 21.1 mV on the powerup, within_array
+   and model benches (every process corner at 1.62 to 1.98 V and 25 C, ff
+   and fs at -40 to 85 C, every corner at its own supply at -40 to 85 C),
+   the largest abs(Q - QB) then being 10.5 to 26.1 mV. The extracted
+   array's own distance at -40 and 85 C against 25 C at ff and fs was 0 to
+   2.34 %, against 5.5 to 6.6 % at 85 C with the clamps on DIS. Turn-off overshoot was
+   at most 34.0 mV, hg_pullup at most 4.75 ns (ss), model_agreement 0.39
+   to 1.56 points, and every other row held but two.
+   agreement_flips_missed, a listed miss, rose from 5 and 4 to 7 and 3
+   (seeds 1 and 2), which this fault outweighs, since on the drawn loads
+   the clamps on DIS miss within_class_model by more than a tenth.
+   cell_sign_match_array fell to 90.6 % at sf seed 1 (entry below).
+
+Single-rail sign match after the early release
+----------------------------------------------
+
+Symptom: with the clamps let go on CLR, ``make test`` at commit 7845ba5
+gave a sign match of 90.6 % at sf seed 1 on the cell_ratio bench (64 tied
+cells beside 192 free ones, row cell_sign_match_array, at least 95 %).
+
+Cause: the bench took each cell's offset from the tie current at the
+deciding rail alone. The clamps now let go about 360 ns before VPUF
+reaches that rail at sf, and a free cell carries its offset from the
+release on, over a span of VPUF where the offset differs from its value at
+the rail.
+
+Fix: the deck puts the 1 mV triangle on every tie of its stepped ramp, as
+the model bench does, and the post script takes the offset weighted over
+each cell's regeneration from the release on, which is the offset that the
+model uses. ``signoff sim`` of cell_ratio at sf, seeds 1 and 2 (commit
+b89916d): 95.3 and 98.4 %, with the single-rail figure printed beside it
+as rail_sign_match_pct (90.6 and 95.3 %).

@@ -146,7 +146,7 @@ sources add do not flip cells by themselves. That run extracted a later
 revision of the layout (section 7).
 
 6 Release before the ramp
-------------------------
+-------------------------
 
 The clamps now let go on CLR before the rail leaves ground. The estimate was
 run that way at tt and sf on the circuit of commit 68455f2, whose clamp

@@ -49,105 +49,100 @@ goal), with alternate columns mirrored and a ring of dummy keeper pairs.
 ## 2 Results
 
 The figures below come from one `.ci/run` (which runs `make test`) in a
-clean clone of commit b5183b9 on an 8-core machine, with two mismatch seeds
+clean clone of commit b89916d on an 8-core machine, with two mismatch seeds
 at each corner that a row names. Every bench that holds the core simulated
 its Magic extraction (capacitance only), and the other blocks their
-schematics. signoff labels the rows of the models configuration as met on
+schematics; the model bench holds schematic cells on the extracted core's
+wiring. signoff labels the rows of the models configuration as met on
 the schematic, because the ramp driver, decoder and readout stay schematic.
 The source column says whether a figure's bench holds the extracted core,
 simulates schematics only, or comes from the model or the RTL. The last
-two rows are judged by `signoff/hakpuf_core.toml` at tt, ss and ff. The
-clean CI run of commit 2242185 (section 5) gave the same figures for every
-row, and for within_model_array those given below.
+two rows are judged by `signoff/hakpuf_core.toml` at tt, ss and ff.
 
 | row | limit | tt | range | worst (where) | source | status |
 |---|---|---|---|---|---|---|
-| ones_fraction | at least 40, at most 60 % | 48.44 to 55.08 | 47.66 to 55.08 | 55.078 (tt temp=25 sample 1) | extracted core | met |
-| between_class | at least 40, at most 60 % | 49.22 to 50.39 | 49.22 to 50.39 | 49.219 (tt sample 2) | extracted core | met |
-| temperature_distance | at most 8 % | 1.172 to 2.734 | 1.172 to 2.734 | 2.7344 (tt vdd=1.8 sample 1) | extracted core | met |
-| supply_distance | at most 5 % | 0 to 0.3906 | 0 to 1.172 | 1.1719 (fs temp=25 sample 2) | extracted core | met |
-| within_class_model | at most 10 % | 3.807 to 4.13 | 3.514 to 4.578 | 4.5777 (fs sample 1) | model | met |
-| model_agreement | at most 4 pp | 0.3906 to 0.7812 | 0.3906 to 0.7812 | 0.78125 (tt vdd=1.8 sample 2) | extracted core | met |
-| discharge | at most 100 mV | 0.0316 to 0.03976 | 0.01515 to 0.04147 | 0.041467 (fs sample 1) | extracted core | met |
-| energy | at most 240 pJ | 78.96 to 81.59 | 78.96 to 81.59 | 81.586 (tt sample 1) | extracted core | met |
-| function_typical | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
-| function | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
-| ramp_stability | at most 20 mV | 0 to 0.4257 | 0 to 0.8515 | 0.85154 (ss sample 2) | extracted core | met |
-| sequencer_bench | at most 0 | 0 | 0 to 0 | 0 (tt) | RTL | met |
-| sequencer_reset | at most 0 | 0 | 0 to 0 | 0 (tt) | RTL | met |
-| flow_setup_slack | at least 0 ns | 2.959 | 2.959 to 2.959 | 2.9593 (tt) | RTL | met |
-| flow_hold_slack | at least 0 ns | 0.1556 | 0.1556 to 0.1556 | 0.1556 (tt) | RTL | met |
-| flow_violations | at most 0 | 0 | 0 to 0 | 0 (tt) | RTL | met |
-| temperature_distance_stretch | at most 5 % | 1.172 to 2.734 | 1.172 to 2.734 | 2.7344 (tt vdd=1.8 sample 1) | extracted core | met (stretch) |
-| noise_distance_stretch | at most 2 % | 3.505 to 3.604 | 2.995 to 3.604 | 3.6035 (tt sample 1) | model | missed (stretch) |
-| first_read_rail | at least 95 % | 99.83 to 99.85 | 99.69 to 99.92 | 99.685 (sf sample 1) | extracted core | met |
-| turn_off_overshoot | at most 50 mV | 0 to 0.903 | 0 to 9.719 | 9.719 (fs sample 2) | extracted core | met |
-| resolved_changes | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core | met |
-| ramp_time | at least 0.5, at most 2.0 us | 0.9393 to 0.97 | 0.7083 to 1.456 | 0.7083 (ff sample 1) | extracted core | met |
-| wake_lead | at least 200 ns | 202 to 209.1 | 202 to 219 | 202.01 (tt sample 1) | extracted core | met |
-| cell_offset_to_noise | at least 10 | 12.41 to 13.18 | 12.41 to 13.18 | 12.406 (tt sample 1) | schematic | met |
-| cell_sign_match | at least 95 % | 100 | 98.44 to 100 | 98.438 (sf sample 2) | schematic | met |
-| system_function | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core and RTL | met |
-| system_count | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core and RTL | met |
-| system_health | at most 0 | 0 | 0 to 0 | 0 (tt sample 1) | extracted core and RTL | met |
-| system_energy | at most 240 pJ | 78.24 to 81.31 | 78.24 to 81.31 | 81.307 (tt sample 1) | extracted core and RTL | met |
-| agreement_sign_match | at least 95 % | 97.27 to 98.83 | 97.27 to 98.83 | 97.266 (tt vdd=1.8 sample 2) | extracted core | met |
-| agreement_flips_missed | at most 4 | 4 to 5 | 4 to 5 | 5 (tt vdd=1.8 sample 1) | extracted core | missed |
-| cell_sign_match_array | at least 95 % |  | 96.88 to 100 | 96.875 (sf sample 1) | schematic | met |
-| model_ones_fraction | at least 40, at most 60 % | 49.79 to 56.23 | 49.79 to 56.23 | 56.228 (tt sample 2) | model | met |
-| cell_held_imbalance | at most 1 mV | 0 | 0 to 0 | 0 (tt sample 1) | schematic | met |
+| ones_fraction | at least 40, at most 60 % | 45.31 to 49.61 | 44.53 to 50 | 44.531 (fs temp=25 sample 1) | extracted core | met |
+| between_class | at least 40, at most 60 % | 48.05 to 51.95 | 48.05 to 51.95 | 48.047 (tt sample 1) | extracted core | met |
+| temperature_distance | at most 8 % | 0.3906 to 2.734 | 0.3906 to 2.734 | 2.7344 (tt vdd=1.8 sample 1) | extracted core | met |
+| supply_distance | at most 5 % | 0 | 0 to 0.3906 | 0.39062 (ss temp=25 sample 1) | extracted core | met |
+| within_class_model | at most 10 % | 3.701 to 4.002 | 3.455 to 4.607 | 4.6071 (ff sample 1) | model, extracted wiring | met |
+| model_agreement | at most 4 pp | 0.3906 to 1.562 | 0.3906 to 1.562 | 1.5625 (tt vdd=1.8 sample 1) | extracted core | met |
+| discharge | at most 100 mV | 0.04944 to 0.05456 | 0.02983 to 0.08486 | 0.084862 (fs sample 2) | extracted core | met |
+| energy | at most 240 pJ | 80.89 to 85.27 | 80.89 to 85.27 | 85.271 (tt sample 2) | extracted core | met |
+| function_typical | at most 0 | 0 | 0 | 0 (tt sample 1) | extracted core | met |
+| function | at most 0 | 0 | 0 | 0 (tt sample 1) | extracted core | met |
+| ramp_stability | at most 20 mV | 0 | 0 to 0.7416 | 0.74159 (ss sample 2) | extracted core | met |
+| sequencer_bench | at most 0 | 0 | 0 | 0 (tt) | RTL | met |
+| sequencer_reset | at most 0 | 0 | 0 | 0 (tt) | RTL | met |
+| flow_setup_slack | at least 0 ns | 2.959 | 2.959 | 2.9593 (tt) | RTL | met |
+| flow_hold_slack | at least 0 ns | 0.1556 | 0.1556 | 0.1556 (tt) | RTL | met |
+| flow_violations | at most 0 | 0 | 0 | 0 (tt) | RTL | met |
+| temperature_distance_stretch | at most 5 % | 0.3906 to 2.734 | 0.3906 to 2.734 | 2.7344 (tt vdd=1.8 sample 1) | extracted core | met (stretch) |
+| noise_distance_stretch | at most 2 % | 3.465 to 3.609 | 3.238 to 3.664 | 3.6641 (fs sample 2) | model | missed (stretch) |
+| first_read_rail | at least 95 % | 99.83 | 99.66 to 99.92 | 99.655 (sf sample 1) | extracted core | met |
+| turn_off_overshoot | at most 50 mV | 16.34 to 21.09 | 7.08 to 33.96 | 33.957 (fs sample 2) | extracted core | met |
+| resolved_changes | at most 0 | 0 | 0 | 0 (tt sample 1) | extracted core | met |
+| ramp_time | at least 0.5, at most 2 us | 0.9272 to 0.9775 | 0.7058 to 1.454 | 0.70578 (ff sample 1) | extracted core | met |
+| wake_lead | at least 200 ns | 212.4 to 216.5 | 201.4 to 218.8 | 201.44 (sf sample 2) | extracted core | met |
+| cell_offset_to_noise | at least 10 | 11.87 to 13.66 | 11.87 to 13.66 | 11.873 (tt sample 2) | schematic | met |
+| cell_sign_match | at least 95 % | 100 | 98.44 to 100 | 98.438 (sf sample 1) | schematic | met |
+| system_function | at most 0 | 0 | 0 | 0 (tt sample 1) | extracted core and RTL | met |
+| system_count | at most 0 | 0 | 0 | 0 (tt sample 1) | extracted core and RTL | met |
+| system_health | at most 0 | 0 | 0 | 0 (tt sample 1) | extracted core and RTL | met |
+| system_energy | at most 240 pJ | 80.54 to 84.27 | 80.54 to 84.27 | 84.268 (tt sample 2) | extracted core and RTL | met |
+| agreement_sign_match | at least 95 % | 97.66 to 98.44 | 97.66 to 98.44 | 97.656 (tt vdd=1.8 sample 1) | extracted core | met |
+| agreement_flips_missed | at most 4 | 3 to 7 | 3 to 7 | 7 (tt vdd=1.8 sample 1) | extracted core | missed |
+| cell_sign_match_array | at least 95 % |  | 95.31 to 98.44 | 95.312 (sf sample 1) | schematic | met |
+| model_ones_fraction | at least 40, at most 60 % | 49.17 to 56.31 | 49.17 to 56.31 | 56.309 (tt sample 2) | model | met |
+| cell_held_imbalance | at most 1 mV | 0 | 0 | 0 (tt sample 1) | schematic | met |
 | cell_skew | at most 1 mV | 0.0001213 | 6.046e-06 to 0.002429 | 0.0024289 (sf) | schematic | met |
 | remanence_kick | at most 1 mV | 4.134e-08 | 2.519e-08 to 2.995e-07 | 2.9947e-07 (ss) | schematic | met |
 | read_phase_gap | at least 0.3 ns | 0.5674 | 0.3919 to 0.7781 | 0.3919 (fs) | schematic | met |
 | bitline_swing | at most 5 ns | 0.4534 | 0.356 to 0.6682 | 0.6682 (ss) | schematic | met |
-| read_path_function | at most 0 | 0 | 0 to 0 | 0 (tt) | schematic | met |
+| read_path_function | at most 0 | 0 | 0 | 0 (tt) | schematic | met |
 | keeper_droop | at most 100 mV |  | 18.04 to 18.42 | 18.423 (ff temp=85) | schematic | met |
-| keeper_hold | at most 0 |  | 0 to 0 | 0 (ff temp=85) | schematic | met |
+| keeper_hold | at most 0 |  | 0 | 0 (ff temp=85) | schematic | met |
 | keeper_pull | at most 5 ns | 0.4953 | 0.3687 to 0.7756 | 0.77557 (ss) | schematic | met |
-| hg_pullup | at most 5 ns | 2.076 to 2.167 | 1.584 to 3.611 | 3.6109 (ss sample 1) | extracted core | met |
-| hg_undershoot | at most 200 mV | 118.5 to 129.3 | 38.79 to 169 | 168.96 (ff sample 1) | extracted core | met |
-| turnon_kick | at most 50 mV | 10.19 to 10.53 | 8.613 to 12.52 | 12.518 (fs sample 2) | extracted core | met |
-| wake_release | at most 20 ns | 1.646 to 1.67 | 1.127 to 2.826 | 2.8257 (ss sample 2) | extracted core | met |
-| wake_second_ramp | at least 95 % | 97.72 to 98.4 | 97.32 to 98.61 | 97.322 (ff sample 1) | extracted core | met |
-| dis_hold | at least 90 % | 100 | 100 to 100 | 100 (fs) | schematic, lumped core loads | met |
-| ramp_bias_energy | at most 20 pJ | 8.592 to 9.205 | 8.592 to 9.205 | 9.2055 (tt sample 2) | extracted core | met |
-| ramp_phase_margin | at least 45 deg | 91.22 to 91.57 | 91.11 to 102.8 | 91.112 (fs sample 2) | extracted core | met |
-| core_discharge | at most 100 mV | 0.02807 | 0.01735 to 0.02807 | 0.028068 (tt) | extracted core | met |
-| core_skew | at most 1 mV | 0.1572 | 0.06151 to 0.2236 | 0.22356 (ss) | extracted core | met |
-| within_model_array | at least 0 pp |  | -2.745 to 4.268 | -2.7452 (fs sample 2) | model and extracted core | missed |
+| hg_pullup | at most 5 ns | 2.614 to 2.806 | 1.977 to 4.745 | 4.7452 (ss sample 2) | extracted core | met |
+| hg_undershoot | at most 200 mV | 5.846 to 5.991 | 0 to 6.863 | 6.8634 (fs sample 1) | extracted core | met |
+| turnon_kick | at most 50 mV | 13.43 to 13.94 | 10.7 to 15.6 | 15.598 (fs sample 1) | extracted core | met |
+| wake_release | at most 20 ns | 1.731 to 1.837 | 1.183 to 3.467 | 3.4674 (ss sample 2) | extracted core | met |
+| wake_second_ramp | at least 95 % | 97.73 to 97.77 | 97.34 to 97.9 | 97.344 (ff sample 1) | extracted core | met |
+| dis_hold | at least 90 % | 100 | 100 | 100 (tt) | schematic, lumped core loads | met |
+| ramp_bias_energy | at most 20 pJ | 8.659 to 9.065 | 8.659 to 9.065 | 9.0652 (tt sample 2) | extracted core | met |
+| ramp_phase_margin | at least 45 deg | 91.29 to 91.51 | 90.47 to 101.4 | 90.473 (ss sample 1) | extracted core | met |
+| clamp_release | at most 100 mV | 0.5077 to 12.94 | 0.3379 to 18.59 | 18.588 (fs temp=25 sample 1) | extracted core | met |
+| clamp_release_hot | at most 100 mV |  | 7.366 to 21.07 | 21.067 (fs sample 1) | extracted core | met |
+| clamp_release_model | at most 100 mV | 1.614 to 11.58 | 1.614 to 16.5 | 16.497 (ff sample 1) | schematic, extracted wiring | met |
+| within_model_array | at least 0 pp |  | 1.937 to 3.904 | 1.9366 (ff sample 1) | model and extracted core | met |
+| core_discharge | at most 100 mV | 0.006746 | 0.006746 to 0.03187 | 0.031867 (ff) | extracted core | met |
+| core_skew | at most 1 mV | 0.2201 | 0.1674 to 0.3175 | 0.3175 (ss) | extracted core | met |
 
-Row within_model_array came after that run. Its figures come from
-`signoff sim signoff/hakpuf.toml within_array --corner ff,fs --samples 2`
-on the same circuits (commit 417e74e), the same in the CI run of commit
-2242185, and the model's within-class
-distance there lies up to 2.7 points below the array's own distance at
-85 C. With fast NMOS the storage clamps still let go while the cells
-decide. Four releases of the clamps on a gate of their own were tried.
-The two run on this bench met the row, and each of the four missed
-another row or worsened a listed miss (`doc/failures.rst`), so the row
-stands in `signoff/pending` as out of reach with that figure.
-within_class_model is met at ff and fs only on the model bench's DIS load
-of 99.8 fF, a sixth of the 619 fF that the extraction of the drawn core
-gives. With 619 fF on a copy of the bench, the model's cells at ff and
-fs, 85 C, decide before the clamps let go, as the array's do; its free
-cells then flip 15.6 to 18.8 % against 25 C, and its within-class figure
-is 11.2 % at ff seed 2 and cannot be formed at ff seed 1 or at fs
-(`signoff sim` of the model and within_array benches, schematic cell;
-project row model_dis_load in `signoff/pending`).
+The storage and read-node clamps let go on CLR as PWR rises, while MND
+still holds VPUF at ground, so no cell starts to decide while its clamps
+let go. CLR passed 5 % of the supply with abs(VPUF) at 0.3 to 21.1 mV and
+the largest abs(Q - QB) of any cell at 10.5 to 26.1 mV: rows clamp_release
+(powerup bench, every process corner at 1.62 to 1.98 V and 25 C),
+clamp_release_hot (within_array bench, ff and fs at -40 to 85 C) and
+clamp_release_model (model bench, every corner at -40 to 85 C). The model
+bench carries the extracted core's wiring on CLR, DIS and VPUF, read from
+the netlist that signoff gives, so within_class_model is judged on the
+drawn loads. At ff and fs the extracted array's own distance at -40 and
+85 C against 25 C was 0 to 2.34 %, and the model's within-class figure
+lay 1.94 to 3.90 points above it (row within_model_array).
 
 That run ended in `SIGNOFF OPEN` for `signoff/hakpuf.toml` and in `SIGNOFF
-PASS` for `signoff/hakpuf_core.toml`, with exit 0. The one open row of that
-run is agreement_flips_missed. The model now takes each cell's tied offset
-weighted over its regeneration (section 6), and misses 5 and 4 of the 10
-and 7 cells that the extracted array flips between temperatures (seeds 1
-and 2) against a limit of 4. After three recorded attempts on the offset
+PASS` for `signoff/hakpuf_core.toml`, with exit 0. The one open row is
+agreement_flips_missed. The model takes each cell's tied offset weighted
+over its regeneration (section 6), and misses 7 and 3 of the 9 and 3 cells
+that the extracted array flips between temperatures (seeds 1 and 2)
+against a limit of 4. After three recorded attempts on the offset
 extraction (`doc/failures.rst`) the row is out of reach and stands in
-`signoff/pending` with that best figure. Every missed flip is a cell that
-decides late and whose offset plus release residue lies within about 2 mV
-of zero. The locked agreement row, model_agreement, is met at 0.39 to 0.78
-points against 4. The stretch row noise_distance_stretch is missed at every
-corner (3.0 to 3.6 % from the model against 2 %), and is printed without
-gating.
+`signoff/pending`; its best figure, 5 and 4 of 10 and 7, came with the
+clamps let go on DIS, which on the drawn loads misses within_class_model.
+The locked agreement row, model_agreement, is met at 0.39 to 1.56 points
+against 4. The stretch row noise_distance_stretch is missed at every corner
+(3.2 to 3.7 % from the model against 2 %), and is printed without gating.
 
 The readout bench reads from WAKE plus 10 cycles, as the sequencer does,
 and ends 50 ns after PWR falls (500 ns at tt for the energy window). At
@@ -156,10 +151,8 @@ had resolved (abs(Q - QB) above half the supply) and the last read (row
 resolved_changes), so the powerup, temperature, uniqueness and agreement
 benches end their power-ups at that moment. The turn-off, the sequencer's
 least off time of 25 cycles, the second ramp and the Miller loop's phase
-margin run on the discharge deck. On its second ramp the first quarter
-point at ss no longer reaches unity loop gain, so the least margin there
-is 100.1 to 100.7 deg instead of the 90.7 deg of the first ramp, and the
-worst over the corners is 91.1 deg at fs (`doc/failures.rst`).
+margin run on the discharge deck, whose worst margin over the corners is
+90.5 deg at ss.
 
 The four planted faults were caught: the DIS-driver slip by row dis_hold
 of the short dis_driver bench, the doubled keeper PMOS of the cell's
@@ -167,33 +160,35 @@ schematic by model_ones_fraction, the off-time count one short by
 sequencer_bench, and the missing CLR via by LVS. The system bench ran the
 sequencer's RTL through d_cosim with the whole macro at tt. Its 256
 identity bits matched the settled cells for both seeds, the health flag
-stayed clear, and it used 78.2 to 81.3 pJ from PWR rising to 500 ns after
-PWR falls, against 79.0 to 81.6 pJ composed by the readout bench.
+stayed clear, and it used 80.5 to 84.3 pJ from PWR rising to 500 ns after
+PWR falls, against 80.9 to 85.3 pJ composed by the readout bench.
 
 The readout on the schematic core at every corner (`make
-readout-schematic`, seeds 1 and 2, run on commit 494da84, whose circuits
-and decks are those of b5183b9) read every bit correctly at all five
-corners and exited 0 in 9 min 35 s on 8 cores (1,814 s of CPU). It judges
-the energy at tt and the bits at every corner, on two benches of one
-renamed copy of the readout deck (`signoff/schematic/readout.toml`). Its
-figures are given in the next table beside those of the extracted core from
-the CI run of section 2.
+readout-schematic`, seeds 1 and 2) was last run on commit 494da84, with
+the clamps let go on DIS, and has not been run on the present circuits.
+It read every bit correctly at all five corners and exited 0 in 9 min 35 s
+on 8 cores (1,814 s of CPU). It judges the energy at tt and the bits at
+every corner, on two benches of one renamed copy of the readout deck
+(`signoff/schematic/readout.toml`). Its figures are given in the next
+table beside those of the extracted core from the CI run of section 2.
 
-| figure | schematic core, every corner | extracted core, every corner |
+| figure | schematic core, commit 494da84, every corner | extracted core, CI run of section 2, every corner |
 |---|---|---|
 | bit_errors | 0 | 0 |
 | resolved_changes | 0 | 0 |
-| energy_pj (tt) | 60.3 to 61.0 | 79.0 to 81.6 |
-| ramp_dip_mv | 0 to 0.60 | 0 to 0.85 |
-| vpuf_first_wl_pct | 99.69 to 99.89 | 99.69 to 99.92 |
-| ramp_us | 0.71 to 1.44 | 0.71 to 1.46 |
-| wake_lead_ns | 200.9 to 219.2 | 202.0 to 219.0 |
-| turnon_kick_mv | 8.5 to 12.5 | 8.6 to 12.5 |
+| energy_pj (tt) | 60.3 to 61.0 | 80.9 to 85.3 |
+| ramp_dip_mv | 0 to 0.60 | 0 to 0.74 |
+| vpuf_first_wl_pct | 99.69 to 99.89 | 99.66 to 99.92 |
+| ramp_us | 0.71 to 1.44 | 0.71 to 1.45 |
+| wake_lead_ns | 200.9 to 219.2 | 201.4 to 218.8 |
+| turnon_kick_mv | 8.5 to 12.5 | 10.7 to 15.6 |
 
-The drawn core adds about 19 to 21 pJ a power-up and readout at tt, most of it in
-the 690 fF of DIS wiring and the VPUF wiring. Its 72 fF of DIS-to-VPUF
-coupling raised the turn-off overshoot to 63 mV until NEUT in hakpuf_ramp
-was added to cancel it (`doc/failures.rst`).
+With the clamps on DIS the drawn core added about 19 to 21 pJ a power-up
+and readout at tt, most of it in the 690 fF of DIS wiring and the VPUF
+wiring; that wiring now lies on CLR (618.8 fF). Its coupling into VPUF,
+72 fF from DIS then and 67.4 fF from CLR now, raised the turn-off
+overshoot to 63 mV until NEUT in hakpuf_ramp was added to cancel it
+(`doc/failures.rst`).
 
 ## 3 Use
 
@@ -213,15 +208,15 @@ The two commands below do all the set-up on a fresh machine.
 
 `make` runs seeds 1 and 2 of the readout at tt side by side, because
 signoff draws mismatch two seeds at a time, and shows seed 1. At commit
-b5183b9, with its Python environment already in place and nothing else
-running on the 8-core machine, it took 4 min 28 s of wall time and 524 s of
-CPU, with a peak of 3.13 GB, and at commit b88f530 (the same circuits and
-decks) 4 min 47 s and 559 s, against the 4-minute aim. The reads take
-about half of each run; `doc/failures.rst` ("Main job over four minutes")
-gives the measured breakdown and the attempts, and the figure stays in
-`signoff/pending` as out of reach. Both runs printed identity
-f324c2c3a77ec7407d519dfc4be4a6f7ee37b7ac5e1d043c26e4b102b7758ffe, ones
-fraction 55.1 % and energy 81.6 pJ.
+b89916d, with its Python environment already in place and nothing else
+running on the 8-core machine, it took 8 min 07 s of wall time and 940 s
+of CPU, with a peak of 3.14 GB, and printed identity
+a26c6601a4427c1339844448304c0e14bf7fa9364dfd5c0b29ea755f74a25412, ones
+fraction 45.3 % and energy 80.9 pJ. The aim is 4 minutes; the best figure,
+4 min 28 s, came at commit b5183b9, with the clamps let go on DIS. The
+reads take about half of each run; `doc/failures.rst` ("Main job over four
+minutes") gives the measured breakdown and the attempts, and the figure
+stays in `signoff/pending` as out of reach.
 
 Both create a Python environment in `build/venv` on first use. `.ci/run`
 installs the Debian packages that they need and runs `make test`. The runs
@@ -274,64 +269,53 @@ also chose the minimum size.
 ## 5 Simulation cost
 
 The last clean CI run (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`
-in a clean clone of commit c7dab7e beside a copy of the shared documents,
+in a clean clone of commit b89916d beside a copy of the shared documents,
 8 cores, four simulations at once, nothing else running) exited 0 in
-1 h 13 min 00 s and took 280.5 CPU-minutes (16,548 s user and 281 s
+1 h 25 min 18 s and took 323.4 CPU-minutes (19,116 s user and 291 s
 system), over the 180 CPU-minute budget (row cpu_budget in
-`signoff/pending`). The largest process held 6.21 GB (the two-macro
+`signoff/pending`). The largest process held 6.23 GB (the two-macro
 uniqueness bench). `signoff/hakpuf.toml` ended in SIGNOFF OPEN with spec
-47 of 49 in 4,070 s (agreement_flips_missed and within_model_array open,
-both as out of reach) and faults 3 of 3 in 88 s, `signoff/hakpuf_core.toml`
-in SIGNOFF PASS, and 287 Python tests passed. Every row gave the figures
-of section 2: those that the clean CI run of commit 23a994b judged came
-out the same, as its circuits and decks are the same but for the
-within_array bench. That run, on an 8-core machine of this workplace, took
-42 min 30 s and 163.4 CPU-minutes; on the machine of the later runs the
-simulation benches took about 1.3 to 2.1 times their CPU there, and the
-within_array bench added 12.3 CPU-minutes. A 2-core machine as fast as
-the latter would need about 140 minutes with two runs at once, over the
-120-minute CI limit. Earlier clean CI runs on the same machine, with the
-same circuits and decks, exited 0 with the same verdicts and figures:
-commit 2242185 in 1 h 06 min 37 s and 254.6 CPU-minutes, commit 3d87fb6
-in 1 h 09 min 42 s and 265.8 CPU-minutes.
+51 of 52 in 4,628 s (agreement_flips_missed open as out of reach) and
+faults 3 of 3 in 194 s, `signoff/hakpuf_core.toml` in SIGNOFF PASS, and
+307 Python tests passed. A 2-core machine as fast would need about
+160 minutes with two runs at once, over the 120-minute CI limit.
 
-The ledger gives every bench of the run of c7dab7e with its runs and the
-time of one run, taken from each run folder as the time from its command
-file to its last written file. Each ngspice run is single-threaded and
-four ran on eight cores, so this time is the run's CPU; where the runs
-were also sampled from their processes, the two agree within 4 % for every
-run over 100 s (system, within_array, readpath, ramp, cell_ratio,
-core_skew), while the folder time of the short keeper, core_discharge and
-fault runs exceeds their CPU by up to 12 % and, for one fault run, 75 %.
-The peak memory is that of the largest run of the bench, sampled every 3 s
-in the run of 23a994b (within_array in the run of 2242185), and the last
-two columns give the CPU of the runs of 2242185 and 23a994b. The model bench starts one more ngspice run
-for its noise deck, which takes under a second. The rest, what remains of
-the total net of that excess, is pytest, the layout, the extractions, DRC
-and LVS, the package set-up and signoff itself.
+The ledger gives every bench of that run with its runs, the CPU of one
+run and the peak memory of its largest run, sampled every 3 s from its
+ngspice processes (the flow from its run folder's file times, from its
+command file to its last written file). The last two columns give the CPU
+of the same bench in the clean CI runs of commit c7dab7e (clamps let go on
+DIS, model bench on 99.8 fF of DIS wiring) and commit 23a994b (an earlier
+machine of this workplace, without within_array). The flow, whose inputs
+did not change, took 4.5 CPU-minutes against 2.9 at c7dab7e, so part of
+the rise is the machine's; the model bench also carries 0.9 pF more
+wiring. The model bench starts one more ngspice run for its noise deck,
+which takes under a second. The rest, what remains of the total, is the
+short runs that the 3 s sampling misses, pytest, the layout, the
+extractions, DRC and LVS, the package set-up and signoff itself.
 
-| bench | runs | CPU per run (s) | CPU (min) | peak memory (GB) | 2242185: CPU (min) | 23a994b: CPU (min) |
+| bench | runs | CPU per run (s) | CPU (min) | peak memory (GB) | c7dab7e: CPU (min) | 23a994b: CPU (min) |
 |---|---|---|---|---|---|---|
-| readout | 10 | 379 | 63.1 | 2.98 | 59.1 | 42.5 |
-| discharge (turn-off, second ramp, ramp loop) | 10 | 408 | 68.0 | 2.99 | 55.1 | 31.7 |
-| powerup | 10 | 219 | 36.5 | 2.94 | 29.7 | 21.6 |
-| system | 2 | 585 | 19.5 | 3.00 | 20.5 | 13.9 |
-| agreement | 2 | 549 | 18.3 | 2.94 | 16.2 | 11.6 |
-| within_array (model decks and the temperature deck at ff and fs) | 4 | 185 | 12.3 | 3.16 | 13.4 |  |
-| readpath | 5 | 99 | 8.3 | 1.69 | 9.0 | 5.4 |
-| model | 10 | 56 | 9.4 | 0.63 | 8.9 | 4.7 |
-| temperature | 2 | 255 | 8.5 | 3.01 | 6.9 | 5.0 |
-| core_skew (`signoff/hakpuf_core.toml`) | 3 | 128 | 6.4 | 2.57 | 6.8 | 4.3 |
-| uniqueness | 2 | 262 | 8.7 | 5.92 | 6.4 | 4.5 |
-| ramp | 2 | 126 | 4.2 | 2.57 | 4.3 | 3.2 |
-| cell_ratio | 2 | 125 | 4.2 | 2.37 | 4.3 | 2.8 |
-| keeper | 7 | 26 | 3.0 | 0.69 | 3.3 | 1.5 |
-| core_discharge (`signoff/hakpuf_core.toml`) | 3 | 57 | 2.8 | 2.54 | 3.0 | 1.7 |
-| flow, its own figure | 1 | 175 | 2.9 |  | 3.1 | 4.0 |
-| fault keeper_width: model | 2 | 64 | 2.1 | 0.63 | 1.8 | 0.8 |
-| skew, remanence, dis_driver, fault dis_pullup_source | 20 | under 6 | 0.8 | 0.16 | 0.8 | 0.2 |
-| rest (see above) | | | 1.3 | | 2.0 | 3.9 |
-| total | | | 280.5 | | 254.6 | 163.4 |
+| readout | 10 | 428 | 71.4 | 3.14 | 63.1 | 42.5 |
+| discharge (turn-off, second ramp, ramp loop) | 10 | 386 | 64.3 | 3.14 | 68.0 | 31.7 |
+| powerup | 10 | 262 | 43.7 | 3.09 | 36.5 | 21.6 |
+| system | 2 | 714 | 23.8 | 3.16 | 19.5 | 13.9 |
+| agreement | 2 | 606 | 20.2 | 3.09 | 18.3 | 11.6 |
+| within_array (model decks and the temperature deck at ff and fs) | 4 | 238 | 15.9 | 3.17 | 12.3 |  |
+| model | 10 | 79 | 13.2 | 0.68 | 9.4 | 4.7 |
+| readpath | 5 | 125 | 10.4 | 1.77 | 8.3 | 5.4 |
+| temperature | 2 | 282 | 9.4 | 3.17 | 8.5 | 5.0 |
+| core_skew (`signoff/hakpuf_core.toml`) | 3 | 170 | 8.5 | 2.71 | 6.4 | 4.3 |
+| uniqueness | 2 | 249 | 8.3 | 6.23 | 8.7 | 4.5 |
+| cell_ratio | 2 | 168 | 5.6 | 2.49 | 4.2 | 2.8 |
+| ramp | 2 | 150 | 5.0 | 2.71 | 4.2 | 3.2 |
+| keeper | 7 | 33 | 3.9 | 0.73 | 3.0 | 1.5 |
+| flow, its own figure | 1 | 270 | 4.5 |  | 2.9 | 4.0 |
+| core_discharge (`signoff/hakpuf_core.toml`) | 3 | 64 | 3.2 | 2.66 | 2.8 | 1.7 |
+| fault keeper_width: model | 2 | 84 | 2.8 | 0.68 | 2.1 | 0.8 |
+| skew, remanence, dis_driver, fault dis_pullup_source | 20 | under 10 | 0.8 | 0.17 | 0.8 | 0.2 |
+| rest (see above) | | | 8.5 | | 1.3 | 3.9 |
+| total | | | 323.4 | | 280.5 | 163.4 |
 
 The cuts of this release, each recorded in `doc/failures.rst` with its
 figures before and after at tt:
@@ -347,17 +331,19 @@ figures before and after at tt:
 | turn-off and second power-up on the discharge deck (added) | -13 |
 
 The per-run budgets of architecture section 4 (a power-up under 45 s at
-tt and 70 s at ss, a readout run under 450 s and 550 s) are met. One run
-of the powerup bench holds three power-ups at 25 C, each ending once the
-array has resolved rather than at WAKE plus 10 cycles. Timed alone at
-commit dedc9ce (`signoff sim signoff/hakpuf.toml powerup --corner tt,ss
---samples 2 -j 2`, two runs at once on the otherwise idle 8-core machine,
-CPU sampled every second from each ngspice process), a run took 117.0 and
-118.0 s at tt and 163.7 and 155.2 s at ss (seeds 1 and 2), so a power-up
-took at most 39.3 s at tt and 54.6 s at ss with the reading of the
-netlist counted in. In the four-at-once CI run of commit 06eef4c the same
-runs took 125 to 128 s at tt and 159 s at ss. The readout runs took 219
-to 291 s over the corners in the CI run of 23a994b. A release that adds a
+tt and 70 s at ss, a readout run under 450 s and 550 s, one thread, two
+runs at once on an otherwise idle machine) are missed at tt (row
+run_budget in `signoff/pending`). One run of the powerup bench holds three
+power-ups at 25 C, each ending once the array has resolved rather than at
+WAKE plus 10 cycles. At commit b89916d (`signoff sim signoff/hakpuf.toml
+powerup --corner tt --samples 2 -j 2`, CPU sampled every 3 s from each
+ngspice process) a run took 216 and 231 s at tt (seeds 1 and 2), 72 and
+77 s a power-up with the reading of the netlist counted in, and a readout
+run at tt took 464 s (`make`, same conditions, folder times). ss was not
+timed alone; in the four-at-once CI run its powerup runs took 335 and
+353 s and its readout runs 450 and 456 s. At commit dedc9ce, with the
+clamps let go on DIS, a powerup run had taken 117.0 and 118.0 s at tt and
+163.7 and 155.2 s at ss. A release that adds a
 bench names the cut that pays for it against this ledger. Device bypass is not used: set for the whole
 run it flipped one cell of 512, and set at WAKE it has no effect in a
 resumed run (`doc/failures.rst`).
@@ -441,50 +427,45 @@ exp(-integral of a) from the clamp release on. Each instant of the tied
 ramp therefore counts by a exp(-integral of a), and the tie current over
 the conductance is averaged with that weight. Cd is measured in the same
 bench, from the tie current of a 1 mV triangle on every tie where the
-cells decide (2 ns long, 4 ns in core_skew), and printed as node_cap_ff (1.0 to 1.1 fF on the
-schematic cell of the model bench, 2.0 fF on the extracted cell of the
+cells decide (2 ns long, 4 ns in core_skew), and printed as node_cap_ff (1.0 to 1.2 fF on the
+schematic cell of the model bench, 2.0 to 2.1 fF on the extracted cell of the
 agreement and core_skew benches). The stepped and plain tied ramps are
 compared at equal VPUF, because their time steps can drift apart by a
 nanosecond along the ramp (`doc/failures.rst`). The rail at the weights'
-centre, weighted_rail_v, lies 44 to 55 mV below the rail at which the free
-cells reach 50 mV of abs(Q - QB), deciding_rail_v, at tt, ss and ff.
+centre, weighted_rail_v, lies 57 to 64 mV below the rail at which the free
+cells reach 50 mV of abs(Q - QB), deciding_rail_v, at every corner (CI run
+of section 2).
 
 The means over x are taken over N(mu, sigma) by quadrature. mu, sigma and
 the drift leave out any cell more than three spreads (from the
-interquartile range) from the median offset at 25 C, one or two of 64 in
-every run below. Such a cell never flips, but its tie current is far from
+interquartile range) from the median offset at 25 C, none or one of 64 in
+the runs below. Such a cell never flips, but its tie current is far from
 linear in the conductance, and its drift of tens of mV would set sigma_d
 alone. `within_cells_pct` takes the per-cell form over every cell instead,
 as a check.
 
-The CI run of section 2 (commit b5183b9, weighted offsets) gave a
-noise-only distance of 3.0 to 3.6 % over the corners, against 2.8 to 3.5 %
-with the single-rail offsets of the CI run of commit 2f66354. Its
-within-class figure, 3.8 to 4.1 % at tt, is not the array's within-class
-distance at ff and fs. There the extracted array's own distance at 85 C
-against 25 C was 5.5 to 6.6 % without noise, against 3.9 to 4.6 % from the
-model (row within_model_array, `signoff sim` of the within_array bench on
-the circuits of commit 417e74e, seeds 1 and 2), because cells with fast
-NMOS start to decide while the storage clamps still let go. The tables below were
-made with single-rail offsets, before the HG follower was added.
-
-The `model` bench (`benches/model.sp`, 64 cells with rows 4 to 15 of the
-array lumped into one clamp device on CLR and 400 fF on VPUF) runs at every
-corner with both seeds in about 45 s of CPU a run. The next table gives its
-figures from `signoff sim signoff/hakpuf.toml model --corner CORNER
---samples 2` at commit 10c5318 (schematic cell, model).
+The `model` bench (`benches/model.sp`) holds 64 cells with rows 4 to 15 of
+the array lumped into one clamp device on CLR and 400 fF on VPUF, and the
+extracted core's wiring on CLR, DIS and VPUF (618.8, 1.6 and 258.8 fF to
+the other nets, 67.4 fF from CLR to VPUF), which it reads from the netlist
+that signoff gives. It runs at every corner with both seeds, in about 97 s
+of CPU a run. The next table gives its figures from the CI run of section
+2 (schematic cells on the extracted wiring, model).
 
 | corner | ones (%) | within, -40 and 85 C (%) | noise-only (%) | flip in 1,000 (%) | majority of 5 (%) | sign match (%) | offset to noise |
 |---|---|---|---|---|---|---|---|
-| tt | 48.5 to 51.2 | 3.6 to 4.3 | 3.6 to 4.3 | 20.7 to 24.4 | 1.4 to 1.6 | 98.4 to 100 | 13.8 to 16.0 |
-| ss | 48.5 to 51.2 | 3.3 to 4.3 | 3.2 to 4.3 | 18.5 to 24.5 | 1.2 to 1.6 | 98.4 to 100 | 15.5 to 16.2 |
-| ff | 48.6 to 51.3 | 3.7 to 4.8 | 3.6 to 4.3 | 20.6 to 24.5 | 1.4 to 1.6 | 100 | 13.8 to 15.9 |
-| sf | 48.4 to 51.3 | 3.6 to 7.8 | 3.3 to 3.9 | 19.0 to 21.9 | 1.3 to 1.5 | 98.4 | 15.0 to 18.0 |
-| fs | 48.5 to 51.2 | 3.6 to 4.3 | 3.3 to 4.2 | 18.8 to 24.0 | 1.3 to 1.6 | 98.4 to 100 | 14.2 to 15.8 |
+| tt | 49.2 to 56.3 | 3.7 to 4.0 | 3.5 to 3.6 | 19.7 to 20.5 | 1.3 to 1.4 | 100 | 11.9 to 13.7 |
+| ss | 49.3 to 56.3 | 3.5 to 3.7 | 3.3 to 3.5 | 18.9 to 20.1 | 1.3 | 100 | 12.2 to 14.3 |
+| ff | 49.1 to 56.2 | 3.9 to 4.6 | 3.5 to 3.7 | 19.9 to 20.8 | 1.3 to 1.4 | 100 | 11.7 to 13.6 |
+| sf | 49.0 to 56.3 | 3.7 to 4.4 | 3.2 to 3.3 | 18.5 to 19.1 | 1.2 to 1.3 | 98.4 to 100 | 12.8 to 14.6 |
+| fs | 49.4 to 56.3 | 3.7 to 3.9 | 3.5 to 3.7 | 19.9 to 20.9 | 1.3 to 1.4 | 100 | 11.7 to 13.6 |
 
-The within-class distance meets its 10 % limit everywhere, 7.8 % at sf
-seed 2 (85 C) being the largest. The noise-only distance misses the 2 %
-stretch row at every corner: an offset spread about 15 times the noise
+The within-class distance meets its 10 % limit everywhere, 4.6 % at ff
+seed 1 (85 C) being the largest. At ff and fs the extracted array's own
+distance at -40 and 85 C against 25 C, without noise, was 0 to 2.3 %,
+below the model's figure for the same corner and seed (row
+within_model_array, section 2). The noise-only distance misses the 2 %
+stretch row at every corner: an offset spread 12 to 15 times the noise
 leaves 3 to 4 % of cells close enough to zero to follow the noise, and the
 keeper sweep (section 4) found no size with a larger ratio. The seeded
 transient of `doc/reset_noise.rst`, which carries the reset noise alone,
@@ -493,26 +474,28 @@ extracted array of commit ed55b8e, and 1.7 % at tt and 1.2 % at sf with
 the clamps released on CLR (commit 68455f2).
 
 `make model-repeat` draws eight dies of 256 cells for each recorded input
-(`benches/model_inputs.csv`, from the runs above) and powers each up 10^5
-times with seeded noise, beside the closed forms. It took 57 s. The
-closed forms and the draws agree within the draws' sampling error.
+(`benches/model_inputs.csv`, from the model bench in the CI run of section
+2) and powers each up 10^5 times with seeded noise, beside the closed
+forms. It took 66 s (58 s of CPU). The draws differ from the closed forms
+by at most 1.4 points in the flips, 0.34 points after a majority of 5 and
+0.51 points in the noise-only distance.
 
 | corner | seed | flip in 10^3, closed / drawn (%) | flip in 10^5, closed / drawn (%) | majority of 5 (%) | noise-only (%) |
 |---|---|---|---|---|---|
-| tt | 1 | 20.7 / 20.4 | 27.7 / 28.2 | 1.38 / 1.47 | 3.63 / 3.81 |
-| tt | 2 | 24.4 / 23.3 | 32.6 / 31.3 | 1.63 / 1.59 | 4.31 / 4.05 |
-| ss | 1 | 18.5 / 18.4 | 24.8 / 25.5 | 1.23 / 1.21 | 3.24 / 3.13 |
-| ss | 2 | 24.5 / 23.2 | 32.7 / 32.6 | 1.64 / 1.54 | 4.31 / 4.01 |
-| ff | 1 | 20.6 / 21.7 | 27.6 / 29.2 | 1.37 / 1.59 | 3.61 / 3.92 |
-| ff | 2 | 24.5 / 24.6 | 32.7 / 33.9 | 1.64 / 1.63 | 4.32 / 4.29 |
-| sf | 1 | 19.0 / 19.2 | 25.5 / 26.2 | 1.26 / 1.44 | 3.34 / 3.67 |
-| sf | 2 | 21.9 / 23.8 | 29.4 / 31.5 | 1.46 / 1.65 | 3.86 / 4.39 |
-| fs | 1 | 18.8 / 19.5 | 25.3 / 26.2 | 1.25 / 1.36 | 3.30 / 3.57 |
-| fs | 2 | 24.0 / 22.9 | 32.0 / 32.0 | 1.60 / 1.25 | 4.23 / 3.76 |
+| tt | 1 | 19.7 / 19.6 | 26.5 / 26.8 | 1.31 / 1.53 | 3.47 / 3.65 |
+| tt | 2 | 20.5 / 20.1 | 27.5 / 26.7 | 1.37 / 1.38 | 3.61 / 3.45 |
+| ss | 1 | 18.9 / 19.2 | 25.4 / 26.3 | 1.26 / 1.18 | 3.32 / 3.20 |
+| ss | 2 | 20.1 / 20.4 | 26.9 / 27.5 | 1.33 / 1.09 | 3.52 / 3.31 |
+| ff | 1 | 19.9 / 20.8 | 26.7 / 28.1 | 1.32 / 1.39 | 3.49 / 3.64 |
+| ff | 2 | 20.8 / 20.9 | 27.9 / 28.0 | 1.39 / 1.27 | 3.66 / 3.45 |
+| sf | 1 | 18.5 / 18.3 | 24.8 / 25.0 | 1.23 / 1.56 | 3.24 / 3.75 |
+| sf | 2 | 19.1 / 19.9 | 25.6 / 26.8 | 1.27 / 1.34 | 3.34 / 3.45 |
+| fs | 1 | 19.9 / 21.3 | 26.7 / 27.4 | 1.32 / 1.38 | 3.49 / 3.79 |
+| fs | 2 | 20.9 / 20.1 | 27.9 / 27.3 | 1.39 / 1.18 | 3.66 / 3.55 |
 
 About a quarter of the cells flip at least once in 10^5 power-ups, so the
 identity needs a majority vote or error correction. A majority of 5 leaves
-1.2 to 1.6 % of bits in error.
+1.1 to 1.6 % of bits in error.
 
 ## 7 Files
 
