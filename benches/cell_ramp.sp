@@ -17,7 +17,7 @@ XMND  vpuf dis 0   0   sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.29 as=0.58 p
 * extracted core's instead.
 CWVPUF vpuf 0 107.5f
 CWCLR  clr  0 99.8f
-CWCV   clr  vpuf 72f   $ CLR to VPUF coupling of the drawn core, which NEUT in hakpuf_ramp cancels
+CWCV   clr  vpuf 72f   $ CLR to VPUF, which NEUT in hakpuf_ramp cancels
 CWAKE  wake 0 5f
 
 * Level of WAKE that ends the free power-up

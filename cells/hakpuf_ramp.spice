@@ -129,13 +129,14 @@ XMWN1    WAKEB   REP     VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XMWP2    WAKE    WAKEB   VDD     VDD  sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ output to the sequencer
 XMWN2    WAKE    WAKEB   VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Neutralisation of the CLR coupling. The drawn core couples 72 fF from its
-* clamp line into VPUF, which lifted VPUF up to 60 mV above VDD at turn-off
-* (fs). NEUT falls a stage before CLR rises and draws the same charge back
-* through an equal capacitor; at turn-on it rises while MND holds VPUF.
+* Neutralisation of the CLR coupling. The drawn core couples about 70 fF
+* from its clamp line into VPUF (67.4 fF in Magic's extraction), which
+* lifted VPUF up to 60 mV above VDD at turn-off (fs). NEUT falls a stage
+* before CLR rises and draws about the same charge back through a capacitor
+* of about the same size; at turn-on it rises while MND holds VPUF.
 XMTP     NEUT    CLRP    VDD     VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 72 fF in about 0.3 ns
 XMTN     NEUT    CLRP    VSS     VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCN      NEUT    VPUF                 sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                               $ 72 fF, the extracted CLR to VPUF coupling
+XCN      NEUT    VPUF                 sky130_fd_pr__cap_mim_m3_1 w=6 l=6                                               $ 72 fF, near the extracted CLR to VPUF coupling
 
 * Estimated wire loads
 CWHG     HG      VSS  20f   $ wire load, HG across the header
