@@ -1597,13 +1597,15 @@ drawn loads.
    and fs at -40 to 85 C, every corner at its own supply at -40 to 85 C),
    the largest abs(Q - QB) then being 10.5 to 26.1 mV. The extracted
    array's own distance at -40 and 85 C against 25 C at ff and fs was 0 to
-   2.34 %, against 5.5 to 6.6 % at 85 C with the clamps on DIS. Turn-off overshoot was
-   at most 34.0 mV, hg_pullup at most 4.75 ns (ss), model_agreement 0.39
-   to 1.56 points, and every other row held but two.
-   agreement_flips_missed, a listed miss, rose from 5 and 4 to 7 and 3
+   2.34 %, against 5.5 to 6.6 % at 85 C with the clamps on DIS. Turn-off
+   overshoot was at most 34.0 mV, hg_pullup at most 4.75 ns (ss),
+   model_agreement 0.39 to 1.56 points, and every other row held but two.
+   agreement_flips_missed, a listed miss, went from 5 and 4 to 7 and 3
    (seeds 1 and 2), which this fault outweighs, since on the drawn loads
    the clamps on DIS miss within_class_model by more than a tenth.
-   cell_sign_match_array fell to 90.6 % at sf seed 1 (entry below).
+   cell_sign_match_array fell to 90.6 % at sf seed 1 (entry below). The
+   clean CI run of commit b89916d gave the same figures for every row but
+   that one.
 
 Single-rail sign match after the early release
 ----------------------------------------------
@@ -1622,5 +1624,6 @@ Fix: the deck puts the 1 mV triangle on every tie of its stepped ramp, as
 the model bench does, and the post script takes the offset weighted over
 each cell's regeneration from the release on, which is the offset that the
 model uses. ``signoff sim`` of cell_ratio at sf, seeds 1 and 2 (commit
-b89916d): 95.3 and 98.4 %, with the single-rail figure printed beside it
-as rail_sign_match_pct (90.6 and 95.3 %).
+b89916d, and the clean CI run of that commit): 95.3 and 98.4 %, with the
+single-rail figure printed beside it as rail_sign_match_pct (90.6 and
+95.3 %).
