@@ -164,30 +164,29 @@ stayed clear, and it used 80.5 to 84.3 pJ from PWR rising to 500 ns after
 PWR falls, against 80.9 to 85.3 pJ composed by the readout bench.
 
 The readout on the schematic core at every corner (`make
-readout-schematic`, seeds 1 and 2) was last run on commit 494da84, with
-the clamps let go on DIS, and has not been run on the present circuits.
-It read every bit correctly at all five corners and exited 0 in 9 min 35 s
-on 8 cores (1,814 s of CPU). It judges the energy at tt and the bits at
-every corner, on two benches of one renamed copy of the readout deck
+readout-schematic`, seeds 1 and 2, run on commit 880fe0d, whose circuits
+and decks are those of b89916d) read every bit correctly at all five
+corners and exited 0 in 20 min 50 s on 8 cores (3,866 s of CPU), with
+nothing else running. It judges the energy at tt and the bits at every
+corner, on two benches of one renamed copy of the readout deck
 (`signoff/schematic/readout.toml`). Its figures are given in the next
 table beside those of the extracted core from the CI run of section 2.
 
-| figure | schematic core, commit 494da84, every corner | extracted core, CI run of section 2, every corner |
+| figure | schematic core, every corner | extracted core, every corner |
 |---|---|---|
 | bit_errors | 0 | 0 |
 | resolved_changes | 0 | 0 |
-| energy_pj (tt) | 60.3 to 61.0 | 80.9 to 85.3 |
-| ramp_dip_mv | 0 to 0.60 | 0 to 0.74 |
-| vpuf_first_wl_pct | 99.69 to 99.89 | 99.66 to 99.92 |
-| ramp_us | 0.71 to 1.44 | 0.71 to 1.45 |
-| wake_lead_ns | 200.9 to 219.2 | 201.4 to 218.8 |
-| turnon_kick_mv | 8.5 to 12.5 | 10.7 to 15.6 |
+| energy_pj (tt) | 68.1 to 68.5 | 80.9 to 85.3 |
+| ramp_dip_mv | 0 to 1.43 | 0 to 0.74 |
+| vpuf_first_wl_pct | 99.67 to 99.89 | 99.66 to 99.92 |
+| ramp_us | 0.68 to 1.43 | 0.71 to 1.45 |
+| wake_lead_ns | 201.8 to 220.1 | 201.4 to 218.8 |
+| turnon_kick_mv | 8.7 to 12.5 | 10.7 to 15.6 |
 
-With the clamps on DIS the drawn core added about 19 to 21 pJ a power-up
-and readout at tt, most of it in the 690 fF of DIS wiring and the VPUF
-wiring; that wiring now lies on CLR (618.8 fF). Its coupling into VPUF,
-72 fF from DIS then and 67.4 fF from CLR now, raised the turn-off
-overshoot to 63 mV until NEUT in hakpuf_ramp was added to cancel it
+The drawn core adds 12.4 and 17.2 pJ a power-up and readout at tt (seeds 1
+and 2); how that splits between its nets was not measured. Its coupling
+into VPUF, now 67.4 fF from CLR, raised the turn-off overshoot to 63 mV,
+when it lay on DIS, until NEUT in hakpuf_ramp was added to cancel it
 (`doc/failures.rst`).
 
 ## 3 Use
