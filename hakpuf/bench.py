@@ -190,12 +190,19 @@ def temperature(folder):
     release_figures(folder, TEMPERATURES)
 
 
+def release_values(releases):
+    """|VPUF| and the largest |Q - QB| of (VPUF, split) releases, as named figures in mV."""
+    values = []
+    for vpuf, split in releases:
+        values += [("release_vpuf_mv", 1e3 * abs(vpuf)), ("release_split_mv", 1e3 * split)]
+    return values
+
+
 def release_figures(folder, names):
     """|VPUF| and the largest |Q - QB| at the clamp release of each power-up, in mV."""
-    for name in names:
-        vpuf, split = read_release(os.path.join(folder, f"release_{name}.txt"))
-        figure("release_vpuf_mv", 1e3 * abs(vpuf))
-        figure("release_split_mv", 1e3 * split)
+    releases = [read_release(os.path.join(folder, f"release_{name}.txt")) for name in names]
+    for name, value in release_values(releases):
+        figure(name, value)
 
 
 def uniqueness(folder):

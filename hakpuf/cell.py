@@ -113,15 +113,18 @@ def resolved(offsets):
     return found
 
 
-def release_residues(times, clamp, imbalances, vdd, share=RELEASE_SHARE):
-    """Q - QB of each free cell as the clamp gate falls through a share of the supply."""
-    when = first_crossing(times, clamp, share * vdd, rising=False)
-    return [value_at(times, split, when) for split in imbalances]
+def clamp_release(times, clamp, vdd, share=RELEASE_SHARE):
+    """Time at which the clamp gate falls through a share of the supply."""
+    return first_crossing(times, clamp, share * vdd, rising=False)
 
 
-def decision_window(times, clamp, vpuf, rail, vdd, share=RELEASE_SHARE):
+def release_residues(times, release, imbalances):
+    """Q - QB of each free cell at the clamp release."""
+    return [value_at(times, split, release) for split in imbalances]
+
+
+def decision_window(times, release, vpuf, rail):
     """Time from the clamp release to VPUF rising through the deciding rail."""
-    release = first_crossing(times, clamp, share * vdd, rising=False)
     window = first_crossing(times, vpuf, rail, after=release) - release
     if not window > 0:
         raise ReadError("VPUF reaches the deciding rail before the clamps release")
@@ -191,13 +194,14 @@ def free_decisions(free, cells, vdd):
     times = free["time"]
     imbalances = [free[f"d{index}"] for index in range(cells)]
     rail = deciding_rail(times, free["v(vpuf)"], imbalances)
-    release = first_crossing(times, free["v(clr)"], RELEASE_SHARE * vdd, rising=False)
+    release = clamp_release(times, free["v(clr)"], vdd)
     return {
         "imbalances": imbalances,
         "rail": rail,
+        "release": release,
         "release_vpuf": value_at(times, free["v(vpuf)"], release),
-        "window": decision_window(times, free["v(clr)"], free["v(vpuf)"], rail, vdd),
-        "residues": release_residues(times, free["v(clr)"], imbalances, vdd),
+        "window": decision_window(times, release, free["v(vpuf)"], rail),
+        "residues": release_residues(times, release, imbalances),
     }
 
 
@@ -355,8 +359,7 @@ def weighted_decisions(free, tied, cells, vdd, step=TIE_STEP):
     # release residue stands for everything before it. The tie currents swing
     # fast as CLR falls, so even a fraction of a nanosecond between the tied
     # ramps there reads as a large false conductance.
-    release = first_crossing(free["time"], free["v(clr)"], RELEASE_SHARE * vdd, rising=False)
-    begin = first_crossing(list(times), list(vpuf), value_at(free["time"], free["v(vpuf)"], release))
+    begin = first_crossing(list(times), list(vpuf), run["release_vpuf"])
     currents = [stepped[f"i(vt{index})"] for index in range(cells)]
     capacitances = node_capacitances(stepped["time"], stepped["tie"], currents)
 
@@ -577,16 +580,22 @@ def deck_text(path, replace=None):
     return lines[0], "\n".join(lines[1:]) + "\n"
 
 
+def simulator_files():
+    """The model header and the cell netlist that signoff gives a command bench."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ReadError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return header, netlist
+
+
 def simulate(folder, name, deck, replace=None, celsius=None, includes=()):
     """Runs a deck on the signoff header, netlist and further includes; returns its log.
 
     A temperature given here overrides the corner's, because ngspice keeps
     the last .temp line of a deck.
     """
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise ReadError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    header, netlist = simulator_files()
     title, body = deck_text(deck, replace)
     path = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")

@@ -383,9 +383,7 @@ def simulate(folder, root="."):
     The deck's wiring loads on CLR, DIS and VPUF are those of
     the extracted core in the netlist that signoff gives.
     """
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not netlist or not os.environ.get("SIGNOFF_HEADER"):
-        raise ReadError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    _, netlist = cell.simulator_files()
     wires = cell.wiring_params(netlist, WIRED_NETS)
     cell.simulate(folder, "model", os.path.join(root, "benches", "model.sp"), wires)
     vdd = cell.read_supply(os.path.join(folder, "supply.txt"))

@@ -34,9 +34,7 @@ def figures(predicted, measured, release):
     for name in OTHERS:
         values += [("array_pct", measured[name]), ("model_pct", predicted[name])]
     values += [("within_margin_pp", margin) for margin in margins(predicted, measured).values()]
-    for vpuf, split in release.values():
-        values += [("release_vpuf_mv", 1e3 * abs(vpuf)), ("release_split_mv", 1e3 * split)]
-    return values
+    return values + bench.release_values(release.values())
 
 
 def simulate(folder, root="."):
